@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Worst input-referred supply rejection over the comparator thresholds."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+
+def rejection(log_text):
+    """[(comparator, vid, dB)] from 'point NAME VID SUPPLY_GAIN INPUT_GAIN' lines."""
+    found = []
+    for line in log_text.splitlines():
+        if not line.startswith("point "):
+            continue
+        words = line.split()
+        if len(words) != 5 or not re.fullmatch(r"\w+", words[1]):
+            raise ValueError(f"cannot read '{line}'")
+        supply, gain = float(words[3]), float(words[4])
+        if not (math.isfinite(supply) and math.isfinite(gain)) or supply <= 0 or gain <= 0:
+            raise ValueError(f"no finite positive gains in '{line}'")
+        found.append((words[1], float(words[2]), 20 * math.log10(gain / supply)))
+    return found
+
+
+def main():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        found = rejection(log.read_text())
+    except (OSError, ValueError) as error:
+        sys.exit(f"psrr_post: {error}")
+    if len(found) != 19:
+        sys.exit(f"psrr_post: {len(found)} thresholds in the log, not 19")
+    name, vid, worst = min(found, key=lambda point: point[2])
+    print(f"psrr_db = {worst:.2f}")
+    print(f"psrr_worst_vid_mv = {vid * 1e3:.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,27 @@
+* efold_and: two-level CML AND, y = a b
+.subckt efold_and ap an bp bn yp yn nb vcc vss
+
+* loads, 750 ohm for 300 mV at 0.4 mA
+xrp vcc yp vss rppd w=1u l=2.65u
+xrn vcc yn vss rppd w=1u l=2.65u
+
+* upper pair, a at L0, Nx=1 for the least input load
+xqap yn ap ea vss npn13G2 Nx=1
+xqan yp an ea vss npn13G2 Nx=1
+
+* lower pair, b at L1, Nx=1 for the least follower load
+xqbp ea bp es vss npn13G2 Nx=1
+xqbn eb bn es vss npn13G2 Nx=1
+
+* Cascode the b = 0 branch from vcc. Wired straight to yp, its Vce would be
+* close to two Vbe minus the swing, over 1.5 V when cold.
+xqk yp vcc eb vss npn13G2 Nx=1
+
+* Bleed 14 uA from each idle branch. The npn13G2 self-heating network
+* stalls the solver when a device carries no current at all.
+xmba ea nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmbb eb nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* 0.4 mA tail
+xms es nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+.ends efold_and

@@ -1,0 +1,175 @@
+* efold_fold: reference ladders and the two folders A and B
+.subckt efold_fold inp inn ap an bp bn nb vcasf vcc vss
+
+* ladder followers
+* Nx=4 for the 2 mA ladder current
+xqfp vcc inp p0 vss npn13G2 Nx=4
+xqfn vcc inn n0 vss npn13G2 Nx=4
+
+* P ladder, 18.0 ohm a segment. IREF reads 103 uA at tt in the benches, so the
+* sinks carry 2.06 mA and the segments are cut from 18.75 ohm to keep 37.5 mV a tap.
+xrp1 p0 p1 vss rppd w=20u l=1.118u
+xrp2 p1 p2 vss rppd w=20u l=1.118u
+xrp3 p2 p3 vss rppd w=20u l=1.118u
+xrp4 p3 p4 vss rppd w=20u l=1.118u
+xrp5 p4 p5 vss rppd w=20u l=1.118u
+xrp6 p5 p6 vss rppd w=20u l=1.118u
+xrp7 p6 p7 vss rppd w=20u l=1.118u
+xrp8 p7 p8 vss rppd w=20u l=1.118u
+
+* N ladder
+xrn1 n0 n1 vss rppd w=20u l=1.118u
+xrn2 n1 n2 vss rppd w=20u l=1.118u
+xrn3 n2 n3 vss rppd w=20u l=1.118u
+xrn4 n3 n4 vss rppd w=20u l=1.118u
+xrn5 n4 n5 vss rppd w=20u l=1.118u
+xrn6 n5 n6 vss rppd w=20u l=1.118u
+xrn7 n6 n7 vss rppd w=20u l=1.118u
+xrn8 n7 n8 vss rppd w=20u l=1.118u
+
+* ladder sinks, 20 units for 2 mA
+* The sinks sit under npn13G2 cascodes. The 2 mA nMOS drain alone is near 100 fF,
+* which at the foot of the ladder added 13 ps to every tap, and the cascode also
+* keeps the sink current from following the input.
+* cascode base, one Vbe under vcasf
+xqcb vcc vcasf vcb vss npn13G2 Nx=1
+xmcb vcb nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* Nx=4 for 2 mA
+xqcsp p8 vcb sp vss npn13G2 Nx=4
+xqcsn n8 vcb sn vss npn13G2 Nx=4
+xmsp sp nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmsn sn nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* Folder A, pairs at -300, -100, +100, +300 mV. Each side is four Nx=1 units
+* because one instance is one mismatch draw (0.1 mA a unit).
+
+* pair at -300 mV, taps p1 and n7
+xqa0p1 ean p1 ea0 vss npn13G2 Nx=1
+xqa0p2 ean p1 ea0 vss npn13G2 Nx=1
+xqa0p3 ean p1 ea0 vss npn13G2 Nx=1
+xqa0p4 ean p1 ea0 vss npn13G2 Nx=1
+xqa0n1 eap n7 ea0 vss npn13G2 Nx=1
+xqa0n2 eap n7 ea0 vss npn13G2 Nx=1
+xqa0n3 eap n7 ea0 vss npn13G2 Nx=1
+xqa0n4 eap n7 ea0 vss npn13G2 Nx=1
+* 0.4 mA tail
+xmta0 ea0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* pair at -100 mV, taps p3 and n5
+xqa1p1 eap p3 ea1 vss npn13G2 Nx=1
+xqa1p2 eap p3 ea1 vss npn13G2 Nx=1
+xqa1p3 eap p3 ea1 vss npn13G2 Nx=1
+xqa1p4 eap p3 ea1 vss npn13G2 Nx=1
+xqa1n1 ean n5 ea1 vss npn13G2 Nx=1
+xqa1n2 ean n5 ea1 vss npn13G2 Nx=1
+xqa1n3 ean n5 ea1 vss npn13G2 Nx=1
+xqa1n4 ean n5 ea1 vss npn13G2 Nx=1
+xmta1 ea1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* pair at +100 mV, taps p5 and n3
+xqa2p1 ean p5 ea2 vss npn13G2 Nx=1
+xqa2p2 ean p5 ea2 vss npn13G2 Nx=1
+xqa2p3 ean p5 ea2 vss npn13G2 Nx=1
+xqa2p4 ean p5 ea2 vss npn13G2 Nx=1
+xqa2n1 eap n3 ea2 vss npn13G2 Nx=1
+xqa2n2 eap n3 ea2 vss npn13G2 Nx=1
+xqa2n3 eap n3 ea2 vss npn13G2 Nx=1
+xqa2n4 eap n3 ea2 vss npn13G2 Nx=1
+xmta2 ea2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* pair at +300 mV, taps p7 and n1
+xqa3p1 eap p7 ea3 vss npn13G2 Nx=1
+xqa3p2 eap p7 ea3 vss npn13G2 Nx=1
+xqa3p3 eap p7 ea3 vss npn13G2 Nx=1
+xqa3p4 eap p7 ea3 vss npn13G2 Nx=1
+xqa3n1 ean n1 ea3 vss npn13G2 Nx=1
+xqa3n2 ean n1 ea3 vss npn13G2 Nx=1
+xqa3n3 ean n1 ea3 vss npn13G2 Nx=1
+xqa3n4 ean n1 ea3 vss npn13G2 Nx=1
+xmta3 ea3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* Balancing current. With four pairs the two sides of A would carry equal current
+* far below -300 mV and never cross zero, so ap takes one tail more. It comes from
+* a pair with both collectors on ap, because a bare sink at the cascode emitter
+* sits at 1.9 V Vds, runs 4 % above the tails and moves A's crossings by 3 mV.
+xqabp1 eap p4 eab vss npn13G2 Nx=1
+xqabp2 eap p4 eab vss npn13G2 Nx=1
+xqabp3 eap p4 eab vss npn13G2 Nx=1
+xqabp4 eap p4 eab vss npn13G2 Nx=1
+xqabn1 eap n4 eab vss npn13G2 Nx=1
+xqabn2 eap n4 eab vss npn13G2 Nx=1
+xqabn3 eap n4 eab vss npn13G2 Nx=1
+xqabn4 eap n4 eab vss npn13G2 Nx=1
+xmtab eab nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* Folder B, pairs at -400, -200, 0, +200, +400 mV
+
+* pair at -400 mV, taps p0 and n8
+xqb0p1 ebp p0 eb0 vss npn13G2 Nx=1
+xqb0p2 ebp p0 eb0 vss npn13G2 Nx=1
+xqb0p3 ebp p0 eb0 vss npn13G2 Nx=1
+xqb0p4 ebp p0 eb0 vss npn13G2 Nx=1
+xqb0n1 ebn n8 eb0 vss npn13G2 Nx=1
+xqb0n2 ebn n8 eb0 vss npn13G2 Nx=1
+xqb0n3 ebn n8 eb0 vss npn13G2 Nx=1
+xqb0n4 ebn n8 eb0 vss npn13G2 Nx=1
+xmtb0 eb0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* pair at -200 mV, taps p2 and n6
+xqb1p1 ebn p2 eb1 vss npn13G2 Nx=1
+xqb1p2 ebn p2 eb1 vss npn13G2 Nx=1
+xqb1p3 ebn p2 eb1 vss npn13G2 Nx=1
+xqb1p4 ebn p2 eb1 vss npn13G2 Nx=1
+xqb1n1 ebp n6 eb1 vss npn13G2 Nx=1
+xqb1n2 ebp n6 eb1 vss npn13G2 Nx=1
+xqb1n3 ebp n6 eb1 vss npn13G2 Nx=1
+xqb1n4 ebp n6 eb1 vss npn13G2 Nx=1
+xmtb1 eb1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* pair at 0 mV, taps p4 and n4
+xqb2p1 ebp p4 eb2 vss npn13G2 Nx=1
+xqb2p2 ebp p4 eb2 vss npn13G2 Nx=1
+xqb2p3 ebp p4 eb2 vss npn13G2 Nx=1
+xqb2p4 ebp p4 eb2 vss npn13G2 Nx=1
+xqb2n1 ebn n4 eb2 vss npn13G2 Nx=1
+xqb2n2 ebn n4 eb2 vss npn13G2 Nx=1
+xqb2n3 ebn n4 eb2 vss npn13G2 Nx=1
+xqb2n4 ebn n4 eb2 vss npn13G2 Nx=1
+xmtb2 eb2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* pair at +200 mV, taps p6 and n2
+xqb3p1 ebn p6 eb3 vss npn13G2 Nx=1
+xqb3p2 ebn p6 eb3 vss npn13G2 Nx=1
+xqb3p3 ebn p6 eb3 vss npn13G2 Nx=1
+xqb3p4 ebn p6 eb3 vss npn13G2 Nx=1
+xqb3n1 ebp n2 eb3 vss npn13G2 Nx=1
+xqb3n2 ebp n2 eb3 vss npn13G2 Nx=1
+xqb3n3 ebp n2 eb3 vss npn13G2 Nx=1
+xqb3n4 ebp n2 eb3 vss npn13G2 Nx=1
+xmtb3 eb3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* pair at +400 mV, taps p8 and n0
+xqb4p1 ebp p8 eb4 vss npn13G2 Nx=1
+xqb4p2 ebp p8 eb4 vss npn13G2 Nx=1
+xqb4p3 ebp p8 eb4 vss npn13G2 Nx=1
+xqb4p4 ebp p8 eb4 vss npn13G2 Nx=1
+xqb4n1 ebn n0 eb4 vss npn13G2 Nx=1
+xqb4n2 ebn n0 eb4 vss npn13G2 Nx=1
+xqb4n3 ebn n0 eb4 vss npn13G2 Nx=1
+xqb4n4 ebn n0 eb4 vss npn13G2 Nx=1
+xmtb4 eb4 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* shared cascodes
+* Nx=2 for 0.8 to 1.2 mA
+xqcap ap vcasf eap vss npn13G2 Nx=2
+xqcan an vcasf ean vss npn13G2 Nx=2
+xqcbp bp vcasf ebp vss npn13G2 Nx=2
+xqcbn bn vcasf ebn vss npn13G2 Nx=2
+
+* loads
+* 380 ohm, the most that keeps the 1.2 mA side within a 0.46 V drop
+xrlap vcc ap vss rppd w=4u l=5.58u
+xrlan vcc an vss rppd w=4u l=5.58u
+xrlbp vcc bp vss rppd w=4u l=5.58u
+xrlbn vcc bn vss rppd w=4u l=5.58u
+.ends efold_fold

@@ -1,0 +1,72 @@
+# Blocks, ports and levels
+
+This page is the contract between the cells. Every block is one subcircuit in cells/, fed from `vcc` and `vss`, with its tails mirrored from the bias line `nb`.
+
+## Levels
+
+Levels are counted down from VCC. Vbe of npn13G2 near 0.7 mA reads 0.92 V at -20 C, 0.86 V at 27 C and 0.80 V at 85 C (measured with self-heating on).
+
+| Level | Where | Value |
+|---|---|---|
+| L0 | loads, CML outputs, upper-level CML inputs | VCC to VCC - 0.45 V |
+| L1 | follower outputs, hold node, lower-level CML inputs, clocks | one Vbe below L0 |
+| L2 | emitters of pairs driven from L1 | two Vbe below L0 |
+
+CML logic swings 300 mV per side: high is VCC, low is VCC - 0.3 V at L0, and one Vbe lower at L1. A CML gate or latch has its upper pairs at L0 and its lower pair at L1.
+
+## Bias
+
+efold_bias mirrors IREF (100 uA into the pin) onto `nb`, the gate of the unit sink. The unit sink is `sg13_hv_nmos w=10u l=1u ng=2` and carries 100 uA; a tail of N x 100 uA is that device with m=N (tails need no matching between pairs, so one mismatch draw is fine there). Two cascode base levels come from IREF times rppd resistors, so they track the resistor corner.
+
+| Net | Value | Used by |
+|---|---|---|
+| nb | gate of the 100 uA unit sink (about 1.06 V at typical) | every tail and sink |
+| vcas | VCC - 0.6 V | cascodes of the T/H input and output pairs |
+| vcasf | VCC - 0.5 V | folder cascodes |
+
+## Clocks
+
+All clocks from efold_clk are differential at L1 (high VCC - Vbe, low 0.3 V lower per side), with edges near 20 ps.
+
+| Net | High (p above n) means | Used by |
+|---|---|---|
+| thp, thn | hold | efold_th |
+| cmp, cmn | master latches of the comparators transparent, slaves holding | comparator latches |
+| ofp, ofn | master latches of the output flip-flops transparent, slaves holding | efold_enc |
+
+The sample is taken at the rising edge of CLKP - CLKN, which starts the hold phase. The comparator masters are transparent during hold and latch at the end of it, 0 to 5 ps after the T/H returns to track as seen at the preamps. The slaves pass the decision during track. The output flip-flops load on the same phase one cycle later, so D[3:0] and OTR change just after the falling edge of CLKP and are captured by the host at the rising edge of CLKP, two cycles after the sample.
+
+## Signal chain
+
+| Block | Ports | Levels |
+|---|---|---|
+| efold_bias | iref nb vcas vcasf vcc vss | |
+| efold_clk | clkp clkn thp thn cmp cmn ofp ofn nb vcc vss | CLKP/CLKN at VCC - 0.3 V common mode, 600 mV p-p differential |
+| efold_th | vinp vinn thp thn outp outn nb vcas vcc vss | in: VCC - 1.3 V common mode, +-400 mV differential full scale; out: L0, differential gain 0.75 |
+| efold_fold | inp inn ap an bp bn nb vcasf vcc vss | in: T/H output; out: folder A and B at L0 |
+| efold_interp | ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n vss | rppd ring, eight taps |
+| efold_preamp | inp inn outp outn nb vcc vss | in and out at L0, gain 4 to 5, 0.5 mA |
+| efold_latch | dp dn ckp ckn qp qn nb vcc vss | d and q at L0, clock at L1; transparent while ckp > ckn |
+| efold_and | ap an bp bn yp yn nb vcc vss | a at L0 (upper), b at L1 (lower), y at L0; y = a AND b |
+| efold_xor | ap an bp bn yp yn nb vcc vss | a at L0 (upper), b at L1 (lower), y at L0; y = a XOR b |
+| efold_coarse | inp inn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc vss | in: T/H output; out: coarse comparator slave outputs at L0 |
+| efold_enc | t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcc vss | in: comparator slave outputs at L0; out: CML pins, each loaded by 50 fF |
+
+## Polarities and thresholds
+
+Every differential pair of nets is positive (p above n) for a logic 1. Input Vid = VINP - VINN. The T/H output is outp - outn = 0.75 x Vid, so one LSB (50 mV) is 37.5 mV there.
+
+| Signal | Source | 1 for Vid in (mV) | Crossings (mV) |
+|---|---|---|---|
+| T0 (f0) | ring, A - B | -350 to -150, +50 to +250 | -350 up, -150 down, +50 up, +250 down |
+| T1 (f1, folder A) | folder A | -300 to -100, +100 to +300 | -300 up, -100 down, +100 up, +300 down |
+| T2 (f2) | ring, A + B | -250 to -50, +150 to +350 | -250 up, -50 down, +150 up, +350 down |
+| T3 (f3, folder B) | folder B | below -400, -200 to 0, above +200 up to +400 | -400 down, -200 up, 0 down, +200 up, +400 down |
+| d | coarse | above -100 | |
+| c | coarse | above +100 | |
+| h | coarse | above -300 | |
+| g | coarse | above +300 | |
+
+Outside its crossings a folder output saturates, with the sign that the table gives.
+
+The encoder forms b2 = T3, b1 = T1 xor T3, b0 = T0 xor T2 xor b1, the MSB e = (not T3 + c) d, and the over-range terms hi = g (not T3) and lo = (not h) T3. D[3:0] is 1111 when hi, 0000 when lo, and {e, b2, b1, b0} otherwise, and OTR = hi + lo. As Vid rises the fine code s = T3 T2 T1 T0 runs 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000 and repeats.
