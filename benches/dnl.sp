@@ -7,13 +7,19 @@ xrref bandgap sense 0 rppd w=1u l=46.4u
 vsense sense 0 0
 vhost host 0 {vdd}
 fref host iref vsense 1
+.nodeset v(iref)=1.06 v(nb)=1.06
 xbias iref nb vcas vcasf vcc 0 efold_bias
 
 * static clocks at L1, hung from VCC as the clock followers are: T/H tracking, masters transparent, slaves holding
-vthp vcc thp 1.18
-vthn vcc thn 0.88
-vcmp vcc cmp 0.88
-vcmn vcc cmn 1.18
+* An ideal source straight on a clock net stalls the operating point, so each goes through 50 ohm.
+vthp vcc thps 1.18
+vthn vcc thns 0.88
+vcmp vcc cmps 0.88
+vcmn vcc cmns 1.18
+rthp thps thp 50
+rthn thns thn 50
+rcmp cmps cmp 50
+rcmn cmns cmn 50
 
 * input: vid = 2 x v(srcp, cm), 50 ohm a side
 vcm cm 0 {vdd-1.3}
@@ -45,7 +51,7 @@ xs3 m3p m3n cmn cmp t3p t3n nb vcc 0 efold_latch
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsrcp -0.21 0.21 0.001
+dc vsrcp -0.24 0.24 0.001
 wrdata dnl.txt v(srcp) v(srcn) v(m0p) v(m0n) v(m1p) v(m1n) v(m2p) v(m2n) v(m3p) v(m3n)
 .endc
 .end

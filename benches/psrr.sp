@@ -10,10 +10,15 @@ fref host iref vsense 1
 xbias iref nb vcas vcasf vcc 0 efold_bias
 
 * static clocks at L1, hung from VCC as the clock followers are: T/H tracking, masters transparent, slaves holding
-vthp vcc thp 1.18
-vthn vcc thn 0.88
-vcmp vcc cmp 0.88
-vcmn vcc cmn 1.18
+* An ideal source straight on a clock net stalls the operating point, so each goes through 50 ohm.
+vthp vcc thps 1.18
+vthn vcc thns 0.88
+vcmp vcc cmps 0.88
+vcmn vcc cmns 1.18
+rthp thps thp 50
+rthn thns thn 50
+rcmp cmps cmp 50
+rcmn cmns cmn 50
 
 * input: vid = 2 x v(srcp, cm), 50 ohm a side
 vcm cm 0 {vdd-1.3}

@@ -8,24 +8,24 @@ xqfn vcc inn n0 vss npn13G2 Nx=4
 
 * P ladder, 18.0 ohm a segment. IREF reads 103 uA at tt in the benches, so the
 * sinks carry 2.06 mA and the segments are cut from 18.75 ohm to keep 37.5 mV a tap.
-xrp1 p0 p1 vss rppd w=20u l=1.118u
-xrp2 p1 p2 vss rppd w=20u l=1.118u
-xrp3 p2 p3 vss rppd w=20u l=1.118u
-xrp4 p3 p4 vss rppd w=20u l=1.118u
-xrp5 p4 p5 vss rppd w=20u l=1.118u
-xrp6 p5 p6 vss rppd w=20u l=1.118u
-xrp7 p6 p7 vss rppd w=20u l=1.118u
-xrp8 p7 p8 vss rppd w=20u l=1.118u
+xrp1 p0 p1 vss rppd w=20u l=1.165u
+xrp2 p1 p2 vss rppd w=20u l=1.165u
+xrp3 p2 p3 vss rppd w=20u l=1.165u
+xrp4 p3 p4 vss rppd w=20u l=1.165u
+xrp5 p4 p5 vss rppd w=20u l=1.165u
+xrp6 p5 p6 vss rppd w=20u l=1.165u
+xrp7 p6 p7 vss rppd w=20u l=1.165u
+xrp8 p7 p8 vss rppd w=20u l=1.165u
 
 * N ladder
-xrn1 n0 n1 vss rppd w=20u l=1.118u
-xrn2 n1 n2 vss rppd w=20u l=1.118u
-xrn3 n2 n3 vss rppd w=20u l=1.118u
-xrn4 n3 n4 vss rppd w=20u l=1.118u
-xrn5 n4 n5 vss rppd w=20u l=1.118u
-xrn6 n5 n6 vss rppd w=20u l=1.118u
-xrn7 n6 n7 vss rppd w=20u l=1.118u
-xrn8 n7 n8 vss rppd w=20u l=1.118u
+xrn1 n0 n1 vss rppd w=20u l=1.165u
+xrn2 n1 n2 vss rppd w=20u l=1.165u
+xrn3 n2 n3 vss rppd w=20u l=1.165u
+xrn4 n3 n4 vss rppd w=20u l=1.165u
+xrn5 n4 n5 vss rppd w=20u l=1.165u
+xrn6 n5 n6 vss rppd w=20u l=1.165u
+xrn7 n6 n7 vss rppd w=20u l=1.165u
+xrn8 n7 n8 vss rppd w=20u l=1.165u
 
 * ladder sinks, 20 units for 2 mA
 * The sinks sit under npn13G2 cascodes. The 2 mA nMOS drain alone is near 100 fF,

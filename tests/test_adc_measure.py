@@ -241,3 +241,21 @@ def test_capture_and_window(tmp_path):
     setup, hold = m.valid_window(table, edges, pins=("d3",))
     assert setup == pytest.approx(125e-12, abs=2e-12)
     assert hold == pytest.approx(125e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("offset", [0.04, -0.04])
+def test_common_offset_is_followed(offset):
+    # a T/H offset of 0.8 LSB moves every level alike and leaves DNL and INL at zero
+    vid = np.linspace(-0.48, 0.48, 961)
+    shift = {(name, level): offset for name, thresholds in FOLDED.items() for level, _ in thresholds}
+    levels = m.transition_levels(vid, comparator_waves(vid, shift))
+    assert levels == pytest.approx(-0.4 + offset + 0.05 * np.arange(1, 16), abs=1.1e-3)
+    dnl, inl = m.dnl_inl(levels)
+    assert max(abs(dnl)) < 0.05 and max(abs(inl)) < 0.05
+
+
+def test_no_middle_crossing_fails():
+    vid = np.linspace(-0.48, 0.48, 961)
+    waves = comparator_waves(vid, {("t3", 0.0): 0.15})
+    with pytest.raises(m.MeasureError):
+        m.transition_levels(vid, waves)

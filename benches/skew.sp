@@ -1,0 +1,121 @@
+* errfreefold: ENOB near 1.9 GHz against the instant the comparator masters latch, as the clock skew
+* between the T/H and the comparators; the comparator and flip-flop clock tree is fed the clock
+* delta later than the T/H tree, delta = -20, -10, -5, 0, +5, +10, +20 ps
+.include cells/efold_top.spice
+
+* supply and reference: host bandgap over an rppd resistor, ideal mirror into IREF
+vcc vcc 0 {vdd}
+vbg bandgap 0 1.2
+xrref bandgap sense 0 rppd w=1u l=46.4u
+vsense sense 0 0
+vhost host 0 {vdd}
+fref host iref vsense 1
+
+* clock, 4 GHz, 25 ps 20-80 edges, 50 ohm a side; rising edge n at 121 ps + n x 250 ps
+vclkp clksp 0 pulse({vdd-0.45} {vdd-0.15} 100p 42p 42p 83p 250p)
+vclkn clksn 0 pulse({vdd-0.15} {vdd-0.45} 100p 42p 42p 83p 250p)
+rclkp clksp clkp 50
+rclkn clksn clkn 50
+* the same clock delta later, for the comparator tree (delta set in the control block)
+vclkdp clkdsp 0 pulse({vdd-0.45} {vdd-0.15} 100p 42p 42p 83p 250p)
+vclkdn clkdsn 0 pulse({vdd-0.15} {vdd-0.45} 100p 42p 42p 83p 250p)
+rclkdp clkdsp clkdp 50
+rclkdn clkdsn clkdn 50
+
+* input: 377.6 mV differential peak (-0.5 dBFS of 400 mV) at 1906.25 MHz (61/128), 50 ohm a side
+vcm cm 0 {vdd-1.3}
+vsrcp srcp cm sin(0 0.1888 1906.25meg 0 0 61)
+vsrcn srcn cm sin(0 -0.1888 1906.25meg 0 0 61)
+rsrcp srcp vinp 50
+rsrcn srcn vinn 50
+
+* clock levels for the control block
+.csparam lo={vdd-0.45}
+.csparam hi={vdd-0.15}
+
+* the converter as efold_top, with the clock tree split in two
+.nodeset v(iref)=1.06 v(nb)=1.06
+xbias iref nb vcas vcasf vcc 0 efold_bias
+* two clock trees: the first clocks the T/H only, the second, fed the clock delta later,
+* clocks the comparators and the output flip-flops
+xclkth clkp clkn thp thn cmx cmy ofx ofy nb vcc 0 efold_clk
+xclkcm clkdp clkdn thx thy cmp cmn ofp ofn nb vcc 0 efold_clk
+xth vinp vinn thp thn shp shn nb vcas vcc 0 efold_th
+
+* fine path
+xfold shp shn ap an bp bn nb vcasf vcc 0 efold_fold
+xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
+xpre0 f0p f0n p0p p0n nb vcc 0 efold_preamp
+xpre1 f1p f1n p1p p1n nb vcc 0 efold_preamp
+xpre2 f2p f2n p2p p2n nb vcc 0 efold_preamp
+xpre3 f3p f3n p3p p3n nb vcc 0 efold_preamp
+
+* fine comparators, master then slave
+xm0 p0p p0n cmp cmn m0p m0n nb vcc 0 efold_latch
+xs0 m0p m0n cmn cmp t0p t0n nb vcc 0 efold_latch
+xm1 p1p p1n cmp cmn m1p m1n nb vcc 0 efold_latch
+xs1 m1p m1n cmn cmp t1p t1n nb vcc 0 efold_latch
+xm2 p2p p2n cmp cmn m2p m2n nb vcc 0 efold_latch
+xs2 m2p m2n cmn cmp t2p t2n nb vcc 0 efold_latch
+xm3 p3p p3n cmp cmn m3p m3n nb vcc 0 efold_latch
+xs3 m3p m3n cmn cmp t3p t3n nb vcc 0 efold_latch
+
+* coarse path
+xcoarse shp shn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc 0 efold_coarse
+
+* encoder and output flip-flops
+xenc t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcc 0 efold_enc
+
+* pin loads
+cd3p d3p 0 50f
+cd3n d3n 0 50f
+cd2p d2p 0 50f
+cd2n d2n 0 50f
+cd1p d1p 0 50f
+cd1n d1n 0 50f
+cd0p d0p 0 50f
+cd0n d0n 0 50f
+cotrp otrp 0 50f
+cotrn otrn 0 50f
+
+.save v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+alter @vclkdp[pulse] = [ $&lo $&hi 80p 42p 42p 83p 250p ]
+alter @vclkdn[pulse] = [ $&hi $&lo 80p 42p 42p 83p 250p ]
+tran 1p 34.2n 0 2p
+wrdata skew_m20.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+destroy all
+alter @vclkdp[pulse] = [ $&lo $&hi 90p 42p 42p 83p 250p ]
+alter @vclkdn[pulse] = [ $&hi $&lo 90p 42p 42p 83p 250p ]
+tran 1p 34.2n 0 2p
+wrdata skew_m10.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+destroy all
+alter @vclkdp[pulse] = [ $&lo $&hi 95p 42p 42p 83p 250p ]
+alter @vclkdn[pulse] = [ $&hi $&lo 95p 42p 42p 83p 250p ]
+tran 1p 34.2n 0 2p
+wrdata skew_m5.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+destroy all
+alter @vclkdp[pulse] = [ $&lo $&hi 100p 42p 42p 83p 250p ]
+alter @vclkdn[pulse] = [ $&hi $&lo 100p 42p 42p 83p 250p ]
+tran 1p 34.2n 0 2p
+wrdata skew_p0.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+destroy all
+alter @vclkdp[pulse] = [ $&lo $&hi 105p 42p 42p 83p 250p ]
+alter @vclkdn[pulse] = [ $&hi $&lo 105p 42p 42p 83p 250p ]
+tran 1p 34.2n 0 2p
+wrdata skew_p5.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+destroy all
+alter @vclkdp[pulse] = [ $&lo $&hi 110p 42p 42p 83p 250p ]
+alter @vclkdn[pulse] = [ $&hi $&lo 110p 42p 42p 83p 250p ]
+tran 1p 34.2n 0 2p
+wrdata skew_p10.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+destroy all
+alter @vclkdp[pulse] = [ $&lo $&hi 120p 42p 42p 83p 250p ]
+alter @vclkdn[pulse] = [ $&hi $&lo 120p 42p 42p 83p 250p ]
+tran 1p 34.2n 0 2p
+wrdata skew_p20.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+.endc
+.end

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Run a bench from an operating point reached by a sweep of temperature.
+
+usage: tempstart.py [--nodeset] DECK
+
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, prints the deck's log
+(run.log) and exits non-zero when a simulation fails. The solution of the last sweep point
+holds the deck's own operating point, as .ic lines for a transient and as .nodeset lines
+(--nodeset) for a DC or AC deck."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+STARTS = (27, 45, -20, 0, 60, 10, 35)
+STEP = 3
+# A failed operating point silently falls back to a transient one, which leaves latches
+# undecided, so that fallback counts as a failure too.
+FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|could not be simulated|Transient op started|^Error",
+                    re.M | re.I)
+
+
+class StartError(Exception):
+    pass
+
+
+def localise(text, root, netlist):
+    """The deck with its own copies of the netlist's cells dropped and other includes made
+    absolute, since it runs in the run folder."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.I | re.M)}
+    lines = []
+    for line in text.splitlines():
+        found = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if found and Path(found.group(1)).stem.lower() in defined:
+            continue
+        if found and not Path(found.group(1)).is_absolute():
+            line = f".include {root / found.group(1)}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def split_deck(text):
+    """(title, circuit lines, control blocks) of a plain deck."""
+    lines = text.splitlines()
+    circuit, control, inside = [], [], False
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+            control.append([])
+            continue
+        if word.startswith(".endc"):
+            inside = False
+            continue
+        if inside:
+            control[-1].append(line)
+        elif word != ".end":
+            circuit.append(line)
+    return lines[0], circuit, control
+
+
+def sweep_deck(title, circuit, header, netlist, start, temp):
+    """Operating point at start, then a temperature sweep to the corner, written whole to start.raw."""
+    kept = [line for line in circuit
+            if not re.match(r"\s*\.(save|meas|ic)\b", line, re.I) and "build/probes" not in line]
+    if abs(temp - start) < 1e-9:
+        analysis = f"op"
+    else:
+        step = STEP if temp > start else -STEP
+        analysis = f"dc temp {start} {temp} {step}"
+    return "\n".join([title, f".include {header}", f".include {netlist}", *kept, ".control",
+                      "set filetype=ascii", analysis, "write start.raw", ".endc", ".end"]) + "\n"
+
+
+def last_point(raw):
+    """{node: volts} at the last point of an ascii rawfile, circuit nodes only."""
+    lines = raw.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split()[-1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise StartError("the rawfile has no header") from None
+    variables = [lines[names_at + index].split()[1:3] for index in range(count)]
+    numbers = [word for line in lines[values_at:] for word in line.split()]
+    points, width = [], count + 1
+    if not numbers or len(numbers) % width:
+        raise StartError("the rawfile's values do not fill whole points")
+    last = numbers[-width:][1:]
+    volts = {}
+    for (name, kind), value in zip(variables, last):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        volts[node] = float(value)
+    if not volts:
+        raise StartError("the rawfile holds no node voltage")
+    return volts
+
+
+def ngspice(deck, folder, log):
+    (folder / log).with_suffix(".sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str((folder / log).with_suffix(".sp"))], cwd=folder,
+                          capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / log).write_text(text)
+    return done.returncode, text
+
+
+def main(argv):
+    hold = "ic"
+    if len(argv) == 3 and argv[1] == "--nodeset":
+        hold, argv = "nodeset", argv[1:]
+    if len(argv) != 2:
+        sys.exit(__doc__.strip())
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"tempstart: the signoff environment is incomplete: {error}")
+    deck_path = Path(argv[1])
+    if not deck_path.is_file():
+        sys.exit(f"tempstart: no deck {deck_path}")
+    deck_text = localise(deck_path.read_text(), Path.cwd(), Path(netlist).read_text())
+    title, circuit, control = split_deck(deck_text)
+
+    # operating point by temperature continuation
+    volts = None
+    for start in STARTS:
+        raw = folder / "start.raw"
+        raw.unlink(missing_ok=True)
+        code, text = ngspice(sweep_deck(title, circuit, header, netlist, start, temp), folder, f"start_{start}.log")
+        if code == 0 and raw.is_file() and not FAILED.search(text):
+            try:
+                volts = last_point(raw.read_text())
+                break
+            except StartError as error:
+                print(f"tempstart: start at {start} C gave no point: {error}", file=sys.stderr)
+    if volts is None:
+        sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C; see {folder}/start_*.log")
+    (folder / "start.ic").write_text("".join(f".{hold} v({node})={value:.10g}\n" for node, value in sorted(volts.items())))
+
+    # the deck itself, held at that point for its own operating point
+    body = deck_text.splitlines()
+    deck = [body[0], f".include {header}", f".include {netlist}", ".include start.ic", *body[1:]]
+    code, text = ngspice("\n".join(deck) + "\n", folder, "run.log")
+    print(text)
+    if code != 0 or FAILED.search(text):
+        sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

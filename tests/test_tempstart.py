@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import tempstart  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_last_point_of_sweep():
+    # the last point, not the first; internal (#) nodes and currents left out
+    volts = tempstart.last_point((CASES / "tempstart_sweep.raw").read_text())
+    assert volts == {"a": 1.4, "x1.b": 2.5}
+
+
+def test_truncated_rawfile_fails():
+    with pytest.raises(tempstart.StartError):
+        tempstart.last_point((CASES / "tempstart_truncated.raw").read_text())
+
+
+def test_rawfile_without_header_fails():
+    with pytest.raises(tempstart.StartError):
+        tempstart.last_point("Values:\n 0\t1.0\n")
+
+
+def test_sweep_runs_toward_the_corner_both_ways():
+    up = tempstart.sweep_deck("* t", ["r1 a 0 1k", ".save v(a)"], "h.spice", "n.spice", 27, 85)
+    down = tempstart.sweep_deck("* t", ["r1 a 0 1k"], "h.spice", "n.spice", 27, -20)
+    assert "\ndc temp 27 85 3\n" in up
+    assert "\ndc temp 27 -20 -3\n" in down
+    assert ".save" not in up
+    assert "\nop\n" in tempstart.sweep_deck("* t", [], "h", "n", 27, 27)
+
+
+def test_localise_drops_netlist_cells_only(tmp_path):
+    deck = "* t\n.include cells/efold_top.spice\n.include cells/efold_bias.spice\n.include build/p.inc\n"
+    text = tempstart.localise(deck, tmp_path, ".subckt efold_bias a b\n.ends\n")
+    assert ".include cells/efold_bias.spice" not in text
+    assert f".include {tmp_path / 'cells/efold_top.spice'}" in text
+    assert f".include {tmp_path / 'build/p.inc'}" in text

@@ -70,3 +70,11 @@ Every differential pair of nets is positive (p above n) for a logic 1. Input Vid
 Outside its crossings a folder output saturates, with the sign that the table gives.
 
 The encoder forms b2 = T3, b1 = T1 xor T3, b0 = T0 xor T2 xor b1, the MSB e = (not T3 + c) d, and the over-range terms hi = g (not T3) and lo = (not h) T3. D[3:0] is 1111 when hi, 0000 when lo, and {e, b2, b1, b0} otherwise, and OTR = hi + lo. As Vid rises the fine code s = T3 T2 T1 T0 runs 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000 and repeats.
+
+## Changes from the plan
+
+The MSB gate e = (not T3 + c) d and the over-range gates hi and lo sit in efold_enc, not in efold_coarse as the plan's block diagram shows. They need T3 from the fine comparators and share the output flip-flops' timing, so placing them beside the XOR gates keeps every gate input at the same logic level and one wire from its source.
+
+efold_th makes its own cascode base at VCC - 0.35 V instead of using `vcas` (VCC - 0.6 V), because `vcas` left its input and output pairs near 0.2 V Vce on ±800 mV inputs. It also shifts the T/H clocks down by 0.3 V through resistors, which draws 0.5 mA from each clock line of efold_clk.
+
+The whole-converter benches start from an operating point reached by a sweep of temperature (benches/tempstart.py), because the direct operating point of efold_top is not dependable. The note on the operating point in doc/ gives the cause.
