@@ -1,6 +1,4 @@
-* errfreefold: ENOB near 1.9 GHz against the instant the comparator masters latch, as the clock skew
-* between the T/H and the comparators; the comparator and flip-flop clock tree is fed the clock
-* delta later than the T/H tree, delta = -20, -10, -5, 0, +5, +10, +20 ps
+* errfreefold: ENOB near 1.9 GHz against the skew of the comparator clock tree behind the T/H tree
 .include cells/efold_top.spice
 
 * supply and reference: host bandgap over an rppd resistor, ideal mirror into IREF
@@ -16,9 +14,9 @@ vclkp clksp 0 pulse({vdd-0.45} {vdd-0.15} 100p 42p 42p 83p 250p)
 vclkn clksn 0 pulse({vdd-0.15} {vdd-0.45} 100p 42p 42p 83p 250p)
 rclkp clksp clkp 50
 rclkn clksn clkn 50
-* the same clock delta later, for the comparator tree (delta set in the control block)
-vclkdp clkdsp 0 pulse({vdd-0.45} {vdd-0.15} 100p 42p 42p 83p 250p)
-vclkdn clkdsn 0 pulse({vdd-0.15} {vdd-0.45} 100p 42p 42p 83p 250p)
+* the same clock, delta later, for the comparator and flip-flop tree (delta from the run's parameters)
+vclkdp clkdsp 0 pulse({vdd-0.45} {vdd-0.15} {100p+delta} 42p 42p 83p 250p)
+vclkdn clkdsn 0 pulse({vdd-0.15} {vdd-0.45} {100p+delta} 42p 42p 83p 250p)
 rclkdp clkdsp clkdp 50
 rclkdn clkdsn clkdn 50
 
@@ -28,10 +26,6 @@ vsrcp srcp cm sin(0 0.1888 1906.25meg 0 0 61)
 vsrcn srcn cm sin(0 -0.1888 1906.25meg 0 0 61)
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
-
-* clock levels for the control block
-.csparam lo={vdd-0.45}
-.csparam hi={vdd-0.15}
 
 * the converter as efold_top, with the clock tree split in two
 .nodeset v(iref)=1.06 v(nb)=1.06
@@ -78,44 +72,16 @@ cd0n d0n 0 50f
 cotrp otrp 0 50f
 cotrn otrn 0 50f
 
+.csparam skew_delta={delta}
+
 .save v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
 
 .control
 set wr_singlescale
 set wr_vecnames
-alter @vclkdp[pulse] = [ $&lo $&hi 80p 42p 42p 83p 250p ]
-alter @vclkdn[pulse] = [ $&hi $&lo 80p 42p 42p 83p 250p ]
 tran 1p 34.2n 0 2p
-wrdata skew_m20.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
-destroy all
-alter @vclkdp[pulse] = [ $&lo $&hi 90p 42p 42p 83p 250p ]
-alter @vclkdn[pulse] = [ $&hi $&lo 90p 42p 42p 83p 250p ]
-tran 1p 34.2n 0 2p
-wrdata skew_m10.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
-destroy all
-alter @vclkdp[pulse] = [ $&lo $&hi 95p 42p 42p 83p 250p ]
-alter @vclkdn[pulse] = [ $&hi $&lo 95p 42p 42p 83p 250p ]
-tran 1p 34.2n 0 2p
-wrdata skew_m5.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
-destroy all
-alter @vclkdp[pulse] = [ $&lo $&hi 100p 42p 42p 83p 250p ]
-alter @vclkdn[pulse] = [ $&hi $&lo 100p 42p 42p 83p 250p ]
-tran 1p 34.2n 0 2p
-wrdata skew_p0.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
-destroy all
-alter @vclkdp[pulse] = [ $&lo $&hi 105p 42p 42p 83p 250p ]
-alter @vclkdn[pulse] = [ $&hi $&lo 105p 42p 42p 83p 250p ]
-tran 1p 34.2n 0 2p
-wrdata skew_p5.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
-destroy all
-alter @vclkdp[pulse] = [ $&lo $&hi 110p 42p 42p 83p 250p ]
-alter @vclkdn[pulse] = [ $&hi $&lo 110p 42p 42p 83p 250p ]
-tran 1p 34.2n 0 2p
-wrdata skew_p10.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
-destroy all
-alter @vclkdp[pulse] = [ $&lo $&hi 120p 42p 42p 83p 250p ]
-alter @vclkdn[pulse] = [ $&hi $&lo 120p 42p 42p 83p 250p ]
-tran 1p 34.2n 0 2p
-wrdata skew_p20.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+wrdata skew.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+let skew_ps = skew_delta * 1e12
+echo "delta_ps = $&skew_ps"
 .endc
 .end

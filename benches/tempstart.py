@@ -1,24 +1,29 @@
 #!/usr/bin/env python3
 """Run a bench from an operating point reached by a sweep of temperature.
 
-usage: tempstart.py [--nodeset] DECK
+usage: tempstart.py [--nodeset | --per-point] DECK
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, prints the deck's log
 (run.log) and exits non-zero when a simulation fails. The solution of the last sweep point
 holds the deck's own operating point, as .ic lines for a transient and as .nodeset lines
-(--nodeset) for a DC or AC deck."""
+(--nodeset) for a DC or AC deck. With --per-point each block of the deck's control is run
+on its own, from a point of a DC sweep of the source that it sets."""
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 STEP = 3
+SWEEP_STEP = 0.0025
+CPU_SECONDS = {}
 # A failed operating point silently falls back to a transient one, which leaves latches
 # undecided, so that fallback counts as a failure too.
-FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|could not be simulated|Transient op started|^Error",
+FAILED = re.compile(r"simulation\(s\) aborted|Timestep too small|could not be simulated|Transient op started|"
+                    r"solution failed|operating point failed|^Error",
                     re.M | re.I)
 
 
@@ -74,8 +79,8 @@ def sweep_deck(title, circuit, header, netlist, start, temp):
                       "set filetype=ascii", analysis, "write start.raw", ".endc", ".end"]) + "\n"
 
 
-def last_point(raw):
-    """{node: volts} at the last point of an ascii rawfile, circuit nodes only."""
+def raw_points(raw):
+    """[(sweep value, {node: volts})] of every point of an ascii rawfile, circuit nodes only."""
     lines = raw.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables")).split()[-1])
@@ -85,34 +90,85 @@ def last_point(raw):
         raise StartError("the rawfile has no header") from None
     variables = [lines[names_at + index].split()[1:3] for index in range(count)]
     numbers = [word for line in lines[values_at:] for word in line.split()]
-    points, width = [], count + 1
+    width = count + 1
     if not numbers or len(numbers) % width:
         raise StartError("the rawfile's values do not fill whole points")
-    last = numbers[-width:][1:]
-    volts = {}
-    for (name, kind), value in zip(variables, last):
-        if kind != "voltage" or "#" in name:
-            continue
-        node = name[2:-1] if name.startswith("v(") else name
-        volts[node] = float(value)
-    if not volts:
-        raise StartError("the rawfile holds no node voltage")
-    return volts
+    points = []
+    for first in range(0, len(numbers), width):
+        values = [float(word) for word in numbers[first + 1:first + width]]
+        volts = {}
+        for (name, kind), value in zip(variables, values):
+            if kind == "voltage" and "#" not in name:
+                volts[name[2:-1] if name.startswith("v(") else name] = value
+        if not volts:
+            raise StartError("the rawfile holds no node voltage")
+        points.append((values[0], volts))
+    return points
+
+
+def last_point(raw):
+    """{node: volts} at the last point of an ascii rawfile."""
+    return raw_points(raw)[-1][1]
+
+
+def nodes(kind, volts):
+    return "".join(f".{kind} v({node})={value:.10g}\n" for node, value in sorted(volts.items()))
+
+
+def per_point(title, circuit, control, header, netlist, folder, start):
+    """Run each block of the deck's control, split at 'destroy all', as its own deck. A block
+    starts by setting a source ('alter NAME dc = VALUE'), and its operating point is held by
+    .nodeset lines from a DC sweep of that source, run both ways from the start point."""
+    blocks = [block.strip() for block in "\n".join(control[0]).split("destroy all") if block.strip()]
+    settings = [re.search(r"^\s*alter\s+(\w+)\s+dc\s*=\s*(\S+)", block, re.I | re.M) for block in blocks]
+    if not blocks or not all(settings) or len({found[1].lower() for found in settings}) != 1:
+        sys.exit("tempstart: every block must start with 'alter SOURCE dc = VALUE' on one source")
+    source = settings[0][1]
+    values = [float(found[2]) for found in settings]
+    reach = max(abs(value) for value in values) + SWEEP_STEP
+    points = []
+    for name, end in (("sweep_up", reach), ("sweep_down", -reach)):
+        step = SWEEP_STEP if end > 0 else -SWEEP_STEP
+        deck = "\n".join([title, f".include {header}", f".include {netlist}", *circuit, nodes("nodeset", start).rstrip(),
+                          ".control", "set filetype=ascii", f"dc {source} 0 {end:.6g} {step:.6g}", f"write {name}.raw",
+                          ".endc", ".end"]) + "\n"
+        code, text = ngspice(deck, folder, f"{name}.log")
+        if code != 0 or FAILED.search(text) or not (folder / f"{name}.raw").is_file():
+            sys.exit(f"tempstart: the sweep of {source} failed; see {folder}/{name}.log")
+        try:
+            points += raw_points((folder / f"{name}.raw").read_text())
+        except StartError as error:
+            sys.exit(f"tempstart: {name}.raw: {error}")
+    logs = []
+    for index, (block, value) in enumerate(zip(blocks, values)):
+        volts = min(points, key=lambda point: abs(point[0] - value))[1]
+        deck = "\n".join([title, f".include {header}", f".include {netlist}", *circuit, nodes("nodeset", volts).rstrip(),
+                          ".control", block, ".endc", ".end"]) + "\n"
+        code, text = ngspice(deck, folder, f"point_{index}.log")
+        logs.append(text)
+        if code != 0 or FAILED.search(text):
+            print("".join(logs))
+            sys.exit(f"tempstart: block {index} ({source} = {value:g}) failed; see {folder}/point_{index}.log")
+    (folder / "run.log").write_text("".join(logs))
+    print("".join(logs))
 
 
 def ngspice(deck, folder, log):
     (folder / log).with_suffix(".sp").write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", str((folder / log).with_suffix(".sp"))], cwd=folder,
                           capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     (folder / log).write_text(text)
+    CPU_SECONDS[log] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return done.returncode, text
 
 
 def main(argv):
     hold = "ic"
-    if len(argv) == 3 and argv[1] == "--nodeset":
-        hold, argv = "nodeset", argv[1:]
+    if len(argv) == 3 and argv[1] in ("--nodeset", "--per-point"):
+        hold, argv = argv[1][2:], argv[1:]
     if len(argv) != 2:
         sys.exit(__doc__.strip())
     try:
@@ -141,13 +197,18 @@ def main(argv):
                 print(f"tempstart: start at {start} C gave no point: {error}", file=sys.stderr)
     if volts is None:
         sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C; see {folder}/start_*.log")
-    (folder / "start.ic").write_text("".join(f".{hold} v({node})={value:.10g}\n" for node, value in sorted(volts.items())))
+    if hold == "per-point":
+        per_point(title, circuit, control, header, netlist, folder, volts)
+        return
+    (folder / "start.ic").write_text(nodes(hold, volts))
 
     # the deck itself, held at that point for its own operating point
     body = deck_text.splitlines()
     deck = [body[0], f".include {header}", f".include {netlist}", ".include start.ic", *body[1:]]
     code, text = ngspice("\n".join(deck) + "\n", folder, "run.log")
     print(text)
+    print(f"start_cpu_s = {sum(CPU_SECONDS.values()) - CPU_SECONDS['run.log']:.1f}")
+    print(f"run_cpu_s = {CPU_SECONDS['run.log']:.1f}")
     if code != 0 or FAILED.search(text):
         sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
 

@@ -40,3 +40,15 @@ def test_localise_drops_netlist_cells_only(tmp_path):
     assert ".include cells/efold_bias.spice" not in text
     assert f".include {tmp_path / 'cells/efold_top.spice'}" in text
     assert f".include {tmp_path / 'build/p.inc'}" in text
+
+
+def test_every_point_of_sweep():
+    points = tempstart.raw_points((CASES / "tempstart_sweep.raw").read_text())
+    assert [value for value, _ in points] == [27.0, 30.0]
+    assert points[0][1] == {"a": 1.5, "x1.b": 2.25}
+
+
+def test_failed_operating_point_is_caught():
+    assert tempstart.FAILED.search("Note: Starting dynamic gmin stepping\nDC solution failed -\n")
+    assert tempstart.FAILED.search("AC operating point failed -")
+    assert not tempstart.FAILED.search("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")

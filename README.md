@@ -1,0 +1,44 @@
+# errfreefold
+
+errfreefold is a 4-bit, 4 GS/s folding and interpolating ADC hard macro for IHP SG13G2, built on npn13G2 bipolar transistors and one 3.3 V supply. It digitizes the return pulses of a pulsed LiDAR receiver. It carries the bipolar converter of "A 4 GS/s 4 bit ADC with 3.8 GHz analog bandwidth in GaAs HBT technology" over to SG13G2: a switched-emitter-follower track-and-hold, two folders with a 2x resistive interpolation ring, four fine comparators and a coarse quantizer whose gate e = (not a + c) d keeps the MSB aligned with the fine code. Two more coarse comparators clamp inputs beyond full scale to code 0 or 15 and set OTR.
+
+Every block is a hand-written SPICE subcircuit in cells/, built only from the kit's npn13G2, sg13_hv_nmos, rppd and cap_cmim. The core is not laid out yet, so every figure below is from the schematic.
+
+```
+ VINP/VINN --> efold_th --+--> efold_fold --> efold_interp --> 4 x efold_preamp --> 4 x comparator --+
+ (50 ohm/side) buffer,    |    ladders,       8-tap ring       fine                (efold_latch x2) |
+               SEF, CH,   |    folders A, B                                                         +--> efold_enc --> D[3:0], OTR
+               buffer     |                                                                         |    XOR, MSB and clamp
+                          +--> efold_coarse: offset ladders, 4 preamps, 4 comparators --------------+    gates, output flip-flops
+ CLKP/CLKN --> efold_clk --> T/H switch, comparator latches, output flip-flops
+ IREF -------> efold_bias --> every nMOS tail, cascode level and sink
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`. The Python packages are in requirements.txt.
+
+```
+python3 -m pip install -r requirements.txt && make converter
+make test
+```
+
+`make converter` runs the whole converter at typical on a 531.25 MHz sine, prints its codes and ENOB and writes the plot to doc/sine_tt.png. `make test` runs the unit tests of the measurement scripts. CI (.ci/run) runs `make test` and then `signoff run` on each configuration in signoff/.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this workplace. It runs every bench of signoff/errfreefold.toml at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints and which also names the parts not built yet.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a block, efold_top is the whole converter |
+| benches/ | ngspice decks and the Python scripts that measure their records |
+| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| tests/ | unit tests of the measurement scripts, with their inputs in tests/cases/ |
+| doc/ | block contract, design review table and notes on design failures |
