@@ -23,9 +23,9 @@ converter: all
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) benches/plot_sine.py build/signoff/errfreefold.sim.sine/spec/sine/tt doc/sine_tt.png
 
-# ENOB near 1.9 GHz against the comparator clock skew, 5 runs of 34 ns
+# ENOB near 1.9 GHz against the comparator clock skew, 6 runs of 34 ns
 skew: all
-	signoff sim $(CONFIG) skew --corner tt --at delta=-10p,0,10p,20p,30p
+	signoff sim $(CONFIG) skew --corner tt --at delta=-10p,0,10p,20p,30p,40p
 
 clean:
 	rm -rf build

@@ -18,7 +18,8 @@ from pathlib import Path
 
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 STEP = 3
-SWEEP_STEP = 0.0025
+CRUTCH = 1e8
+SWEEP_STEP = 0.005
 CPU_SECONDS = {}
 # A failed operating point silently falls back to a transient one, which leaves latches
 # undecided, so that fallback counts as a failure too.
@@ -66,17 +67,29 @@ def split_deck(text):
     return lines[0], circuit, control
 
 
-def sweep_deck(title, circuit, header, netlist, start, temp):
-    """Operating point at start, then a temperature sweep to the corner, written whole to start.raw."""
-    kept = [line for line in circuit
+def bare(circuit):
+    return [line for line in circuit
             if not re.match(r"\s*\.(save|meas|ic)\b", line, re.I) and "build/probes" not in line]
+
+
+def sweep_deck(title, circuit, header, netlist, start, temp):
+    """Operating point at start, then a temperature sweep to the corner, written whole to start.raw.
+
+    The sweep runs with a shunt of 10 nS on every node, which helps it converge but starves the
+    bias line, so its result only seeds settle_deck."""
     if abs(temp - start) < 1e-9:
         analysis = f"op"
     else:
         step = STEP if temp > start else -STEP
         analysis = f"dc temp {start} {temp} {step}"
-    return "\n".join([title, f".include {header}", f".include {netlist}", *kept, ".control",
-                      "set filetype=ascii", analysis, "write start.raw", ".endc", ".end"]) + "\n"
+    return "\n".join([title, f".include {header}", f".include {netlist}", *bare(circuit), f".option rshunt={CRUTCH}",
+                      ".control", "set filetype=ascii", analysis, "write start.raw", ".endc", ".end"]) + "\n"
+
+
+def settle_deck(title, circuit, header, netlist, volts):
+    """The corner's operating point with the run's own options, from the sweep's last point."""
+    return "\n".join([title, f".include {header}", f".include {netlist}", *bare(circuit), nodes("nodeset", volts).rstrip(),
+                      ".control", "set filetype=ascii", "op", "write settle.raw", ".endc", ".end"]) + "\n"
 
 
 def raw_points(raw):
@@ -189,12 +202,23 @@ def main(argv):
         raw = folder / "start.raw"
         raw.unlink(missing_ok=True)
         code, text = ngspice(sweep_deck(title, circuit, header, netlist, start, temp), folder, f"start_{start}.log")
-        if code == 0 and raw.is_file() and not FAILED.search(text):
-            try:
-                volts = last_point(raw.read_text())
-                break
-            except StartError as error:
-                print(f"tempstart: start at {start} C gave no point: {error}", file=sys.stderr)
+        if code != 0 or not raw.is_file() or FAILED.search(text):
+            continue
+        try:
+            seed = last_point(raw.read_text())
+        except StartError as error:
+            print(f"tempstart: start at {start} C gave no point: {error}", file=sys.stderr)
+            continue
+        settled = folder / "settle.raw"
+        settled.unlink(missing_ok=True)
+        code, text = ngspice(settle_deck(title, circuit, header, netlist, seed), folder, f"settle_{start}.log")
+        if code != 0 or not settled.is_file() or FAILED.search(text):
+            continue
+        try:
+            volts = last_point(settled.read_text())
+            break
+        except StartError as error:
+            print(f"tempstart: settling from {start} C gave no point: {error}", file=sys.stderr)
     if volts is None:
         sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C; see {folder}/start_*.log")
     if hold == "per-point":

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The psrr bench read 20.9 dB at typical without mismatch, against the specification's 34 dB. The worst thresholds are the outer ones (T0 at -350 mV and T2 at +350 mV, 20.9 dB; T1 at +-300 mV, 22.6 dB), while T3 at 0 mV shows no coupling at all. The error therefore scales with the distance of the threshold from the center, like a gain that moves with VCC.
+The psrr bench read 20.9 dB at typical without mismatch, against the specification's 34 dB. These first figures were taken while the bias line still sagged (see the note on the bias line); the analysis below is from that state. The worst thresholds are the outer ones (T0 at -350 mV and T2 at +350 mV, 20.9 dB; T1 at +-300 mV, 22.6 dB), while T3 at 0 mV shows no coupling at all. The error therefore scales with the distance of the threshold from the center, like a gain that moves with VCC.
 
 ## What was measured
 
@@ -19,4 +19,4 @@ Most of the coupling is capacitive, not the output conductance of the sinks. Eve
 
 ## Status
 
-Not fixed. The T/H output alone still couples 24 mV/V input-referred at 100 MHz, which is 32 dB, so both the T/H and the folders need work. This row stays on the pending list with its figure.
+Not fixed. The T/H output alone still couples 24 mV/V input-referred at 100 MHz, which is 32 dB, so both the T/H and the folders need work. With the bias line corrected, the 20 seeds read 15.8 to 19.9 dB. This row stays on the pending list with its figure.
