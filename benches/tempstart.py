@@ -18,7 +18,8 @@ from pathlib import Path
 
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 STEP = 3
-CRUTCH = 1e8
+SHUNTS = (1e8, 1e9)
+BIAS_LINE = re.compile(r"(^|\.)(nb|iref)$|(^|\.)xbias\.xcf\.")
 SWEEP_STEP = 0.005
 CPU_SECONDS = {}
 # A failed operating point silently falls back to a transient one, which leaves latches
@@ -73,21 +74,25 @@ def bare(circuit):
 
 
 def sweep_deck(title, circuit, header, netlist, start, temp):
-    """Operating point at start, then a temperature sweep to the corner, written whole to start.raw.
-
-    The sweep runs with a shunt of 10 nS on every node, which helps it converge but starves the
-    bias line, so its result only seeds settle_deck."""
+    """Operating point at start, then a temperature sweep to the corner, written whole to start.raw."""
     if abs(temp - start) < 1e-9:
         analysis = f"op"
     else:
         step = STEP if temp > start else -STEP
         analysis = f"dc temp {start} {temp} {step}"
-    return "\n".join([title, f".include {header}", f".include {netlist}", *bare(circuit), f".option rshunt={CRUTCH}",
+    return "\n".join([title, f".include {header}", f".include {netlist}", *bare(circuit),
                       ".control", "set filetype=ascii", analysis, "write start.raw", ".endc", ".end"]) + "\n"
 
 
+def with_shunt(header_text, rshunt):
+    """The header with its rshunt option set to rshunt."""
+    if re.search(r"\brshunt=\S+", header_text):
+        return re.sub(r"\brshunt=\S+", f"rshunt={rshunt:g}", header_text)
+    return header_text.rstrip("\n") + f"\n.option rshunt={rshunt:g}\n"
+
+
 def settle_deck(title, circuit, header, netlist, volts):
-    """The corner's operating point with the run's own options, from the sweep's last point."""
+    """An operating point from the nodesets of a nearby one."""
     return "\n".join([title, f".include {header}", f".include {netlist}", *bare(circuit), nodes("nodeset", volts).rstrip(),
                       ".control", "set filetype=ascii", "op", "write settle.raw", ".endc", ".end"]) + "\n"
 
@@ -197,28 +202,43 @@ def main(argv):
     title, circuit, control = split_deck(deck_text)
 
     # operating point by temperature continuation
+    # The sweep runs with a 10 nS shunt on every node, which helps it converge but starves the
+    # bias line through its filter resistor, so the shunt is then lowered in steps to the run's own.
+    header_text = Path(header).read_text()
+    shunts = [(f"{folder}/header_shunt_{index}.spice", value) for index, value in enumerate(SHUNTS)]
+    for path, value in shunts:
+        Path(path).write_text(with_shunt(header_text, value))
     volts = None
     for start in STARTS:
         raw = folder / "start.raw"
         raw.unlink(missing_ok=True)
-        code, text = ngspice(sweep_deck(title, circuit, header, netlist, start, temp), folder, f"start_{start}.log")
+        code, text = ngspice(sweep_deck(title, circuit, shunts[0][0], netlist, start, temp), folder, f"start_{start}.log")
         if code != 0 or not raw.is_file() or FAILED.search(text):
             continue
         try:
-            seed = last_point(raw.read_text())
+            swept = last_point(raw.read_text())
         except StartError as error:
-            print(f"tempstart: start at {start} C gave no point: {error}", file=sys.stderr)
-            continue
-        settled = folder / "settle.raw"
-        settled.unlink(missing_ok=True)
-        code, text = ngspice(settle_deck(title, circuit, header, netlist, seed), folder, f"settle_{start}.log")
-        if code != 0 or not settled.is_file() or FAILED.search(text):
+            print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
             continue
         try:
-            volts = last_point(settled.read_text())
+            point = swept
+            for step, path in enumerate([path for path, _ in shunts[1:]] + [header]):
+                settled = folder / "settle.raw"
+                settled.unlink(missing_ok=True)
+                code, text = ngspice(settle_deck(title, circuit, path, netlist, point), folder, f"settle_{start}_{step}.log")
+                if code != 0 or not settled.is_file() or FAILED.search(text):
+                    raise StartError(f"settling step {step} failed")
+                point = last_point(settled.read_text())
+            volts, how = point, 1
             break
         except StartError as error:
-            print(f"tempstart: settling from {start} C gave no point: {error}", file=sys.stderr)
+            print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
+        if hold == "ic":
+            # A transient can start from the sweep itself: its own operating point then solves
+            # the bias line, left free, with the other nodes held at the sweep's values, which
+            # settle in the first nanosecond of the run.
+            volts, how = {node: value for node, value in swept.items() if not BIAS_LINE.search(node)}, 0
+            break
     if volts is None:
         sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C; see {folder}/start_*.log")
     if hold == "per-point":
@@ -231,6 +251,7 @@ def main(argv):
     deck = [body[0], f".include {header}", f".include {netlist}", ".include start.ic", *body[1:]]
     code, text = ngspice("\n".join(deck) + "\n", folder, "run.log")
     print(text)
+    print(f"start_settled = {how}")
     print(f"start_cpu_s = {sum(CPU_SECONDS.values()) - CPU_SECONDS['run.log']:.1f}")
     print(f"run_cpu_s = {CPU_SECONDS['run.log']:.1f}")
     if code != 0 or FAILED.search(text):

@@ -61,7 +61,7 @@ The architecture plan was reviewed before any circuit was drawn, by reviewers wh
      - D and OTR change just after the falling edge of CLKP. If the clock-to-output delay reached about 125 ps at the slow corner, they would change at the rising edge where the host captures them, and 0111 to 1000 could read as 1111.
      - wrong codes at the host
      - The ramp bench reads the pins at the rising edge of CLKP and prints the least time from a pin change to that edge and from that edge to the next change, so the valid window is measured at every corner. The datasheet will state it.
-     - ramp.pin_setup_ps and ramp.pin_hold_ps
+     - ramp.pin_setup_ps and ramp.pin_hold_ps, held by the project's rows pin_setup and pin_hold to at least 50 ps at every corner
    * - S3
      - The ladders run at 18.75 Ohm a step. Nine Ohm of wire between two taps moves the outer thresholds by 24 mV at the input, 0.34 LSB of INL after the endpoint line, and a capacitance-only extraction would not show it.
      - breaks the INL row after layout

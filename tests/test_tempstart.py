@@ -52,3 +52,14 @@ def test_failed_operating_point_is_caught():
     assert tempstart.FAILED.search("Note: Starting dynamic gmin stepping\nDC solution failed -\n")
     assert tempstart.FAILED.search("AC operating point failed -")
     assert not tempstart.FAILED.search("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
+
+
+def test_shunt_is_replaced_or_added():
+    header = ".lib a\n.option seed=1 klu rshunt=1e10\n.temp 85\n"
+    assert ".option seed=1 klu rshunt=1e+08\n" in tempstart.with_shunt(header, 1e8)
+    assert tempstart.with_shunt(".temp 27\n", 1e9).endswith(".option rshunt=1e+09\n")
+
+
+def test_bias_line_is_left_free():
+    names = ["nb", "xadc.nb", "iref", "xadc.nbx", "xadc.xbias.xcf.1", "vcc"]
+    assert [name for name in names if tempstart.BIAS_LINE.search(name)] == ["nb", "xadc.nb", "iref", "xadc.xbias.xcf.1"]

@@ -10,4 +10,8 @@ The self-heating network of each of the roughly 600 npn13G2 starts from zero cur
 
 ## Fix
 
-A DC sweep of temperature that starts where the operating point converges always reaches the corner, because each step starts from the previous solution. The whole-converter benches therefore run through benches/tempstart.py. It finds the operating point at the first of a list of start temperatures that converges, sweeps the temperature to the corner in 3 degree steps, writes the node voltages of the last point as `.ic` lines and then runs the bench itself without `uic`. The `.ic` lines only hold the nodes while the transient computes its own operating point, and they are the corner's own solution, so the transient starts in its steady state. The power bench gave 213.9 mW at typical either way (direct start and temperature start), and at fast and 85 C the supply current read 73.5 mA at t = 0 and 73.9 mA at 1 ns.
+A DC sweep of temperature that starts where the operating point converges reaches the corner, because each step starts from the previous solution. The benches of the whole converter therefore run through benches/tempstart.py. It finds the operating point at the first of a list of start temperatures that converges and sweeps the temperature to the corner in 3 degree steps, with a 10 nS shunt on every node that helps the sweep converge. That shunt starves the bias line (see the note on the bias line), so the sweep's last point is then settled in two operating points with the shunt lowered to 1 nS and then to the run's own 0.1 nS, each started from the last. Where that settling fails, which happens for the whole converter at some corners, a transient bench starts from the sweep itself: its `.ic` lines hold every node but the bias line at the sweep's values, its own operating point solves the bias line, and the held nodes settle in the first nanosecond after they are released, which every bench leaves out. The benches print start_settled (1 for a settled start, 0 for the other). At typical the power bench read 238.0 mW from a settled start and 235.5 mW from the sweep, so the second start leaves about 1 % in the power figure.
+
+## DC and AC benches
+
+The dnl and psrr benches, which hold the front end with static clocks, failed their operating point at every start temperature while their clock sources drove the clock nets directly. Each static clock now goes through 50 ohm, as the clock sources of the other benches do, and the operating point then converges. The dnl bench takes its start as `.nodeset` lines. The psrr bench needs an operating point at each of its 19 thresholds, and with the nodesets of 0 V two of twenty seeds still failed one of them. It now sweeps the input at DC from 0 V to both ends of the range and starts each threshold from the nearest point of that sweep (tempstart.py --per-point), and all twenty seeds run.

@@ -10,4 +10,4 @@ The simulation options carried `rshunt=1e8`, added while the whole-converter ope
 
 ## Fix
 
-The option is now `rshunt=1e12`. It still gives every node a matrix entry, which the KLU solver needs for the `.ic` lines of the temperature start, and it draws about 0.3 nA from `nb`. `nb` now equals the IREF pin voltage, the converter draws 72.1 mA (238 mW) at typical, and the DC dnl bench reads an LSB of 50.8 mV at typical and 48.2 mV at the slow corner. The fine_dc bench still puts the 17 folder crossings within 0.04 LSB of ideal at typical, so the ladder length was kept.
+The option is now `rshunt=1e10`. It still gives every node a matrix entry, which the KLU solver needs for the `.ic` lines of the temperature start, and it lowers `nb` by 0.2 mV. A shunt of 1e12 was tried first, but the operating point of the whole converter then failed at 85 C. With `nb` at the IREF pin voltage, the converter draws 72.1 mA (238 mW) at typical, and the DC dnl bench reads an LSB of 50.8 mV at typical and 48.2 mV at the slow corner. The fine_dc bench still puts the 17 folder crossings within 0.04 LSB of ideal at typical, so the ladder length was kept.
