@@ -16,7 +16,33 @@ Every block is a hand-written SPICE subcircuit in cells/, built only from the ki
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic: the CI run of 2026-12-20 on commit ede686a (`.ci/run` in a clean clone, `signoff run signoff/errfreefold.toml`, SIGNOFF OPEN). The core is not laid out, so the rows that the specification sets on the extracted core (DNL, INL, bandwidth) are judged on the schematic for now.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| ramp, missing codes | 0 | 0 | tt, slow, fast at -20 and 85 C | met |
+| ramp, reversals | 0 | 0 | same | met |
+| ramp, code error | at most 1 LSB | 1 LSB | same | met |
+| HBT Vce | at most 1.5 V | 1.473 V | fast, -20 C | met |
+| DNL | at most 0.3 LSB | 0.215 LSB | tt, 20 seeds | met |
+| INL | at most 0.3 LSB | 0.286 LSB | tt, 20 seeds | met |
+| track bandwidth | at least 3 GHz | 10.6 GHz | slow, 85 C | met |
+| supply rejection at 100 MHz | at least 34 dB | 15.8 dB | tt, 20 seeds | pending |
+| hold droop | at most 0.25 LSB | 0.013 LSB | slow, 85 C | met |
+| power | at most 280 mW | 237.7 mW (72 mA) | tt | met |
+| ENOB, 531.25 MHz sine | at least 3.5 bits | 3.975 bits | tt | met |
+| logic errors, every comparator pattern | 0 | 0 | tt, slow, fast | met |
+| logic setup slack | at least 0 ps | 173 ps | all corners | met |
+| pin valid before the CLKP edge (project row) | at least 50 ps | 76.8 ps | slow, 85 C | met |
+| pin valid after the CLKP edge (project row) | at least 50 ps | 158.7 ps | fast, -20 C | met |
+| 5 GS/s ramp (stretch) | 0 missing, 0 reversals, 1 LSB | 0, 0, 1 LSB | tt | met |
+| ENOB with supply aggressor, model agreement | | | | not built |
+
+The sine bench also prints 3.906 bits at 1906.25 MHz at typical. The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of that run.
+
+![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
+
+The whole converter takes about 16 s of CPU per simulated nanosecond at typical (the power bench, 79 s for 5 ns). CI ran for 34 minutes on eight cores, most of it in the 68 ns sine bench, which starts late in the run.
 
 ## Set-up
 
