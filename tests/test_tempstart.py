@@ -6,18 +6,41 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import tempstart  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+SWEEP = """Title: * two-point temperature sweep, written for the test of tempstart.py
+Date: Sun Dec 20 00:53:03  2026
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+	0	temp-sweep	temp-sweep
+	1	v(a)	voltage
+	2	v(x1.b)	voltage
+	3	v(x1.q1#base)	voltage
+	4	i(vcc)	current
+Values:
+ 0	27
+	1.5
+	2.25
+	0.7
+	-0.01
+ 1	30
+	1.4
+	2.5
+	0.72
+	-0.011
+"""
 
 
 def test_last_point_of_sweep():
     # the last point, not the first; internal (#) nodes and currents left out
-    volts = tempstart.last_point((CASES / "tempstart_sweep.raw").read_text())
+    volts = tempstart.last_point(SWEEP)
     assert volts == {"a": 1.4, "x1.b": 2.5}
 
 
 def test_truncated_rawfile_fails():
     with pytest.raises(tempstart.StartError):
-        tempstart.last_point((CASES / "tempstart_truncated.raw").read_text())
+        tempstart.last_point("\n".join(SWEEP.splitlines()[:-2]))
 
 
 def test_rawfile_without_header_fails():
@@ -43,7 +66,7 @@ def test_localise_drops_netlist_cells_only(tmp_path):
 
 
 def test_every_point_of_sweep():
-    points = tempstart.raw_points((CASES / "tempstart_sweep.raw").read_text())
+    points = tempstart.raw_points(SWEEP)
     assert [value for value, _ in points] == [27.0, 30.0]
     assert points[0][1] == {"a": 1.5, "x1.b": 2.25}
 

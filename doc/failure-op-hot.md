@@ -10,7 +10,7 @@ The self-heating network of each of the roughly 600 npn13G2 starts from zero cur
 
 ## Fix
 
-A DC sweep of temperature that starts where the operating point converges reaches the corner, because each step starts from the previous solution. The benches of the whole converter therefore run through benches/tempstart.py. It finds the operating point at the first of a list of start temperatures that converges and sweeps the temperature to the corner in 3 degree steps, with a 10 nS shunt on every node that helps the sweep converge. That shunt starves the bias line (see the note on the bias line), so the sweep's last point is then settled in two operating points with the shunt lowered to 1 nS and then to the run's own 0.1 nS, each started from the last. Where that settling fails, which happens for the whole converter at some corners, a transient bench starts from the sweep itself: its `.ic` lines hold every node but the bias line at the sweep's values, its own operating point solves the bias line, and the held nodes settle in the first nanosecond after they are released, which every bench leaves out. The benches print start_settled (1 for a settled start, 0 for the other). At typical the power bench read 238.0 mW from a settled start and 235.5 mW from the sweep, so the second start leaves about 1 % in the power figure.
+A DC sweep of temperature that starts where the operating point converges reaches the corner, because each step starts from the previous solution. The benches of the whole converter therefore run through benches/tempstart.py. It finds the operating point at the first of a list of start temperatures that converges and sweeps the temperature to the corner in 3 degree steps, with a 10 nS shunt on every node that helps the sweep converge. That shunt starves the bias line (see the note on the bias line), so the sweep's last point is then settled in two operating points with the shunt lowered to 1 nS and then to the run's own 0.1 nS, each started from the last. Where that settling fails, which happens for the whole converter at some corners, a transient bench starts from the sweep itself: its `.ic` lines hold every node but the bias line at the sweep's values, its own operating point solves the bias line, and the held nodes settle in the first nanosecond after they are released, which every bench leaves out. The benches print start_settled (1 for a settled start, 0 for the other). At typical the power bench read 238.0 mW from a settled start and 235.5 mW from the sweep (schematic, signoff sim runs of 2026-12-20), so the second start leaves about 1 % in the power figure.
 
 ## DC and AC benches
 

@@ -2,11 +2,11 @@
 
 ## What was seen
 
-The psrr bench read 20.9 dB at typical without mismatch, against the specification's 34 dB. These first figures were taken while the bias line still sagged (see the note on the bias line); the analysis below is from that state. The worst thresholds are the outer ones (T0 at -350 mV and T2 at +350 mV, 20.9 dB; T1 at +-300 mV, 22.6 dB), while T3 at 0 mV shows no coupling at all. The error therefore scales with the distance of the threshold from the center, like a gain that moves with VCC.
+The psrr bench read 20.9 dB at typical without mismatch (schematic, signoff sim of 2026-12-20), against the specification's 34 dB. These first figures were taken while the bias line still sagged (see the note on the bias line); the analysis below is from that state. The worst thresholds are the outer ones (T0 at -350 mV and T2 at +350 mV, 20.9 dB; T1 at +-300 mV, 22.6 dB), while T3 at 0 mV shows no coupling at all. The error therefore scales with the distance of the threshold from the center, like a gain that moves with VCC.
 
 ## What was measured
 
-At -350 mV (T0) the bench's own operating point was probed at 100 MHz and at DC. Input-referred, per volt on VCC:
+At -350 mV (T0) the bench's own operating point was probed at 100 MHz and at DC, in ngspice runs of the schematic made by hand from that run's deck. Input-referred, per volt on VCC:
 
 | Node | at 100 MHz | at DC |
 |---|---|---|
