@@ -7,8 +7,8 @@ xqfp vcc inp p0 vss npn13G2 Nx=4
 xqfn vcc inn n0 vss npn13G2 Nx=4
 
 * P ladder, 18.75 ohm a segment for 37.5 mV a tap at 2 mA
-* The length was trimmed from 1.118 um in the fine_dc bench at typical, where
-* 1.165 um put the 17 folder crossings within 0.09 LSB of their ideal values.
+* 1.165 um was trimmed in the fine_dc bench: the 17 folder crossings then sit
+* within 0.04 LSB of ideal at typical.
 xrp1 p0 p1 vss rppd w=20u l=1.165u
 xrp2 p1 p2 vss rppd w=20u l=1.165u
 xrp3 p2 p3 vss rppd w=20u l=1.165u

@@ -40,7 +40,7 @@ The architecture plan was reviewed before any circuit was drawn, by reviewers wh
    * - R6
      - About 5,000 unknowns with self-heating were expected to need 12 s of CPU per simulated nanosecond, four times the CI budget.
      - breaks the 30-minute CI aim
-     - DNL and INL come from DC transition levels. Every run uses the KLU solver. The whole converter takes about 16 s of CPU per simulated nanosecond at typical (power bench, 79 s for 5 ns). CI runs the benches eight at a time, and its run of 2026-12-20 took 34 minutes, over the 30-minute aim, with the 68 ns sine bench last to finish.
+     - DNL and INL come from DC transition levels. Every run uses the KLU solver. The whole converter takes about 16 s of CPU per simulated nanosecond at typical (schematic, signoff sim of the power bench on 2026-12-20: 79 s for 5 ns). CI runs the benches eight at a time, and its run of 2026-12-20 took 34 minutes, over the 30-minute aim, with the 68 ns sine bench last to finish.
      - CI wall time, dnl bench
    * - R7
      - Power was under-counted by about 13 mA (clock followers, clamp gates, slave followers).

@@ -42,7 +42,7 @@ The sine bench also prints 3.906 bits at 1906.25 MHz at typical. The latency is 
 
 ![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
 
-The whole converter takes about 16 s of CPU per simulated nanosecond at typical (the power bench, 79 s for 5 ns). CI ran for 34 minutes on eight cores, most of it in the 68 ns sine bench, which starts late in the run.
+The whole converter takes about 16 s of CPU per simulated nanosecond at typical (schematic, signoff sim of the power bench on 2026-12-20: 79 s for 5 ns). CI ran for 34 minutes on eight cores, most of it in the 68 ns sine bench, which starts late in the run.
 
 ## Set-up
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the first whole run of the configuration, the ramp at the slow corner (ss, 3.0 V) and -20 C read a largest code error of 2 LSB, against the specification's 1 LSB. Every code was present and the codes never stepped down. The errors sat on both sides of the center and grew toward full scale, so the converter read as if its thresholds were pulled in: the 0 to 1 transition came near -291 mV instead of -350 mV and the 14 to 15 transition near +305 mV instead of +350 mV.
+In the first whole run of the configuration (signoff run of 2026-12-20, schematic), the ramp at the slow corner (ss, 3.0 V) and -20 C read a largest code error of 2 LSB, against the specification's 1 LSB. Every code was present and the codes never stepped down. The errors sat on both sides of the center and grew toward full scale, so the converter read as if its thresholds were pulled in: the 0 to 1 transition came near -291 mV instead of -350 mV and the 14 to 15 transition near +305 mV instead of +350 mV.
 
 ## What was measured
 
