@@ -28,30 +28,20 @@ esrcn srcn cm srcp cm -1
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
-* front end
-xth vinp vinn thp thn shp shn nb vcas vcc 0 efold_th
-xfold shp shn ap an bp bn nb vcasf vcc 0 efold_fold
-xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
-xpre0 f0p f0n p0p p0n nb vcc 0 efold_preamp
-xpre1 f1p f1n p1p p1n nb vcc 0 efold_preamp
-xpre2 f2p f2n p2p p2n nb vcc 0 efold_preamp
-xpre3 f3p f3n p3p p3n nb vcc 0 efold_preamp
-xcoarse shp shn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc 0 efold_coarse
-
-* fine comparators; the slaves load the masters as in the converter
-xm0 p0p p0n cmp cmn m0p m0n nb vcc 0 efold_latch
-xs0 m0p m0n cmn cmp t0p t0n nb vcc 0 efold_latch
-xm1 p1p p1n cmp cmn m1p m1n nb vcc 0 efold_latch
-xs1 m1p m1n cmn cmp t1p t1n nb vcc 0 efold_latch
-xm2 p2p p2n cmp cmn m2p m2n nb vcc 0 efold_latch
-xs2 m2p m2n cmn cmp t2p t2n nb vcc 0 efold_latch
-xm3 p3p p3n cmp cmn m3p m3n nb vcc 0 efold_latch
-xs3 m3p m3n cmn cmp t3p t3n nb vcc 0 efold_latch
+* front end with its wire loads
+.include cells/efold_front.spice
+xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
++ cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
 
 .control
 set wr_singlescale
 set wr_vecnames
 dc vsrcp -0.24 0.24 0.001
-wrdata dnl.txt v(srcp) v(srcn) v(m0p) v(m0n) v(m1p) v(m1n) v(m2p) v(m2n) v(m3p) v(m3n)
+let m0 = v(xfront.m0p) - v(xfront.m0n)
+let m1 = v(xfront.m1p) - v(xfront.m1n)
+let m2 = v(xfront.m2p) - v(xfront.m2n)
+let m3 = v(xfront.m3p) - v(xfront.m3n)
+let th = v(xfront.shp) - v(xfront.shn)
+wrdata dnl.txt v(srcp) v(srcn) m0 m1 m2 m3 th
 .endc
 .end

@@ -16,6 +16,11 @@ vthp clkhigh thpsrc pulse(0.3 0 100p 25p 25p 100p 250p)
 vthn clkhigh thnsrc pulse(0 0.3 100p 25p 25p 100p 250p)
 rthp thpsrc thp 50
 rthn thnsrc thn 50
+* comparator masters transparent in hold, as from efold_clk
+vcmp clkhigh cmpsrc pulse(0.3 0 100p 25p 25p 100p 250p)
+vcmn clkhigh cmnsrc pulse(0 0.3 100p 25p 25p 100p 250p)
+rcmp cmpsrc cmp 50
+rcmn cmnsrc cmn 50
 
 * DC input, common mode VCC - 1.3 V, 50 ohm per side
 vcm cm 0 {vdd-1.3}
@@ -24,17 +29,12 @@ vdn cm sn 0
 rsp sp vinp 50
 rsn sn vinn 50
 
-xdut vinp vinn thp thn outp outn nb vcas vcc 0 efold_th
-
-* load: the folders with their ring, and 20 fF a side standing in for the
-* coarse offset generator inputs
-xfold outp outn ap an bp bn nb vcasf vcc 0 efold_fold
-xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
-xccoarsep outp 0 cap_cmim w=3.6u l=3.6u
-xccoarsen outn 0 cap_cmim w=3.6u l=3.6u
+.include cells/efold_front.spice
+xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
++ cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
 
 .control
-save outp outn
+save v(xfront.shp) v(xfront.shn)
 * Window: the sixth hold phase, from 35 ps after the sampling edge
 * (1397.5 ps) to the start of the track edge (1475 ps).
 set worst = 0
@@ -42,7 +42,7 @@ foreach half -0.2 0 0.2
   alter vdp dc=$half
   alter vdn dc=$half
   tran 0.5p 1.5n 0 0.5p
-  let held = v(outp) - v(outn)
+  let held = v(xfront.shp) - v(xfront.shn)
   meas tran start find held at=1397.5p
   meas tran high max held from=1397.5p to=1475p
   meas tran low min held from=1397.5p to=1475p

@@ -35,9 +35,10 @@ rgn gns gn 600
 rhp hps hp 600
 rhn hns hn 600
 
-* device under test
-xenc t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn
-+ d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcce 0 efold_enc
+* device under test, with its clock and pin wire loads
+.include cells/efold_back.spice
+xback t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn
++ d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcce 0 efold_back
 
 * output pins
 cd3p d3p 0 50f
@@ -202,8 +203,8 @@ vhn hns vcc pwl(
 .control
 save v(ofp) v(ofn) v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n)
 save v(cp) v(cn) v(dp) v(dn) v(gp) v(gn) v(hp) v(hn)
-save v(xenc.k3p) v(xenc.k3n) v(xenc.k2p) v(xenc.k2n) v(xenc.k1p) v(xenc.k1n)
-save v(xenc.k0p) v(xenc.k0n) v(xenc.kop) v(xenc.kon)
+save v(xback.xenc.k3p) v(xback.xenc.k3n) v(xback.xenc.k2p) v(xback.xenc.k2n) v(xback.xenc.k1p) v(xback.xenc.k1n)
+save v(xback.xenc.k0p) v(xback.xenc.k0n) v(xback.xenc.kop) v(xback.xenc.kon)
 save v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
 save v(pyp) v(pyn) v(pqp) v(pqn) i(venc)
 tran 2p 11270p
@@ -221,11 +222,11 @@ let coarse_c = v(cp) - v(cn)
 let coarse_d = v(dp) - v(dn)
 let coarse_g = v(gp) - v(gn)
 let coarse_h = v(hp) - v(hn)
-let next3 = v(xenc.k3p) - v(xenc.k3n)
-let next2 = v(xenc.k2p) - v(xenc.k2n)
-let next1 = v(xenc.k1p) - v(xenc.k1n)
-let next0 = v(xenc.k0p) - v(xenc.k0n)
-let next_otr = v(xenc.kop) - v(xenc.kon)
+let next3 = v(xback.xenc.k3p) - v(xback.xenc.k3n)
+let next2 = v(xback.xenc.k2p) - v(xback.xenc.k2n)
+let next1 = v(xback.xenc.k1p) - v(xback.xenc.k1n)
+let next0 = v(xback.xenc.k0p) - v(xback.xenc.k0n)
+let next_otr = v(xback.xenc.kop) - v(xback.xenc.kon)
 let out3 = v(d3p) - v(d3n)
 let out2 = v(d2p) - v(d2n)
 let out1 = v(d1p) - v(d1n)

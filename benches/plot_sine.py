@@ -3,7 +3,7 @@
 
 usage: plot_sine.py RUN_FOLDER OUT.png
 
-Reads sine_low.txt, the record that benches/sine.sp writes, reads the codes at the rising
+Reads sine.txt, the record that benches/sine.sp writes, reads the codes at the rising
 edges of CLKP as sine_post.py does, and plots the aligned codes against the ideal codes of
 the sampled input, and the spectrum of the codes."""
 
@@ -22,7 +22,7 @@ def main(argv):
         sys.exit(__doc__.strip())
     folder, out = Path(argv[1]), Path(argv[2])
     try:
-        table = m.read_table(folder / "sine_low.txt")
+        table = m.read_table(folder / "sine.txt")
         edges = m.capture_edges(table, "clk", SKIP)
         vid = m.sample(table["time"], m.differential(table, "src"), edges)
         latency, codes, ideal = m.align(m.capture(table, edges), m.ideal_code(vid))

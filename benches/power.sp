@@ -1,4 +1,6 @@
 * errfreefold: supply power while converting a full-scale 531.25 MHz sine, averaged over 4 ns
+.include cells/efold_front.spice
+.include cells/efold_back.spice
 .include cells/efold_top.spice
 
 * supply and reference: host bandgap over an rppd resistor, ideal mirror into IREF

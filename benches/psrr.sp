@@ -27,25 +27,10 @@ esrcn srcn cm srcp cm -1
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
-* front end
-xth vinp vinn thp thn shp shn nb vcas vcc 0 efold_th
-xfold shp shn ap an bp bn nb vcasf vcc 0 efold_fold
-xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
-xpre0 f0p f0n p0p p0n nb vcc 0 efold_preamp
-xpre1 f1p f1n p1p p1n nb vcc 0 efold_preamp
-xpre2 f2p f2n p2p p2n nb vcc 0 efold_preamp
-xpre3 f3p f3n p3p p3n nb vcc 0 efold_preamp
-xcoarse shp shn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc 0 efold_coarse
-
-* fine comparators; the slaves load the masters as in the converter
-xm0 p0p p0n cmp cmn m0p m0n nb vcc 0 efold_latch
-xs0 m0p m0n cmn cmp t0p t0n nb vcc 0 efold_latch
-xm1 p1p p1n cmp cmn m1p m1n nb vcc 0 efold_latch
-xs1 m1p m1n cmn cmp t1p t1n nb vcc 0 efold_latch
-xm2 p2p p2n cmp cmn m2p m2n nb vcc 0 efold_latch
-xs2 m2p m2n cmn cmp t2p t2n nb vcc 0 efold_latch
-xm3 p3p p3n cmp cmn m3p m3n nb vcc 0 efold_latch
-xs3 m3p m3n cmn cmp t3p t3n nb vcc 0 efold_latch
+* front end with its wire loads
+.include cells/efold_front.spice
+xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
++ cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
 
 .control
 * one operating point a threshold, then the gain from VCC and from the input to that comparator input
@@ -54,12 +39,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 echo "point t0 -0.350 $supply $&gain"
 destroy all
 
@@ -68,12 +53,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 echo "point t0 -0.150 $supply $&gain"
 destroy all
 
@@ -82,12 +67,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 echo "point t0 0.050 $supply $&gain"
 destroy all
 
@@ -96,12 +81,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p0p)-v(p0n))
+let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 echo "point t0 0.250 $supply $&gain"
 destroy all
 
@@ -110,12 +95,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 echo "point t1 -0.300 $supply $&gain"
 destroy all
 
@@ -124,12 +109,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 echo "point t1 -0.100 $supply $&gain"
 destroy all
 
@@ -138,12 +123,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 echo "point t1 0.100 $supply $&gain"
 destroy all
 
@@ -152,12 +137,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p1p)-v(p1n))
+let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 echo "point t1 0.300 $supply $&gain"
 destroy all
 
@@ -166,12 +151,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 echo "point t2 -0.250 $supply $&gain"
 destroy all
 
@@ -180,12 +165,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 echo "point t2 -0.050 $supply $&gain"
 destroy all
 
@@ -194,12 +179,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 echo "point t2 0.150 $supply $&gain"
 destroy all
 
@@ -208,12 +193,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p2p)-v(p2n))
+let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 echo "point t2 0.350 $supply $&gain"
 destroy all
 
@@ -222,12 +207,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p3p)-v(p3n))
+let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p3p)-v(p3n))
+let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 echo "point t3 -0.200 $supply $&gain"
 destroy all
 
@@ -236,12 +221,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p3p)-v(p3n))
+let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p3p)-v(p3n))
+let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 echo "point t3 0.000 $supply $&gain"
 destroy all
 
@@ -250,12 +235,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(p3p)-v(p3n))
+let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(p3p)-v(p3n))
+let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 echo "point t3 0.200 $supply $&gain"
 destroy all
 
@@ -264,12 +249,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ad2)-v(xcoarse.ad1))
+let gain = mag(v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ad2)-v(xcoarse.ad1))
+let gain = mag(v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1))
 echo "point d -0.100 $supply $&gain"
 destroy all
 
@@ -278,12 +263,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ac2)-v(xcoarse.ac1))
+let gain = mag(v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ac2)-v(xcoarse.ac1))
+let gain = mag(v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1))
 echo "point c 0.100 $supply $&gain"
 destroy all
 
@@ -292,12 +277,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ah2)-v(xcoarse.ah1))
+let gain = mag(v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ah2)-v(xcoarse.ah1))
+let gain = mag(v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1))
 echo "point h -0.300 $supply $&gain"
 destroy all
 
@@ -306,12 +291,12 @@ op
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ag2)-v(xcoarse.ag1))
+let gain = mag(v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1))
 set supply = "$&gain"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
-let gain = mag(v(xcoarse.ag2)-v(xcoarse.ag1))
+let gain = mag(v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1))
 echo "point g 0.300 $supply $&gain"
 destroy all
 

@@ -1,4 +1,6 @@
 * errfreefold: full-scale ramp at 4 GS/s, then over-range steps
+.include cells/efold_front.spice
+.include cells/efold_back.spice
 .include cells/efold_top.spice
 
 * supply and reference: host bandgap over an rppd resistor, ideal mirror into IREF

@@ -1,4 +1,6 @@
-* errfreefold: coherent sine at 4 GS/s, -0.5 dBFS, 531.25 MHz (17/128) and 1906.25 MHz (61/128)
+* errfreefold: coherent sine at 4 GS/s, -0.5 dBFS, cycles/128 of the clock (17: 531.25 MHz, 61: 1906.25 MHz)
+.include cells/efold_front.spice
+.include cells/efold_back.spice
 .include cells/efold_top.spice
 
 * supply and reference: host bandgap over an rppd resistor, ideal mirror into IREF
@@ -16,9 +18,11 @@ rclkp clksp clkp 50
 rclkn clksn clkn 50
 
 * input: 377.6 mV differential peak (-0.5 dBFS of 400 mV), 50 ohm a side
+* The phase, in degrees, keeps the samples off the sine's zero crossings.
+.param cycles=17
 vcm cm 0 {vdd-1.3}
-vsrcp srcp cm sin(0 0.1888 531.25meg 0 0 17)
-vsrcn srcn cm sin(0 -0.1888 531.25meg 0 0 17)
+vsrcp srcp cm sin(0 0.1888 {cycles*31.25meg} 0 0 {cycles})
+vsrcn srcn cm sin(0 -0.1888 {cycles*31.25meg} 0 0 {cycles})
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
@@ -43,11 +47,6 @@ cotrn otrn 0 50f
 set wr_singlescale
 set wr_vecnames
 tran 1p 34.2n 0 2p
-wrdata sine_low.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
-destroy all
-alter @vsrcp[sin] = [ 0 0.1888 1906.25meg 0 0 61 ]
-alter @vsrcn[sin] = [ 0 -0.1888 1906.25meg 0 0 61 ]
-tran 1p 34.2n 0 2p
-wrdata sine_high.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
+wrdata sine.txt v(clkp) v(clkn) v(srcp) v(srcn) v(d3p) v(d3n) v(d2p) v(d2n) v(d1p) v(d1n) v(d0p) v(d0n) v(otrp) v(otrn)
 .endc
 .end

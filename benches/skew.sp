@@ -1,5 +1,6 @@
 * errfreefold: ENOB near 1.9 GHz against the skew of the comparator clock tree behind the T/H tree
-.include cells/efold_top.spice
+.include cells/efold_front.spice
+.include cells/efold_back.spice
 
 * supply and reference: host bandgap over an rppd resistor, ideal mirror into IREF
 vcc vcc 0 {vdd}
@@ -27,38 +28,17 @@ vsrcn srcn cm sin(0 -0.1888 1906.25meg 0 0 61)
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
-* the converter as efold_top, with the clock tree split in two
+* the converter as efold_top builds it, with the clock tree split in two
 .nodeset v(iref)=1.06 v(nb)=1.06
 xbias iref nb vcas vcasf vcc 0 efold_bias
 * two clock trees: the first clocks the T/H only, the second, fed the clock delta later,
 * clocks the comparators and the output flip-flops
 xclkth clkp clkn thp thn cmx cmy ofx ofy nb vcc 0 efold_clk
 xclkcm clkdp clkdn thx thy cmp cmn ofp ofn nb vcc 0 efold_clk
-xth vinp vinn thp thn shp shn nb vcas vcc 0 efold_th
-
-* fine path
-xfold shp shn ap an bp bn nb vcasf vcc 0 efold_fold
-xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
-xpre0 f0p f0n p0p p0n nb vcc 0 efold_preamp
-xpre1 f1p f1n p1p p1n nb vcc 0 efold_preamp
-xpre2 f2p f2n p2p p2n nb vcc 0 efold_preamp
-xpre3 f3p f3n p3p p3n nb vcc 0 efold_preamp
-
-* fine comparators, master then slave
-xm0 p0p p0n cmp cmn m0p m0n nb vcc 0 efold_latch
-xs0 m0p m0n cmn cmp t0p t0n nb vcc 0 efold_latch
-xm1 p1p p1n cmp cmn m1p m1n nb vcc 0 efold_latch
-xs1 m1p m1n cmn cmp t1p t1n nb vcc 0 efold_latch
-xm2 p2p p2n cmp cmn m2p m2n nb vcc 0 efold_latch
-xs2 m2p m2n cmn cmp t2p t2n nb vcc 0 efold_latch
-xm3 p3p p3n cmp cmn m3p m3n nb vcc 0 efold_latch
-xs3 m3p m3n cmn cmp t3p t3n nb vcc 0 efold_latch
-
-* coarse path
-xcoarse shp shn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc 0 efold_coarse
-
-* encoder and output flip-flops
-xenc t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcc 0 efold_enc
+xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
++ cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
+xback t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn
++ d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcc 0 efold_back
 
 * pin loads
 cd3p d3p 0 50f

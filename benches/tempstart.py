@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Run a bench from an operating point reached by a sweep of temperature.
 
-usage: tempstart.py [--nodeset | --per-point] DECK
+usage: tempstart.py [--nodeset | --per-point] [--set NAME=VALUE ...] DECK
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, prints the deck's log
 (run.log) and exits non-zero when a simulation fails. The solution of the last sweep point
 holds the deck's own operating point, as .ic lines for a transient and as .nodeset lines
 (--nodeset) for a DC or AC deck. With --per-point each block of the deck's control is run
-on its own, from a point of a DC sweep of the source that it sets."""
+on its own, from a point of a DC sweep of the source that it sets. --set replaces the value
+of the deck's own '.param NAME=...' line, so that one deck serves several benches."""
 
 import os
 import re
@@ -46,6 +47,19 @@ def localise(text, root, netlist):
             line = f".include {root / found.group(1)}"
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def set_params(text, settings):
+    """The deck with each '.param NAME=VALUE' line of settings given its new value."""
+    for setting in settings:
+        name, equals, value = setting.partition("=")
+        if not equals or not re.fullmatch(r"\w+", name) or not value:
+            raise StartError(f"cannot read the setting '{setting}'")
+        pattern = re.compile(rf"^(\s*\.param\s+{name}\s*=\s*)\S+\s*$", re.I | re.M)
+        text, count = pattern.subn(lambda found: found.group(1) + value, text)
+        if count != 1:
+            raise StartError(f"the deck has {count} '.param {name}=' lines, not one")
+    return text
 
 
 def split_deck(text):
@@ -185,8 +199,12 @@ def ngspice(deck, folder, log):
 
 def main(argv):
     hold = "ic"
-    if len(argv) == 3 and argv[1] in ("--nodeset", "--per-point"):
+    if len(argv) >= 3 and argv[1] in ("--nodeset", "--per-point"):
         hold, argv = argv[1][2:], argv[1:]
+    settings = []
+    while len(argv) >= 4 and argv[1] == "--set":
+        settings.append(argv[2])
+        argv = argv[:1] + argv[3:]
     if len(argv) != 2:
         sys.exit(__doc__.strip())
     try:
@@ -198,7 +216,10 @@ def main(argv):
     deck_path = Path(argv[1])
     if not deck_path.is_file():
         sys.exit(f"tempstart: no deck {deck_path}")
-    deck_text = localise(deck_path.read_text(), Path.cwd(), Path(netlist).read_text())
+    try:
+        deck_text = set_params(localise(deck_path.read_text(), Path.cwd(), Path(netlist).read_text()), settings)
+    except StartError as error:
+        sys.exit(f"tempstart: {error}")
     title, circuit, control = split_deck(deck_text)
 
     # operating point by temperature continuation

@@ -58,4 +58,14 @@ xrh1 vcc ah1 vss rppd w=2u l=3.2u
 xrh2 vcc ah2 vss rppd w=2u l=3.2u
 xlh1 ah2 ah1 cmp cmn mh1 mh2 nb vcc vss efold_latch
 xlh2 mh1 mh2 cmn cmp hp hn nb vcc vss efold_latch
+
+* coarse preamps to their master latches in the latch row, 80 um at 0.1 fF/um
+cwag1 ag1 vss 8f
+cwag2 ag2 vss 8f
+cwac1 ac1 vss 8f
+cwac2 ac2 vss 8f
+cwad1 ad1 vss 8f
+cwad2 ad2 vss 8f
+cwah1 ah1 vss 8f
+cwah2 ah2 vss 8f
 .ends efold_coarse

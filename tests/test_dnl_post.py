@@ -13,8 +13,8 @@ import adc_measure as m  # noqa: E402
 FOLDED = dict(m.FINE_THRESHOLDS, t3=[(-0.40, -1), *m.FINE_THRESHOLDS["t3"], (0.40, -1)])
 
 
-def write_sweep(folder, shift=None, drop=None):
-    """A dnl.txt as the deck writes it: srcp, srcn (vid = srcp - srcn) and the masters' outputs."""
+def write_sweep(folder, shift=None, drop=None, held_offset=0.0):
+    """A dnl.txt as the deck writes it: srcp, srcn (vid = srcp - srcn), the masters' outputs and the T/H output."""
     shift = shift or {}
     half = np.arange(-0.24, 0.2405, 0.001)
     vid = 2 * half
@@ -26,6 +26,7 @@ def write_sweep(folder, shift=None, drop=None):
             value = np.where(vid > level + shift.get((name, level), 0.0), sign * 0.2, value)
         columns[f"v(m{k}p)"] = 2.5 + value / 2
         columns[f"v(m{k}n)"] = 2.5 - value / 2
+    columns["th"] = 0.75 * (vid - held_offset)
     if drop:
         del columns[drop]
     names = list(columns)
@@ -66,5 +67,19 @@ def test_missing_record_fails(tmp_path):
 
 def test_missing_comparator_fails(tmp_path):
     write_sweep(tmp_path, drop="v(m2n)")
+    done, _ = run(tmp_path)
+    assert done.returncode != 0
+
+
+@pytest.mark.parametrize("offset", [0.0123, -0.0231])
+def test_held_offset_known_answer(tmp_path, offset):
+    write_sweep(tmp_path, held_offset=offset)
+    done, values = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["th_offset_mv"] == pytest.approx(offset * 1e3, abs=0.6)
+
+
+def test_missing_held_output_fails(tmp_path):
+    write_sweep(tmp_path, drop="th")
     done, _ = run(tmp_path)
     assert done.returncode != 0

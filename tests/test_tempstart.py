@@ -86,3 +86,18 @@ def test_shunt_is_replaced_or_added():
 def test_bias_line_is_left_free():
     names = ["nb", "xadc.nb", "iref", "xadc.nbx", "xadc.xbias.xcf.1", "vcc"]
     assert [name for name in names if tempstart.BIAS_LINE.search(name)] == ["nb", "xadc.nb", "iref", "xadc.xbias.xcf.1"]
+
+
+def test_setting_replaces_one_param_line():
+    deck = "* t\n.param cycles=17\nv1 a 0 sin(0 1 {cycles*31.25meg})\n"
+    assert ".param cycles=61\n" in tempstart.set_params(deck, ["cycles=61"])
+    assert tempstart.set_params(deck, []) == deck
+
+
+def test_setting_without_its_param_line_fails():
+    with pytest.raises(tempstart.StartError):
+        tempstart.set_params("* t\n.param cycle=17\n", ["cycles=61"])
+    with pytest.raises(tempstart.StartError):
+        tempstart.set_params("* t\n.param cycles=17\n.param cycles=3\n", ["cycles=61"])
+    with pytest.raises(tempstart.StartError):
+        tempstart.set_params("* t\n.param cycles=17\n", ["cycles"])
