@@ -28,9 +28,9 @@ xcoarse shp shn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc vss efold_coarse
 * Wire loads at 0.1 fF/um, from the floorplan in doc/blocks.md. They stand in
 * for wiring that is not drawn yet and go once a block's extraction replaces them.
 
-* T/H clock, 150 um
-cwthp thp vss 15f
-cwthn thn vss 15f
+* T/H clock, 200 um
+cwthp thp vss 20f
+cwthn thn vss 20f
 
 * T/H output to the ladder and coarse followers, 150 um
 cwshp shp vss 15f

@@ -71,6 +71,55 @@ Outside its crossings a folder output saturates, with the sign that the table gi
 
 The encoder forms b2 = T3, b1 = T1 xor T3, b0 = T0 xor T2 xor b1, the MSB e = (not T3 + c) d, and the over-range terms hi = g (not T3) and lo = (not h) T3. D[3:0] is 1111 when hi, 0000 when lo, and {e, b2, b1, b0} otherwise, and OTR = hi + lo. As Vid rises the fine code s = T3 T2 T1 T0 runs 0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000 and repeats.
 
+## Floorplan and wire loads
+
+The macro is about 400 x 350 um. The signal flows left to right along the differential axis, with every P net above the axis and its N partner mirrored below it.
+
+```
+ y (um)
+ 350 +---------+-----------------+---+------+---------+
+     |         |  efold_coarse   | l |      |         |
+     |         |  offset ladders,| a |      |         |
+ 250 |         |  4 preamps      | t |      |  efold_ |
+     | efold_  +-----------------+ c +------+  enc,   |
+     | th      |  core: ladders, | h | efold|  output |
+VINP |  ->     |  folders A, B,  |   | _clk | flip-   | D[3:0],
+VINN |         |  ring, 4 fine   | r |      | flops   | OTR
+     |         |  preamps        | o +------+         |
+     |         |                 | w |      |         |
+   0 +---------+-----------------+---+------+---------+
+     0        100               250 280    330       400  x (um)
+```
+
+The latch row holds the sixteen comparator latches (eight masters, eight slaves) in one column, so the comparator clock runs its whole height. efold_clk sits between the latch row and the encoder, in the middle of the height, and the CLKP/CLKN pins enter there from the top edge. efold_bias sits under efold_clk.
+
+Each net between blocks carries a capacitor of 0.1 fF/um of its estimated length on each side, in the level that joins the blocks. The T/H clock runs from efold_clk across the core to the switches at the right edge of the T/H, about 200 um, which is longer than the 150 um first estimated, so it carries 20 fF.
+
+| Net | Between | Length (um) | Load a side | Level |
+|---|---|---|---|---|
+| shp, shn | T/H output to ladder and coarse followers | 150 | 15 fF | efold_front |
+| ap, an, bp, bn | folder outputs to ring | 40 | 4 fF | efold_front |
+| f0 to f3 | ring taps to fine preamps | 40 | 4 fF | efold_front |
+| p0 to p3 | fine preamps to master latches | 80 | 8 fF | efold_front |
+| ag, ac, ad, ah | coarse preamps to their master latches | 80 | 8 fF | efold_coarse |
+| cmp, cmn | comparator clock along the latch row | 350 | 35 fF | efold_front |
+| thp, thn | T/H clock | 200 | 20 fF | efold_front |
+| t0 to t3, c, d, g, h | slave outputs to encoder | 100 | 10 fF | efold_front |
+| ofp, ofn | output flip-flop clock | 250 | 25 fF | efold_back |
+| D[3:0], OTR | encoder to pins | 100 | 10 fF, plus the 50 fF pin load of the bench | efold_back |
+
+The coarse preamps and their latches are both inside efold_coarse, so that block carries its own preamp-to-latch estimate. When a block is drawn, the extraction of its own nets replaces any estimate inside it, while the nets between blocks keep theirs.
+
+## Netlist hierarchy
+
+| Subcircuit | Contents | Used by |
+|---|---|---|
+| efold_front | efold_th, efold_fold, efold_interp, four efold_preamp, eight fine comparator latches, efold_coarse, and the wire loads of their nets | efold_top, and the dnl, psrr, bw, droop and skew benches |
+| efold_back | efold_enc with its clock and pin wire loads | efold_top, and the logic and skew benches |
+| efold_top | efold_bias, efold_clk, efold_front, efold_back | ramp, ramp5g, sine, sine1g9 and power benches |
+
+The skew bench joins efold_front and efold_back itself because it feeds the comparator and flip-flop clocks from a second efold_clk.
+
 ## Changes from the plan
 
 The MSB gate e = (not T3 + c) d and the over-range gates hi and lo sit in efold_enc, not in efold_coarse as the plan's block diagram shows. They need T3 from the fine comparators and share the output flip-flops' timing, so placing them beside the XOR gates keeps every gate input at the same logic level and one wire from its source.
