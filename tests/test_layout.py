@@ -1,0 +1,66 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import matching  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The core layout built afresh by the script, with what it printed."""
+    out = tmp_path_factory.mktemp("gds")
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
+    run = subprocess.run(
+        ["klayout", "-zz", "-rd", f"out={out}", "-r", str(ROOT / "layout" / "core.py")],
+        env=env, capture_output=True, text=True, timeout=300,
+    )
+    assert run.returncode == 0, run.stdout + run.stderr
+    return out, run.stdout
+
+
+def test_preamp_pair_shares_its_centroid(built):
+    out, _ = built
+    found = matching.pairs(out / "efold_preamp.gds", "efold_preamp")
+    assert len(found) == 1
+    (sides,) = found.values()
+    assert sorted(sides) == ["inn", "inp"]
+    assert [len(points) for points in sides.values()] == [4, 4]
+    assert matching.check(found) == []
+
+
+def test_misplaced_unit_is_seen(built, tmp_path):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "efold_preamp.gds"))
+    top = layout.cell("efold_preamp")
+    unit = next(inst for inst in top.each_inst() if inst.cell.name.startswith("npn13G2"))
+    unit.transform(db.DTrans(0.5, 0.0))
+    moved = tmp_path / "moved.gds"
+    layout.write(str(moved))
+    problems = matching.check(matching.pairs(moved, "efold_preamp"))
+    assert len(problems) == 1 and "centroid" in problems[0]
+
+
+def test_cell_without_units_fails(built):
+    out, _ = built
+    with pytest.raises(ValueError):
+        matching.pairs(out / "efold_interp.gds", "efold_interp")
+
+
+def test_ring_straps_and_taps_alike(built):
+    _, printed = built
+    straps = dict(re.findall(r"efold_interp strap (\w+): ([0-9.]+) ohm", printed))
+    taps = dict(re.findall(r"efold_interp strap (\w+) tap: ([0-9.]+) ohm", printed))
+    nets = ["ap", "an", "bp", "bn", "f0p", "f0n", "f2p", "f2n"]
+    assert sorted(straps) == sorted(nets) and sorted(taps) == sorted(nets)
+    assert len(set(straps.values())) == 1 and len(set(taps.values())) == 1
+    assert 0.0 < float(next(iter(straps.values()))) < 1.0
