@@ -174,12 +174,14 @@ def crossed_buses(draw, nets, y_near, y_far, x_left, x_right, width=0.5, gap=1.2
     return bus_y
 
 
-def stub(draw, x, y_pin, y_bus, width=0.3):
-    """M2 riser from a pin landing at y_pin to a Metal3 bus at y_bus, with its Via2."""
+def stub(draw, x, y_pin, y_bus, width=0.3, landing=0.9):
+    """M2 riser from a pin landing at y_pin to a Metal3 bus at y_bus, with its Via2 row.
+
+    A single via is 9 ohm in this kit, so the landing is wide enough for two or more."""
     half = width / 2
     end = y_bus + (0.25 if y_bus > y_pin else -0.25)
     draw.metal(2, x - half, y_pin, x + half, end)
-    draw.vias(2, 3, x - 0.25, y_bus - 0.25, x + 0.25, y_bus + 0.25)
+    draw.vias(2, 3, x - landing / 2, y_bus - 0.25, x + landing / 2, y_bus + 0.25)
 
 
 def draw_preamp(layout):
@@ -237,7 +239,7 @@ def draw_preamp(layout):
     for net, x in (("outp", -6.6), ("outn", 6.6)):
         draw.place("rppd", load, x - 1.0, load_y)
         draw.vias(1, 2, x - 0.96, load_y - 0.41, x + 0.96, load_y - 0.15)
-        stub(draw, x, load_y - 0.41, collector_y(net, x))
+        stub(draw, x, load_y - 0.41, collector_y(net, x), landing=1.92)
         draw.vias(1, 3, x - 0.96, load_y + 3.45, x + 0.96, load_y + 3.71)
     draw.metal(3, -7.56, load_y + 3.45, 7.56, load_y + 3.71)
 
