@@ -190,8 +190,8 @@ def draw_preamp(layout):
     span = unit_x(7) + 2.0
 
     # buses, collectors above and bases below the row
-    collector_y = crossed_buses(draw, ("outp", "outn"), 3.0, 4.2, -span, span)
-    base_y = crossed_buses(draw, ("inp", "inn"), -3.0, -4.2, -span, span)
+    collector_y = crossed_buses(draw, ("outp", "outn"), 3.0, 5.0, -span, span)
+    base_y = crossed_buses(draw, ("inp", "inn"), -3.0, -5.0, -span, span)
 
     # input pair, one row in common-centroid order
     for index, side in enumerate(CENTROID_ORDER):
@@ -235,7 +235,7 @@ def draw_preamp(layout):
 
     # loads, mirrored about the axis
     load = {"w": "2u", "l": "3.3u"}
-    load_y = 6.0
+    load_y = 6.8
     for net, x in (("outp", -6.6), ("outn", 6.6)):
         draw.place("rppd", load, x - 1.0, load_y)
         draw.vias(1, 2, x - 0.96, load_y - 0.41, x + 0.96, load_y - 0.15)
