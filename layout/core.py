@@ -1,9 +1,7 @@
-# Core of errfreefold drawn from the kit's PCells: efold_preamp and efold_interp.
-# Run as: klayout -zz -rd out=build/gds -r layout/core.py (KLAYOUT_PATH on the kit's klayout folder)
+# errfreefold core cells from the kit's PCells, run by make layout under klayout -zz
 
 import os
 import re
-import sys
 
 import klayout.db as db
 
@@ -22,7 +20,9 @@ THICK_OXIDE = (44, 0)
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_ENCLOSURE = 0.05
-CONT_SIZE = 0.16
+
+# cells whose drawing waits for their circuit
+NOT_DRAWN = ["efold_fold"]
 
 
 def snap(value):
@@ -62,13 +62,12 @@ class Drawing:
     def metal(self, level, x1, y1, x2, y2):
         return self.box((METAL[level], 0), x1, y1, x2, y2)
 
-    def place(self, pcell, params, x, y, rotation=0, mirror=False):
+    def place(self, pcell, params, x, y, rotation=0):
         master = self.layout.create_cell(pcell, "SG13_dev", params)
         if master is None:
             raise RuntimeError(f"PCell {pcell} not found: is KLAYOUT_PATH on the kit's klayout folder?")
-        trans = db.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
+        trans = db.DCplxTrans(1.0, rotation, False, snap(x), snap(y))
         self.cell.insert(db.DCellInstArray(master.cell_index(), trans))
-        return master, trans
 
     def vias(self, bottom, top, x1, y1, x2, y2):
         """Via arrays from metal bottom to metal top filling the box, with metal on every level.
@@ -98,17 +97,17 @@ class Drawing:
         self.cell.shapes(self.layer(METAL[level], 25)).insert(text)
 
     def wire(self, name, level, x1, y1, x2, y2, along):
-        """A metal run whose resistance is reported: along is 'x' or 'y', the direction of current."""
+        """A metal run whose resistance is reported: along is 'x' or 'y', the direction of current.
+
+        name is (kind, net), such as ("strap", "f2p")."""
         box = self.metal(level, x1, y1, x2, y2)
         length, width = (box.width(), box.height()) if along == "x" else (box.height(), box.width())
         self.wires.setdefault(name, []).append(("metal", level, length, width))
-        return box
 
     def via_group(self, name, bottom, top, x1, y1, x2, y2):
         count = self.vias(bottom, top, x1, y1, x2, y2)
         for level in range(bottom, top):
             self.wires.setdefault(name, []).append(("via", level, count))
-        return count
 
 
 def resistance(parts, sheet, via):
@@ -127,7 +126,6 @@ def resistance(parts, sheet, via):
 NPN_PITCH = 6.6
 NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
 NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
-NPN_EMITTER = (-0.925, -0.785, 0.925, 0.77)
 
 # sg13_hv_nmos w=10u l=1u ng=2 unit sink
 SINK = {"w": "10u", "l": "1u", "ng": 2}
@@ -309,7 +307,7 @@ def draw_interp(layout):
             y1 = k * pitch + SEGMENT_LENGTH + 0.13
             y2 = (k + 1) * pitch - 0.13
             yc = (y1 + y2) / 2
-            draw.wire(net, 1, xc - PAD_WIDTH / 2, yc - STRAP_LENGTH / 2, xc + PAD_WIDTH / 2, yc + STRAP_LENGTH / 2, "y")
+            draw.wire(("strap", net), 1, xc - PAD_WIDTH / 2, yc - STRAP_LENGTH / 2, xc + PAD_WIDTH / 2, yc + STRAP_LENGTH / 2, "y")
             draw.metal(1, xc - PAD_WIDTH / 2, y1, xc + PAD_WIDTH / 2, y2)
             edge = xc + sign * PAD_WIDTH / 2
             ports[net] = tap(draw, net, edge, yc, sign, "x")
@@ -317,7 +315,7 @@ def draw_interp(layout):
     # turn straps, extending away from the ring
     for net, y_pad, sign in (("an", top + PAD_ROW, 1), ("ap", -PAD_ROW, -1)):
         y_inner = y_pad - sign * 0.15
-        draw.wire(net, 1, -column, y_pad - sign * 0.15, column, y_pad - sign * 0.15 + sign * PAD_WIDTH, "x")
+        draw.wire(("strap", net), 1, -column, y_inner, column, y_inner + sign * PAD_WIDTH, "x")
         draw.metal(1, -column - PAD_WIDTH / 2, y_inner, column + PAD_WIDTH / 2, y_inner + sign * PAD_WIDTH)
         ports[net] = tap(draw, net, y_inner + sign * PAD_WIDTH, 0.0, sign, "y")
 
@@ -356,7 +354,7 @@ def tap(draw, net, edge, center, sign, along):
     """Via1 group on a strap, a Metal2 run and a Via2 group to the net's port on Metal3.
 
     Every tap is drawn alike: edge is the strap's outer edge, sign the direction away from the ring."""
-    name = net + " tap"
+    name = ("tap", net)
     inner = edge - sign * 1.1
     outer = edge + sign * TAP_LENGTH
     half = TAP_WIDTH / 2
@@ -382,11 +380,13 @@ def main():
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         draw = builder(layout)
-        for name, parts in sorted(draw.wires.items()):
-            print(f"{draw.cell.name} strap {name}: {resistance(parts, sheet, via):.3f} ohm")
+        for (kind, net), parts in sorted(draw.wires.items()):
+            print(f"{draw.cell.name} {kind} {net}: {resistance(parts, sheet, via):.3f} ohm")
         path = os.path.join(out, draw.cell.name + ".gds")
         layout.write(path)
         print(f"wrote {path}")
+    for name in NOT_DRAWN:
+        print(f"{name}: not drawn")
 
 
 main()

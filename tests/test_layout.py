@@ -59,7 +59,7 @@ def test_cell_without_units_fails(built):
 def test_ring_straps_and_taps_alike(built):
     _, printed = built
     straps = dict(re.findall(r"efold_interp strap (\w+): ([0-9.]+) ohm", printed))
-    taps = dict(re.findall(r"efold_interp strap (\w+) tap: ([0-9.]+) ohm", printed))
+    taps = dict(re.findall(r"efold_interp tap (\w+): ([0-9.]+) ohm", printed))
     nets = ["ap", "an", "bp", "bn", "f0p", "f0n", "f2p", "f2n"]
     assert sorted(straps) == sorted(nets) and sorted(taps) == sorted(nets)
     assert len(set(straps.values())) == 1 and len(set(taps.values())) == 1
