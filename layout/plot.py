@@ -10,8 +10,8 @@ import klayout.lay as lay
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 LAYER_PROPERTIES = os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# what the picture shows: devices, contacts and the routing metals
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (49, 0), (50, 0), (128, 0), (26, 0), (33, 0)}
+# what the picture shows: diffusion, poly, emitters and the routing metals
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (33, 0), (128, 0)}
 
 
 def combine(paths, gap=6.0):
