@@ -65,6 +65,7 @@ The project needs `signoff`, the sign-off command of this workplace. It runs eve
 |---|---|
 | cells/ | one subcircuit a block, efold_top is the whole converter |
 | benches/ | ngspice decks and the Python scripts that measure their records |
+| layout/ | the klayout.db script that draws the core cells (`make layout`), their centroid check and picture |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | unit tests of the measurement scripts, with their inputs in tests/cases/ |
 | doc/ | block contract, design review table and notes on design failures |

@@ -28,6 +28,15 @@ The eight 600 ohm segments stand in two columns of four. From the bottom, the le
 
 Every junction is one Metal1 strap of the same length (3.0 um between the contact rows of its two segments) and width (1.96 um), so every segment carries the same strap resistance. Within a column the strap joins two stacked segments, and at the top and bottom the strap joins the two columns. Each junction has the same tap, a Via1 array in the middle of the strap, 2 um of Metal2 and a Via2 array to its port. The four 10 ohm rppd straps of the schematic (ap to f1p and so on) sit outside the ring, off the input taps.
 
+| Port | Where |
+|---|---|
+| ap, an | ends of the turn taps, below and above the ring |
+| bp, f2p, f0n | ends of the column taps, left of the ring |
+| bn, f2n, f0p | ends of the column taps, right of the ring |
+| f1p, f1n | far ends of the 10 ohm straps below and above the ring |
+| f3p, f3n | far ends of the 10 ohm straps left and right of the ring |
+| vss | a ptap1 below the ring, for the bulk of every rppd |
+
 The script computes each resistance from the drawn boxes, with the typical sheet and via resistance of the kit's interconnect file (Metal1 0.110 ohm/sq, Metal2 0.088 ohm/sq, 9 ohm a via):
 
 | Part | Resistance |
@@ -51,10 +60,15 @@ Figures from `signoff run signoff/errfreefold_core.toml` (capacitance-only extra
 | ring_crossings | exactly 17 | 17 | 17 | 17 |
 | ring_error | at most 1 mV | 0 mV | 0 mV | 0 mV |
 
-The preamp's gain is the same on the schematic, so its miss at the fast corner (85 C) belongs to the circuit, not the drawing. The preamp bench also prints its bandwidth, 3.92 GHz at tt extracted against 4.88 GHz on the schematic, because the buses and crossings add about 6 fF a side to the 23 fF load.
+The preamp's gain is the same on the schematic, so its miss at the fast corner (85 C) belongs to the circuit, not the drawing. The preamp bench also prints its bandwidth, 4.08 GHz at tt extracted against 4.88 GHz on the schematic. Each output carries 8.6 fF of wiring on top of the 23 fF load, and 2.1 fF of it lies between outp and outn, which counts twice for a differential signal. The two collector buses were first drawn 0.7 um apart, which gave 3.6 fF between the outputs and 3.92 GHz.
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| efold_preamp | 1377.5 um2 | 51.9 fF |
+| efold_interp | 1056.0 um2 | 53.8 fF |
 
 ## Wire resistance
 
 The default extraction keeps capacitance only, so every strap and tap is a perfect short in the netlist that the rows simulate. For the ring that costs nothing, because the drawn straps are equal and 0.03 % of a segment. For the ladders it will not be so: a ladder step is 18.75 ohm and a single via is 9 ohm, so one via in series with a step moves the outer thresholds by about a third of an LSB of INL (design review case S3). The DNL and INL rows therefore need the ladder and ring straps in their netlist, either by `parasitics = "rc"` or by resistors that the script adds from the printed values.
 
-`parasitics = "rc"` was tried once on both cells (a scratch copy of the configuration). Magic extracted both in about 3 s and both benches ran at all three corners. The ring read 17 crossings and 0 mV at every corner. The preamp read a gain of 4.24 at tt and 3.38 at fast, because the path from each load to its bus now carries about 18 ohm in series with 465 ohm. Note that the RC netlist also gives each rppd terminal the resistance of its contact row (about 2.6 ohm on a ring segment), although the rppd model already holds its end resistance.
+`parasitics = "rc"` was tried once on both cells (a scratch copy of the configuration). Magic extracted both in about 3 s, and both benches ran at all three corners. The ring read 17 crossings and 0 mV at every corner, since its straps are equal. The preamp read a gain of 4.19 at tt, 5.13 at slow and 3.33 at fast, against 4.09, 5.03 and 3.24 with capacitance only, because about 11 ohm now lies between each load and its bus and 9 ohm between each load and vcc, in series with 465 ohm. Note that the RC netlist gives each rppd terminal the resistance of its contact row as well (about 2.6 ohm on a ring segment), although the rppd model already holds its end resistance.
