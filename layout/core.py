@@ -128,7 +128,7 @@ NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
 NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
 
 # sg13_hv_nmos w=10u l=1u ng=2 unit sink
-SINK = {"w": "10u", "l": "1u", "ng": 2}
+SINK = {"w": "10u", "l": "1u", "ng": "2"}
 SINK_PITCH = 3.8
 SINK_SOURCES = (0.07, 2.83)
 SINK_DRAIN = 1.45
