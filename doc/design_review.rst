@@ -67,3 +67,83 @@ The architecture plan was reviewed before any circuit was drawn, by reviewers wh
      - breaks the INL row after layout
      - No layout exists yet. The layout script must compute the wire and via resistance of every ladder and ring segment and add it to the netlist that the DNL and INL rows simulate.
      - pending: layout
+
+Second round
+------------
+
+After the first working converter the landing was read again as a design review would read it, and a fresh reading of the updated plan worked cases by arithmetic. The cases below came from that round. F1 to F8 are faults of the landing, V1 to V5 faults of the plan's fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - No schematic or bench carried any wire capacitance. The comparator clock runs about 350 um to sixteen latches and the T/H output about 150 um to the ladders, so bandwidth, latch margin and pin timing read optimistic.
+     - every timing figure optimistic
+     - A floorplan in doc/blocks.md gives every net between blocks a length and a load of 0.1 fF/um, placed as capacitors in efold_front, efold_back and efold_coarse.
+     - every row after the change; bw, skew and the ramp's pin rows
+   * - F2
+     - The psrr row read 15.8 to 19.95 dB over 20 seeds against 34 dB, with no fix.
+     - breaks the psrr row
+     - See V1. The attempts and their figures are in the note on supply rejection in doc/.
+     - psrr row, 20 seeds
+   * - F3
+     - INL read 0.286 LSB over 20 seeds on the schematic against 0.3, before wire loads, extraction and wire resistance.
+     - breaks the INL row after layout
+     - Find the largest mismatch contributors and aim at 0.2 LSB on the schematic.
+     - dnl row, 20 seeds
+   * - F4
+     - The T/H output offset reached about 37 mV over 20 seeds (near 1 LSB at the input), because its pairs and resistors were single instances.
+     - about 1 LSB of offset at the pins
+     - Unit instances in the T/H pairs. The dnl bench prints the input-referred offset of the converter (offset_mv) and of the T/H alone (th_offset_mv). Aim 0.5 LSB.
+     - dnl bench, 20 seeds
+   * - F5
+     - The latch margin was known only at typical (30 ps late margin), and the wire loads slow the comparator clock.
+     - ENOB at 1.9 GHz at slow or fast
+     - Skew runs at slow and fast with the wire loads; at least 20 ps of late margin at every corner.
+     - make skew at three corners, doc/skew.md
+   * - F6
+     - OTR asserted 10 to 25 mV inside +-400 mV because T3's outer crossings sat up to 0.5 LSB off. The codes hide it, but a LiDAR host reads OTR to flag saturated returns.
+     - wrong OTR at the host
+     - Place T3's outer crossings at +-400 mV. A project row holds ramp.otr_errors at 0 at every corner.
+     - ramp.otr_errors, project row otr
+   * - F7
+     - ramp.vce_max_v read 1.473 V at fast, -20 C, 27 mV under the limit, before wire loads and supply-rejection changes.
+     - risk to the Vce requirement
+     - Every change keeps 50 mV of margin as the aim.
+     - ramp.vce_max_v at every corner
+   * - F8
+     - CI took 34 minutes, with one 68 ns run holding both sine tones last to finish.
+     - over the CI aim
+     - Each tone is its own bench (sine and sine1g9), and the 1.9 GHz tone has a project row so that CI runs it.
+     - CI wall and CPU time
+   * - V1
+     - nb drives about 6,900 um of nMOS gate, 6,500 um of it with drains that follow VCC. Above about 1 MHz Cgd against Cgs puts 3 to 10 % of the ripple on nb, and the ladder currents that set full scale move with it (19 to 30 dB).
+     - breaks the psrr row
+     - The ladder sinks, the T/H pair tails and the coarse offset ladders get their own gate line filtered from nb, with drains held still at AC by npn13G2 cascodes.
+     - psrr row, 20 seeds
+   * - V2
+     - A ladder sink cascode with its base at a fixed 1.8 V runs from 0.3 V Vce (3.0 V, -800 mV) to 1.5 V (3.6 V, +800 mV).
+     - breaks the Vce requirement
+     - The cascode base tracks VCC at DC through an RC low-pass to VSS that holds it at AC.
+     - ramp.vce_max_v, psrr row
+   * - V3
+     - A unit out of its common centroid leaves the netlist unchanged, so LVS passes and a capacitance-only extraction moves no DC level. The planned layout fault could never fail.
+     - a misplaced unit ships unseen
+     - The layout fault is a ring tap strap drawn to the wrong node, which LVS catches. A test of the layout script checks that each matched pair's two centroids coincide.
+     - lvs with the fault ring_tap_swapped; tests/test_layout.py
+   * - V4
+     - Droop is proportional to the held value, so ten times the droop is a 1.6 % gain error that the sine fit absorbs, and no model row moves.
+     - the model fault would not be caught
+     - The fault that moves the model shifts an outer threshold by a whole LSB. It comes with the model.
+     - pending: faults, with the model
+   * - V5
+     - bw, dnl, psrr, droop and skew joined the blocks themselves, so their rows ran without the wire loads of efold_top.
+     - bandwidth read high
+     - Those benches instantiate efold_front, and the skew and logic benches efold_back.
+     - bw, dnl, psrr, droop, skew, logic
