@@ -15,7 +15,7 @@ vclkp clksp 0 pulse({vdd-0.45} {vdd-0.15} 100p 42p 42p 83p 250p)
 vclkn clksn 0 pulse({vdd-0.15} {vdd-0.45} 100p 42p 42p 83p 250p)
 rclkp clksp clkp 50
 rclkn clksn clkn 50
-* the same clock, delta later, for the comparator and flip-flop tree (delta from the run's parameters)
+* the same clock, delta later, for the comparator latches (delta from the run's parameters)
 vclkdp clkdsp 0 pulse({vdd-0.45} {vdd-0.15} {100p+delta} 42p 42p 83p 250p)
 vclkdn clkdsn 0 pulse({vdd-0.15} {vdd-0.45} {100p+delta} 42p 42p 83p 250p)
 rclkdp clkdsp clkdp 50
@@ -31,10 +31,11 @@ rsrcn srcn vinn 50
 * the converter as efold_top builds it, with the clock tree split in two
 .nodeset v(iref)=1.06 v(nb)=1.06
 xbias iref nb vcas vcasf vcc 0 efold_bias
-* two clock trees: the first clocks the T/H only, the second, fed the clock delta later,
-* clocks the comparators and the output flip-flops
-xclkth clkp clkn thp thn cmx cmy ofx ofy nb vcc 0 efold_clk
-xclkcm clkdp clkdn thx thy cmp cmn ofp ofn nb vcc 0 efold_clk
+* two clock trees: the first clocks the T/H and the output flip-flops, the second, fed the
+* clock delta later, clocks the comparator latches alone. The output flip-flops stay on time,
+* so that the pins keep their place against the capture edge at every delta.
+xclkth clkp clkn thp thn cmx cmy ofp ofn nb vcc 0 efold_clk
+xclkcm clkdp clkdn thx thy cmp cmn ofx ofy nb vcc 0 efold_clk
 xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
 + cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
 xback t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn
