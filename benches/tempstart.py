@@ -19,7 +19,10 @@ from pathlib import Path
 
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 STEP = 3
-SHUNTS = (1e8, 1e9)
+# Each ladder starts the sweep at its first shunt and settles through the rest to the run's own.
+# The second is tried only when every start of the first fails, as with ff devices and wcs
+# rppd at 3.6 V, where the 10 nS start still meets NaN in the self-heating network.
+SHUNT_LADDERS = ((1e8, 1e9), (1e6, 1e7, 1e8, 1e9))
 BIAS_LINE = re.compile(r"(^|\.)(nb|iref)$|(^|\.)xbias\.xcf\.")
 SWEEP_STEP = 0.005
 CPU_SECONDS = {}
@@ -197,6 +200,46 @@ def ngspice(deck, folder, log):
     return done.returncode, text
 
 
+def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder):
+    """({node: volts}, how) from the first start temperature that reaches temp on this shunt
+    ladder, or (None, None)."""
+    shunts = []
+    for index, value in enumerate(ladder):
+        path = f"{folder}/header_shunt_{ladder_index}_{index}.spice"
+        Path(path).write_text(with_shunt(header_text, value))
+        shunts.append(path)
+    tag = "" if ladder_index == 0 else f"{ladder_index}_"
+    for start in STARTS:
+        raw = folder / "start.raw"
+        raw.unlink(missing_ok=True)
+        code, text = ngspice(sweep_deck(title, circuit, shunts[0], netlist, start, temp), folder, f"start_{tag}{start}.log")
+        if code != 0 or not raw.is_file() or FAILED.search(text):
+            continue
+        try:
+            swept = last_point(raw.read_text())
+        except StartError as error:
+            print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
+            continue
+        try:
+            point = swept
+            for step, path in enumerate(shunts[1:] + [header]):
+                settled = folder / "settle.raw"
+                settled.unlink(missing_ok=True)
+                code, text = ngspice(settle_deck(title, circuit, path, netlist, point), folder, f"settle_{tag}{start}_{step}.log")
+                if code != 0 or not settled.is_file() or FAILED.search(text):
+                    raise StartError(f"settling step {step} failed")
+                point = last_point(settled.read_text())
+            return point, 1
+        except StartError as error:
+            print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
+        if hold == "ic":
+            # A transient can start from the sweep itself: its own operating point then solves
+            # the bias line, left free, with the other nodes held at the sweep's values, which
+            # settle in the first nanosecond of the run.
+            return {node: value for node, value in swept.items() if not BIAS_LINE.search(node)}, 0
+    return None, None
+
+
 def main(argv):
     hold = "ic"
     if len(argv) >= 3 and argv[1] in ("--nodeset", "--per-point"):
@@ -223,45 +266,17 @@ def main(argv):
     title, circuit, control = split_deck(deck_text)
 
     # operating point by temperature continuation
-    # The sweep runs with a 10 nS shunt on every node, which helps it converge but starves the
-    # bias line through its filter resistor, so the shunt is then lowered in steps to the run's own.
+    # The sweep runs with a 10 nS shunt on every node (1 uS where that fails), which helps it
+    # converge but starves the bias line through its filter resistor, so the shunt is then
+    # lowered in steps to the run's own.
     header_text = Path(header).read_text()
-    shunts = [(f"{folder}/header_shunt_{index}.spice", value) for index, value in enumerate(SHUNTS)]
-    for path, value in shunts:
-        Path(path).write_text(with_shunt(header_text, value))
     volts = None
-    for start in STARTS:
-        raw = folder / "start.raw"
-        raw.unlink(missing_ok=True)
-        code, text = ngspice(sweep_deck(title, circuit, shunts[0][0], netlist, start, temp), folder, f"start_{start}.log")
-        if code != 0 or not raw.is_file() or FAILED.search(text):
-            continue
-        try:
-            swept = last_point(raw.read_text())
-        except StartError as error:
-            print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
-            continue
-        try:
-            point = swept
-            for step, path in enumerate([path for path, _ in shunts[1:]] + [header]):
-                settled = folder / "settle.raw"
-                settled.unlink(missing_ok=True)
-                code, text = ngspice(settle_deck(title, circuit, path, netlist, point), folder, f"settle_{start}_{step}.log")
-                if code != 0 or not settled.is_file() or FAILED.search(text):
-                    raise StartError(f"settling step {step} failed")
-                point = last_point(settled.read_text())
-            volts, how = point, 1
-            break
-        except StartError as error:
-            print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
-        if hold == "ic":
-            # A transient can start from the sweep itself: its own operating point then solves
-            # the bias line, left free, with the other nodes held at the sweep's values, which
-            # settle in the first nanosecond of the run.
-            volts, how = {node: value for node, value in swept.items() if not BIAS_LINE.search(node)}, 0
+    for ladder_index, ladder in enumerate(SHUNT_LADDERS):
+        volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder)
+        if volts is not None:
             break
     if volts is None:
-        sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C; see {folder}/start_*.log")
+        sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C on any shunt ladder; see {folder}/start_*.log")
     if hold == "per-point":
         per_point(title, circuit, control, header, netlist, folder, volts)
         return

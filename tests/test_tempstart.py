@@ -101,3 +101,11 @@ def test_setting_without_its_param_line_fails():
         tempstart.set_params("* t\n.param cycles=17\n.param cycles=3\n", ["cycles=61"])
     with pytest.raises(tempstart.StartError):
         tempstart.set_params("* t\n.param cycles=17\n", ["cycles"])
+
+
+def test_shunt_ladders_settle_toward_the_run():
+    # each ladder lowers the shunt conductance step by step, the fallback from a larger one
+    for ladder in tempstart.SHUNT_LADDERS:
+        assert list(ladder) == sorted(ladder)
+        assert ladder[-1] < 1e10
+    assert tempstart.SHUNT_LADDERS[1][0] < tempstart.SHUNT_LADDERS[0][0]
