@@ -22,7 +22,7 @@ STEP = 3
 # Each ladder starts the sweep at its first shunt and settles through the rest to the run's own.
 # The second is tried only when every start of the first fails, as with ff devices and wcs
 # rppd at 3.6 V, where the 10 nS start still meets NaN in the self-heating network.
-SHUNT_LADDERS = ((1e8, 1e9), (1e6, 1e7, 1e8, 1e9))
+SHUNT_LADDERS = ((1e8, 1e9), (1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8, 1e9))
 BIAS_LINE = re.compile(r"(^|\.)(nb|iref)$|(^|\.)xbias\.xcf\.")
 SWEEP_STEP = 0.005
 CPU_SECONDS = {}

@@ -15,3 +15,9 @@ A DC sweep of temperature that starts where the operating point converges reache
 ## DC and AC benches
 
 The dnl and psrr benches, which hold the front end with static clocks, failed their operating point at every start temperature while their clock sources drove the clock nets directly. Each static clock now goes through 50 ohm, as the clock sources of the other benches do, and the operating point then converges. The dnl bench takes its start as `.nodeset` lines. The psrr bench needs an operating point at each of its 19 thresholds, and with the nodesets of 0 V two of twenty seeds still failed one of them. It now sweeps the input at DC from 0 V to both ends of the range and starts each threshold from the nearest point of that sweep (tempstart.py --per-point), and all twenty seeds run.
+
+## Crossed corners
+
+At the crossed corners (doc/crossed-corners.md) two more operating points failed. The th_step bench, a plain deck, failed its direct operating point at slow_cold_high and at the signoff fast corner, with the same NaN from the self-heating network. It now runs through the temperature start like the other benches of the T/H, and reads the same settling figures as the plain deck wherever both ran.
+
+At fast_wcs_passives (ff devices, bcs HBT, wcs passives, 3.6 V) the bw and droop benches failed at every start temperature, because the sweep's first operating point already met the NaN with the 10 nS shunt. With a 1 uS shunt that first point converges, so when every start fails the temperature start now tries them all again on a second ladder, which begins at 1 uS and lowers the conductance in steps of 2 to 2.5 down to the run's own. At -20 C the bw bench then settles and reads 16.1 GHz. At 85 C the sweep converges from every start, but the settling fails between 200 nS and 100 nS, so the bw bench, which needs a settled point, still has no figure there. The droop bench at 85 C starts its transient from the sweep and runs (0.024 LSB). The gap stays on the pending list.
