@@ -29,14 +29,17 @@ skew: all
 	signoff sim $(CONFIG) skew --corner slow --at delta=0,20p,30p,40p,50p,60p -j 3 --out build/skew/slow
 	signoff sim $(CONFIG) skew --corner fast --at delta=0,20p,30p,40p -j 3 --out build/skew/fast
 
-# Block benches at the crossed corners, and one ramp at the crossing with the highest Vce.
-# Outside CI: the configuration is not in signoff/.
+# Block benches at the crossed corners, and the ramp at the two crossings at 3.6 V and -20 C,
+# where HBT Vce is highest. Outside CI: the configuration is not in signoff/.
 CROSSED = benches/crossed/crossed.toml
 CROSSINGS = slow_cold_high,fast_hot_low,fast_wcs_passives,slow_bcs_passives
 
+# The ramp runs even when a block bench fails, and the target fails if either did.
 crossed: all
-	signoff sim $(CROSSED) th_step fold_step fine_dc bw droop dnl logic --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossed/blocks
-	signoff sim $(CROSSED) ramp --corner fast_wcs_passives --at temp=-20 -j 1 --out build/crossed/ramp
+	status=0; \
+	signoff sim $(CROSSED) th_step fold_step fine_dc bw droop dnl logic --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossed/blocks || status=1; \
+	signoff sim $(CROSSED) ramp --corner fast_wcs_passives,slow_cold_high --at temp=-20 -j 2 --out build/crossed/ramp || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
