@@ -53,7 +53,7 @@ python3 -m pip install -r requirements.txt && make converter
 make test
 ```
 
-`make converter` runs the whole converter at typical on a 531.25 MHz sine, prints its codes and ENOB and writes the plot to doc/sine_tt.png. `make test` runs the unit tests of the measurement scripts. CI (.ci/run) runs `make test` and then `signoff run` on each configuration in signoff/.
+`make converter` runs the whole converter at typical on a 531.25 MHz sine, prints its codes and ENOB and writes the plot to doc/sine_tt.png. `make test` runs the unit tests of the measurement scripts. `make skew` and `make crossed` run the longer sweeps that CI leaves out, the comparator latch margin at three corners and the blocks at the crossed corners (doc/skew.md and doc/crossed-corners.md hold their results). CI (.ci/run) runs `make test` and then `signoff run` on each configuration in signoff/.
 
 ## Sign-off
 

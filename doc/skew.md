@@ -8,7 +8,7 @@ We take the late-latch margin as the largest delta at which the ENOB is still wi
 
 ## Result
 
-Schematic, `signoff sim` of the skew bench, one run per delta, on 2026-12-20. The runs marked (a) used the bench of commit 2a9c13a, in which the delayed tree also clocked the output flip-flops. Those marked (b) used the present bench. At delta = +40 ps at typical both versions read 3.845 bits, because the output flip-flops capture the same decisions either way, and only the present bench keeps the pins clear of the capture edge beyond about +50 ps.
+Schematic, `signoff sim` of the skew bench, one run per delta, on 2026-12-20. The runs marked (a) used the bench of commit 2a9c13a, in which the delayed tree also clocked the output flip-flops. Those marked (b) used the present bench. At delta = +40 ps at typical both versions read 3.845 bits, because the output flip-flops capture the same decisions either way. The earlier bench moved the pins with delta as well, and before the wire loads its run at +60 ps lost a conversion to that shift, so the points beyond +40 ps were run on the present one.
 
 Typical (tt, 3.3 V, 27 C):
 
