@@ -13,7 +13,7 @@ Rows that set their own temperatures keep them, so bw runs at -20 and 85 C and d
 
 ## Block benches
 
-Schematic, `signoff sim benches/crossed/crossed.toml` on 2026-12-20 (the runs of `make crossed`, with th_step through the temperature start). The last column gives the same figure over the three signoff corners (tt, slow, fast), from `signoff sim signoff/errfreefold.toml` runs of the same day, where we ran them.
+Schematic, `signoff sim benches/crossed/crossed.toml` runs on 2026-12-20, of the benches and corners that `make crossed` runs, with th_step through the temperature start. The last column gives the same figure over the three signoff corners (tt, slow, fast), from `signoff sim signoff/errfreefold.toml` runs of the same day, where we ran them.
 
 | Block | Bench and figure | slow_cold_high | fast_hot_low | fast_wcs_passives | slow_bcs_passives | tt, slow, fast | Result |
 |---|---|---|---|---|---|---|---|
