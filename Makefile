@@ -6,7 +6,7 @@ CONFIG = signoff/errfreefold.toml
 CELLS = $(wildcard cells/*.spice)
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-.PHONY: all probes layout layout-picture test signoff converter skew clean
+.PHONY: all probes layout layout-picture test signoff converter skew crossed clean
 
 all: probes layout
 
@@ -32,9 +32,23 @@ converter: all
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) benches/plot_sine.py build/signoff/errfreefold.sim.sine/spec/sine/tt doc/sine_tt.png
 
-# ENOB near 1.9 GHz against the comparator clock skew, 6 runs of 34 ns
+# ENOB near 1.9 GHz against the comparator clock skew, 15 runs of 34 ns, three at a time
 skew: all
-	signoff sim $(CONFIG) skew --corner tt --at delta=-10p,0,10p,20p,30p,40p
+	signoff sim $(CONFIG) skew --corner tt --at delta=0,20p,30p,40p,50p -j 3 --out build/skew/tt
+	signoff sim $(CONFIG) skew --corner slow --at delta=0,20p,30p,40p,50p,60p -j 3 --out build/skew/slow
+	signoff sim $(CONFIG) skew --corner fast --at delta=0,20p,30p,40p -j 3 --out build/skew/fast
+
+# Block benches at the crossed corners, and the ramp at the two crossings at 3.6 V and -20 C,
+# where HBT Vce is highest. Outside CI: the configuration is not in signoff/.
+CROSSED = benches/crossed/crossed.toml
+CROSSINGS = slow_cold_high,fast_hot_low,fast_wcs_passives,slow_bcs_passives
+
+# The ramp runs even when a block bench fails, and the target fails if either did.
+crossed: all
+	status=0; \
+	signoff sim $(CROSSED) th_step fold_step fine_dc bw droop dnl logic --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossed/blocks || status=1; \
+	signoff sim $(CROSSED) ramp --corner fast_wcs_passives,slow_cold_high --at temp=-20 -j 2 --out build/crossed/ramp || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
