@@ -9,7 +9,7 @@ vbg bg 0 1.2
 xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
-xb iref nb vcas vcasf vcc 0 efold_bias
+xb iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * output flip-flop clock at L1, in phase with CLKP, 50 ohm per side
 vofp ofps vcc pulse(-0.85 -1.15 105p 40p 40p 85p 250p)
@@ -72,7 +72,7 @@ cpsn psn 0 50f
 
 * Start the slaves in a known state and seed the bias line. Without the
 * nodeset the operating point falls into NaN self-heating and fails.
-.nodeset v(nb)=1.06 v(iref)=1.06
+.nodeset v(nb)=1.06 v(iref)=1.06 v(nbq)=1.06
 .ic v(d3p)={vdd-0.3} v(d3n)={vdd} v(d2p)={vdd-0.3} v(d2n)={vdd}
 .ic v(d1p)={vdd-0.3} v(d1n)={vdd} v(d0p)={vdd-0.3} v(d0n)={vdd}
 .ic v(otrp)={vdd-0.3} v(otrn)={vdd}

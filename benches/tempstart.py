@@ -23,7 +23,8 @@ STEP = 3
 # The second is tried only when every start of the first fails, as with ff devices and wcs
 # rppd at 3.6 V, where the 10 nS start still meets NaN in the self-heating network.
 SHUNT_LADDERS = ((1e8, 1e9), (1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8, 1e9))
-BIAS_LINE = re.compile(r"(^|\.)(nb|iref)$|(^|\.)xbias\.xcf\.")
+# gate lines and cascode bases behind large filters, with the inner nodes of their capacitors
+BIAS_LINE = re.compile(r"(^|\.)(nb|nbq|nbi|iref|vcasqf|votf)$|(^|\.)(xbias\.xc[fq]|xbias\.xccq|xth\.xcti|xth\.xcotf)\.")
 SWEEP_STEP = 0.005
 CPU_SECONDS = {}
 # A failed operating point silently falls back to a transient one, which leaves latches
