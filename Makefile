@@ -15,7 +15,7 @@ probes: build/probes/efold_top.vce.inc
 build/probes/efold_top.vce.inc: benches/vce_probes.py $(CELLS)
 	$(PYTHON) benches/vce_probes.py efold_top xadc $@
 
-# core cells from the kit's PCells: efold_preamp and efold_interp (efold_fold is not drawn yet)
+# core cells from the kit's PCells: efold_preamp, efold_interp and efold_fold
 layout:
 	$(KLAYOUT) -rd out=build/gds -r layout/core.py
 

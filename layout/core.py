@@ -19,11 +19,9 @@ THICK_OXIDE = (44, 0)
 
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
+# arrays of more than three rows and three columns (V1.b1 to V4.b1)
+VIA_ARRAY_SPACE = 0.29
 VIA_ENCLOSURE = 0.05
-
-# cells whose drawing waits for their circuit
-NOT_DRAWN = ["efold_fold"]
-
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -75,18 +73,26 @@ class Drawing:
         Returns the number of vias a level."""
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
+
+        def fit(pitch):
+            columns = max(1, int((x2 - x1 - 2 * VIA_ENCLOSURE - VIA_SIZE) / pitch + 1e-6) + 1)
+            rows = max(1, int((y2 - y1 - 2 * VIA_ENCLOSURE - VIA_SIZE) / pitch + 1e-6) + 1)
+            return columns, rows
+
         pitch = VIA_SIZE + VIA_SPACE
-        columns = max(1, int((x2 - x1 - 2 * VIA_ENCLOSURE - VIA_SIZE) / pitch + 1e-6) + 1)
-        rows = max(1, int((y2 - y1 - 2 * VIA_ENCLOSURE - VIA_SIZE) / pitch + 1e-6) + 1)
-        x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2 - VIA_SIZE / 2
-        y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2 - VIA_SIZE / 2
+        columns, rows = fit(pitch)
+        if columns > 3 and rows > 3:
+            pitch = VIA_SIZE + VIA_ARRAY_SPACE
+            columns, rows = fit(pitch)
+        x0 = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2 - VIA_SIZE / 2)
+        y0 = snap((y1 + y2) / 2 - (rows - 1) * pitch / 2 - VIA_SIZE / 2)
         for level in range(bottom, top + 1):
             self.metal(level, x1, y1, x2, y2)
         for level in range(bottom, top):
             for i in range(columns):
                 for j in range(rows):
-                    x = snap(x0 + i * pitch)
-                    y = snap(y0 + j * pitch)
+                    x = round(x0 + i * pitch, 4)
+                    y = round(y0 + j * pitch, 4)
                     self.box((VIA[level], 0), x, y, x + VIA_SIZE, y + VIA_SIZE)
         return columns * rows
 
@@ -108,6 +114,7 @@ class Drawing:
         count = self.vias(bottom, top, x1, y1, x2, y2)
         for level in range(bottom, top):
             self.wires.setdefault(name, []).append(("via", level, count))
+
 
 
 def resistance(parts, sheet, via):
@@ -371,11 +378,425 @@ def tap(draw, net, edge, center, sign, along):
     return center, outer + sign * 1.0
 
 
+# efold_fold: rows of matched pairs between two ladders that run in opposite directions,
+# so that the taps p(k) and n(last - k) of every pair sit at the same height
+
+SCHEMATIC = globals().get("schematic", "cells/efold_fold.spice")
+
+ROW_PITCH = 12.0
+BUS_SPAN = unit_x(7) + 2.0
+FINGER_PITCH = 1.38
+
+# x of the columns left of the axis; the right side is their mirror image
+ROW_SINK_EDGE = 29.24
+VSS_TRUNK = 36.8
+NB_TRUNK = 38.4
+OUTPUT_TRUNKS = (40.5, 42.5)
+JOG = 44.45
+LADDER_INNER = 46.0
+LADDER_WIDTH = 20.0
+COLUMN_ORIGIN = 73.5
+VCC_TRUNK = 77.5
+VCASQ_TRUNK = 79.5
+
+# y of the ladder-end devices and of the output stage
+END_Y = 65.0
+CASCODE_Y = 66.0
+LOAD_Y = 72.8
+OUTPUT_RUNS = (62.0, 64.0)
+CASCODE_PITCH = 10.0
+
+# npn13G2 pins relative to the centre of its emitters (Nx = 2 and 4)
+NPN_EMITTER_HALF = {2: 1.85, 4: 3.7}
+NPN_BASE_HALF = {2: 1.9, 4: 3.75}
+
+LADDER_SEGMENT = {"w": "20u", "l": "1.165u"}
+LOAD = {"w": "4u", "l": "5.58u"}
+
+
+def read_subckt(path, name):
+    """Ports and instances (name, nodes, model, params) of one subcircuit in a SPICE file."""
+    lines = []
+    for raw in open(path).read().splitlines():
+        raw = raw.split(";")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    ports, body, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends" and inside:
+            break
+        elif inside:
+            plain = [word for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            body.append((words[0].lower(), plain[:-1], plain[-1], params))
+    if ports is None:
+        raise RuntimeError(f"{path}: no subcircuit {name}")
+    return ports, body
+
+
+def fold_plan(path=SCHEMATIC):
+    """The folder's structure as the drawing needs it, read from its schematic."""
+    ports, body = read_subckt(path, "efold_fold")
+    npn = [item for item in body if item[2] == "npn13G2"]
+    nmos = [item for item in body if item[2] == "sg13_hv_nmos"]
+    rppd = [item for item in body if item[2] == "rppd"]
+
+    def one(items, what):
+        if len(items) != 1:
+            raise RuntimeError(f"efold_fold: expected one {what}, found {len(items)}")
+        return items[0]
+
+    def ladder(port):
+        follower = one([q for q in npn if q[1][1] == port], f"follower on {port}")
+        taps = [follower[1][2]]
+        segments = [r for r in rppd if r[3].get("w") == "20u"]
+        while True:
+            nxt = [r for r in segments if r[1][0] == taps[-1]]
+            if not nxt:
+                break
+            taps.append(one(nxt, f"segment from {taps[-1]}")[1][1])
+        sink_cascode = one([q for q in npn if q[1][0] == taps[-1]], f"cascode under {taps[-1]}")
+        sink = one([m for m in nmos if m[1][0] == sink_cascode[1][2]], f"sink of {sink_cascode[0]}")
+        return {"follower": follower, "taps": taps, "cascode": sink_cascode, "sink": sink}
+
+    plan = {"ports": ports, "p": ladder("inp"), "n": ladder("inn")}
+    p_taps, n_taps = plan["p"]["taps"], plan["n"]["taps"]
+    if len(p_taps) != len(n_taps):
+        raise RuntimeError("efold_fold: ladders of unequal length")
+    last = len(p_taps) - 1
+
+    units = [q for q in npn if q[3].get("nx") == "1" and q[1][1] in p_taps + n_taps]
+    pairs = {}
+    for name, (collector, base, emitter, _), _, _ in units:
+        pairs.setdefault(emitter, {"p": [], "n": []})
+        side = "p" if base in p_taps else "n"
+        pairs[emitter][side].append((name, collector, base))
+    rows = []
+    for emitter, sides in pairs.items():
+        if len(sides["p"]) != 4 or len(sides["n"]) != 4:
+            raise RuntimeError(f"efold_fold: pair on {emitter} is not four units a side")
+        p_base = {base for _, _, base in sides["p"]}
+        n_base = {base for _, _, base in sides["n"]}
+        p_collector = {collector for _, collector, _ in sides["p"]}
+        n_collector = {collector for _, collector, _ in sides["n"]}
+        if len(p_base | p_collector) != 2 or len(n_base | n_collector) != 2:
+            raise RuntimeError(f"efold_fold: units of one side of {emitter} differ")
+        k, j = p_taps.index(p_base.pop()), n_taps.index(n_base.pop())
+        if j != last - k:
+            raise RuntimeError(f"efold_fold: pair on {emitter} takes p{k} with n{j}, not at one height")
+        tail = one([m for m in nmos if m[1][0] == emitter], f"tail of {emitter}")
+        rows.append({"emitter": emitter, "tap": k, "p_collector": p_collector.pop(),
+                     "n_collector": n_collector.pop(), "tail_units": int(tail[3].get("m", "1"))})
+    rows.sort(key=lambda row: (row["tap"], row["emitter"]))
+    plan["rows"] = rows
+
+    cascodes = {}
+    for row in rows:
+        for net in (row["p_collector"], row["n_collector"]):
+            if net not in cascodes:
+                cascode = one([q for q in npn if q[1][2] == net], f"cascode on {net}")
+                load = one([r for r in rppd if r[1][1] == cascode[1][0]], f"load on {cascode[1][0]}")
+                cascodes[net] = {"output": cascode[1][0], "base": cascode[1][1], "nx": int(cascode[3]["nx"]),
+                                 "supply": load[1][0]}
+    plan["cascodes"] = cascodes
+    return plan
+
+
+def sink_cell(layout, fingers, drain_bar):
+    """An sg13_hv_nmos of 5 um fingers with its wiring, in its own cell, origin at the diffusion corner.
+
+    Gate bar on Metal1 above, source bar on Metal1 below, drains on Metal2 risers and, with
+    drain_bar, joined by a Metal3 bar across the middle."""
+    name = f"efold_sink_{fingers}{'_bar' if drain_bar else ''}"
+    existing = layout.cell(name)
+    if existing is not None:
+        return existing
+    draw = Drawing(layout, name)
+    draw.place("nmosHV", {"w": f"{5 * fingers}u", "l": "1u", "ng": str(fingers)}, 0.0, 0.0)
+    width = fingers * FINGER_PITCH + 0.3
+    strip_y = SINK_HEIGHT + 0.18
+    draw.box(POLY, 0.34, strip_y, (fingers - 1) * FINGER_PITCH + 1.34, strip_y + 0.3)
+    draw.metal(1, 0.34, strip_y + 0.02, (fingers - 1) * FINGER_PITCH + 1.34, strip_y + 0.28)
+    for finger in range(fingers):
+        xc = finger * FINGER_PITCH + 0.84
+        draw.box(CONT, xc - 0.08, strip_y + 0.07, xc + 0.08, strip_y + 0.23)
+    for strip in range(fingers + 1):
+        x = strip * FINGER_PITCH + 0.07
+        if strip % 2 == 0:
+            draw.metal(1, x, -0.9, x + SINK_STRIP, 0.2)
+        else:
+            xd = x + SINK_STRIP / 2
+            draw.vias(1, 2, xd - 0.13, 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
+            if drain_bar:
+                draw.vias(2, 3, xd - 0.13, 2.25, xd + 0.13, 2.75)
+    draw.metal(1, -0.1, -1.2, width + 0.1, -0.6)
+
+    # substrate ties along a long device, within the 20 um of LU.b
+    if width > 12.0:
+        for x in [2.0 + 12.0 * k for k in range(int((width - 3.0) / 12.0) + 1)]:
+            draw.place("ptap1", {"w": "1u", "l": "1u"}, x, -2.5)
+            draw.metal(1, x + 0.08, -1.9, x + 0.92, -0.9)
+    if drain_bar:
+        draw.metal(3, 0.07, 2.25, width - 0.07, 2.75)
+    return draw.cell
+
+
+def npn_pins(nx, xc, y, turned):
+    """Emitter, collector and base boxes of an npn13G2 placed with its emitters centred on xc."""
+    half = NPN_EMITTER_HALF[nx]
+    base_half = NPN_BASE_HALF[nx]
+    sign = -1 if turned else 1
+    emitter = (xc - half, y - 0.785 if not turned else y - 0.77, xc + half, y + 0.77 if not turned else y + 0.785)
+    collector = (xc - half, y + sign * 1.02, xc + half, y + sign * 1.46)
+    base = (xc - base_half, y - sign * 1.02, xc + base_half, y - sign * 1.26)
+    return emitter, collector, base
+
+
+def place_npn(draw, nx, xc, y, turned):
+    offset = (nx - 1) * 1.85 / 2
+    if turned:
+        draw.place("npn13G2", {"Nx": nx}, xc + offset, y, rotation=180)
+    else:
+        draw.place("npn13G2", {"Nx": nx}, xc - offset, y)
+    return npn_pins(nx, xc, y, turned)
+
+
+def pin_vias(draw, box):
+    """Via1 row on a collector or base strip, inset as on the unit transistors."""
+    x1, y1, x2, y2 = box
+    y1, y2 = sorted((y1, y2))
+    draw.vias(1, 2, x1, y1 + 0.02, x2, y2 - 0.02)
+    return x1, y1 + 0.02, x2, y2 - 0.02
+
+
+def draw_fold(layout):
+    """Folder rows in common-centroid order between the two ladders, mirrored about x = 0.
+
+    Every pair is one row of eight units, A (P side) and B (N side) in CENTROID_ORDER, with
+    its tail split between the two row ends. The P ladder runs up on the left and the N ladder
+    down on the right, so p(k) and n(last - k) face each other across the row that uses them.
+    Folder outputs leave the rows on Metal4 trunks, P nets on the left and N nets on the right,
+    to the cascodes and loads at the top."""
+    plan = fold_plan()
+    draw = Drawing(layout, "efold_fold")
+    rows = plan["rows"]
+    taps = len(plan["p"]["taps"])
+    row_y = [(r - (len(rows) - 1) / 2) * ROW_PITCH for r in range(len(rows))]
+    ladder_pitch = ROW_PITCH * (len(rows) - 1) / (taps - 1)
+    tap_y = [(k - (taps - 1) / 2) * ladder_pitch for k in range(taps)]
+    left_nets = sorted(net for net, c in plan["cascodes"].items() if c["output"].endswith("p"))
+    right_nets = sorted(net for net, c in plan["cascodes"].items() if c["output"].endswith("n"))
+    trunk_x = {net: -OUTPUT_TRUNKS[i] for i, net in enumerate(left_nets)}
+    trunk_x.update({net: OUTPUT_TRUNKS[i] for i, net in enumerate(right_nets)})
+    trunk_low = {}
+    vcasq_ends = {}
+
+    # pair rows
+    for row, y in zip(rows, row_y):
+        k = row["tap"]
+        p_tap, n_tap = plan["p"]["taps"][k], plan["n"]["taps"][taps - 1 - k]
+        base_y = crossed_buses(draw, (p_tap, n_tap), y - 3.0, y - 5.0, -BUS_SPAN, BUS_SPAN)
+        collectors = (row["p_collector"], row["n_collector"])
+        if collectors[0] == collectors[1]:
+            net = collectors[0]
+            draw.metal(3, -BUS_SPAN, y + 2.75, BUS_SPAN, y + 3.25)
+
+            def collector_y(_, x, y=y):
+                return y + 3.0
+        else:
+            ordered = tuple(sorted(collectors, key=lambda net: net not in left_nets))
+            collector_y = crossed_buses(draw, ordered, y + 3.0, y + 5.0, -BUS_SPAN, BUS_SPAN)
+        for index, side in enumerate(CENTROID_ORDER):
+            x = unit_x(index)
+            draw.place("npn13G2", {"Nx": 1}, x, y)
+            collector, base = (row["p_collector"], p_tap) if side == "A" else (row["n_collector"], n_tap)
+            c, b = NPN_COLLECTOR, NPN_BASE
+            draw.vias(1, 2, x + c[0], y + c[1] + 0.02, x + c[2], y + c[3] - 0.02)
+            draw.vias(1, 2, x + b[0], y + b[1] + 0.02, x + b[2], y + b[3] - 0.02)
+            stub(draw, x, y + c[1] + 0.02, collector_y(collector, x))
+            stub(draw, x, y + b[3] - 0.02, base_y(base, x))
+
+        # outputs to their trunks, left and right
+        for net in set(collectors):
+            sign = -1 if net in left_nets else 1
+            xt = trunk_x[net]
+            draw.metal(3, sign * (BUS_SPAN - 1.0), y + 2.75, xt, y + 3.25)
+            draw.vias(3, 4, xt - 0.5, y + 2.75, xt + 0.5, y + 3.25)
+            trunk_low[net] = min(trunk_low.get(net, y), y + 2.75)
+
+        # tail, half the units at each end, on the emitter bar
+        fingers = row["tail_units"]
+        if fingers % 2:
+            raise RuntimeError(f"efold_fold: tail of {row['emitter']} has an odd unit count")
+        sink = sink_cell(layout, fingers, False)
+        width = fingers * FINGER_PITCH + 0.3
+        sink_y = y - SINK_HEIGHT / 2
+        draw.metal(2, -(ROW_SINK_EDGE + width) + 1.0, y - 0.3, ROW_SINK_EDGE + width - 1.0, y + 0.3)
+        for sign in (-1, 1):
+            x0 = -(ROW_SINK_EDGE + width) if sign < 0 else ROW_SINK_EDGE
+            draw.cell.insert(db.DCellInstArray(sink.cell_index(), db.DTrans(snap(x0), snap(sink_y))))
+            draw.metal(1, sign * (VSS_TRUNK + 0.5), sink_y - 1.2, sign * ROW_SINK_EDGE, sink_y - 0.6)
+            draw.vias(1, 2, sign * VSS_TRUNK - 0.5, sink_y - 1.2, sign * VSS_TRUNK + 0.5, sink_y - 0.6)
+            draw.metal(1, sign * (NB_TRUNK + 0.5), sink_y + SINK_HEIGHT + 0.2, sign * (ROW_SINK_EDGE + 0.34),
+                       sink_y + SINK_HEIGHT + 0.46)
+            draw.vias(1, 2, sign * NB_TRUNK - 0.5, sink_y + SINK_HEIGHT + 0.2, sign * NB_TRUNK + 0.5,
+                      sink_y + SINK_HEIGHT + 0.46)
+            tie = x0 + width / 2 - 0.5
+            draw.place("ptap1", {"w": "1u", "l": "1u"}, tie, sink_y - 2.5)
+            draw.metal(1, tie + 0.08, sink_y - 1.9, tie + 0.92, sink_y - 0.9)
+
+    # row trunks for vss and nb, each side, run the height of the rows
+    low, high = row_y[0] - 4.0, row_y[-1] + 3.5
+    for sign in (-1, 1):
+        draw.metal(2, sign * VSS_TRUNK - 0.5, low, sign * VSS_TRUNK + 0.5, high)
+        draw.metal(2, sign * NB_TRUNK - 0.5, low, sign * NB_TRUNK + 0.5, high)
+
+    # ladders: segments, Metal1 straps with their taps, and the jogs to the rows
+    # Each strap runs from the contact row of one segment to that of the next, and its tap
+    # leaves from the middle, so every step carries one whole strap.
+    segment_length = float(LADDER_SEGMENT["l"][:-1])
+    strap_half = ladder_pitch / 2 - segment_length / 2 - 0.13
+    between_rows = ladder_pitch - segment_length - 2 * PAD_ROW
+    for side, sign in (("p", -1), ("n", 1)):
+        inner, outer = sign * LADDER_INNER, sign * (LADDER_INNER + LADDER_WIDTH)
+        left = min(inner, outer)
+        names = plan[side]["taps"]
+        for k in range(1, taps):
+            centre = (tap_y[k - 1] + tap_y[k]) / 2
+            draw.place("rppd", LADDER_SEGMENT, left, centre - segment_length / 2)
+        for k in range(taps):
+            net = names[k] if side == "p" else names[taps - 1 - k]
+            y = tap_y[k]
+            draw.metal(1, inner + sign * 0.02, y - strap_half, outer - sign * 0.02, y + strap_half)
+            draw.wires[("strap", net)] = [("metal", 1, between_rows, LADDER_WIDTH - 0.04)]
+            draw.vias(1, 3, inner + sign * 0.02, y - 0.5, inner + sign * 0.92, y + 0.5)
+            draw.metal(3, inner + sign * 0.02, y - 0.25, sign * JOG, y + 0.25)
+            fed = [ry for row, ry in zip(rows, row_y) if row["tap"] == k]
+            ends = [y] + [ry - 3.0 for ry in fed]
+            draw.metal(3, sign * (JOG - 0.25), min(ends) - 0.25, sign * (JOG + 0.25), max(ends) + 0.25)
+            for ry in fed:
+                draw.metal(3, sign * JOG, ry - 3.25, sign * (BUS_SPAN - 1.0), ry - 2.75)
+
+    # ladder ends: P follower at the bottom left, N follower at the top right, each ladder's
+    # sink cascode at its other end; the N half is the P half turned by 180 degrees
+    end_x = LADDER_INNER + LADDER_WIDTH / 2
+    ladder_end = tap_y[-1] + strap_half - 0.1
+    for side, sign in (("p", -1), ("n", 1)):
+        xc = sign * end_x
+        follower_y, cascode_y = sign * END_Y, -sign * END_Y
+        follower = plan[side]["follower"]
+        emitter, collector, base = place_npn(draw, int(follower[3]["nx"]), xc, follower_y, sign > 0)
+        draw.vias(2, 3, *emitter)
+        reach = sign * (ladder_end - 0.5)
+        draw.metal(3, emitter[0], follower_y, emitter[2], reach)
+        draw.vias(1, 3, emitter[0], sign * ladder_end, emitter[2], sign * (ladder_end - 1.0))
+        x1, y1, x2, y2 = pin_vias(draw, collector)
+        draw.metal(2, min(x1, sign * VCC_TRUNK), y1, max(x2, sign * VCC_TRUNK), y2)
+        ym = (y1 + y2) / 2
+        draw.vias(2, 4, sign * VCC_TRUNK - 0.5, ym - 0.5, sign * VCC_TRUNK + 0.5, ym + 0.5)
+        x1, y1, x2, y2 = pin_vias(draw, base)
+        near, far = sign * (END_Y + 1.5), sign * (END_Y + 2.5)
+        draw.metal(2, xc - 0.5, min(y1, far), xc + 0.5, max(y2, far))
+        draw.vias(2, 3, xc - 0.5, min(near, far), xc + 0.5, max(near, far))
+        draw.port(3, follower[1][1], xc - 0.5, min(near, far), xc + 0.5, max(near, far))
+
+        # sink cascode at the far end of the same ladder, its sink column beside the ladder
+        cascode = plan[side]["cascode"]
+        emitter, collector, base = place_npn(draw, int(cascode[3]["nx"]), xc, cascode_y, sign < 0)
+        x1, y1, x2, y2 = pin_vias(draw, collector)
+        draw.metal(2, x1, min(y1, -reach), x2, max(y2, -reach))
+        draw.vias(1, 2, x1, -sign * ladder_end, x2, -sign * (ladder_end - 1.0))
+        draw.vias(2, 3, *emitter)
+        drain = sign * (COLUMN_ORIGIN - 2.5)
+        draw.metal(3, min(drain - 0.25, emitter[0]), emitter[1], max(drain + 0.25, emitter[2]), emitter[3])
+        fingers = 2 * int(plan[side]["sink"][3].get("m", "1"))
+        length = fingers * FINGER_PITCH + 0.3
+        column = sink_cell(layout, fingers, True)
+        if sign < 0:
+            trans = db.DCplxTrans(1.0, 270, False, snap(-COLUMN_ORIGIN), snap(length / 2))
+        else:
+            trans = db.DCplxTrans(1.0, 90, False, snap(COLUMN_ORIGIN), snap(-length / 2))
+        draw.cell.insert(db.DCellInstArray(column.cell_index(), trans))
+        draw.metal(3, drain - 0.25, min(cascode_y, -sign * (length / 2 - 1.0)), drain + 0.25,
+                   max(cascode_y, -sign * (length / 2 - 1.0)))
+        x1, y1, x2, y2 = pin_vias(draw, base)
+        ym = (y1 + y2) / 2
+        draw.metal(2, min(x1, sign * VCASQ_TRUNK), y1, max(x2, sign * VCASQ_TRUNK), y2)
+        draw.vias(2, 4, sign * VCASQ_TRUNK - 0.5, ym - 0.5, sign * VCASQ_TRUNK + 0.5, ym + 0.5)
+        vcasq_ends[sign] = ym
+
+    # global lines on Metal5 between the rows, with Metal4 risers at the cell edges
+    band = [(row_y[r] + row_y[r + 1]) / 2 for r in range(len(rows) - 1)]
+    vss_y, nbq_y, nb_y, vcasq_y = band[3], band[4], band[5], band[6]
+    gate = COLUMN_ORIGIN - SINK_HEIGHT - 0.33
+    source = COLUMN_ORIGIN + 0.9
+    for sign in (-1, 1):
+        draw.vias(1, 5, sign * source - 0.3, vss_y - 0.5, sign * source + 0.3, vss_y + 0.5)
+        draw.vias(2, 5, sign * VSS_TRUNK - 0.5, vss_y - 0.5, sign * VSS_TRUNK + 0.5, vss_y + 0.5)
+        draw.vias(1, 5, sign * gate - 0.13, nbq_y - 0.5, sign * gate + 0.13, nbq_y + 0.5)
+        draw.vias(2, 5, sign * NB_TRUNK - 0.5, nb_y - 0.5, sign * NB_TRUNK + 0.5, nb_y + 0.5)
+        draw.vias(4, 5, sign * VCASQ_TRUNK - 0.5, vcasq_y - 0.5, sign * VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
+        end = vcasq_ends[sign]
+        draw.metal(4, sign * VCASQ_TRUNK - 0.5, min(vcasq_y, end) - 0.5, sign * VCASQ_TRUNK + 0.5,
+                   max(vcasq_y, end) + 0.5)
+    draw.port(5, "vss", -source - 0.3, vss_y - 0.5, source + 0.3, vss_y + 0.5)
+    draw.port(5, "nbq", -gate - 0.13, nbq_y - 0.5, gate + 0.13, nbq_y + 0.5)
+    draw.port(5, "nb", -NB_TRUNK - 0.5, nb_y - 0.5, NB_TRUNK + 0.5, nb_y + 0.5)
+    draw.port(5, "vcasq", -VCASQ_TRUNK - 0.5, vcasq_y - 0.5, VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
+
+    # output stage: cascodes and loads mirrored about the axis, inner nets nearest the axis
+    supply_y = LOAD_Y + 5.71
+    for nets, sign in ((left_nets, -1), (right_nets, 1)):
+        for i, net in enumerate(nets):
+            info = plan["cascodes"][net]
+            xc = sign * (CASCODE_PITCH / 2 + i * CASCODE_PITCH)
+            emitter, collector, base = place_npn(draw, info["nx"], xc, CASCODE_Y, False)
+            draw.vias(2, 4, *emitter)
+            run = OUTPUT_RUNS[i]
+            xt = trunk_x[net]
+            draw.metal(4, xt - 0.5, trunk_low[net], xt + 0.5, run + 0.5)
+            draw.metal(4, min(xt, xc), run - 0.5, max(xt, xc), run + 0.5)
+            draw.metal(4, xc - 0.5, run - 0.5, xc + 0.5, emitter[3])
+            pin_vias(draw, base)
+            draw.place("rppd", LOAD, xc - 2.0, LOAD_Y)
+            draw.metal(1, collector[0], collector[1], collector[2], LOAD_Y - 0.13)
+            draw.vias(1, 3, xc - 1.5, CASCODE_Y + 3.5, xc + 1.5, CASCODE_Y + 4.5)
+            draw.port(3, info["output"], xc - 1.5, CASCODE_Y + 3.5, xc + 1.5, CASCODE_Y + 4.5)
+            draw.vias(1, 5, xc - 1.98, supply_y, xc + 1.98, supply_y + 0.3)
+    outer = CASCODE_PITCH / 2 + (max(len(left_nets), len(right_nets)) - 1) * CASCODE_PITCH + 1.9
+    base_y = CASCODE_Y - 1.14
+    draw.metal(2, -outer - 2.0, base_y - 0.1, outer, base_y + 0.1)
+    draw.metal(2, -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
+    draw.vias(2, 3, -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
+    draw.port(3, "vcasf", -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
+
+    # supply: the top bar over the loads, fed down the edges to both followers
+    top = supply_y + 0.65
+    for sign in (-1, 1):
+        draw.metal(4, sign * VCC_TRUNK - 0.5, min(sign * END_Y, top) - 2.0, sign * VCC_TRUNK + 0.5, top + 0.5)
+    draw.metal(5, -VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
+    draw.vias(4, 5, -VCC_TRUNK - 0.5, top - 0.5, -VCC_TRUNK + 0.5, top + 0.5)
+    draw.vias(4, 5, VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
+    draw.port(5, "vcc", -2.0, top - 0.5, 2.0, top + 0.5)
+
+    # Metal5 lines across
+    draw.metal(5, -source - 0.3, vss_y - 0.5, source + 0.3, vss_y + 0.5)
+    draw.metal(5, -gate - 0.13, nbq_y - 0.5, gate + 0.13, nbq_y + 0.5)
+    draw.metal(5, -NB_TRUNK - 0.5, nb_y - 0.5, NB_TRUNK + 0.5, nb_y + 0.5)
+    draw.metal(5, -VCASQ_TRUNK - 0.5, vcasq_y - 0.5, VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
+    return draw
+
+
 def main():
     out = globals().get("out", "build/gds")
     os.makedirs(out, exist_ok=True)
     sheet, via = kit_resistance()
-    for builder in (draw_preamp, draw_interp):
+    for builder in (draw_preamp, draw_interp, draw_fold):
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
@@ -385,8 +806,6 @@ def main():
         path = os.path.join(out, draw.cell.name + ".gds")
         layout.write(path)
         print(f"wrote {path}")
-    for name in NOT_DRAWN:
-        print(f"{name}: not drawn")
 
 
 main()

@@ -2,7 +2,8 @@
 
 A unit's pair is the net on its emitter and its side the net on its base, both found by
 following metal and vias from the unit's pins, so a unit placed out of the common-centroid
-order shows here although LVS passes it."""
+order shows here although LVS passes it. A transistor alone on its emitter net (a follower
+or a cascode) belongs to no pair."""
 
 import argparse
 import sys
@@ -55,7 +56,7 @@ def pairs(path, cell_name):
             raise ValueError(f"{path}: unit at {trans.disp} has an unconnected pin")
         sides = found.setdefault(emitter.expanded_name(), {})
         sides.setdefault(base.expanded_name(), []).append(trans.disp)
-    return found
+    return {pair: sides for pair, sides in found.items() if sum(map(len, sides.values())) > 1}
 
 
 def centroid(points):

@@ -21,7 +21,7 @@ def built(tmp_path_factory):
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
     run = subprocess.run(
         ["klayout", "-zz", "-rd", f"out={out}", "-r", str(ROOT / "layout" / "core.py")],
-        env=env, capture_output=True, text=True, timeout=300,
+        env=env, capture_output=True, text=True, timeout=300, cwd=ROOT,
     )
     assert run.returncode == 0, run.stdout + run.stderr
     return out, run.stdout
@@ -37,16 +37,36 @@ def test_preamp_pair_shares_its_centroid(built):
     assert matching.check(found) == []
 
 
-def test_misplaced_unit_is_seen(built, tmp_path):
+def folder_pairs():
+    """Emitter nets of the folder's unit pairs, from its schematic."""
+    pairs = set()
+    for line in (ROOT / "cells" / "efold_fold.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "npn13G2" in words and "Nx=1" in words:
+            pairs.add(words[3])
+    return pairs
+
+
+def test_every_folder_pair_shares_its_centroid(built):
+    out, _ = built
+    found = matching.pairs(out / "efold_fold.gds", "efold_fold")
+    assert len(found) == len(folder_pairs()) == 10
+    for sides in found.values():
+        assert [len(points) for points in sides.values()] == [4, 4]
+    assert matching.check(found) == []
+
+
+@pytest.mark.parametrize("cell", ["efold_preamp", "efold_fold"])
+def test_misplaced_unit_is_seen(built, tmp_path, cell):
     out, _ = built
     layout = db.Layout()
-    layout.read(str(out / "efold_preamp.gds"))
-    top = layout.cell("efold_preamp")
-    unit = next(inst for inst in top.each_inst() if inst.cell.name.startswith("npn13G2"))
+    layout.read(str(out / f"{cell}.gds"))
+    top = layout.cell(cell)
+    unit = next(inst for inst in top.each_inst() if inst.cell.name == "npn13G2")
     unit.transform(db.DTrans(0.5, 0.0))
     moved = tmp_path / "moved.gds"
     layout.write(str(moved))
-    problems = matching.check(matching.pairs(moved, "efold_preamp"))
+    problems = matching.check(matching.pairs(moved, cell))
     assert len(problems) == 1 and "centroid" in problems[0]
 
 
@@ -64,3 +84,12 @@ def test_ring_straps_and_taps_alike(built):
     assert sorted(straps) == sorted(nets) and sorted(taps) == sorted(nets)
     assert len(set(straps.values())) == 1 and len(set(taps.values())) == 1
     assert 0.0 < float(next(iter(straps.values()))) < 1.0
+
+
+def test_ladder_straps_alike(built):
+    _, printed = built
+    straps = dict(re.findall(r"efold_fold strap (\w+): ([0-9.]+) ohm", printed))
+    nets = [f"{side}{k}" for side in "pn" for k in range(9)]
+    assert sorted(straps) == sorted(nets)
+    assert len(set(straps.values())) == 1
+    assert 0.0 < float(next(iter(straps.values()))) < 0.2
