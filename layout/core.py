@@ -536,11 +536,14 @@ def sink_cell(layout, fingers, drain_bar):
                 draw.vias(2, 3, xd - 0.13, 2.25, xd + 0.13, 2.75)
     draw.metal(1, -0.1, -1.2, width + 0.1, -0.6)
 
-    # substrate ties along a long device, within the 20 um of LU.b
+    # A long device gets substrate ties within the 20 um of LU.b, and a source bar on
+    # Metal1 and Metal2 wide enough for its whole current.
     if width > 12.0:
         for x in [2.0 + 12.0 * k for k in range(int((width - 3.0) / 12.0) + 1)]:
             draw.place("ptap1", {"w": "1u", "l": "1u"}, x, -2.5)
-            draw.metal(1, x + 0.08, -1.9, x + 0.92, -0.9)
+        draw.metal(1, -0.1, -2.6, width + 0.1, -0.6)
+        draw.vias(1, 2, -0.1, -1.3, width + 0.1, -0.6)
+        draw.metal(2, -0.1, -2.6, width + 0.1, -0.6)
     if drain_bar:
         draw.metal(3, 0.07, 2.25, width - 0.07, 2.75)
     return draw.cell
@@ -601,16 +604,15 @@ def draw_fold(layout):
         k = row["tap"]
         p_tap, n_tap = plan["p"]["taps"][k], plan["n"]["taps"][taps - 1 - k]
         base_y = crossed_buses(draw, (p_tap, n_tap), y - 3.0, y - 5.0, -BUS_SPAN, BUS_SPAN)
-        collectors = (row["p_collector"], row["n_collector"])
-        if collectors[0] == collectors[1]:
-            net = collectors[0]
-            draw.metal(3, -BUS_SPAN, y + 2.75, BUS_SPAN, y + 3.25)
-
-            def collector_y(_, x, y=y):
-                return y + 3.0
-        else:
-            ordered = tuple(sorted(collectors, key=lambda net: net not in left_nets))
-            collector_y = crossed_buses(draw, ordered, y + 3.0, y + 5.0, -BUS_SPAN, BUS_SPAN)
+        # A pair with both collectors on one output (folder A's balancing pair) still gets the
+        # bus of the other output, unused, so that both outputs carry the same wiring.
+        collectors = {row["p_collector"], row["n_collector"]}
+        if len(collectors) == 1:
+            output = plan["cascodes"][row["p_collector"]]["output"]
+            twin = output[:-1] + ("n" if output.endswith("p") else "p")
+            collectors |= {net for net, c in plan["cascodes"].items() if c["output"] == twin}
+        ordered = tuple(sorted(collectors, key=lambda net: net not in left_nets))
+        collector_y = crossed_buses(draw, ordered, y + 3.0, y + 5.0, -BUS_SPAN, BUS_SPAN)
         for index, side in enumerate(CENTROID_ORDER):
             x = unit_x(index)
             draw.place("npn13G2", {"Nx": 1}, x, y)
@@ -622,7 +624,7 @@ def draw_fold(layout):
             stub(draw, x, y + b[3] - 0.02, base_y(base, x))
 
         # outputs to their trunks, left and right
-        for net in set(collectors):
+        for net in ordered:
             sign = -1 if net in left_nets else 1
             xt = trunk_x[net]
             draw.metal(3, sign * (BUS_SPAN - 1.0), y + 2.75, xt, y + 3.25)
@@ -716,6 +718,7 @@ def draw_fold(layout):
         draw.metal(3, min(drain - 0.25, emitter[0]), emitter[1], max(drain + 0.25, emitter[2]), emitter[3])
         fingers = 2 * int(plan[side]["sink"][3].get("m", "1"))
         length = fingers * FINGER_PITCH + 0.3
+        column_half = length / 2
         column = sink_cell(layout, fingers, True)
         if sign < 0:
             trans = db.DCplxTrans(1.0, 270, False, snap(-COLUMN_ORIGIN), snap(length / 2))
@@ -730,24 +733,40 @@ def draw_fold(layout):
         draw.vias(2, 4, sign * VCASQ_TRUNK - 0.5, ym - 0.5, sign * VCASQ_TRUNK + 0.5, ym + 0.5)
         vcasq_ends[sign] = ym
 
-    # global lines on Metal5 between the rows, with Metal4 risers at the cell edges
+    # Metal5: a wide vss plane over the middle of the cell and the bias lines beside it
+    # The ladder sinks carry 2 mA each, so their sources must see a fraction of an ohm to the
+    # vss port; through one small via stack they sat 46 mV up and lost a fifth of the current.
     band = [(row_y[r] + row_y[r + 1]) / 2 for r in range(len(rows) - 1)]
-    vss_y, nbq_y, nb_y, vcasq_y = band[3], band[4], band[5], band[6]
+    plane = (band[1] + 6.0, band[-3] + 6.0)
+    nbq_y, nb_y, vcasq_y = band[-2], band[-1], band[0]
     gate = COLUMN_ORIGIN - SINK_HEIGHT - 0.33
-    source = COLUMN_ORIGIN + 0.9
+    source = COLUMN_ORIGIN + 1.6
+    # two halves with a slit between them (Slt.c.M5), joined at the port and at the columns
+    draw.metal(5, -source - 1.0, plane[0], source + 1.0, -1.0)
+    draw.metal(5, -source - 1.0, 1.0, source + 1.0, plane[1])
+    draw.port(5, "vss", -2.0, plane[0], 2.0, plane[1])
     for sign in (-1, 1):
-        draw.vias(1, 5, sign * source - 0.3, vss_y - 0.5, sign * source + 0.3, vss_y + 0.5)
-        draw.vias(2, 5, sign * VSS_TRUNK - 0.5, vss_y - 0.5, sign * VSS_TRUNK + 0.5, vss_y + 0.5)
-        draw.vias(1, 5, sign * gate - 0.13, nbq_y - 0.5, sign * gate + 0.13, nbq_y + 0.5)
+        for y in band:
+            if plane[0] + 1.0 < y < plane[1] - 1.0:
+                draw.vias(2, 5, sign * VSS_TRUNK - 0.5, y - 0.5, sign * VSS_TRUNK + 0.5, y + 0.5)
+        reach = max(abs(plane[0]), abs(plane[1]))
+        draw.vias(2, 5, sign * source - 1.0, -min(reach, column_half) + 0.5, sign * source + 1.0,
+                  min(reach, column_half) - 0.5)
+        riser = column_half - 1.5
+        draw.vias(1, 4, sign * gate - 0.13, riser - 0.5, sign * gate + 0.13, riser + 0.5)
+        draw.metal(4, sign * gate - 0.25, riser - 0.5, sign * gate + 0.25, nbq_y + 0.5)
+        draw.vias(4, 5, sign * gate - 0.25, nbq_y - 0.5, sign * gate + 0.25, nbq_y + 0.5)
         draw.vias(2, 5, sign * NB_TRUNK - 0.5, nb_y - 0.5, sign * NB_TRUNK + 0.5, nb_y + 0.5)
         draw.vias(4, 5, sign * VCASQ_TRUNK - 0.5, vcasq_y - 0.5, sign * VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
         end = vcasq_ends[sign]
         draw.metal(4, sign * VCASQ_TRUNK - 0.5, min(vcasq_y, end) - 0.5, sign * VCASQ_TRUNK + 0.5,
                    max(vcasq_y, end) + 0.5)
-    draw.port(5, "vss", -source - 0.3, vss_y - 0.5, source + 0.3, vss_y + 0.5)
-    draw.port(5, "nbq", -gate - 0.13, nbq_y - 0.5, gate + 0.13, nbq_y + 0.5)
-    draw.port(5, "nb", -NB_TRUNK - 0.5, nb_y - 0.5, NB_TRUNK + 0.5, nb_y + 0.5)
-    draw.port(5, "vcasq", -VCASQ_TRUNK - 0.5, vcasq_y - 0.5, VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
+    draw.metal(5, -gate - 0.25, nbq_y - 0.5, gate + 0.25, nbq_y + 0.5)
+    draw.metal(5, -NB_TRUNK - 0.5, nb_y - 0.5, NB_TRUNK + 0.5, nb_y + 0.5)
+    draw.metal(5, -VCASQ_TRUNK - 0.5, vcasq_y - 0.5, VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
+    draw.port(5, "nbq", -2.0, nbq_y - 0.5, 2.0, nbq_y + 0.5)
+    draw.port(5, "nb", -2.0, nb_y - 0.5, 2.0, nb_y + 0.5)
+    draw.port(5, "vcasq", -2.0, vcasq_y - 0.5, 2.0, vcasq_y + 0.5)
 
     # output stage: cascodes and loads mirrored about the axis, inner nets nearest the axis
     supply_y = LOAD_Y + 5.71
@@ -784,11 +803,6 @@ def draw_fold(layout):
     draw.vias(4, 5, VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
     draw.port(5, "vcc", -2.0, top - 0.5, 2.0, top + 0.5)
 
-    # Metal5 lines across
-    draw.metal(5, -source - 0.3, vss_y - 0.5, source + 0.3, vss_y + 0.5)
-    draw.metal(5, -gate - 0.13, nbq_y - 0.5, gate + 0.13, nbq_y + 0.5)
-    draw.metal(5, -NB_TRUNK - 0.5, nb_y - 0.5, NB_TRUNK + 0.5, nb_y + 0.5)
-    draw.metal(5, -VCASQ_TRUNK - 0.5, vcasq_y - 0.5, VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
     return draw
 
 
