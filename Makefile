@@ -16,11 +16,15 @@ build/probes/efold_top.vce.inc: benches/vce_probes.py $(CELLS)
 	$(PYTHON) benches/vce_probes.py efold_top xadc $@
 
 # core cells from the kit's PCells: efold_preamp, efold_interp and efold_fold
+# the strap resistances it prints, and the DNL and INL they imply
 layout:
-	$(KLAYOUT) -rd out=build/gds -r layout/core.py
+	mkdir -p build/gds
+	$(KLAYOUT) -rd out=build/gds -r layout/core.py > build/gds/straps.txt || { cat build/gds/straps.txt; exit 1; }
+	cat build/gds/straps.txt
+	$(PYTHON) benches/strap_inl.py build/gds/straps.txt
 
 layout-picture: layout
-	$(PYTHON) layout/plot.py doc/core_layout.png build/gds/efold_interp.gds build/gds/efold_preamp.gds
+	$(PYTHON) layout/plot.py doc/core_layout.png build/gds/efold_fold.gds build/gds/efold_interp.gds build/gds/efold_preamp.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests

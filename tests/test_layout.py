@@ -93,3 +93,13 @@ def test_ladder_straps_alike(built):
     assert sorted(straps) == sorted(nets)
     assert len(set(straps.values())) == 1
     assert 0.0 < float(next(iter(straps.values()))) < 0.2
+
+
+def test_drawn_straps_imply_no_inl(built, tmp_path):
+    _, printed = built
+    (tmp_path / "printed.txt").write_text(printed)
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "strap_inl.py"), str(tmp_path / "printed.txt")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    inl = float(re.search(r"strap_inl_lsb = ([0-9.]+)", run.stdout).group(1))
+    assert inl < 0.01
