@@ -410,8 +410,6 @@ CASCODE_PITCH = 10.0
 NPN_EMITTER_HALF = {2: 1.85, 4: 3.7}
 NPN_BASE_HALF = {2: 1.9, 4: 3.75}
 
-LADDER_SEGMENT = {"w": "20u", "l": "1.165u"}
-LOAD = {"w": "4u", "l": "5.58u"}
 
 
 def read_subckt(path, name):
@@ -454,17 +452,21 @@ def fold_plan(path=SCHEMATIC):
     def ladder(port):
         follower = one([q for q in npn if q[1][1] == port], f"follower on {port}")
         taps = [follower[1][2]]
-        segments = [r for r in rppd if r[3].get("w") == "20u"]
         while True:
-            nxt = [r for r in segments if r[1][0] == taps[-1]]
-            if not nxt:
+            following = [r for r in rppd if r[1][0] == taps[-1]]
+            if not following:
                 break
-            taps.append(one(nxt, f"segment from {taps[-1]}")[1][1])
+            segment = one(following, f"segment from {taps[-1]}")
+            plan.setdefault("segment", {"w": segment[3]["w"], "l": segment[3]["l"]})
+            taps.append(segment[1][1])
         sink_cascode = one([q for q in npn if q[1][0] == taps[-1]], f"cascode under {taps[-1]}")
         sink = one([m for m in nmos if m[1][0] == sink_cascode[1][2]], f"sink of {sink_cascode[0]}")
         return {"follower": follower, "taps": taps, "cascode": sink_cascode, "sink": sink}
 
-    plan = {"ports": ports, "p": ladder("inp"), "n": ladder("inn")}
+    plan = {"ports": ports}
+    plan["p"], plan["n"] = ladder("inp"), ladder("inn")
+    if plan["segment"]["w"] != f"{LADDER_WIDTH:g}u":
+        raise RuntimeError(f"efold_fold: ladder segments {plan['segment']['w']} wide, drawn for {LADDER_WIDTH:g}u")
     p_taps, n_taps = plan["p"]["taps"], plan["n"]["taps"]
     if len(p_taps) != len(n_taps):
         raise RuntimeError("efold_fold: ladders of unequal length")
@@ -502,7 +504,7 @@ def fold_plan(path=SCHEMATIC):
                 cascode = one([q for q in npn if q[1][2] == net], f"cascode on {net}")
                 load = one([r for r in rppd if r[1][1] == cascode[1][0]], f"load on {cascode[1][0]}")
                 cascodes[net] = {"output": cascode[1][0], "base": cascode[1][1], "nx": int(cascode[3]["nx"]),
-                                 "supply": load[1][0]}
+                                 "load": {"w": load[3]["w"], "l": load[3]["l"]}}
     plan["cascodes"] = cascodes
     return plan
 
@@ -661,7 +663,7 @@ def draw_fold(layout):
     # ladders: segments, Metal1 straps with their taps, and the jogs to the rows
     # Each strap runs from the contact row of one segment to that of the next, and its tap
     # leaves from the middle, so every step carries one whole strap.
-    segment_length = float(LADDER_SEGMENT["l"][:-1])
+    segment_length = float(plan["segment"]["l"][:-1])
     strap_half = ladder_pitch / 2 - segment_length / 2 - 0.13
     between_rows = ladder_pitch - segment_length - 2 * PAD_ROW
     for side, sign in (("p", -1), ("n", 1)):
@@ -670,7 +672,7 @@ def draw_fold(layout):
         names = plan[side]["taps"]
         for k in range(1, taps):
             centre = (tap_y[k - 1] + tap_y[k]) / 2
-            draw.place("rppd", LADDER_SEGMENT, left, centre - segment_length / 2)
+            draw.place("rppd", plan["segment"], left, centre - segment_length / 2)
         for k in range(taps):
             net = names[k] if side == "p" else names[taps - 1 - k]
             y = tap_y[k]
@@ -769,7 +771,10 @@ def draw_fold(layout):
     draw.port(5, "vcasq", -2.0, vcasq_y - 0.5, 2.0, vcasq_y + 0.5)
 
     # output stage: cascodes and loads mirrored about the axis, inner nets nearest the axis
-    supply_y = LOAD_Y + 5.71
+    load_length = {float(c["load"]["l"][:-1]) for c in plan["cascodes"].values()}
+    if len(load_length) != 1:
+        raise RuntimeError("efold_fold: folder loads of unequal length")
+    supply_y = LOAD_Y + load_length.pop() + 0.13
     for nets, sign in ((left_nets, -1), (right_nets, 1)):
         for i, net in enumerate(nets):
             info = plan["cascodes"][net]
@@ -782,7 +787,7 @@ def draw_fold(layout):
             draw.metal(4, min(xt, xc), run - 0.5, max(xt, xc), run + 0.5)
             draw.metal(4, xc - 0.5, run - 0.5, xc + 0.5, emitter[3])
             pin_vias(draw, base)
-            draw.place("rppd", LOAD, xc - 2.0, LOAD_Y)
+            draw.place("rppd", info["load"], xc - 2.0, LOAD_Y)
             draw.metal(1, collector[0], collector[1], collector[2], LOAD_Y - 0.13)
             draw.vias(1, 3, xc - 1.5, CASCODE_Y + 3.5, xc + 1.5, CASCODE_Y + 4.5)
             draw.port(3, info["output"], xc - 1.5, CASCODE_Y + 3.5, xc + 1.5, CASCODE_Y + 4.5)
