@@ -1,12 +1,42 @@
 # Layout of the core
 
-The core cells are drawn by one klayout.db script, layout/core.py, from the kit's PCells (library SG13_dev: npn13G2, nmosHV for sg13_hv_nmos, rppd, ptap1). Each device is placed on its own, and the wiring is plain boxes and via arrays. `make layout` writes build/gds/efold_preamp.gds and build/gds/efold_interp.gds and prints the resistance of every ring strap and tap. efold_fold is not drawn yet, because its circuit is still changing.
+The core cells are drawn by one klayout.db script, layout/core.py, from the kit's PCells (library SG13_dev: npn13G2, nmosHV for sg13_hv_nmos, rppd, ptap1). Each device is placed on its own, and the wiring is plain boxes and via arrays. `make layout` writes build/gds/efold_fold.gds, efold_interp.gds and efold_preamp.gds, prints the resistance of every strap and tap, and runs benches/strap_inl.py on the ladder straps it printed.
 
-Every port is labelled on Metal3 in the top cell, with the ports of the schematic in cells/ unchanged. The cells are checked by signoff/errfreefold_core.toml (DRC, LVS, extraction and one short bench a cell), and `tests/test_layout.py` checks the matching that no extraction can see.
+Every port is labelled on metal in the top cell, with the ports of the schematic in cells/ unchanged. The cells are checked by signoff/errfreefold_core.toml (DRC, LVS, extraction and one short bench a cell), and `tests/test_layout.py` checks the matching that no extraction can see. The converter's own configuration, signoff/errfreefold.toml, simulates the capacitance-only extraction of all three cells in every bench.
 
-![efold_interp on the left, efold_preamp on the right](core_layout.png)
+![efold_fold on the left, efold_interp in the middle, efold_preamp on the right](core_layout.png)
 
 The picture is written by `make layout-picture` (layout/plot.py) from the built GDS.
+
+## efold_fold
+
+The folder holds ten matched pairs, four for folder A, the balancing pair of A and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. Its tail sink is split in two, one half at each end of the row on the emitter bar. The rows stand 12 um apart, sorted by the P tap they use.
+
+The two ladders run side by side up the cell, the P ladder left of the rows and the N ladder right of them, in opposite directions. The P ladder starts at its follower at the bottom (p0) and ends at its sink cascode at the top (p8); the N ladder is the same drawing turned by 180 degrees, with n0 at the top. Every pair takes p(k) and n(8 - k), so its two taps stand at the same height on either side of the cell. For example, the pair at -300 mV takes p1 and n7, which both sit 40.5 um below the centre, beside the second row from the bottom. From the middle of each strap a Metal3 run leaves the ladder, drops or rises a few um in one column, and enters the near end of the row's base bus. Tap 4 feeds two rows, the balancing pair of folder A and the pair of B at 0 mV.
+
+The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap, but its row still carries the bus of ean, unused, so that both outputs of A have a bus in every row.
+
+Each 2 mA ladder sink is one sg13_hv_nmos of forty 5 um fingers, standing outside its ladder beside the middle of the cell. Its sources reach a Metal5 vss plane over the middle of the cell through a Metal1 and Metal2 bar and via arrays along its whole length. The bias lines nbq, nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down the edges on Metal4 to the two followers.
+
+Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction gives p(k) and n(k) the same wiring to within 1 fF (24.3 to 36.6 fF a tap). The folder outputs eap and ean carry 67.2 and 60.4 fF, ebp and ebn 63.8 and 63.9 fF; the difference on folder A comes from the eight collector stubs of the balancing pair, which the schematic puts on eap.
+
+| Port | Where |
+|---|---|
+| inp, inn | below the P follower at the bottom left, above the N follower at the top right |
+| ap, an, bp, bn | on each cascode's collector, below its load: bp, ap, an, bn from left to right |
+| vcasf | left end of the bar along the cascode bases |
+| vcc | Metal5 bar across the tops of the loads |
+| vss | Metal5 plane over the middle of the cell |
+| nbq, nb | Metal5 lines above the plane, to the gates of the ladder sinks and to the row trunks of the tail gates |
+| vcasq | Metal5 line below the plane, to the bases of the two sink cascodes |
+
+Every ladder joint is one Metal1 strap, 19.96 um wide and 11.78 um long between the contact rows of its two segments, with the tap in its middle. A step therefore carries exactly one strap, half from the joint below and half from the one above:
+
+| Part | Resistance |
+|---|---|
+| ladder strap, p0 to p8 and n0 to n8 | 0.065 ohm |
+
+A step is 18.75 ohm, so the straps widen full scale by 0.35 % and move no threshold against its neighbours. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts) only need `make layout` again, as long as every pair takes p(k) with n(8 - k).
 
 ## efold_preamp
 
@@ -46,29 +76,48 @@ The script computes each resistance from the drawn boxes, with the typical sheet
 
 A segment is 600 ohm, so the strap adds 0.03 % to it, equally on all eight.
 
-## efold_fold
-
-Not drawn. The script is laid out so that the folder can follow as a third cell: each pair's eight units in one ABBA BAAB row (CENTROID_ORDER), both ladders side by side, the core mirrored about the differential axis, and every ladder segment joined by the same strap, whose resistance the script prints. layout/matching.py finds the pairs of any cell by the net on their emitters, so the centroid test extends to the folder pairs without change.
-
 ## Checks and figures
 
-Figures from `signoff run signoff/errfreefold_core.toml` (capacitance-only extraction):
+Figures from `signoff run signoff/errfreefold_core.toml` of 2026-12-20 (extracted, capacitance only). The whole run took 30 s of wall time and 87 s of CPU; DRC took 19 s and LVS 5 s for the three cells.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | preamp_gain, from 400 ohm a side at 10 MHz | 3.5 to 5.5 | 4.09 | 5.03 | 3.24 (pending) |
 | ring_crossings | exactly 17 | 17 | 17 | 17 |
 | ring_error | at most 1 mV | 0 mV | 0 mV | 0 mV |
+| fold_crossings | at most 2 mV | 0.62 mV | 14.63 mV (pending) | 10.00 mV (pending) |
 
-The preamp's gain is the same on the schematic, so its miss at the fast corner (85 C) belongs to the circuit, not the drawing. The preamp bench also prints its bandwidth, 4.08 GHz at tt extracted against 4.88 GHz on the schematic. Each output carries 8.6 fF of wiring on top of the 23 fF load, and 2.1 fF of it lies between outp and outn, which counts twice for a differential signal. The two collector buses were first drawn 0.7 um apart, which gave 3.6 fF between the outputs and 3.92 GHz.
+The schematic gives the same preamp gains. The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. On the schematic it reads 1.17, 13.31 and 10.87 mV, so the misses at slow and fast belong to the circuit: the folders' full scale moves with the corner (see the note on the folder crossings at the corners).
+
+The preamp bench also prints its bandwidth, 4.08 GHz at tt extracted against 4.88 GHz on the schematic. Each output carries 8.6 fF of wiring on top of the 23 fF load, and 2.1 fF of it lies between outp and outn, which counts twice for a differential signal.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
+| efold_fold | 23678 um2 | 1256 fF |
 | efold_preamp | 1377.5 um2 | 51.9 fF |
 | efold_interp | 1056.0 um2 | 53.8 fF |
 
+## The converter on the extracted core
+
+With the layout keys in signoff/errfreefold.toml, every bench of the converter simulates the three cells as extracted (capacitance only), while the wire loads of efold_front stay on the nets between blocks. Figures from `signoff sim` runs of 2026-12-20:
+
+| Bench | Where | Extracted | Schematic |
+|---|---|---|---|
+| dnl, without mismatch | tt | DNL 0.0195 LSB, INL 0.0287 LSB, LSB 50.39 mV | DNL 0.0194 LSB, INL 0.0283 LSB, LSB 50.73 mV |
+| bw | slow, -20 C | 14.10 GHz, 0.29 dB peaking | 12.37 GHz, no peaking |
+| bw | slow, 85 C | 12.35 GHz, 0.19 dB peaking | 11.04 GHz, no peaking |
+| ramp | tt, -20 C | no missing code or reversal, error 1 LSB, Vce at most 1.476 V, one OTR error, pins valid 80.4 ps before and 169.2 ps after the edge | the same codes, OTR error and pin timing, Vce at most 1.477 V |
+
+The extraction raises the track bandwidth and adds a little peaking; its cause was not traced, and the row holds either way. The Vce probes of benches/vce_probes.py name collector and emitter nets, which the extraction keeps, so they resolve inside the extracted cells unchanged. The extraction costs CPU: dnl took 44 s against 32 s on the schematic, the two bw runs 51 s against 33 s, and the ramp 542 s against 436 s.
+
 ## Wire resistance
 
-The default extraction keeps capacitance only, so every strap and tap is a perfect short in the netlist that the rows simulate. For the ring that costs nothing, because the drawn straps are equal and 0.03 % of a segment. For the ladders it will not be so: a ladder step is 18.75 ohm and a single via is 9 ohm, so one via in series with a step moves the outer thresholds by about a third of an LSB of INL (design review case S3). The DNL and INL rows therefore need the ladder and ring straps in their netlist, either by `parasitics = "rc"` or by resistors that the script adds from the printed values.
+The default extraction keeps capacitance only, so every strap and tap is a perfect short in the netlist that the rows simulate. The DNL and INL rows need the resistance of the ladders (design review case S3), and `parasitics = "rc"` was tried on efold_fold for them, in scratch copies of both configurations.
 
-`parasitics = "rc"` was tried once on both cells (a scratch copy of the configuration). Magic extracted both in about 3 s, and both benches ran at all three corners. The ring read 17 crossings and 0 mV at every corner, since its straps are equal. The preamp read a gain of 4.19 at tt, 5.13 at slow and 3.33 at fast, against 4.09, 5.03 and 3.24 with capacitance only, because about 11 ohm now lies between each load and its bus and 9 ohm between each load and vcc, in series with 465 ohm. Note that the RC netlist gives each rppd terminal the resistance of its contact row as well (about 2.6 ohm on a ring segment), although the rppd model already holds its end resistance.
+Magic extracted the folder with resistance in about 6 s. Its first use found a real fault: the ladder sinks sat 46 mV above vss, through one small via stack, and the ladder carried 1.6 mA instead of 2.0 mA (see the note on the ladder sinks lifted off vss). With the vss plane in place, the sinks sit 1.3 to 1.7 mV up and the fold_dc bench at tt reads 4.74 mV against 0.62 mV with capacitance only.
+
+The rest of that 4.74 mV does not come from the drawing. In the RC netlist every inner ladder tap is tied by 0.001 ohm to one end of its strap, with the whole 0.58 ohm of strap and contact rows on the other side, and the end is not the same for every tap. The taps p0 and n0 land on the follower's side of its via stack, 2.24 ohm from the first segment. So some steps carry no strap and others two or more, where the drawing gives every step exactly one. On the converter, the dnl bench at tt without mismatch read 0.0746 LSB DNL and 0.0812 LSB INL with efold_fold in RC, against 0.0195 and 0.0287 with capacitance only, and took 56 s of CPU against 44 s.
+
+Magic does not count the contact resistance of rppd twice. The RC netlist marks the segments with postsim=1, for which the kit's model drops rqrc/w of its end resistance (0.225 ohm an end on a 20 um ladder segment, 2.25 ohm on a 2 um ring segment), while Magic adds the contact rows themselves (about 0.26 ohm on a ladder segment, and the 2.6 ohm an end that was seen on the ring). The two segments that end on p8 and n8, where Magic did not split the net, miss the flag and keep their whole end resistance, 0.45 ohm more than the others.
+
+The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item is on the pending list as a tool item. In its place, benches/strap_inl.py builds the ladders from the 18.75 ohm step and the strap resistances that the layout script prints, and gives the transition levels with their DNL and INL. For the drawn core it reads 0.0000 LSB for both, since every strap is equal, and `tests/test_layout.py` holds it under 0.01 LSB. As a check on the method, 9 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.
