@@ -1,5 +1,6 @@
 # errfreefold core cells from the kit's PCells, run by make layout under klayout -zz
 
+import math
 import os
 import re
 
@@ -389,22 +390,20 @@ FINGER_PITCH = 1.38
 
 # x of the columns left of the axis; the right side is their mirror image
 ROW_SINK_EDGE = 29.24
-VSS_TRUNK = 36.8
-NB_TRUNK = 38.4
-OUTPUT_TRUNKS = (40.5, 42.5)
-JOG = 44.45
-LADDER_INNER = 46.0
+BLEED_GAP = 0.6
+VSS_TRUNK = 39.0
+NB_TRUNK = 40.6
+OUTPUT_TRUNKS = (42.7, 44.7)
+JOG = 46.65
+LADDER_INNER = 48.2
 LADDER_WIDTH = 20.0
-COLUMN_ORIGIN = 73.5
-VCC_TRUNK = 77.5
-VCASQ_TRUNK = 79.5
+COLUMN_ORIGIN = 75.7
+VCC_TRUNK = 79.7
+VCASQ_TRUNK = 81.7
 
-# y of the ladder-end devices and of the output stage
-END_Y = 65.0
-CASCODE_Y = 66.0
-LOAD_Y = 72.8
-OUTPUT_RUNS = (62.0, 64.0)
+# output stage, and the half height of the vss plane
 CASCODE_PITCH = 10.0
+PLANE_HALF = 30.0
 
 # npn13G2 pins relative to the centre of its emitters (Nx = 2 and 4)
 NPN_EMITTER_HALF = {2: 1.85, 4: 3.7}
@@ -491,9 +490,23 @@ def fold_plan(path=SCHEMATIC):
         k, j = p_taps.index(p_base.pop()), n_taps.index(n_base.pop())
         if j != last - k:
             raise RuntimeError(f"efold_fold: pair on {emitter} takes p{k} with n{j}, not at one height")
-        tail = one([m for m in nmos if m[1][0] == emitter], f"tail of {emitter}")
+        # unit sinks (w=10u ng=2) are split between the row's ends; any other device on
+        # the emitter, such as a bleed, is drawn as it is at the left end
+        units, bleeds = 0, []
+        for device in (m for m in nmos if m[1][0] == emitter):
+            params = device[3]
+            count = int(params.get("m", "1"))
+            if params.get("w") == "10u" and params.get("ng") == "2":
+                units += count
+            else:
+                width = float(params["w"][:-1])
+                bleeds += [(width / int(params.get("ng", "1")), int(params.get("ng", "1")))] * count
+        if units % 2:
+            raise RuntimeError(f"efold_fold: tail of {emitter} has an odd unit count")
+        if not units and not bleeds:
+            raise RuntimeError(f"efold_fold: pair on {emitter} has no tail")
         rows.append({"emitter": emitter, "tap": k, "p_collector": p_collector.pop(),
-                     "n_collector": n_collector.pop(), "tail_units": int(tail[3].get("m", "1"))})
+                     "n_collector": n_collector.pop(), "tail_units": units, "bleeds": bleeds})
     rows.sort(key=lambda row: (row["tap"], row["emitter"]))
     plan["rows"] = rows
 
@@ -509,17 +522,20 @@ def fold_plan(path=SCHEMATIC):
     return plan
 
 
-def sink_cell(layout, fingers, drain_bar):
-    """An sg13_hv_nmos of 5 um fingers with its wiring, in its own cell, origin at the diffusion corner.
+def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT):
+    """An sg13_hv_nmos with its wiring, in its own cell, origin at the corner of a 5 um finger.
 
     Gate bar on Metal1 above, source bar on Metal1 below, drains on Metal2 risers and, with
-    drain_bar, joined by a Metal3 bar across the middle."""
-    name = f"efold_sink_{fingers}{'_bar' if drain_bar else ''}"
+    drain_bar, joined by a Metal3 bar across the middle. Shorter fingers keep the top edge,
+    so that every device of a row shares its gate bar, and their drains reach down to the
+    middle, where the row's emitter bar runs."""
+    name = f"efold_sink_{fingers}x{finger:g}{'_bar' if drain_bar else ''}"
     existing = layout.cell(name)
     if existing is not None:
         return existing
     draw = Drawing(layout, name)
-    draw.place("nmosHV", {"w": f"{5 * fingers}u", "l": "1u", "ng": str(fingers)}, 0.0, 0.0)
+    bottom = SINK_HEIGHT - finger
+    draw.place("nmosHV", {"w": f"{finger * fingers:g}u", "l": "1u", "ng": str(fingers)}, 0.0, bottom)
     width = fingers * FINGER_PITCH + 0.3
     strip_y = SINK_HEIGHT + 0.18
     draw.box(POLY, 0.34, strip_y, (fingers - 1) * FINGER_PITCH + 1.34, strip_y + 0.3)
@@ -530,10 +546,12 @@ def sink_cell(layout, fingers, drain_bar):
     for strip in range(fingers + 1):
         x = strip * FINGER_PITCH + 0.07
         if strip % 2 == 0:
-            draw.metal(1, x, -0.9, x + SINK_STRIP, 0.2)
+            draw.metal(1, x, -0.9, x + SINK_STRIP, bottom + 0.2)
         else:
             xd = x + SINK_STRIP / 2
-            draw.vias(1, 2, xd - 0.13, 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
+            draw.vias(1, 2, xd - 0.13, bottom + 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
+            if bottom > 0:
+                draw.metal(2, xd - 0.13, SINK_HEIGHT / 2 - 0.3, xd + 0.13, bottom + 0.3)
             if drain_bar:
                 draw.vias(2, 3, xd - 0.13, 2.25, xd + 0.13, 2.75)
     draw.metal(1, -0.1, -1.2, width + 0.1, -0.6)
@@ -633,24 +651,40 @@ def draw_fold(layout):
             draw.vias(3, 4, xt - 0.5, y + 2.75, xt + 0.5, y + 3.25)
             trunk_low[net] = min(trunk_low.get(net, y), y + 2.75)
 
-        # tail, half the units at each end, on the emitter bar
-        fingers = row["tail_units"]
-        if fingers % 2:
-            raise RuntimeError(f"efold_fold: tail of {row['emitter']} has an odd unit count")
-        sink = sink_cell(layout, fingers, False)
-        width = fingers * FINGER_PITCH + 0.3
+        # tail: half the units at each end on the emitter bar, bleeds beyond them on the left
         sink_y = y - SINK_HEIGHT / 2
-        draw.metal(2, -(ROW_SINK_EDGE + width) + 1.0, y - 0.3, ROW_SINK_EDGE + width - 1.0, y + 0.3)
+        placed = {-1: [], 1: []}
+        if row["tail_units"]:
+            fingers = row["tail_units"]
+            width = fingers * FINGER_PITCH + 0.3
+            placed[-1].append((sink_cell(layout, fingers, False), -(ROW_SINK_EDGE + width), width))
+            placed[1].append((sink_cell(layout, fingers, False), ROW_SINK_EDGE, width))
+        edge = -ROW_SINK_EDGE - sum(width + BLEED_GAP for _, _, width in placed[-1])
+        for finger, fingers in row["bleeds"]:
+            width = fingers * FINGER_PITCH + 0.3
+            edge -= width
+            placed[-1].append((sink_cell(layout, fingers, False, finger), edge, width))
+            edge -= BLEED_GAP
+        if edge + BLEED_GAP < -(VSS_TRUNK - 1.2):
+            raise RuntimeError(f"efold_fold: tail of {row['emitter']} does not fit between the row and its trunks")
+        ends = [x0 + (1.0 if x0 < 0 else width - 1.0) for side in placed.values() for _, x0, width in side]
+        draw.metal(2, min(ends + [-BUS_SPAN]), y - 0.3, max(ends + [BUS_SPAN]), y + 0.3)
         for sign in (-1, 1):
-            x0 = -(ROW_SINK_EDGE + width) if sign < 0 else ROW_SINK_EDGE
-            draw.cell.insert(db.DCellInstArray(sink.cell_index(), db.DTrans(snap(x0), snap(sink_y))))
+            for sink, x0, width in placed[sign]:
+                draw.cell.insert(db.DCellInstArray(sink.cell_index(), db.DTrans(snap(x0), snap(sink_y))))
+            if not placed[sign]:
+                continue
+            lowest = min(x0 for _, x0, _ in placed[sign])
+            highest = max(x0 + width for _, x0, width in placed[sign])
+            x0, width = lowest, highest - lowest
+            draw.box(THICK_OXIDE, x0 - 0.27, sink_y - 0.52, x0 + width + 0.27, sink_y + SINK_HEIGHT + 0.52)
             draw.metal(1, sign * (VSS_TRUNK + 0.5), sink_y - 1.2, sign * ROW_SINK_EDGE, sink_y - 0.6)
             draw.vias(1, 2, sign * VSS_TRUNK - 0.5, sink_y - 1.2, sign * VSS_TRUNK + 0.5, sink_y - 0.6)
             draw.metal(1, sign * (NB_TRUNK + 0.5), sink_y + SINK_HEIGHT + 0.2, sign * (ROW_SINK_EDGE + 0.34),
                        sink_y + SINK_HEIGHT + 0.46)
             draw.vias(1, 2, sign * NB_TRUNK - 0.5, sink_y + SINK_HEIGHT + 0.2, sign * NB_TRUNK + 0.5,
                       sink_y + SINK_HEIGHT + 0.46)
-            tie = x0 + width / 2 - 0.5
+            tie = (x0 + width / 2 if sign > 0 else -ROW_SINK_EDGE - placed[-1][0][2] / 2) - 0.5
             draw.place("ptap1", {"w": "1u", "l": "1u"}, tie, sink_y - 2.5)
             draw.metal(1, tie + 0.08, sink_y - 1.9, tie + 0.92, sink_y - 0.9)
 
@@ -666,6 +700,7 @@ def draw_fold(layout):
     segment_length = float(plan["segment"]["l"][:-1])
     strap_half = ladder_pitch / 2 - segment_length / 2 - 0.13
     between_rows = ladder_pitch - segment_length - 2 * PAD_ROW
+    jogs = []
     for side, sign in (("p", -1), ("n", 1)):
         inner, outer = sign * LADDER_INNER, sign * (LADDER_INNER + LADDER_WIDTH)
         left = min(inner, outer)
@@ -680,11 +715,29 @@ def draw_fold(layout):
             draw.wires[("strap", net)] = [("metal", 1, between_rows, LADDER_WIDTH - 0.04)]
             draw.vias(1, 3, inner + sign * 0.02, y - 0.5, inner + sign * 0.92, y + 0.5)
             draw.metal(3, inner + sign * 0.02, y - 0.25, sign * JOG, y + 0.25)
-            fed = [ry for row, ry in zip(rows, row_y) if row["tap"] == k]
-            ends = [y] + [ry - 3.0 for ry in fed]
-            draw.metal(3, sign * (JOG - 0.25), min(ends) - 0.25, sign * (JOG + 0.25), max(ends) + 0.25)
-            for ry in fed:
-                draw.metal(3, sign * JOG, ry - 3.25, sign * (BUS_SPAN - 1.0), ry - 2.75)
+            # the jog reaches the nearest row fed by this tap, and a Metal4 riser at the
+            # row ends joins any other, so that no jog passes another tap's run
+            fed = [ry - 3.0 for row, ry in zip(rows, row_y) if row["tap"] == k]
+            near = min(fed, key=lambda bus: abs(bus - y))
+            draw.metal(3, sign * (JOG - 0.25), min(y, near) - 0.25, sign * (JOG + 0.25), max(y, near) + 0.25)
+            draw.metal(3, sign * JOG, near - 0.25, sign * (BUS_SPAN - 1.0), near + 0.25)
+            if len(fed) > 1:
+                riser = sign * (BUS_SPAN - 0.5)
+                for bus in fed:
+                    draw.vias(3, 4, riser - 0.5, bus - 0.25, riser + 0.5, bus + 0.25)
+                draw.metal(4, riser - 0.5, min(fed) - 0.25, riser + 0.5, max(fed) + 0.25)
+            jogs.append((min(y, near), max(y, near), y))
+
+    for low, high, y in jogs:
+        for other_low, other_high, other in jogs:
+            if other != y and other_low - 0.5 <= high and low <= other_high + 0.5:
+                raise RuntimeError(f"efold_fold: the jogs of the taps at {y:g} and {other:g} um overlap")
+
+    # the ladder-end devices clear the rows and the ladders by 5 um, the output stage sits beside them
+    end_y = math.ceil((max(row_y[-1] + 5.25, tap_y[-1] + strap_half) + 5.0) * 10.0) / 10.0
+    stage_y = end_y + 1.0
+    load_y = stage_y + 6.8
+    output_runs = (end_y - 3.0, end_y - 1.0)
 
     # ladder ends: P follower at the bottom left, N follower at the top right, each ladder's
     # sink cascode at its other end; the N half is the P half turned by 180 degrees
@@ -692,7 +745,7 @@ def draw_fold(layout):
     ladder_end = tap_y[-1] + strap_half - 0.1
     for side, sign in (("p", -1), ("n", 1)):
         xc = sign * end_x
-        follower_y, cascode_y = sign * END_Y, -sign * END_Y
+        follower_y, cascode_y = sign * end_y, -sign * end_y
         follower = plan[side]["follower"]
         emitter, collector, base = place_npn(draw, int(follower[3]["nx"]), xc, follower_y, sign > 0)
         draw.vias(2, 3, *emitter)
@@ -704,7 +757,7 @@ def draw_fold(layout):
         ym = (y1 + y2) / 2
         draw.vias(2, 4, sign * VCC_TRUNK - 0.5, ym - 0.5, sign * VCC_TRUNK + 0.5, ym + 0.5)
         x1, y1, x2, y2 = pin_vias(draw, base)
-        near, far = sign * (END_Y + 1.5), sign * (END_Y + 2.5)
+        near, far = sign * (end_y + 1.5), sign * (end_y + 2.5)
         draw.metal(2, xc - 0.5, min(y1, far), xc + 0.5, max(y2, far))
         draw.vias(2, 3, xc - 0.5, min(near, far), xc + 0.5, max(near, far))
         draw.port(3, follower[1][1], xc - 0.5, min(near, far), xc + 0.5, max(near, far))
@@ -739,7 +792,7 @@ def draw_fold(layout):
     # The ladder sinks carry 2 mA each, so their sources must see a fraction of an ohm to the
     # vss port; through one small via stack they sat 46 mV up and lost a fifth of the current.
     band = [(row_y[r] + row_y[r + 1]) / 2 for r in range(len(rows) - 1)]
-    plane = (band[1] + 6.0, band[-3] + 6.0)
+    plane = (-PLANE_HALF, PLANE_HALF)
     nbq_y, nb_y, vcasq_y = band[-2], band[-1], band[0]
     gate = COLUMN_ORIGIN - SINK_HEIGHT - 0.33
     source = COLUMN_ORIGIN + 1.6
@@ -774,26 +827,26 @@ def draw_fold(layout):
     load_length = {float(c["load"]["l"][:-1]) for c in plan["cascodes"].values()}
     if len(load_length) != 1:
         raise RuntimeError("efold_fold: folder loads of unequal length")
-    supply_y = LOAD_Y + load_length.pop() + 0.13
+    supply_y = load_y + load_length.pop() + 0.13
     for nets, sign in ((left_nets, -1), (right_nets, 1)):
         for i, net in enumerate(nets):
             info = plan["cascodes"][net]
             xc = sign * (CASCODE_PITCH / 2 + i * CASCODE_PITCH)
-            emitter, collector, base = place_npn(draw, info["nx"], xc, CASCODE_Y, False)
+            emitter, collector, base = place_npn(draw, info["nx"], xc, stage_y, False)
             draw.vias(2, 4, *emitter)
-            run = OUTPUT_RUNS[i]
+            run = output_runs[i]
             xt = trunk_x[net]
             draw.metal(4, xt - 0.5, trunk_low[net], xt + 0.5, run + 0.5)
             draw.metal(4, min(xt, xc), run - 0.5, max(xt, xc), run + 0.5)
             draw.metal(4, xc - 0.5, run - 0.5, xc + 0.5, emitter[3])
             pin_vias(draw, base)
-            draw.place("rppd", info["load"], xc - 2.0, LOAD_Y)
-            draw.metal(1, collector[0], collector[1], collector[2], LOAD_Y - 0.13)
-            draw.vias(1, 3, xc - 1.5, CASCODE_Y + 3.5, xc + 1.5, CASCODE_Y + 4.5)
-            draw.port(3, info["output"], xc - 1.5, CASCODE_Y + 3.5, xc + 1.5, CASCODE_Y + 4.5)
+            draw.place("rppd", info["load"], xc - 2.0, load_y)
+            draw.metal(1, collector[0], collector[1], collector[2], load_y - 0.13)
+            draw.vias(1, 3, xc - 1.5, stage_y + 3.5, xc + 1.5, stage_y + 4.5)
+            draw.port(3, info["output"], xc - 1.5, stage_y + 3.5, xc + 1.5, stage_y + 4.5)
             draw.vias(1, 5, xc - 1.98, supply_y, xc + 1.98, supply_y + 0.3)
     outer = CASCODE_PITCH / 2 + (max(len(left_nets), len(right_nets)) - 1) * CASCODE_PITCH + 1.9
-    base_y = CASCODE_Y - 1.14
+    base_y = stage_y - 1.14
     draw.metal(2, -outer - 2.0, base_y - 0.1, outer, base_y + 0.1)
     draw.metal(2, -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
     draw.vias(2, 3, -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
@@ -802,7 +855,7 @@ def draw_fold(layout):
     # supply: the top bar over the loads, fed down the edges to both followers
     top = supply_y + 0.65
     for sign in (-1, 1):
-        draw.metal(4, sign * VCC_TRUNK - 0.5, min(sign * END_Y, top) - 2.0, sign * VCC_TRUNK + 0.5, top + 0.5)
+        draw.metal(4, sign * VCC_TRUNK - 0.5, min(sign * end_y, top) - 2.0, sign * VCC_TRUNK + 0.5, top + 0.5)
     draw.metal(5, -VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
     draw.vias(4, 5, -VCC_TRUNK - 0.5, top - 0.5, -VCC_TRUNK + 0.5, top + 0.5)
     draw.vias(4, 5, VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)

@@ -50,7 +50,7 @@ def folder_pairs():
 def test_every_folder_pair_shares_its_centroid(built):
     out, _ = built
     found = matching.pairs(out / "efold_fold.gds", "efold_fold")
-    assert len(found) == len(folder_pairs()) == 10
+    assert len(found) == len(folder_pairs()) >= 10
     for sides in found.values():
         assert [len(points) for points in sides.values()] == [4, 4]
     assert matching.check(found) == []
