@@ -24,7 +24,7 @@ layout:
 	$(PYTHON) benches/strap_inl.py build/gds/straps.txt
 
 layout-picture: layout
-	$(PYTHON) layout/plot.py doc/core_layout.png build/gds/efold_fold.gds build/gds/efold_interp.gds build/gds/efold_preamp.gds
+	$(PYTHON) layout/plot.py --height 640 doc/core_layout.png build/gds/efold_fold.gds build/gds/efold_interp.gds build/gds/efold_preamp.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -18,7 +18,7 @@ The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks,
 
 Each 2 mA ladder sink is one sg13_hv_nmos of forty 5 um fingers, standing outside its ladder beside the middle of the cell. Its sources reach a Metal5 vss plane over the middle of the cell through a Metal1 and Metal2 bar and via arrays along its whole length. The bias lines nbq, nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down the edges on Metal4 to the two followers.
 
-Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction gives p(k) and n(k) the same wiring to within 1 fF (24.3 to 36.6 fF a tap). The folder outputs eap and ean carry 67.2 and 60.4 fF, ebp and ebn 63.8 and 63.9 fF; the difference on folder A comes from the eight collector stubs of the balancing pair, which the schematic puts on eap.
+Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. In the capacitance-only extraction the two taps of every pair, p(k) and n(8 - k), carry the same wiring to within 1 fF (25 to 44 fF a tap), except the two outer pairs of folder B, whose taps also carry a follower or a sink cascode (26.4 to 29.3 fF). The folder outputs ebp and ebn carry 79.1 and 80.0 fF, eap and ean 84.3 and 77.9 fF; the difference on folder A comes from the eight collector stubs of the balancing pair, which the schematic puts on eap.
 
 | Port | Where |
 |---|---|
@@ -36,7 +36,7 @@ Every ladder joint is one Metal1 strap, 19.96 um wide and 11.78 um long between 
 |---|---|
 | ladder strap, p0 to p8 and n0 to n8 | 0.065 ohm |
 
-A step is 18.75 ohm, so the straps widen full scale by 0.35 % and move no threshold against its neighbours. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts) only need `make layout` again, as long as every pair takes p(k) with n(8 - k).
+A step is 18.75 ohm, so the straps widen full scale by 0.35 % and move no threshold against its neighbours. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). A device on a pair's tail other than the 100 uA unit sink, such as a small bleed, is drawn beyond the units at the left end of the row. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the jogs of two taps would overlap or a tail does not fit beside its row.
 
 ## efold_preamp
 
@@ -78,7 +78,7 @@ A segment is 600 ohm, so the strap adds 0.03 % to it, equally on all eight.
 
 ## Checks and figures
 
-Figures from `signoff run signoff/errfreefold_core.toml` of 2026-12-20 (extracted, capacitance only). The whole run took 30 s of wall time and 87 s of CPU; DRC took 19 s and LVS 5 s for the three cells.
+Figures from `signoff run signoff/errfreefold_core.toml` of 2026-12-20 (extracted, capacitance only). The whole run took 32 s of wall time and 91 s of CPU; DRC took 20 s and LVS 4 s for the three cells.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The preamp bench also prints its bandwidth, 4.08 GHz at tt extracted against 4.8
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| efold_fold | 23678 um2 | 1256 fF |
+| efold_fold | 24362 um2 | 1268 fF |
 | efold_preamp | 1377.5 um2 | 51.9 fF |
 | efold_interp | 1056.0 um2 | 53.8 fF |
 
@@ -106,17 +106,17 @@ With the layout keys in signoff/errfreefold.toml, every bench of the converter s
 | dnl, without mismatch | tt | DNL 0.0195 LSB, INL 0.0287 LSB, LSB 50.39 mV | DNL 0.0194 LSB, INL 0.0283 LSB, LSB 50.73 mV |
 | bw | slow, -20 C | 14.10 GHz, 0.29 dB peaking | 12.37 GHz, no peaking |
 | bw | slow, 85 C | 12.35 GHz, 0.19 dB peaking | 11.04 GHz, no peaking |
-| ramp | tt, -20 C | no missing code or reversal, error 1 LSB, Vce at most 1.476 V, one OTR error, pins valid 80.4 ps before and 169.2 ps after the edge | the same codes, OTR error and pin timing, Vce at most 1.477 V |
+| ramp | tt, -20 C | no missing code or reversal, error 1 LSB, Vce at most 1.475 V, one OTR error, pins valid 80.4 ps before and 169.2 ps after the edge | the same codes, OTR error and pin timing, Vce at most 1.477 V |
 
-The extraction raises the track bandwidth and adds a little peaking; its cause was not traced, and the row holds either way. The Vce probes of benches/vce_probes.py name collector and emitter nets, which the extraction keeps, so they resolve inside the extracted cells unchanged. The extraction costs CPU: dnl took 44 s against 32 s on the schematic, the two bw runs 51 s against 33 s, and the ramp 542 s against 436 s.
+The extraction raises the track bandwidth and adds a little peaking; its cause was not traced, and the row holds either way. The Vce probes of benches/vce_probes.py name collector and emitter nets, which the extraction keeps, so they resolve inside the extracted cells unchanged. The extraction costs CPU: dnl took 43 s against 32 s on the schematic, the two bw runs 45 s against 33 s, and the ramp 529 s against 436 s.
 
 ## Wire resistance
 
 The default extraction keeps capacitance only, so every strap and tap is a perfect short in the netlist that the rows simulate. The DNL and INL rows need the resistance of the ladders (design review case S3), and `parasitics = "rc"` was tried on efold_fold for them, in scratch copies of both configurations.
 
-Magic extracted the folder with resistance in about 6 s. Its first use found a real fault: the ladder sinks sat 46 mV above vss, through one small via stack, and the ladder carried 1.6 mA instead of 2.0 mA (see the note on the ladder sinks lifted off vss). With the vss plane in place, the sinks sit 1.3 to 1.7 mV up and the fold_dc bench at tt reads 4.74 mV against 0.62 mV with capacitance only.
+Magic extracted the folder with resistance in about 6 s. Its first use found a real fault: the ladder sinks sat 46 mV above vss, through one small via stack, and the ladder carried 1.6 mA instead of 2.0 mA (see the note on the ladder sinks lifted off vss). With the vss plane in place, the sinks sit 1.3 to 1.7 mV up and the fold_dc bench at tt reads 4.60 mV against 0.62 mV with capacitance only.
 
-The rest of that 4.74 mV does not come from the drawing. In the RC netlist every inner ladder tap is tied by 0.001 ohm to one end of its strap, with the whole 0.58 ohm of strap and contact rows on the other side, and the end is not the same for every tap. The taps p0 and n0 land on the follower's side of its via stack, 2.24 ohm from the first segment. So some steps carry no strap and others two or more, where the drawing gives every step exactly one. On the converter, the dnl bench at tt without mismatch read 0.0746 LSB DNL and 0.0812 LSB INL with efold_fold in RC, against 0.0195 and 0.0287 with capacitance only, and took 56 s of CPU against 44 s.
+The rest of that 4.60 mV does not come from the drawing. In the RC netlist every inner ladder tap is tied by 0.001 ohm to one end of its strap, with the whole 0.58 ohm of strap and contact rows on the other side, and the end is not the same for every tap. The taps p0 and n0 land on the follower's side of its via stack, 2.24 ohm from the first segment. So some steps carry no strap and others two or more, where the drawing gives every step exactly one. On the converter, the dnl bench at tt without mismatch read 0.0746 LSB DNL and 0.0811 LSB INL with efold_fold in RC, against 0.0195 and 0.0287 with capacitance only, and took 55 s of CPU against 43 s.
 
 Magic does not count the contact resistance of rppd twice. The RC netlist marks the segments with postsim=1, for which the kit's model drops rqrc/w of its end resistance (0.225 ohm an end on a 20 um ladder segment, 2.25 ohm on a 2 um ring segment), while Magic adds the contact rows themselves (about 0.26 ohm on a ladder segment, and the 2.6 ohm an end that was seen on the ring). The two segments that end on p8 and n8, where Magic did not split the net, miss the flag and keep their whole end resistance, 0.45 ohm more than the others.
 
