@@ -6,7 +6,7 @@ vbg bg 0 1.2
 xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
-xbias iref nb vcas vcasf vcc 0 efold_bias
+xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * 4 GHz clock at L1, 25 ps edges through 50 ohm
 * hold (thp high) runs from 112.5 ps + k x 250 ps for 125 ps, edge midpoints
@@ -31,7 +31,7 @@ rsn sn vinn 50
 
 .include cells/efold_front.spice
 xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
-+ cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
++ cp cn dp dn gp gn hp hn nb nbq vcas vcasf vcasq vcc 0 efold_front
 
 .control
 save v(xfront.shp) v(xfront.shn)

@@ -10,7 +10,7 @@ vbg bg 0 1.2
 xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
-xbias iref nb vcas vcasf vcc 0 efold_bias
+xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * T/H output stand-in: VCC - 0.3 V common mode, gain 0.75, 100 ohm a side
 vid vid 0 0
@@ -20,7 +20,7 @@ rthp thp inp 100
 rthn thn inn 100
 
 * folders, ring and four fine preamps
-xfold inp inn ap an bp bn nb vcasf vccfold 0 efold_fold
+xfold inp inn ap an bp bn nb nbq vcasf vcasq vccfold 0 efold_fold
 xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
 xpre0 f0p f0n o0p o0n nb vccpre 0 efold_preamp
 xpre1 f1p f1n o1p o1n nb vccpre 0 efold_preamp

@@ -7,7 +7,7 @@ vbg bg 0 1.2
 xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
-xbias iref nb vcas vcasf vcc 0 efold_bias
+xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * 10 mV steps in Vid with 25 ps edges, each centred on one crossing: T1 at +100 mV
 * (0.5 ns), T3 at 0 mV (1.5 ns) and T0 at +50 mV (2.5 ns)
@@ -21,7 +21,7 @@ rthp thp inp 100
 rthn thn inn 100
 
 * folders, ring and four fine preamps
-xfold inp inn ap an bp bn nb vcasf vcc 0 efold_fold
+xfold inp inn ap an bp bn nb nbq vcasf vcasq vcc 0 efold_fold
 xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
 xpre0 f0p f0n o0p o0n nb vcc 0 efold_preamp
 xpre1 f1p f1n o1p o1n nb vcc 0 efold_preamp

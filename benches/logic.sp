@@ -9,7 +9,7 @@ vbg bg 0 1.2
 xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
-xb iref nb vcas vcasf vcc 0 efold_bias
+xb iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * output flip-flop clock at L1, in phase with CLKP, 50 ohm per side
 vofp ofps vcc pulse(-0.85 -1.15 105p 40p 40p 85p 250p)

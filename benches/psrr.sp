@@ -7,7 +7,7 @@ xrref bandgap sense 0 rppd w=1u l=46.4u
 vsense sense 0 0
 vhost host 0 {vdd}
 fref host iref vsense 1
-xbias iref nb vcas vcasf vcc 0 efold_bias
+xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * static clocks at L1, hung from VCC as the clock followers are: T/H tracking, masters transparent, slaves holding
 * An ideal source straight on a clock net stalls the operating point, so each goes through 50 ohm.
@@ -30,7 +30,7 @@ rsrcn srcn vinn 50
 * front end with its wire loads
 .include cells/efold_front.spice
 xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
-+ cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
++ cp cn dp dn gp gn hp hn nb nbq vcas vcasf vcasq vcc 0 efold_front
 
 .control
 * one operating point a threshold, then the gain from VCC and from the input to that comparator input

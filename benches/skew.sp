@@ -30,13 +30,13 @@ rsrcn srcn vinn 50
 
 * the converter as efold_top builds it, with the clock tree split in two
 .nodeset v(iref)=1.06 v(nb)=1.06
-xbias iref nb vcas vcasf vcc 0 efold_bias
+xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 * two clock trees: the first clocks the T/H only, the second, fed the clock delta later,
 * clocks the comparators and the output flip-flops
 xclkth clkp clkn thp thn cmx cmy ofx ofy nb vcc 0 efold_clk
 xclkcm clkdp clkdn thx thy cmp cmn ofp ofn nb vcc 0 efold_clk
 xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
-+ cp cn dp dn gp gn hp hn nb vcas vcasf vcc 0 efold_front
++ cp cn dp dn gp gn hp hn nb nbq vcas vcasf vcasq vcc 0 efold_front
 xback t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn
 + d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcc 0 efold_back
 

@@ -20,7 +20,8 @@ from pathlib import Path
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 STEP = 3
 SHUNTS = (1e8, 1e9)
-BIAS_LINE = re.compile(r"(^|\.)(nb|iref)$|(^|\.)xbias\.xcf\.")
+# gate lines and cascode bases behind large filters, with the inner nodes of their capacitors
+BIAS_LINE = re.compile(r"(^|\.)(nb|nbq|nbi|iref|vcasqf|votf)$|(^|\.)(xbias\.xc[fq]|xbias\.xccq|xth\.xcti|xth\.xcotf)\.")
 SWEEP_STEP = 0.005
 CPU_SECONDS = {}
 # A failed operating point silently falls back to a transient one, which leaves latches

@@ -6,7 +6,7 @@ vbg bg 0 1.2
 xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
-xbias iref nb vcas vcasf vcc 0 efold_bias
+xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * 4 GHz clock at L1, 25 ps edges through 50 ohm
 * hold (thp high) runs from 112.5 ps + k x 250 ps for 125 ps, edge midpoints
@@ -24,11 +24,11 @@ vdn cm sn pwl(0 -0.2 640p -0.2 665p 0.2)
 rsp sp vinp 50
 rsn sn vinn 50
 
-xdut vinp vinn thp thn outp outn nb vcas vcc 0 efold_th
+xdut vinp vinn thp thn outp outn nb nbq vcas vcc 0 efold_th
 
 * load: the folders with their ring, and 20 fF a side standing in for the
 * coarse offset generator inputs
-xfold outp outn ap an bp bn nb vcasf vcc 0 efold_fold
+xfold outp outn ap an bp bn nb nbq vcasf vcasq vcc 0 efold_fold
 xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
 xccoarsep outp 0 cap_cmim w=3.6u l=3.6u
 xccoarsen outn 0 cap_cmim w=3.6u l=3.6u

@@ -1,5 +1,5 @@
 * efold_coarse: offset generator and the four coarse comparators
-.subckt efold_coarse inp inn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc vss
+.subckt efold_coarse inp inn cp cn dp dn gp gn hp hn cmp cmn nb nbq vcasf vcasq vcc vss
 
 * offset generator, followers and ladders
 xqfp vcc inp lp1 vss npn13G2 Nx=1
@@ -11,8 +11,13 @@ xrp57 lp5 lp7 vss rppd w=4u l=1.1u
 xrn13 ln1 ln3 vss rppd w=4u l=1.1u
 xrn35 ln3 ln5 vss rppd w=4u l=1.1u
 xrn57 ln5 ln7 vss rppd w=4u l=1.1u
-xmlp lp7 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=8 as=1.5p ad=1.5p ps=11.2u pd=11.2u
-xmln ln7 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=8 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
+* ladder sinks on the quiet line under cascodes held at AC, as in the fine ladders
+* Nx=2 for 0.8 mA
+xqclp lp7 vcasq slp vss npn13G2 Nx=2
+xqcln ln7 vcasq sln vss npn13G2 Nx=2
+xmlp slp nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=8 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmln sln nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=8 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * g at +300 mV: P tap 7 against N tap 1
 xqg1 kg1 lp7 eg vss npn13G2 Nx=1

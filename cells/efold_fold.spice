@@ -1,5 +1,5 @@
 * efold_fold: reference ladders and the two folders A and B
-.subckt efold_fold inp inn ap an bp bn nb vcasf vcc vss
+.subckt efold_fold inp inn ap an bp bn nb nbq vcasf vcasq vcc vss
 
 * ladder followers
 * Nx=4 for the 2 mA ladder current
@@ -29,17 +29,16 @@ xrn7 n6 n7 vss rppd w=20u l=1.165u
 xrn8 n7 n8 vss rppd w=20u l=1.165u
 
 * ladder sinks, 20 units for 2 mA
-* The sinks sit under npn13G2 cascodes. The 2 mA nMOS drain alone is near 100 fF,
-* which at the foot of the ladder added 13 ps to every tap, and the cascode also
-* keeps the sink current from following the input.
-* cascode base, one Vbe under vcasf
-xqcb vcc vcasf vcb vss npn13G2 Nx=1
-xmcb vcb nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=1 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* The ladder current sets full scale, so the sinks hang on the quiet line nbq
+* under npn13G2 cascodes whose base vcasq is held at AC. The cascode keeps the
+* sink drain still, so neither its Cgd reaches nbq nor its 100 fF of drain
+* capacitance moves the ladder current with VCC. It also keeps that capacitance
+* off the foot of the ladder, where it added 13 ps to every tap.
 * Nx=4 for 2 mA
-xqcsp p8 vcb sp vss npn13G2 Nx=4
-xqcsn n8 vcb sn vss npn13G2 Nx=4
-xmsp sp nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
-xmsn sn nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xqcsp p8 vcasq sp vss npn13G2 Nx=4
+xqcsn n8 vcasq sn vss npn13G2 Nx=4
+xmsp sp nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmsn sn nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * Folder A, pairs at -300, -100, +100, +300 mV. Each side is four Nx=1 units
 * because one instance is one mismatch draw (0.1 mA a unit).

@@ -1,11 +1,11 @@
 * efold_front: T/H, core, coarse block and comparator latches, with estimated wire loads
 .subckt efold_front vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
-+ cp cn dp dn gp gn hp hn nb vcas vcasf vcc vss
++ cp cn dp dn gp gn hp hn nb nbq vcas vcasf vcasq vcc vss
 
-xth vinp vinn thp thn shp shn nb vcas vcc vss efold_th
+xth vinp vinn thp thn shp shn nb nbq vcas vcc vss efold_th
 
 * fine path
-xfold shp shn ap an bp bn nb vcasf vcc vss efold_fold
+xfold shp shn ap an bp bn nb nbq vcasf vcasq vcc vss efold_fold
 xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n vss efold_interp
 xpre0 f0p f0n p0p p0n nb vcc vss efold_preamp
 xpre1 f1p f1n p1p p1n nb vcc vss efold_preamp
@@ -23,7 +23,7 @@ xm3 p3p p3n cmp cmn m3p m3n nb vcc vss efold_latch
 xs3 m3p m3n cmn cmp t3p t3n nb vcc vss efold_latch
 
 * coarse path
-xcoarse shp shn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc vss efold_coarse
+xcoarse shp shn cp cn dp dn gp gn hp hn cmp cmn nb nbq vcasf vcasq vcc vss efold_coarse
 
 * Wire loads at 0.1 fF/um, from the floorplan in doc/blocks.md. They stand in
 * for wiring that is not drawn yet and go once a block's extraction replaces them.

@@ -1,5 +1,5 @@
 * efold_th: input buffer, switched-emitter-follower track-and-hold, output pair
-.subckt efold_th vinp vinn thp thn outp outn nb vcas vcc vss
+.subckt efold_th vinp vinn thp thn outp outn nb nbq vcas vcc vss
 
 * cascode base at VCC - 0.35 V
 * We use our own level here because vcas leaves the input and output pairs
@@ -18,8 +18,14 @@ xqin cin vinn ein vss npn13G2 Nx=8
 * 136 ohm with re sets the buffer gain to 0.75
 xreip eip itail vss rppd w=4u l=1.83u
 xrein ein itail vss rppd w=4u l=1.83u
-* 4 mA tail
-xmitail itail nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=40 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* 4 mA tail, on a line of its own filtered from nbq
+* The tail current sets the buffer gain. Its drain follows the source's common
+* mode rather than VCC, so it needs no cascode, and it has no room for one (0.58 V
+* at 3.0 V and -20 C). Its own line keeps its Cgd off nbq should a host's common
+* mode follow VCC.
+xrti nbq nbi vss rppd w=1u l=190u
+xcti nbi vss cap_cmim w=30u l=30u
+xmitail itail nbi vss vss sg13_hv_nmos w=10u l=1u ng=2 m=40 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * input cascodes, crossed onto the buffer loads
 * Nx=2 for 2 mA
@@ -89,8 +95,23 @@ xqon con holdn eon vss npn13G2 Nx=8
 * 175 ohm with re sets the output pair gain to 1.07
 xreop eop otail vss rppd w=4u l=2.43u
 xreon eon otail vss rppd w=4u l=2.43u
-* 3 mA tail
-xmotail otail nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=30 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* 3 mA tail on nbq, under a cascode held at AC
+* otail follows VCC, and on a bare sink its Cgd would put the ripple on the gate
+* line. The cascode base sits 0.75 V and one Vbe below VCC at DC, which leaves
+* the sink about 0.38 V and the cascode about 0.34 V at 3.0 V and -20 C.
+* 7.5k at 100 uA for the 0.75 V drop
+xrot vcc vot vss rppd w=1u l=28u
+xmot vot nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* 50k and 2.4 pF hold the base at AC
+xrotf vot votf vss rppd w=1u l=190u
+xcotf votf vss cap_cmim w=40u l=40u
+* 4k in the collector keeps the follower near 1.2 V Vce
+xrqot vcc cot vss rppd w=1u l=15u
+xqot cot votf vcot vss npn13G2 Nx=1
+xmotf vcot nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* Nx=4 for 3 mA
+xqcot otail vcot otc vss npn13G2 Nx=4
+xmotail otc nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=30 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * output cascodes, crossed onto the loads
 * Nx=2 for 1.5 mA

@@ -84,8 +84,11 @@ def test_shunt_is_replaced_or_added():
 
 
 def test_bias_line_is_left_free():
-    names = ["nb", "xadc.nb", "iref", "xadc.nbx", "xadc.xbias.xcf.1", "vcc"]
-    assert [name for name in names if tempstart.BIAS_LINE.search(name)] == ["nb", "xadc.nb", "iref", "xadc.xbias.xcf.1"]
+    names = ["nb", "xadc.nb", "iref", "xadc.nbx", "xadc.xbias.xcf.1", "vcc", "xadc.nbq", "xadc.xfront.xth.nbi",
+             "xadc.xbias.vcasqf", "xadc.xbias.xccq.1", "xadc.xfront.xth.xcotf.1", "xadc.vcasq", "xadc.xfront.xth.xchp.1"]
+    assert [name for name in names if tempstart.BIAS_LINE.search(name)] == [
+        "nb", "xadc.nb", "iref", "xadc.xbias.xcf.1", "xadc.nbq", "xadc.xfront.xth.nbi", "xadc.xbias.vcasqf",
+        "xadc.xbias.xccq.1", "xadc.xfront.xth.xcotf.1"]
 
 
 def test_setting_replaces_one_param_line():
