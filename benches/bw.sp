@@ -6,6 +6,7 @@ vbg bg 0 1.2
 xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
+.nodeset v(iref)=1.06 v(nb)=1.06 v(nbq)=1.06
 xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * clocks at L1, 50 ohm per side: T/H held in track

@@ -7,7 +7,7 @@ xrref bandgap sense 0 rppd w=1u l=46.4u
 vsense sense 0 0
 vhost host 0 {vdd}
 fref host iref vsense 1
-.nodeset v(iref)=1.06 v(nb)=1.06
+.nodeset v(iref)=1.06 v(nb)=1.06 v(nbq)=1.06
 xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * static clocks at L1, hung from VCC as the clock followers are: T/H tracking, masters transparent, slaves holding

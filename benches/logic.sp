@@ -72,7 +72,7 @@ cpsn psn 0 50f
 
 * Start the slaves in a known state and seed the bias line. Without the
 * nodeset the operating point falls into NaN self-heating and fails.
-.nodeset v(nb)=1.06 v(iref)=1.06
+.nodeset v(nb)=1.06 v(iref)=1.06 v(nbq)=1.06
 .ic v(d3p)={vdd-0.3} v(d3n)={vdd} v(d2p)={vdd-0.3} v(d2n)={vdd}
 .ic v(d1p)={vdd-0.3} v(d1n)={vdd} v(d0p)={vdd-0.3} v(d0n)={vdd}
 .ic v(otrp)={vdd-0.3} v(otrn)={vdd}

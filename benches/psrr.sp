@@ -7,6 +7,7 @@ xrref bandgap sense 0 rppd w=1u l=46.4u
 vsense sense 0 0
 vhost host 0 {vdd}
 fref host iref vsense 1
+.nodeset v(iref)=1.06 v(nb)=1.06 v(nbq)=1.06
 xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * static clocks at L1, hung from VCC as the clock followers are: T/H tracking, masters transparent, slaves holding
@@ -33,9 +34,27 @@ xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
 + cp cn dp dn gp gn hp hn nb nbq vcas vcasf vcasq vcc 0 efold_front
 
 .control
-* one operating point a threshold, then the gain from VCC and from the input to that comparator input
+* Each point first finds the input at which its comparator input crosses zero, within
+* 80 mV of the nominal threshold. Mismatch moves the threshold, and away from it the
+* folder and preamp gains, which follow VCC through their tails, would multiply the
+* comparator input's own offset and read as supply coupling that no decision sees.
+* The search sweeps up from the nominal input, and down instead when the comparator
+* input shows the crossing lies below. Both sweeps start at the nominal input, where
+* the operating point has its nodesets; a start away from them can fail to converge.
+* Then the gain from VCC and from the input to that comparator input, at 100 MHz.
+* Each ac solves its own operating point, so no op runs before it.
 alter vsrcp dc = -0.1750
-op
+dc vsrcp -0.1750 -0.1350 0.002
+let compin = v(xfront.p0p)-v(xfront.p0n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp -0.1750 -0.2150 -0.002
+  let compin = v(xfront.p0p)-v(xfront.p0n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -45,11 +64,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 -0.350 $supply $&gain"
+echo "point t0 -0.350 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0750
-op
+dc vsrcp -0.0750 -0.0350 0.002
+let compin = v(xfront.p0p)-v(xfront.p0n)
+let below = -1 * compin[0]
+if below >= 0
+  dc vsrcp -0.0750 -0.1150 -0.002
+  let compin = v(xfront.p0p)-v(xfront.p0n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -59,11 +88,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 -0.150 $supply $&gain"
+echo "point t0 -0.150 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0250
-op
+dc vsrcp 0.0250 0.0650 0.002
+let compin = v(xfront.p0p)-v(xfront.p0n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp 0.0250 -0.0150 -0.002
+  let compin = v(xfront.p0p)-v(xfront.p0n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -73,11 +112,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 0.050 $supply $&gain"
+echo "point t0 0.050 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1250
-op
+dc vsrcp 0.1250 0.1650 0.002
+let compin = v(xfront.p0p)-v(xfront.p0n)
+let below = -1 * compin[0]
+if below >= 0
+  dc vsrcp 0.1250 0.0850 -0.002
+  let compin = v(xfront.p0p)-v(xfront.p0n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -87,11 +136,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 0.250 $supply $&gain"
+echo "point t0 0.250 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1500
-op
+dc vsrcp -0.1500 -0.1100 0.002
+let compin = v(xfront.p1p)-v(xfront.p1n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp -0.1500 -0.1900 -0.002
+  let compin = v(xfront.p1p)-v(xfront.p1n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -101,11 +160,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 -0.300 $supply $&gain"
+echo "point t1 -0.300 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0500
-op
+dc vsrcp -0.0500 -0.0100 0.002
+let compin = v(xfront.p1p)-v(xfront.p1n)
+let below = -1 * compin[0]
+if below >= 0
+  dc vsrcp -0.0500 -0.0900 -0.002
+  let compin = v(xfront.p1p)-v(xfront.p1n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -115,11 +184,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 -0.100 $supply $&gain"
+echo "point t1 -0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0500
-op
+dc vsrcp 0.0500 0.0900 0.002
+let compin = v(xfront.p1p)-v(xfront.p1n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp 0.0500 0.0100 -0.002
+  let compin = v(xfront.p1p)-v(xfront.p1n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -129,11 +208,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 0.100 $supply $&gain"
+echo "point t1 0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1500
-op
+dc vsrcp 0.1500 0.1900 0.002
+let compin = v(xfront.p1p)-v(xfront.p1n)
+let below = -1 * compin[0]
+if below >= 0
+  dc vsrcp 0.1500 0.1100 -0.002
+  let compin = v(xfront.p1p)-v(xfront.p1n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -143,11 +232,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 0.300 $supply $&gain"
+echo "point t1 0.300 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1250
-op
+dc vsrcp -0.1250 -0.0850 0.002
+let compin = v(xfront.p2p)-v(xfront.p2n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp -0.1250 -0.1650 -0.002
+  let compin = v(xfront.p2p)-v(xfront.p2n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -157,11 +256,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 -0.250 $supply $&gain"
+echo "point t2 -0.250 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0250
-op
+dc vsrcp -0.0250 0.0150 0.002
+let compin = v(xfront.p2p)-v(xfront.p2n)
+let below = -1 * compin[0]
+if below >= 0
+  dc vsrcp -0.0250 -0.0650 -0.002
+  let compin = v(xfront.p2p)-v(xfront.p2n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -171,11 +280,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 -0.050 $supply $&gain"
+echo "point t2 -0.050 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0750
-op
+dc vsrcp 0.0750 0.1150 0.002
+let compin = v(xfront.p2p)-v(xfront.p2n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp 0.0750 0.0350 -0.002
+  let compin = v(xfront.p2p)-v(xfront.p2n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -185,11 +304,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 0.150 $supply $&gain"
+echo "point t2 0.150 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1750
-op
+dc vsrcp 0.1750 0.2150 0.002
+let compin = v(xfront.p2p)-v(xfront.p2n)
+let below = -1 * compin[0]
+if below >= 0
+  dc vsrcp 0.1750 0.1350 -0.002
+  let compin = v(xfront.p2p)-v(xfront.p2n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -199,11 +328,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 0.350 $supply $&gain"
+echo "point t2 0.350 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1000
-op
+dc vsrcp -0.1000 -0.0600 0.002
+let compin = v(xfront.p3p)-v(xfront.p3n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp -0.1000 -0.1400 -0.002
+  let compin = v(xfront.p3p)-v(xfront.p3n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -213,11 +352,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
-echo "point t3 -0.200 $supply $&gain"
+echo "point t3 -0.200 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0000
-op
+dc vsrcp 0.0000 0.0400 0.002
+let compin = v(xfront.p3p)-v(xfront.p3n)
+let below = -1 * compin[0]
+if below >= 0
+  dc vsrcp 0.0000 -0.0400 -0.002
+  let compin = v(xfront.p3p)-v(xfront.p3n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -227,11 +376,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
-echo "point t3 0.000 $supply $&gain"
+echo "point t3 0.000 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1000
-op
+dc vsrcp 0.1000 0.1400 0.002
+let compin = v(xfront.p3p)-v(xfront.p3n)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp 0.1000 0.0600 -0.002
+  let compin = v(xfront.p3p)-v(xfront.p3n)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -241,11 +400,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
-echo "point t3 0.200 $supply $&gain"
+echo "point t3 0.200 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0500
-op
+dc vsrcp -0.0500 -0.0100 0.002
+let compin = v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp -0.0500 -0.0900 -0.002
+  let compin = v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -255,11 +424,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1))
-echo "point d -0.100 $supply $&gain"
+echo "point d -0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0500
-op
+dc vsrcp 0.0500 0.0900 0.002
+let compin = v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp 0.0500 0.0100 -0.002
+  let compin = v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -269,11 +448,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1))
-echo "point c 0.100 $supply $&gain"
+echo "point c 0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1500
-op
+dc vsrcp -0.1500 -0.1100 0.002
+let compin = v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp -0.1500 -0.1900 -0.002
+  let compin = v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -283,11 +472,21 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1))
-echo "point h -0.300 $supply $&gain"
+echo "point h -0.300 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1500
-op
+dc vsrcp 0.1500 0.1900 0.002
+let compin = v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1)
+let below = 1 * compin[0]
+if below >= 0
+  dc vsrcp 0.1500 0.1100 -0.002
+  let compin = v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1)
+end
+meas dc threshold when compin=0
+let found = 2 * threshold
+set found = "$&found"
+alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
@@ -297,8 +496,7 @@ alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1))
-echo "point g 0.300 $supply $&gain"
+echo "point g 0.300 $supply $&gain $found"
 destroy all
-
 .endc
 .end

@@ -8,19 +8,28 @@ import sys
 from pathlib import Path
 
 
+# the deck looks for each threshold within 80 mV of its nominal value
+WINDOW = 0.08
+
+
 def rejection(log_text):
-    """[(comparator, vid, dB)] from 'point NAME VID SUPPLY_GAIN INPUT_GAIN' lines."""
+    """[(comparator, vid, dB)] from 'point NAME VID SUPPLY_GAIN INPUT_GAIN THRESHOLD' lines."""
     found = []
     for line in log_text.splitlines():
         if not line.startswith("point "):
             continue
         words = line.split()
-        if len(words) != 5 or not re.fullmatch(r"\w+", words[1]):
+        if len(words) != 6 or not re.fullmatch(r"\w+", words[1]):
             raise ValueError(f"cannot read '{line}'")
-        supply, gain = float(words[3]), float(words[4])
+        try:
+            vid, supply, gain, threshold = (float(word) for word in words[2:])
+        except ValueError:
+            raise ValueError(f"cannot read '{line}'") from None
         if not (math.isfinite(supply) and math.isfinite(gain)) or supply <= 0 or gain <= 0:
             raise ValueError(f"no finite positive gains in '{line}'")
-        found.append((words[1], float(words[2]), 20 * math.log10(gain / supply)))
+        if not abs(threshold - vid) <= WINDOW:
+            raise ValueError(f"threshold {threshold} lies outside the search window in '{line}'")
+        found.append((words[1], vid, 20 * math.log10(gain / supply)))
     return found
 
 

@@ -26,7 +26,7 @@ vsrcn srcn cm pwl(0 0.24 0.921n 0.24 16.721n -0.24 16.831n -0.24 16.851n -0.4 17
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
-.nodeset v(iref)=1.06 v(xadc.nb)=1.06
+.nodeset v(iref)=1.06 v(xadc.nb)=1.06 v(xadc.nbq)=1.06
 xadc vinp vinn clkp clkn iref d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn vcc 0 efold_top
 
 * pin loads

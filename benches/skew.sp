@@ -29,7 +29,7 @@ rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
 * the converter as efold_top builds it, with the clock tree split in two
-.nodeset v(iref)=1.06 v(nb)=1.06
+.nodeset v(iref)=1.06 v(nb)=1.06 v(nbq)=1.06
 xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 * two clock trees: the first clocks the T/H only, the second, fed the clock delta later,
 * clocks the comparators and the output flip-flops

@@ -11,7 +11,8 @@ import psrr_post  # noqa: E402
 
 
 def log(points):
-    return "\n".join(f"point t{k} {vid:.3f} {supply:.6g} {gain:.6g}" for k, (vid, supply, gain) in enumerate(points)) + "\n"
+    return "\n".join(f"point t{k} {vid:.3f} {supply:.6g} {gain:.6g} {vid + 0.012:.4f}"
+                     for k, (vid, supply, gain) in enumerate(points)) + "\n"
 
 
 def run(tmp_path, text):
@@ -60,5 +61,14 @@ def test_garbled_line_fails(tmp_path):
     points = [(0.0, 0.01, 10.0)] * 19
     done = run(tmp_path, log(points) + "point t19 0.0 nan 10\n")
     assert done.returncode != 0
-    done = run(tmp_path, log(points[:18]) + "point t18 0.0 0.01\n")
+    done = run(tmp_path, log(points[:18]) + "point t18 0.0 0.01 10\n")
     assert done.returncode != 0
+
+
+def test_threshold_not_found_fails(tmp_path):
+    # a failed search leaves the threshold empty or far off, which must not pass as a figure
+    points = [(0.0, 0.01, 10.0)] * 18
+    done = run(tmp_path, log(points) + "point t18 0.0 0.01 10 \n")
+    assert done.returncode != 0
+    done = run(tmp_path, log(points) + "point t18 0.0 0.01 10 0.2\n")
+    assert done.returncode != 0 and "search window" in done.stderr
