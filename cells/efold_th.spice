@@ -11,13 +11,28 @@ xmcasth vcasth nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2 as=1.5p ad=1.5p ps=11
 * 600 fF holds the level against cascode base current steps
 xccasth vcasth vcc cap_cmim w=20u l=20u
 
-* input pair
-* Nx=8 keeps the self-heating tail of a full-scale step near 1 mV
-xqip cip vinp eip vss npn13G2 Nx=8
-xqin cin vinn ein vss npn13G2 Nx=8
-* 136 ohm with re sets the buffer gain to 0.75
-xreip eip itail vss rppd w=4u l=1.83u
-xrein ein itail vss rppd w=4u l=1.83u
+* input pair, four units a side, each with its own emitter resistor
+* One npn13G2 instance is one mismatch draw whatever its Nx, and the same holds
+* for each rppd, so both the Vbe and the degeneration offsets average over four.
+* Nx=2 a unit keeps the current density, and with it the self-heating tail of a
+* full-scale step near 1 mV.
+xqip1 cip vinp eip1 vss npn13G2 Nx=2
+xqip2 cip vinp eip2 vss npn13G2 Nx=2
+xqip3 cip vinp eip3 vss npn13G2 Nx=2
+xqip4 cip vinp eip4 vss npn13G2 Nx=2
+xqin1 cin vinn ein1 vss npn13G2 Nx=2
+xqin2 cin vinn ein2 vss npn13G2 Nx=2
+xqin3 cin vinn ein3 vss npn13G2 Nx=2
+xqin4 cin vinn ein4 vss npn13G2 Nx=2
+* 544 ohm a unit (136 ohm a side) with re sets the buffer gain to 0.75
+xreip1 eip1 itail vss rppd w=2u l=3.94u
+xreip2 eip2 itail vss rppd w=2u l=3.94u
+xreip3 eip3 itail vss rppd w=2u l=3.94u
+xreip4 eip4 itail vss rppd w=2u l=3.94u
+xrein1 ein1 itail vss rppd w=2u l=3.94u
+xrein2 ein2 itail vss rppd w=2u l=3.94u
+xrein3 ein3 itail vss rppd w=2u l=3.94u
+xrein4 ein4 itail vss rppd w=2u l=3.94u
 * 4 mA tail, on a line of its own filtered from nbq
 * The tail current sets the buffer gain. Its drain follows the source's common
 * mode rather than VCC, so it needs no cascode, and it has no room for one (0.58 V
@@ -35,17 +50,28 @@ xqcin bufp vcasth cin vss npn13G2 Nx=2
 xmbleedcp cip nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 xmbleedcn cin nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
-* 115 ohm: 0.23 V quiescent, 0.46 V with the whole 4 mA steered
-xrlp vcc bufp vss rppd w=4u l=1.51u
-xrln vcc bufn vss rppd w=4u l=1.51u
+* 115 ohm a side from four 460 ohm units: 0.23 V quiescent, 0.46 V with the whole 4 mA steered
+xrlp1 vcc bufp vss rppd w=2u l=3.3u
+xrlp2 vcc bufp vss rppd w=2u l=3.3u
+xrlp3 vcc bufp vss rppd w=2u l=3.3u
+xrlp4 vcc bufp vss rppd w=2u l=3.3u
+xrln1 vcc bufn vss rppd w=2u l=3.3u
+xrln2 vcc bufn vss rppd w=2u l=3.3u
+xrln3 vcc bufn vss rppd w=2u l=3.3u
+xrln4 vcc bufn vss rppd w=2u l=3.3u
 * 135 ohm in series, so the 2 mA pull-down drops the follower base by 0.5 V in hold
 xrbp bufp basep vss rppd w=4u l=1.815u
 xrbn bufn basen vss rppd w=4u l=1.815u
 
-* switched followers
-* Nx=2 for 2 mA, and its self-heating offsets that of the pairs
-xqfp colp basep holdp vss npn13G2 Nx=2
-xqfn coln basen holdn vss npn13G2 Nx=2
+* switched followers, four Nx=1 units a side for four mismatch draws
+xqfp1 colp basep holdp vss npn13G2 Nx=1
+xqfp2 colp basep holdp vss npn13G2 Nx=1
+xqfp3 colp basep holdp vss npn13G2 Nx=1
+xqfp4 colp basep holdp vss npn13G2 Nx=1
+xqfn1 coln basen holdn vss npn13G2 Nx=1
+xqfn2 coln basen holdn vss npn13G2 Nx=1
+xqfn3 coln basen holdn vss npn13G2 Nx=1
+xqfn4 coln basen holdn vss npn13G2 Nx=1
 * 50 ohm takes 0.1 V off the follower Vce while it recharges CH
 xrcp vcc colp vss rppd w=8u l=1.28u
 xrcn vcc coln vss rppd w=8u l=1.28u
@@ -88,13 +114,24 @@ xqchn basen vcas hcn vss npn13G2 Nx=2
 xmbleedp hcp nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 xmbleedn hcn nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
-* output pair
-* Nx=8 keeps the self-heating tail of a full-scale step near 1 mV
-xqop cop holdp eop vss npn13G2 Nx=8
-xqon con holdn eon vss npn13G2 Nx=8
-* 175 ohm with re sets the output pair gain to 1.07
-xreop eop otail vss rppd w=4u l=2.43u
-xreon eon otail vss rppd w=4u l=2.43u
+* output pair, four Nx=2 units a side with their own emitter resistors, as the input pair
+xqop1 cop holdp eop1 vss npn13G2 Nx=2
+xqop2 cop holdp eop2 vss npn13G2 Nx=2
+xqop3 cop holdp eop3 vss npn13G2 Nx=2
+xqop4 cop holdp eop4 vss npn13G2 Nx=2
+xqon1 con holdn eon1 vss npn13G2 Nx=2
+xqon2 con holdn eon2 vss npn13G2 Nx=2
+xqon3 con holdn eon3 vss npn13G2 Nx=2
+xqon4 con holdn eon4 vss npn13G2 Nx=2
+* 700 ohm a unit (175 ohm a side) with re sets the output pair gain to 1.07
+xreop1 eop1 otail vss rppd w=2u l=5.15u
+xreop2 eop2 otail vss rppd w=2u l=5.15u
+xreop3 eop3 otail vss rppd w=2u l=5.15u
+xreop4 eop4 otail vss rppd w=2u l=5.15u
+xreon1 eon1 otail vss rppd w=2u l=5.15u
+xreon2 eon2 otail vss rppd w=2u l=5.15u
+xreon3 eon3 otail vss rppd w=2u l=5.15u
+xreon4 eon4 otail vss rppd w=2u l=5.15u
 * 3 mA tail on nbq, under a cascode held at AC
 * otail follows VCC, and on a bare sink its Cgd would put the ripple on the gate
 * line. The cascode base sits 0.75 V and one Vbe below VCC at DC, which leaves
@@ -118,7 +155,13 @@ xmotail otc nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=30 as=1.5p ad=1.5p ps=11.
 xqcop outn vcasth cop vss npn13G2 Nx=2
 xqcon outp vcasth con vss npn13G2 Nx=2
 
-* 200 ohm: output common mode at VCC - 0.3 V
-xrop vcc outp vss rppd w=4u l=2.82u
-xron vcc outn vss rppd w=4u l=2.82u
+* 200 ohm a side from four 800 ohm units: output common mode at VCC - 0.3 V
+xrop1 vcc outp vss rppd w=2u l=5.93u
+xrop2 vcc outp vss rppd w=2u l=5.93u
+xrop3 vcc outp vss rppd w=2u l=5.93u
+xrop4 vcc outp vss rppd w=2u l=5.93u
+xron1 vcc outn vss rppd w=2u l=5.93u
+xron2 vcc outn vss rppd w=2u l=5.93u
+xron3 vcc outn vss rppd w=2u l=5.93u
+xron4 vcc outn vss rppd w=2u l=5.93u
 .ends efold_th
