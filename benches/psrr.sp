@@ -39,16 +39,17 @@ xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
 * folder and preamp gains, which follow VCC through their tails, would multiply the
 * comparator input's own offset and read as supply coupling that no decision sees.
 * The search sweeps up from the nominal input, and down instead when the comparator
-* input shows the crossing lies below. Both sweeps start at the nominal input, where
-* the operating point has its nodesets; a start away from them can fail to converge.
+* input shows the crossing lies below. Both sweeps start two steps short of the nominal
+* input, near the nodesets of the operating point, because a start far from them can
+* fail to converge, and because meas misses a crossing in a sweep's first interval.
 * Then the gain from VCC and from the input to that comparator input, at 100 MHz.
 * Each ac solves its own operating point, so no op runs before it.
 alter vsrcp dc = -0.1750
-dc vsrcp -0.1750 -0.1350 0.002
+dc vsrcp -0.1790 -0.1350 0.002
 let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp -0.1750 -0.2150 -0.002
+  dc vsrcp -0.1710 -0.2150 -0.002
   let compin = v(xfront.p0p)-v(xfront.p0n)
 end
 meas dc threshold when compin=0
@@ -68,11 +69,11 @@ echo "point t0 -0.350 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0750
-dc vsrcp -0.0750 -0.0350 0.002
+dc vsrcp -0.0790 -0.0350 0.002
 let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = -1 * compin[0]
+let below = -1 * compin[2]
 if below >= 0
-  dc vsrcp -0.0750 -0.1150 -0.002
+  dc vsrcp -0.0710 -0.1150 -0.002
   let compin = v(xfront.p0p)-v(xfront.p0n)
 end
 meas dc threshold when compin=0
@@ -92,11 +93,11 @@ echo "point t0 -0.150 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0250
-dc vsrcp 0.0250 0.0650 0.002
+dc vsrcp 0.0210 0.0650 0.002
 let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp 0.0250 -0.0150 -0.002
+  dc vsrcp 0.0290 -0.0150 -0.002
   let compin = v(xfront.p0p)-v(xfront.p0n)
 end
 meas dc threshold when compin=0
@@ -116,11 +117,11 @@ echo "point t0 0.050 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1250
-dc vsrcp 0.1250 0.1650 0.002
+dc vsrcp 0.1210 0.1650 0.002
 let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = -1 * compin[0]
+let below = -1 * compin[2]
 if below >= 0
-  dc vsrcp 0.1250 0.0850 -0.002
+  dc vsrcp 0.1290 0.0850 -0.002
   let compin = v(xfront.p0p)-v(xfront.p0n)
 end
 meas dc threshold when compin=0
@@ -140,11 +141,11 @@ echo "point t0 0.250 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1500
-dc vsrcp -0.1500 -0.1100 0.002
+dc vsrcp -0.1540 -0.1100 0.002
 let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp -0.1500 -0.1900 -0.002
+  dc vsrcp -0.1460 -0.1900 -0.002
   let compin = v(xfront.p1p)-v(xfront.p1n)
 end
 meas dc threshold when compin=0
@@ -164,11 +165,11 @@ echo "point t1 -0.300 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0500
-dc vsrcp -0.0500 -0.0100 0.002
+dc vsrcp -0.0540 -0.0100 0.002
 let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = -1 * compin[0]
+let below = -1 * compin[2]
 if below >= 0
-  dc vsrcp -0.0500 -0.0900 -0.002
+  dc vsrcp -0.0460 -0.0900 -0.002
   let compin = v(xfront.p1p)-v(xfront.p1n)
 end
 meas dc threshold when compin=0
@@ -188,11 +189,11 @@ echo "point t1 -0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0500
-dc vsrcp 0.0500 0.0900 0.002
+dc vsrcp 0.0460 0.0900 0.002
 let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp 0.0500 0.0100 -0.002
+  dc vsrcp 0.0540 0.0100 -0.002
   let compin = v(xfront.p1p)-v(xfront.p1n)
 end
 meas dc threshold when compin=0
@@ -212,11 +213,11 @@ echo "point t1 0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1500
-dc vsrcp 0.1500 0.1900 0.002
+dc vsrcp 0.1460 0.1900 0.002
 let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = -1 * compin[0]
+let below = -1 * compin[2]
 if below >= 0
-  dc vsrcp 0.1500 0.1100 -0.002
+  dc vsrcp 0.1540 0.1100 -0.002
   let compin = v(xfront.p1p)-v(xfront.p1n)
 end
 meas dc threshold when compin=0
@@ -236,11 +237,11 @@ echo "point t1 0.300 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1250
-dc vsrcp -0.1250 -0.0850 0.002
+dc vsrcp -0.1290 -0.0850 0.002
 let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp -0.1250 -0.1650 -0.002
+  dc vsrcp -0.1210 -0.1650 -0.002
   let compin = v(xfront.p2p)-v(xfront.p2n)
 end
 meas dc threshold when compin=0
@@ -260,11 +261,11 @@ echo "point t2 -0.250 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0250
-dc vsrcp -0.0250 0.0150 0.002
+dc vsrcp -0.0290 0.0150 0.002
 let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = -1 * compin[0]
+let below = -1 * compin[2]
 if below >= 0
-  dc vsrcp -0.0250 -0.0650 -0.002
+  dc vsrcp -0.0210 -0.0650 -0.002
   let compin = v(xfront.p2p)-v(xfront.p2n)
 end
 meas dc threshold when compin=0
@@ -284,11 +285,11 @@ echo "point t2 -0.050 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0750
-dc vsrcp 0.0750 0.1150 0.002
+dc vsrcp 0.0710 0.1150 0.002
 let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp 0.0750 0.0350 -0.002
+  dc vsrcp 0.0790 0.0350 -0.002
   let compin = v(xfront.p2p)-v(xfront.p2n)
 end
 meas dc threshold when compin=0
@@ -308,11 +309,11 @@ echo "point t2 0.150 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1750
-dc vsrcp 0.1750 0.2150 0.002
+dc vsrcp 0.1710 0.2150 0.002
 let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = -1 * compin[0]
+let below = -1 * compin[2]
 if below >= 0
-  dc vsrcp 0.1750 0.1350 -0.002
+  dc vsrcp 0.1790 0.1350 -0.002
   let compin = v(xfront.p2p)-v(xfront.p2n)
 end
 meas dc threshold when compin=0
@@ -332,11 +333,11 @@ echo "point t2 0.350 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1000
-dc vsrcp -0.1000 -0.0600 0.002
+dc vsrcp -0.1040 -0.0600 0.002
 let compin = v(xfront.p3p)-v(xfront.p3n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp -0.1000 -0.1400 -0.002
+  dc vsrcp -0.0960 -0.1400 -0.002
   let compin = v(xfront.p3p)-v(xfront.p3n)
 end
 meas dc threshold when compin=0
@@ -356,11 +357,11 @@ echo "point t3 -0.200 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0000
-dc vsrcp 0.0000 0.0400 0.002
+dc vsrcp -0.0040 0.0400 0.002
 let compin = v(xfront.p3p)-v(xfront.p3n)
-let below = -1 * compin[0]
+let below = -1 * compin[2]
 if below >= 0
-  dc vsrcp 0.0000 -0.0400 -0.002
+  dc vsrcp 0.0040 -0.0400 -0.002
   let compin = v(xfront.p3p)-v(xfront.p3n)
 end
 meas dc threshold when compin=0
@@ -380,11 +381,11 @@ echo "point t3 0.000 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1000
-dc vsrcp 0.1000 0.1400 0.002
+dc vsrcp 0.0960 0.1400 0.002
 let compin = v(xfront.p3p)-v(xfront.p3n)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp 0.1000 0.0600 -0.002
+  dc vsrcp 0.1040 0.0600 -0.002
   let compin = v(xfront.p3p)-v(xfront.p3n)
 end
 meas dc threshold when compin=0
@@ -404,11 +405,11 @@ echo "point t3 0.200 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.0500
-dc vsrcp -0.0500 -0.0100 0.002
+dc vsrcp -0.0540 -0.0100 0.002
 let compin = v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp -0.0500 -0.0900 -0.002
+  dc vsrcp -0.0460 -0.0900 -0.002
   let compin = v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1)
 end
 meas dc threshold when compin=0
@@ -428,11 +429,11 @@ echo "point d -0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.0500
-dc vsrcp 0.0500 0.0900 0.002
+dc vsrcp 0.0460 0.0900 0.002
 let compin = v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp 0.0500 0.0100 -0.002
+  dc vsrcp 0.0540 0.0100 -0.002
   let compin = v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1)
 end
 meas dc threshold when compin=0
@@ -452,11 +453,11 @@ echo "point c 0.100 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = -0.1500
-dc vsrcp -0.1500 -0.1100 0.002
+dc vsrcp -0.1540 -0.1100 0.002
 let compin = v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp -0.1500 -0.1900 -0.002
+  dc vsrcp -0.1460 -0.1900 -0.002
   let compin = v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1)
 end
 meas dc threshold when compin=0
@@ -476,11 +477,11 @@ echo "point h -0.300 $supply $&gain $found"
 destroy all
 
 alter vsrcp dc = 0.1500
-dc vsrcp 0.1500 0.1900 0.002
+dc vsrcp 0.1460 0.1900 0.002
 let compin = v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1)
-let below = 1 * compin[0]
+let below = compin[2]
 if below >= 0
-  dc vsrcp 0.1500 0.1100 -0.002
+  dc vsrcp 0.1540 0.1100 -0.002
   let compin = v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1)
 end
 meas dc threshold when compin=0
