@@ -102,6 +102,23 @@ xqabn3 eap n4 eab vss npn13G2 Nx=1
 xqabn4 eap n4 eab vss npn13G2 Nx=1
 xmtab eab nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
+* Dummy of the balancing pair on ean
+* Without it eap carries eight collectors more than ean, and the supply ripple
+* that the cascode emitters follow turns that capacitance into a differential
+* current. The dummy runs on a 14 uA bleed, because an npn13G2 at zero current
+* stalls the operating point, and the balancing pair gets the same 14 uA more so
+* that both sides of A keep equal currents.
+xqadp1 ean p4 ead vss npn13G2 Nx=1
+xqadp2 ean p4 ead vss npn13G2 Nx=1
+xqadp3 ean p4 ead vss npn13G2 Nx=1
+xqadp4 ean p4 ead vss npn13G2 Nx=1
+xqadn1 ean n4 ead vss npn13G2 Nx=1
+xqadn2 ean n4 ead vss npn13G2 Nx=1
+xqadn3 ean n4 ead vss npn13G2 Nx=1
+xqadn4 ean n4 ead vss npn13G2 Nx=1
+xmtad ead nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmtabx eab nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
 * Folder B, pairs at -400, -200, 0, +200, +400 mV
 
 * pair at -400 mV, taps p0 and n8
