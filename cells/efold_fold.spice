@@ -52,8 +52,11 @@ xqa0n1 eap n7 ea0 vss npn13G2 Nx=1
 xqa0n2 eap n7 ea0 vss npn13G2 Nx=1
 xqa0n3 eap n7 ea0 vss npn13G2 Nx=1
 xqa0n4 eap n7 ea0 vss npn13G2 Nx=1
-* 0.4 mA tail
-xmta0 ea0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* 0.4 mA tail from four separate units, because m= copies share one mismatch draw
+xmta01 ea0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta02 ea0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta03 ea0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta04 ea0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * pair at -100 mV, taps p3 and n5
 xqa1p1 eap p3 ea1 vss npn13G2 Nx=1
@@ -64,7 +67,10 @@ xqa1n1 ean n5 ea1 vss npn13G2 Nx=1
 xqa1n2 ean n5 ea1 vss npn13G2 Nx=1
 xqa1n3 ean n5 ea1 vss npn13G2 Nx=1
 xqa1n4 ean n5 ea1 vss npn13G2 Nx=1
-xmta1 ea1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta11 ea1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta12 ea1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta13 ea1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta14 ea1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * pair at +100 mV, taps p5 and n3
 xqa2p1 ean p5 ea2 vss npn13G2 Nx=1
@@ -75,7 +81,10 @@ xqa2n1 eap n3 ea2 vss npn13G2 Nx=1
 xqa2n2 eap n3 ea2 vss npn13G2 Nx=1
 xqa2n3 eap n3 ea2 vss npn13G2 Nx=1
 xqa2n4 eap n3 ea2 vss npn13G2 Nx=1
-xmta2 ea2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta21 ea2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta22 ea2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta23 ea2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta24 ea2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * pair at +300 mV, taps p7 and n1
 xqa3p1 eap p7 ea3 vss npn13G2 Nx=1
@@ -86,7 +95,10 @@ xqa3n1 ean n1 ea3 vss npn13G2 Nx=1
 xqa3n2 ean n1 ea3 vss npn13G2 Nx=1
 xqa3n3 ean n1 ea3 vss npn13G2 Nx=1
 xqa3n4 ean n1 ea3 vss npn13G2 Nx=1
-xmta3 ea3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta31 ea3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta32 ea3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta33 ea3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmta34 ea3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * Balancing current. With four pairs the two sides of A would carry equal current
 * far below -300 mV and never cross zero, so ap takes one tail more. It comes from
@@ -100,7 +112,10 @@ xqabn1 eap n4 eab vss npn13G2 Nx=1
 xqabn2 eap n4 eab vss npn13G2 Nx=1
 xqabn3 eap n4 eab vss npn13G2 Nx=1
 xqabn4 eap n4 eab vss npn13G2 Nx=1
-xmtab eab nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtab1 eab nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtab2 eab nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtab3 eab nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtab4 eab nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * Dummy of the balancing pair on ean
 * Without it eap carries eight collectors more than ean, and the supply ripple
@@ -130,7 +145,10 @@ xqb0n1 ebn n8 eb0 vss npn13G2 Nx=1
 xqb0n2 ebn n8 eb0 vss npn13G2 Nx=1
 xqb0n3 ebn n8 eb0 vss npn13G2 Nx=1
 xqb0n4 ebn n8 eb0 vss npn13G2 Nx=1
-xmtb0 eb0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb01 eb0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb02 eb0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb03 eb0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb04 eb0 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * pair at -200 mV, taps p2 and n6
 xqb1p1 ebn p2 eb1 vss npn13G2 Nx=1
@@ -141,7 +159,10 @@ xqb1n1 ebp n6 eb1 vss npn13G2 Nx=1
 xqb1n2 ebp n6 eb1 vss npn13G2 Nx=1
 xqb1n3 ebp n6 eb1 vss npn13G2 Nx=1
 xqb1n4 ebp n6 eb1 vss npn13G2 Nx=1
-xmtb1 eb1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb11 eb1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb12 eb1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb13 eb1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb14 eb1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * pair at 0 mV, taps p4 and n4
 xqb2p1 ebp p4 eb2 vss npn13G2 Nx=1
@@ -152,7 +173,10 @@ xqb2n1 ebn n4 eb2 vss npn13G2 Nx=1
 xqb2n2 ebn n4 eb2 vss npn13G2 Nx=1
 xqb2n3 ebn n4 eb2 vss npn13G2 Nx=1
 xqb2n4 ebn n4 eb2 vss npn13G2 Nx=1
-xmtb2 eb2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb21 eb2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb22 eb2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb23 eb2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb24 eb2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * pair at +200 mV, taps p6 and n2
 xqb3p1 ebn p6 eb3 vss npn13G2 Nx=1
@@ -163,7 +187,10 @@ xqb3n1 ebp n2 eb3 vss npn13G2 Nx=1
 xqb3n2 ebp n2 eb3 vss npn13G2 Nx=1
 xqb3n3 ebp n2 eb3 vss npn13G2 Nx=1
 xqb3n4 ebp n2 eb3 vss npn13G2 Nx=1
-xmtb3 eb3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb31 eb3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb32 eb3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb33 eb3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb34 eb3 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * pair at +400 mV, taps p8 and n0
 xqb4p1 ebp p8 eb4 vss npn13G2 Nx=1
@@ -174,7 +201,10 @@ xqb4n1 ebn n0 eb4 vss npn13G2 Nx=1
 xqb4n2 ebn n0 eb4 vss npn13G2 Nx=1
 xqb4n3 ebn n0 eb4 vss npn13G2 Nx=1
 xqb4n4 ebn n0 eb4 vss npn13G2 Nx=1
-xmtb4 eb4 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb41 eb4 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb42 eb4 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb43 eb4 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmtb44 eb4 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * shared cascodes
 * Nx=2 for 0.8 to 1.2 mA
