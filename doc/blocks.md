@@ -16,13 +16,17 @@ CML logic swings 300 mV per side: high is VCC, low is VCC - 0.3 V at L0, and one
 
 ## Bias
 
-efold_bias mirrors IREF (100 uA into the pin) onto `nb`, the gate of the unit sink. The unit sink is `sg13_hv_nmos w=10u l=1u ng=2` and carries 100 uA; a tail of N x 100 uA is that device with m=N (tails need no matching between pairs, so one mismatch draw is fine there). Two cascode base levels come from IREF times rppd resistors, so they track the resistor corner.
+efold_bias mirrors IREF (100 uA into the pin) onto `nb`, the gate of the unit sink. The unit sink is `sg13_hv_nmos w=10u l=1u ng=2` and carries 100 uA; a tail of N x 100 uA is that device with m=N where one mismatch draw is fine, and N separate units where the tail current sets a threshold (the folder tails). Two cascode base levels come from IREF times rppd resistors, so they track the resistor corner.
+
+The sinks that set full scale and gain (the fine and coarse ladder sinks and the T/H pair tails) hang on `nbq`, a copy of `nb` filtered in efold_bias, because `nb` carries several percent of the supply ripple at 100 MHz. A sink may use `nbq` only if its drain stays still at AC, either under a cascode on `vcasq` (or the T/H's own `vcot`) or, for the T/H input tail, on the source's common mode. The note on supply rejection in doc/ gives the reasons.
 
 | Net | Value | Used by |
 |---|---|---|
 | nb | gate of the 100 uA unit sink (about 1.06 V at typical) | every tail and sink |
 | vcas | VCC - 0.6 V | cascodes of the T/H input and output pairs |
 | vcasf | VCC - 0.5 V | folder cascodes |
+| nbq | `nb` through 50 kOhm, about 0.6 MHz pole | ladder sinks, T/H tails |
+| vcasq | one Vbe under `vcasf`, held at AC by an RC low-pass | cascodes of the fine and coarse ladder sinks |
 
 ## Clocks
 
@@ -40,16 +44,16 @@ The sample is taken at the rising edge of CLKP - CLKN, which starts the hold pha
 
 | Block | Ports | Levels |
 |---|---|---|
-| efold_bias | iref nb vcas vcasf vcc vss | |
+| efold_bias | iref nb nbq vcas vcasf vcasq vcc vss | |
 | efold_clk | clkp clkn thp thn cmp cmn ofp ofn nb vcc vss | CLKP/CLKN at VCC - 0.3 V common mode, 600 mV p-p differential |
-| efold_th | vinp vinn thp thn outp outn nb vcas vcc vss | in: VCC - 1.3 V common mode, +-400 mV differential full scale; out: L0, differential gain 0.75 |
-| efold_fold | inp inn ap an bp bn nb vcasf vcc vss | in: T/H output; out: folder A and B at L0 |
+| efold_th | vinp vinn thp thn outp outn nb nbq vcas vcc vss | in: VCC - 1.3 V common mode, +-400 mV differential full scale; out: L0, differential gain 0.75 |
+| efold_fold | inp inn ap an bp bn nb nbq vcasf vcasq vcc vss | in: T/H output; out: folder A and B at L0 |
 | efold_interp | ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n vss | rppd ring, eight taps |
 | efold_preamp | inp inn outp outn nb vcc vss | in and out at L0, gain 4 to 5, 0.5 mA |
 | efold_latch | dp dn ckp ckn qp qn nb vcc vss | d and q at L0, clock at L1; transparent while ckp > ckn |
 | efold_and | ap an bp bn yp yn nb vcc vss | a at L0 (upper), b at L1 (lower), y at L0; y = a AND b |
 | efold_xor | ap an bp bn yp yn nb vcc vss | a at L0 (upper), b at L1 (lower), y at L0; y = a XOR b |
-| efold_coarse | inp inn cp cn dp dn gp gn hp hn cmp cmn nb vcasf vcc vss | in: T/H output; out: coarse comparator slave outputs at L0 |
+| efold_coarse | inp inn cp cn dp dn gp gn hp hn cmp cmn nb nbq vcasf vcasq vcc vss | in: T/H output; out: coarse comparator slave outputs at L0 |
 | efold_enc | t0p t0n t1p t1n t2p t2n t3p t3n cp cn dp dn gp gn hp hn ofp ofn d3p d3n d2p d2n d1p d1n d0p d0n otrp otrn nb vcc vss | in: comparator slave outputs at L0; out: CML pins, each loaded by 50 fF |
 
 ## Polarities and thresholds

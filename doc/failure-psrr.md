@@ -1,22 +1,52 @@
 # Supply rejection of the front end
 
-## What was seen
+## How the supply is kept out
 
-The psrr bench read 20.9 dB at typical without mismatch (schematic, signoff sim of 2026-12-20), against the specification's 34 dB. These first figures were taken while the bias line still sagged (see the note on the bias line); the analysis below is from that state. The worst thresholds are the outer ones (T0 at -350 mV and T2 at +350 mV, 20.9 dB; T1 at +-300 mV, 22.6 dB), while T3 at 0 mV shows no coupling at all. The error therefore scales with the distance of the threshold from the center, like a gain that moves with VCC.
+The currents that set full scale and gain no longer hang on `nb`. efold_bias filters `nb` into a quiet gate line `nbq` (50 kOhm into the sinks' own gate capacitance and 1.35 pF, a pole near 0.6 MHz), and only sinks whose drains stay still at AC may use it:
 
-## What was measured
+| Sink | Drain held by |
+|---|---|
+| fine ladder sinks (efold_fold, 2 x 2 mA) | npn13G2 cascode, base `vcasq` |
+| coarse ladder sinks (efold_coarse, 2 x 0.8 mA) | npn13G2 cascode, base `vcasq` |
+| T/H output pair tail (efold_th, 3 mA) | npn13G2 cascode, base `vcot` |
+| T/H input pair tail (efold_th, 4 mA) | the source's common mode, on its own line `nbi` filtered from `nbq` |
+| followers that drive `vcasq` and `vcot` | their own emitters |
 
-At -350 mV (T0) the bench's own operating point was probed at 100 MHz and at DC, in ngspice runs of the schematic made by hand from that run's deck. Input-referred, per volt on VCC:
+`vcasq` (one Vbe under `vcasf`) and `vcot` (0.75 V and one Vbe under VCC) follow VCC at DC, so every cascode keeps its Vce over 3.0 to 3.6 V. Each is an emitter follower whose base sits behind 50 kOhm and 2.4 pF to VSS, so at 100 MHz the base carries about 1 % of the ripple. A base at a fixed level would hold better but takes the ladder cascode from 0.3 V to 1.5 V Vce over the supply range.
 
-| Node | at 100 MHz | at DC |
+Every other sink stays on `nb`, which still carries about 7 % of the ripple at 100 MHz. That moves the folder, preamp and latch tails, but each of those only scales a signal whose zero crossing is the decision, so it does not move a threshold.
+
+Folder A's balancing pair puts eight more collectors on `eap` than on `ean`. A dummy of that pair on `ean`, running on a 14 uA bleed, evens out the two cascode emitters. The 14 uA is matched by a second bleed in the balancing pair's tail, so folder A's two sides keep equal currents.
+
+## How the bench measures it
+
+The psrr bench sets the input at each of the 19 thresholds in turn, with the T/H tracking and the comparator masters transparent, and takes the gain from VCC and from the input to that comparator's input at 100 MHz. Under mismatch the nominal input leaves the comparator input at its own offset times the gain, and the folder and preamp gains follow VCC through their tails. The first cut read that product as supply coupling, although no decision sees it. Each point therefore first sweeps the input from the nominal value until the comparator input crosses zero, up to 80 mV away, and measures there.
+
+Some thresholds need gmin stepping for every operating point, because the holding slave latches are bistable and a fresh operating point does not always land in the state of the sweep it starts from. That, with the search, puts the bench at about 3 CPU-minutes a seed (62 CPU-minutes for 20 seeds in the run below, against about 50 before).
+
+## Attempts
+
+| Attempt | Change | Worst of 20 seeds at typical | Run |
+|---|---|---|---|
+| 1 | first cut, every sink on `nb` | 15.8 dB (19.95 dB at the best seed) | CI run of 2026-12-20 |
+| 2 | quiet gate line, held cascodes, measurement at each comparator's own threshold | 48.36 dB (53.67 dB at the best seed), worst at T2 +350 mV | signoff sim psrr at tt, 20 seeds, on commit 45e1bd3 (schematic) |
+
+Attempt two in the first cut's bench, which measured at the nominal inputs, read 28.3 dB at the worst of the 18 seeds that ran (two failed their first operating point before the quiet line had a nodeset). Without mismatch attempt two reads 52.4 dB after the dummy in folder A (46.95 dB before it, signoff sim psrr --samples 0 at tt).
+
+## Paths at the worst threshold
+
+Seed 17, T2 at +350 mV (its threshold found at +356.6 mV), input-referred at 100 MHz. Each row is the change of the input-referred supply gain across that block, taken from the AC solution at the T/H output, the ladder taps of the two pairs that set T2 there, the ring tap and the preamp output (schematic, ngspice run of that seed's point deck from the attempt-two run).
+
+| Path | mV/V | Budget (mV/V) |
 |---|---|---|
-| T/H output | 27 mV | 5 mV |
-| folder A output | 49 mV | |
-| folder B output | 132 mV | 20 mV |
-| preamp output (T0) | 90 mV | |
+| T/H | 1.3 | 8 |
+| ladders and bias | 2.9 | 4 |
+| folders and ring | 2.0 | 5 |
+| preamps and latches | 0.2 | 2 |
+| total at the comparator input | 3.8 | 20 |
 
-Most of the coupling is capacitive, not the output conductance of the sinks. Every nMOS sink below the folders and the ladders has its drain at a node that follows VCC (the T/H output common mode follows VCC with a gain of 0.9), so its drain capacitance injects a current that follows the supply. In the ladders this moves the 2 mA ladder current and with it every tap spacing. Holding the base of the ladder sink cascodes at a fixed voltage to ground, as an experiment with an ideal source, lowered the coupling at the preamp output from 0.248 to 0.178, about 3 dB.
+The paths add as phasors, so the total is less than their sum.
 
-## Status
+## First cut
 
-Not fixed. The T/H output alone still couples 24 mV/V input-referred at 100 MHz, which is 32 dB, so both the T/H and the folders need work. With the bias line corrected, the 20 seeds read 15.8 to 19.9 dB. This row stays on the pending list with its figure.
+The first cut read 15.8 to 19.95 dB over 20 seeds. `nb` drove about 6,900 um of sg13_hv_nmos gate, about 6,500 um of it with drains at nodes that follow VCC, so Cgd against Cgs put about 6 % of the ripple on `nb`, and every sink moved by about 30 % per volt. The ladder current sets full scale, so the outer thresholds moved by up to 100 mV/V. With `nb` held by an ideal 1 uF in a scratch copy of the bench, the figure without mismatch rose from 20.0 to 33.8 dB, and the 2 mA ladder sinks' own drain capacitance under a cascode whose base followed VCC made most of the rest.
