@@ -1,9 +1,14 @@
 preamp_gain: efold_preamp differential gain, driven like a ring tap
 vcc vcc 0 {vdd}
 
-* nb for the 100 uA unit sink
-iref vcc nb 100u
-xmref nb nb 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* IREF: host bandgap over rppd, ideal mirror into the pin, as in the converter benches.
+* The tail then tracks the load resistors over the rppd corners, as it does in the converter.
+vbg bg 0 1.2
+xrref bg bgs 0 rppd w=1u l=46.4u
+vsense bgs 0 0
+fref vcc iref vsense 1
+.include cells/efold_bias.spice
+xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * ring tap: L0 common mode, about 400 ohm a side
 vcm cm 0 {vdd-0.3}
