@@ -2,43 +2,46 @@
 .subckt efold_fold inp inn ap an bp bn nb nbq vcasf vcasq vcc vss
 
 * ladder followers
-* Nx=4 for the 2 mA ladder current
-xqfp vcc inp p0 vss npn13G2 Nx=4
-xqfn vcc inn n0 vss npn13G2 Nx=4
+* Nx=8 for the 4 mA ladder current
+xqfp vcc inp p0 vss npn13G2 Nx=8
+xqfn vcc inn n0 vss npn13G2 Nx=8
 
-* P ladder, 18.75 ohm a segment for 37.5 mV a tap at 2 mA
-* 1.165 um was trimmed in the fine_dc bench: the 17 folder crossings then sit
-* within 0.04 LSB of ideal at typical.
-xrp1 p0 p1 vss rppd w=20u l=1.165u
-xrp2 p1 p2 vss rppd w=20u l=1.165u
-xrp3 p2 p3 vss rppd w=20u l=1.165u
-xrp4 p3 p4 vss rppd w=20u l=1.165u
-xrp5 p4 p5 vss rppd w=20u l=1.165u
-xrp6 p5 p6 vss rppd w=20u l=1.165u
-xrp7 p6 p7 vss rppd w=20u l=1.165u
-xrp8 p7 p8 vss rppd w=20u l=1.165u
+* P ladder, 9.4 ohm a segment for 37.5 mV a tap at 4 mA
+* The ladder is an RC line driven from p0 and open at the foot, and the drawn
+* taps carry 30 to 60 fF of wire each. At 2 mA and 18.75 ohm the extracted
+* folders settled with 86 ps against 55 ps on the schematic, so the current is
+* doubled and the segments are twice as wide. 1.165 um was trimmed in the
+* fine_dc bench at 20 um width; doubling w keeps the ratio of the end contacts.
+xrp1 p0 p1 vss rppd w=40u l=1.165u
+xrp2 p1 p2 vss rppd w=40u l=1.165u
+xrp3 p2 p3 vss rppd w=40u l=1.165u
+xrp4 p3 p4 vss rppd w=40u l=1.165u
+xrp5 p4 p5 vss rppd w=40u l=1.165u
+xrp6 p5 p6 vss rppd w=40u l=1.165u
+xrp7 p6 p7 vss rppd w=40u l=1.165u
+xrp8 p7 p8 vss rppd w=40u l=1.165u
 
 * N ladder
-xrn1 n0 n1 vss rppd w=20u l=1.165u
-xrn2 n1 n2 vss rppd w=20u l=1.165u
-xrn3 n2 n3 vss rppd w=20u l=1.165u
-xrn4 n3 n4 vss rppd w=20u l=1.165u
-xrn5 n4 n5 vss rppd w=20u l=1.165u
-xrn6 n5 n6 vss rppd w=20u l=1.165u
-xrn7 n6 n7 vss rppd w=20u l=1.165u
-xrn8 n7 n8 vss rppd w=20u l=1.165u
+xrn1 n0 n1 vss rppd w=40u l=1.165u
+xrn2 n1 n2 vss rppd w=40u l=1.165u
+xrn3 n2 n3 vss rppd w=40u l=1.165u
+xrn4 n3 n4 vss rppd w=40u l=1.165u
+xrn5 n4 n5 vss rppd w=40u l=1.165u
+xrn6 n5 n6 vss rppd w=40u l=1.165u
+xrn7 n6 n7 vss rppd w=40u l=1.165u
+xrn8 n7 n8 vss rppd w=40u l=1.165u
 
-* ladder sinks, 20 units for 2 mA
+* ladder sinks, 40 units for 4 mA
 * The ladder current sets full scale, so the sinks hang on the quiet line nbq
 * under npn13G2 cascodes whose base vcasq is held at AC. The cascode keeps the
 * sink drain still, so neither its Cgd reaches nbq nor its 100 fF of drain
 * capacitance moves the ladder current with VCC. It also keeps that capacitance
 * off the foot of the ladder, where it added 13 ps to every tap.
-* Nx=4 for 2 mA
-xqcsp p8 vcasq sp vss npn13G2 Nx=4
-xqcsn n8 vcasq sn vss npn13G2 Nx=4
-xmsp sp nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
-xmsn sn nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* Nx=8 for 4 mA
+xqcsp p8 vcasq sp vss npn13G2 Nx=8
+xqcsn n8 vcasq sn vss npn13G2 Nx=8
+xmsp sp nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=40 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xmsn sn nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=40 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * Folder A, pairs at -300, -100, +100, +300 mV. Each side is four Nx=1 units
 * because one instance is one mismatch draw (0.1 mA a unit).
