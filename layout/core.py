@@ -17,6 +17,8 @@ VIA = {1: 19, 2: 29, 3: 49, 4: 66}
 POLY = (5, 0)
 CONT = (6, 0)
 THICK_OXIDE = (44, 0)
+TOP_VIA = (125, 0)
+TOP_METAL = (126, 0)
 
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
@@ -147,6 +149,17 @@ SINK_HEIGHT = 5.0
 # common-centroid order of a matched pair's eight units: A is the P side, B the N side
 CENTROID_ORDER = "ABBABAAB"
 
+# the preamp's sixteen units in two rows, the second the complement of the first
+PREAMP_ROWS = (CENTROID_ORDER, "BAABABBA")
+PREAMP_ROW_PITCH = 12.0
+
+# Miller neutralization cap_cmim w=l=2.6u: MIM square from the PCell origin, its top plate
+# inset by 0.04 um and its Metal5 bottom plate grown by 0.6 um
+MIM_SIDE = 2.6
+MIM_PLATE = 0.6
+MIM_TOP_INSET = 0.04
+TOP_VIA_SIZE = 0.42
+
 
 def unit_x(index, count=8, pitch=NPN_PITCH):
     return (index - (count - 1) / 2) * pitch
@@ -191,30 +204,67 @@ def stub(draw, x, y_pin, y_bus, width=0.3, landing=0.9):
 
 
 def draw_preamp(layout):
+    """Sixteen units in two rows of eight, the second row the complement of the first.
+
+    Each row has its own crossed buses, and the rows are joined at the ends of the buses, the
+    P nets (outp, inp) on the left and the N nets on the right. A Miller cap stands beyond each
+    end of the rows, so that the whole cell is its own mirror image with P and N exchanged."""
     draw = Drawing(layout, "efold_preamp")
     nets = {"A": ("outn", "inp"), "B": ("outp", "inn")}
     span = unit_x(7) + 2.0
+    row_y = [-r * PREAMP_ROW_PITCH for r in range(len(PREAMP_ROWS))]
 
-    # buses, collectors above and bases below the row
-    collector_y = crossed_buses(draw, ("outp", "outn"), 3.0, 5.0, -span, span)
-    base_y = crossed_buses(draw, ("inp", "inn"), -3.0, -5.0, -span, span)
+    # input pair rows, collectors above and bases below each row
+    buses = []
+    for order, y in zip(PREAMP_ROWS, row_y):
+        collector_y = crossed_buses(draw, ("outp", "outn"), y + 3.0, y + 5.0, -span, span)
+        base_y = crossed_buses(draw, ("inp", "inn"), y - 3.0, y - 5.0, -span, span)
+        buses.append((collector_y, base_y))
+        for index, side in enumerate(order):
+            x = unit_x(index)
+            draw.place("npn13G2", {"Nx": 1}, x, y)
+            collector, base = nets[side]
+            c = NPN_COLLECTOR
+            b = NPN_BASE
+            draw.vias(1, 2, x + c[0], y + c[1] + 0.02, x + c[2], y + c[3] - 0.02)
+            draw.vias(1, 2, x + b[0], y + b[1] + 0.02, x + b[2], y + b[3] - 0.02)
+            stub(draw, x, y + c[1] + 0.02, collector_y(collector, x))
+            stub(draw, x, y + b[3] - 0.02, base_y(base, x))
+        draw.metal(2, unit_x(0), y - 0.3, unit_x(7), y + 0.3)
 
-    # input pair, one row in common-centroid order
-    for index, side in enumerate(CENTROID_ORDER):
-        x = unit_x(index)
-        draw.place("npn13G2", {"Nx": 1}, x, 0.0)
-        collector, base = nets[side]
-        c = NPN_COLLECTOR
-        b = NPN_BASE
-        draw.vias(1, 2, x + c[0], c[1] + 0.02, x + c[2], c[3] - 0.02)
-        draw.vias(1, 2, x + b[0], b[1] + 0.02, x + b[2], b[3] - 0.02)
-        stub(draw, x, c[1] + 0.02, collector_y(collector, x))
-        stub(draw, x, b[3] - 0.02, base_y(base, x))
+    # emitter bars joined by the tail riser on the axis
+    tail_y = row_y[-1] - 6.0
+    draw.metal(2, -0.5, tail_y - 0.25, 0.5, row_y[0])
 
-    # emitters joined on Metal2, the tail riser at the axis
-    draw.metal(2, unit_x(0), -0.3, unit_x(7), 0.3)
-    tail_y = -6.0
-    draw.metal(2, -0.25, tail_y - 0.25, 0.25, 0.0)
+    def bus_at(row, net, x):
+        collector_y, base_y = buses[row]
+        return (collector_y if net.startswith("out") else base_y)(net, x)
+
+    # row ends: a Metal4 riser a net, the base riser nearer the row
+    cap_y = (row_y[0] + row_y[-1]) / 2
+    for sign, collector, base in ((-1, "outp", "inp"), (1, "outn", "inn")):
+        for net, offset in ((base, 1.0), (collector, 2.5)):
+            xj = sign * (span + offset)
+            ends = [bus_at(row, net, sign * span) for row in range(len(buses))]
+            for y in ends:
+                draw.metal(3, sign * span, y - 0.25, xj, y + 0.25)
+                draw.vias(3, 4, xj - 0.5, y - 0.5, xj + 0.5, y + 0.5)
+            draw.metal(4, xj - 0.5, min(ends) - 0.5, xj + 0.5, max(ends) + 0.5)
+
+        # Miller cap: bottom plate onto the collector riser, top plate over Metal5 to the base riser
+        mim = span + 2.5 + MIM_PLATE + 0.1
+        x0 = mim if sign > 0 else -mim - MIM_SIDE
+        draw.place("cmim", {"w": f"{MIM_SIDE:g}u", "l": f"{MIM_SIDE:g}u"}, x0, cap_y - MIM_SIDE / 2)
+        plate_top = MIM_SIDE / 2 + MIM_PLATE
+        draw.metal(5, sign * (span + 2.0), cap_y - plate_top, sign * mim, cap_y + plate_top)
+        draw.vias(4, 5, sign * (span + 2.0), cap_y - 1.5, sign * (span + 3.0), cap_y + 1.5)
+        draw.vias(4, 5, sign * (span + 0.5), cap_y - 1.0, sign * (span + 1.5), cap_y + 1.0)
+        half = TOP_VIA_SIZE / 2
+        for yv in (cap_y - 2 * half, cap_y + 2 * half):
+            xv = sign * (span + 1.0)
+            draw.box(TOP_VIA, xv - half, yv - half, xv + half, yv + half)
+        top_half = MIM_SIDE / 2 - MIM_TOP_INSET
+        draw.box(TOP_METAL, sign * (span + 0.3), cap_y - top_half, sign * (mim + 1.0), cap_y + top_half)
 
     # tail sink, five units of 100 uA
     sink_y = tail_y - 1.0 - SINK_HEIGHT - 0.8
@@ -239,22 +289,26 @@ def draw_preamp(layout):
         draw.place("ptap1", {"w": "1u", "l": "1u"}, x, vss_y - 1.6)
         draw.metal(1, x + 0.08, vss_y - 1.0, x + 0.92, vss_y)
 
-    # loads, mirrored about the axis
+    # loads over the first row, mirrored about the axis
     load = {"w": "2u", "l": "3.3u"}
     load_y = 6.8
     for net, x in (("outp", -6.6), ("outn", 6.6)):
         draw.place("rppd", load, x - 1.0, load_y)
         draw.vias(1, 2, x - 0.96, load_y - 0.41, x + 0.96, load_y - 0.15)
-        stub(draw, x, load_y - 0.41, collector_y(net, x), landing=1.92)
+        stub(draw, x, load_y - 0.41, bus_at(0, net, x), landing=1.92)
         draw.vias(1, 3, x - 0.96, load_y + 3.45, x + 0.96, load_y + 3.71)
     draw.metal(3, -7.56, load_y + 3.45, 7.56, load_y + 3.71)
 
-    # ports on Metal3
+    # ports on Metal3, at the ends of the first row's buses
+    def bus_port(net, sign):
+        y = bus_at(0, net, sign * span)
+        draw.port(3, net, sign * span, y - 0.25, sign * (span - 1.0), y + 0.25)
+
     draw.port(3, "vcc", -1.0, load_y + 3.45, 1.0, load_y + 3.71)
-    draw.port(3, "outp", -span, collector_y("outp", -span) - 0.25, -span + 1.0, collector_y("outp", -span) + 0.25)
-    draw.port(3, "outn", span - 1.0, collector_y("outn", span) - 0.25, span, collector_y("outn", span) + 0.25)
-    draw.port(3, "inp", -span, base_y("inp", -span) - 0.25, -span + 1.0, base_y("inp", -span) + 0.25)
-    draw.port(3, "inn", span - 1.0, base_y("inn", span) - 0.25, span, base_y("inn", span) + 0.25)
+    bus_port("outp", -1)
+    bus_port("outn", 1)
+    bus_port("inp", -1)
+    bus_port("inn", 1)
     draw.vias(1, 3, right + 0.6, gate_y, right + 1.6, gate_y + 0.26)
     draw.port(3, "nb", right + 0.6, gate_y, right + 1.6, gate_y + 0.26)
     draw.vias(1, 3, left - 1.0, vss_y - 0.3, left + 1.0, vss_y + 0.3)

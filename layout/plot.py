@@ -10,8 +10,8 @@ import klayout.lay as lay
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 LAYER_PROPERTIES = os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# what the picture shows: diffusion, poly, emitters and the routing metals
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (33, 0), (128, 0)}
+# what the picture shows: diffusion, poly, emitters, the routing metals and the MIM caps
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (33, 0), (128, 0), (36, 0), (126, 0)}
 
 
 def combine(paths, gap=6.0):

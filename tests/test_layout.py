@@ -33,8 +33,21 @@ def test_preamp_pair_shares_its_centroid(built):
     assert len(found) == 1
     (sides,) = found.values()
     assert sorted(sides) == ["inn", "inp"]
-    assert [len(points) for points in sides.values()] == [4, 4]
+    assert [len(points) for points in sides.values()] == [8, 8]
     assert matching.check(found) == []
+
+
+def test_preamp_miller_caps_mirrored(built):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "efold_preamp.gds"))
+    top = layout.cell("efold_preamp")
+    caps = [inst.dbbox() for inst in top.each_inst() if inst.cell.name.startswith("cmim")]
+    assert len(caps) == 2
+    left, right = sorted(caps, key=lambda box: box.center().x)
+    assert left.center().x == pytest.approx(-right.center().x, abs=0.001)
+    assert left.center().y == pytest.approx(right.center().y, abs=0.001)
+    assert left.width() == pytest.approx(right.width(), abs=0.001)
 
 
 def folder_pairs():
