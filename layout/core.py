@@ -445,15 +445,16 @@ FINGER_PITCH = 1.38
 # x of the columns left of the axis; the right side is their mirror image
 ROW_SINK_EDGE = 29.24
 BLEED_GAP = 0.6
-VSS_TRUNK = 39.0
-NB_TRUNK = 40.6
-OUTPUT_TRUNKS = (42.7, 44.7)
-JOG = 46.65
-LADDER_INNER = 48.2
+# the left end of the balancing pair's row holds two unit sinks and a bleed inside the vss trunk
+VSS_TRUNK = 39.6
+NB_TRUNK = 41.2
+OUTPUT_TRUNKS = (43.3, 45.3)
+JOG = 47.25
+LADDER_INNER = 48.8
 LADDER_WIDTH = 20.0
-COLUMN_ORIGIN = 75.7
-VCC_TRUNK = 79.7
-VCASQ_TRUNK = 81.7
+COLUMN_ORIGIN = 76.3
+VCC_TRUNK = 80.3
+VCASQ_TRUNK = 82.3
 
 # output stage, and the half height of the vss plane
 CASCODE_PITCH = 10.0
@@ -705,14 +706,16 @@ def draw_fold(layout):
             draw.vias(3, 4, xt - 0.5, y + 2.75, xt + 0.5, y + 3.25)
             trunk_low[net] = min(trunk_low.get(net, y), y + 2.75)
 
-        # tail: half the units at each end on the emitter bar, bleeds beyond them on the left
+        # tail: half the unit sinks at each end on the emitter bar, each its own device, and
+        # bleeds beyond them on the left
         sink_y = y - SINK_HEIGHT / 2
         placed = {-1: [], 1: []}
-        if row["tail_units"]:
-            fingers = row["tail_units"]
-            width = fingers * FINGER_PITCH + 0.3
-            placed[-1].append((sink_cell(layout, fingers, False), -(ROW_SINK_EDGE + width), width))
-            placed[1].append((sink_cell(layout, fingers, False), ROW_SINK_EDGE, width))
+        unit = sink_cell(layout, 2, False)
+        unit_width = 2 * FINGER_PITCH + 0.3
+        for k in range(row["tail_units"] // 2):
+            offset = ROW_SINK_EDGE + k * (unit_width + BLEED_GAP)
+            placed[-1].append((unit, -(offset + unit_width), unit_width))
+            placed[1].append((unit, offset, unit_width))
         edge = -ROW_SINK_EDGE - sum(width + BLEED_GAP for _, _, width in placed[-1])
         for finger, fingers in row["bleeds"]:
             width = fingers * FINGER_PITCH + 0.3
@@ -738,7 +741,7 @@ def draw_fold(layout):
                        sink_y + SINK_HEIGHT + 0.46)
             draw.vias(1, 2, sign * NB_TRUNK - 0.5, sink_y + SINK_HEIGHT + 0.2, sign * NB_TRUNK + 0.5,
                       sink_y + SINK_HEIGHT + 0.46)
-            tie = (x0 + width / 2 if sign > 0 else -ROW_SINK_EDGE - placed[-1][0][2] / 2) - 0.5
+            tie = sign * (ROW_SINK_EDGE + placed[sign][0][2] / 2) - 0.5
             draw.place("ptap1", {"w": "1u", "l": "1u"}, tie, sink_y - 2.5)
             draw.metal(1, tie + 0.08, sink_y - 1.9, tie + 0.92, sink_y - 0.9)
 

@@ -60,6 +60,26 @@ def folder_pairs():
     return pairs
 
 
+def folder_tail_units():
+    """Unit sinks (w=10u ng=2, one each) on the folder tails, from its schematic."""
+    count = 0
+    for line in (ROOT / "cells" / "efold_fold.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "sg13_hv_nmos" in words and words[2] == "nb":
+            if "w=10u" in words and "ng=2" in words:
+                count += 1
+    return count
+
+
+def test_folder_tails_drawn_as_separate_units(built):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "efold_fold.gds"))
+    top = layout.cell("efold_fold")
+    units = [inst for inst in top.each_inst() if inst.cell.name == "efold_sink_2x5"]
+    assert len(units) == folder_tail_units() >= 40
+
+
 def test_every_folder_pair_shares_its_centroid(built):
     out, _ = built
     found = matching.pairs(out / "efold_fold.gds", "efold_fold")
