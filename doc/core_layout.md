@@ -1,6 +1,6 @@
 # Layout of the core
 
-The core cells are drawn by one klayout.db script, layout/core.py, from the kit's PCells (library SG13_dev: npn13G2, nmosHV for sg13_hv_nmos, rppd, ptap1). Each device is placed on its own, and the wiring is plain boxes and via arrays. `make layout` writes build/gds/efold_fold.gds, efold_interp.gds and efold_preamp.gds, prints the resistance of every strap and tap, and runs benches/strap_inl.py on the ladder straps it printed.
+The core cells are drawn by one klayout.db script, layout/core.py, from the kit's PCells (library SG13_dev: npn13G2, nmosHV for sg13_hv_nmos, rppd, cmim for cap_cmim, ptap1). Each device is placed on its own, and the wiring is plain boxes and via arrays. `make layout` writes build/gds/efold_fold.gds, efold_interp.gds and efold_preamp.gds, prints the resistance of every strap and tap, and runs benches/strap_inl.py on the ladder straps it printed.
 
 Every port is labelled on metal in the top cell, with the ports of the schematic in cells/ unchanged. The cells are checked by signoff/errfreefold_core.toml (DRC, LVS, extraction and one short bench a cell), and `tests/test_layout.py` checks the matching that no extraction can see. The converter's own configuration, signoff/errfreefold.toml, simulates the capacitance-only extraction of all three cells in every bench.
 
@@ -10,15 +10,15 @@ The picture is written by `make layout-picture` (layout/plot.py) from the built 
 
 ## efold_fold
 
-The folder holds ten matched pairs, four for folder A, the balancing pair of A and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. Its tail sink is split in two, one half at each end of the row on the emitter bar. The rows stand 12 um apart, sorted by the P tap they use.
+The folder holds eleven matched pairs: four for folder A, the balancing pair of A and its dummy, and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. A 0.4 mA tail is four unit sinks (sg13_hv_nmos w=10u ng=2), each drawn as a device of its own so that each is its own mismatch draw, and two of them stand at each end of the row on the emitter bar. The rows stand 12 um apart, sorted by the P tap they use.
 
-The two ladders run side by side up the cell, the P ladder left of the rows and the N ladder right of them, in opposite directions. The P ladder starts at its follower at the bottom (p0) and ends at its sink cascode at the top (p8); the N ladder is the same drawing turned by 180 degrees, with n0 at the top. Every pair takes p(k) and n(8 - k), so its two taps stand at the same height on either side of the cell. For example, the pair at -300 mV takes p1 and n7, which both sit 40.5 um below the centre, beside the second row from the bottom. From the middle of each strap a Metal3 run leaves the ladder, drops or rises a few um in one column, and enters the near end of the row's base bus. Tap 4 feeds two rows, the balancing pair of folder A and the pair of B at 0 mV.
+The two ladders run side by side up the cell, the P ladder left of the rows and the N ladder right of them, in opposite directions. The P ladder starts at its follower at the bottom (p0) and ends at its sink cascode at the top (p8); the N ladder is the same drawing turned by 180 degrees, with n0 at the top. Every pair takes p(k) and n(8 - k), so its two taps stand at the same height on either side of the cell. For example, the pair at -300 mV takes p1 and n7, which both sit 45 um below the centre, beside the second row from the bottom. From the middle of each strap a Metal3 run leaves the ladder, drops or rises a few um in one column, and enters the near end of the row's base bus. Tap 4 feeds three rows: the balancing pair of folder A, its dummy and the pair of B at 0 mV.
 
-The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap, but its row still carries the bus of ean, unused, so that both outputs of A have a bus in every row.
+The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap and its dummy all eight on ean. Each of the two rows still carries the bus of the other output, unused, so that both outputs of A have a bus in every row.
 
 Each 2 mA ladder sink is one sg13_hv_nmos of forty 5 um fingers, standing outside its ladder beside the middle of the cell. Its sources reach a Metal5 vss plane over the middle of the cell through a Metal1 and Metal2 bar and via arrays along its whole length. The bias lines nbq, nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down the edges on Metal4 to the two followers.
 
-Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. In the capacitance-only extraction the two taps of every pair, p(k) and n(8 - k), carry the same wiring to within 1 fF (25 to 44 fF a tap), except the two outer pairs of folder B, whose taps also carry a follower or a sink cascode (26.4 to 29.3 fF). The folder outputs ebp and ebn carry 79.1 and 80.0 fF, eap and ean 84.3 and 77.9 fF; the difference on folder A comes from the eight collector stubs of the balancing pair, which the schematic puts on eap.
+Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. In the capacitance-only extraction of the run in the checks below, the two taps of every pair, p(k) and n(8 - k), carry the same wiring to within 0.5 fF (26.6 to 33.6 fF a tap). Tap 4 carries three rows, 57.8 fF on p4 and 59.1 fF on n4. The taps of the two outer pairs of folder B also carry a follower or a sink cascode and differ by 2.6 fF (27.7 to 30.5 fF). The folder outputs ebp and ebn carry 77.9 and 78.4 fF, and eap and ean 94.3 and 96.1 fF. The dummy puts eight collector stubs on ean to match those of the balancing pair on eap, so the two outputs of folder A differ by 1.8 fF.
 
 | Port | Where |
 |---|---|
@@ -30,24 +30,26 @@ Everything but the ladder ends is a mirror image about the axis, and the ladder 
 | nbq, nb | Metal5 lines above the plane, to the gates of the ladder sinks and to the row trunks of the tail gates |
 | vcasq | Metal5 line below the plane, to the bases of the two sink cascodes |
 
-Every ladder joint is one Metal1 strap, 19.96 um wide and 11.78 um long between the contact rows of its two segments, with the tap in its middle. A step therefore carries exactly one strap, half from the joint below and half from the one above:
+Every ladder joint is one Metal1 strap, 19.96 um wide and 13.28 um long between the contact rows of its two segments, with the tap in its middle. A step therefore carries exactly one strap, half from the joint below and half from the one above:
 
 | Part | Resistance |
 |---|---|
-| ladder strap, p0 to p8 and n0 to n8 | 0.065 ohm |
+| ladder strap, p0 to p8 and n0 to n8 | 0.073 ohm |
 
-A step is 18.75 ohm, so the straps widen full scale by 0.35 % and move no threshold against its neighbours. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). A device on a pair's tail other than the 100 uA unit sink, such as a small bleed, is drawn beyond the units at the left end of the row. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the jogs of two taps would overlap or a tail does not fit beside its row.
+A step is 18.75 ohm, so the straps widen full scale by 0.39 % and move no threshold against its neighbours. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. That end of the balancing pair's row, two units and a bleed, sets how far out the vss trunk stands. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the jogs of two taps would overlap or a tail does not fit beside its row.
 
 ## efold_preamp
 
-The eight npn13G2 units of the input pair sit in one row in the order ABBA BAAB, where A is the P side (base inp, collector outn) and B the N side. Both sides have their centroid on the middle of the row, which is the differential axis. The emitters are joined by a Metal2 bar through the row, and a riser on the axis takes the tail down to the five 100 uA sink units below.
+The input pair has sixteen npn13G2 units, eight a side, in two rows of eight that stand 12 um apart. The upper row runs ABBA BAAB and the lower row BAAB ABBA, where A is the P side (base inp, collector outn) and B the N side. Each row has both centroids on the axis, and because every row holds four units of each side, the two sides also share their centroid in y, halfway between the rows. Mirrored about the axis, each row maps every A unit onto a B unit, so the cell is its own mirror image with P and N exchanged.
 
-The collectors go up to two Metal3 buses and the bases down to two more. A bus running the whole row would put one net nearer the devices than the other, so each pair of buses swaps height at the axis (one net crosses on Metal3, the other on Metal4). The two rppd loads sit above the buses, mirrored about the axis, with vcc joining their tops.
+Each row has its own two collector buses above it and two base buses below it, on Metal3. A bus running the whole row would put one net nearer the devices than the other, so each pair of buses swaps height at the axis (one net crosses on Metal3, the other on Metal4). At the row ends Metal4 risers join the buses of the two rows, outp and inp at the left end and outn and inn at the right. The emitter bars of both rows are joined by a 1 um Metal2 riser on the axis, which goes on down to the five 100 uA sink units below the lower row. The two rppd loads sit above the upper row, mirrored about the axis, with vcc joining their tops.
+
+The two Miller neutralization caps (cap_cmim, 2.6 um square, about 10 fF) stand beyond the row ends, xcnp on the left and xcnn on the right, as mirror images. The bottom plate (Metal5) sits on the collector riser through a Via4 array. The top plate continues on TopMetal1 over the gap to two TopVia1 on a Metal5 island, which lands on the base riser. So xcnp ties inp to outp and xcnn ties inn to outn, each input to the output that moves with it. Note that the top plate is the first node of cap_cmim in the schematic, and LVS checks the orientation.
 
 | Port | Where |
 |---|---|
-| inp, inn | left and right ends of the lower buses |
-| outp, outn | left and right ends of the upper buses |
+| inp, inn | left and right ends of the upper row's base buses |
+| outp, outn | left and right ends of the upper row's collector buses |
 | vcc | bar across the tops of the loads |
 | nb | right end of the gate bar of the sinks |
 | vss | left end of the source bar, tied to the substrate by four ptap1 |
@@ -78,37 +80,57 @@ A segment is 600 ohm, so the strap adds 0.03 % to it, equally on all eight.
 
 ## Checks and figures
 
-Figures from `signoff run signoff/errfreefold_core.toml` of 2026-12-20 (extracted, capacitance only). The whole run took 32 s of wall time and 91 s of CPU; DRC took 20 s and LVS 4 s for the three cells.
+Figures from `signoff run signoff/errfreefold_core.toml` on commit e7b8649, 2026-12-20 (extracted, capacitance only). DRC found no error and LVS matched in all three cells. The whole run took 25 s of wall time and 74 s of CPU, DRC 13 s and LVS 3 s for the three cells.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| preamp_gain, from 400 ohm a side at 10 MHz | 3.5 to 5.5 | 4.09 | 5.03 | 3.24 (pending) |
+| preamp_gain, from 400 ohm a side at 10 MHz | 3.5 to 5.5 | 4.31 | 4.99 | 3.68 |
 | ring_crossings | exactly 17 | 17 | 17 | 17 |
 | ring_error | at most 1 mV | 0 mV | 0 mV | 0 mV |
 | fold_crossings | at most 2 mV | 0.62 mV | 14.63 mV (pending) | 10.00 mV (pending) |
 
-The schematic gives the same preamp gains. The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. On the schematic it reads 1.17, 13.31 and 10.87 mV, so the misses at slow and fast belong to the circuit: the folders' full scale moves with the corner (see the note on the folder crossings at the corners).
+The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). The fold_dc bench was not run on the schematic for this drawing.
 
-The preamp bench also prints its bandwidth, 4.08 GHz at tt extracted against 4.88 GHz on the schematic. Each output carries 8.6 fF of wiring on top of the 23 fF load, and 2.1 fF of it lies between outp and outn, which counts twice for a differential signal.
+The preamp bench also prints its bandwidth:
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| tt | 2.95 GHz | 3.65 GHz |
+| slow | 2.64 GHz | 3.19 GHz |
+| fast | 3.31 GHz | 4.23 GHz |
+
+Each output carries 19.7 fF of wiring on top of the 23 fF load, 4.0 fF of it between outp and outn, which counts twice for a differential signal. Each input carries 19 fF, and 2.7 fF of it lies between the input and the output that its Miller cap ties it to, which adds to the neutralization. With these 2.7 fF taken out of the netlist the bandwidth at tt falls from 2.95 to 2.80 GHz, and without any wiring it is the schematic's 3.65 GHz. A trial drawing that shared one pair of collector buses between the two rows cut the output wiring to 16.2 fF but also the input-to-output coupling to 1.5 fF, and read 2.87 GHz, so it was not kept.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| efold_fold | 24362 um2 | 1268 fF |
-| efold_preamp | 1377.5 um2 | 51.9 fF |
+| efold_fold | 26759 um2 | 1347 fF |
+| efold_preamp | 2396.5 um2 | 91.9 fF |
 | efold_interp | 1056.0 um2 | 53.8 fF |
 
 ## The converter on the extracted core
 
-With the layout keys in signoff/errfreefold.toml, every bench of the converter simulates the three cells as extracted (capacitance only), while the wire loads of efold_front stay on the nets between blocks. Figures from `signoff sim` runs of 2026-12-20:
+With the layout keys in signoff/errfreefold.toml, every bench of the converter simulates the three cells as extracted (capacitance only), while the wire loads of efold_front stay on the nets between blocks. Figures from `signoff sim` runs of 2026-12-20 on this drawing (commit 5532b60), at tt without mismatch:
+
+| Bench | Netlist | Result |
+|---|---|---|
+| dnl | all three cells extracted | DNL 0.0198 LSB, INL 0.0291 LSB, LSB 50.40 mV |
+| sine1g9 | schematic | 3.925 bits |
+| sine1g9 | efold_preamp extracted | 3.847 bits |
+| sine1g9 | efold_fold and efold_interp extracted | 3.368 bits |
+| sine1g9 | all three cells extracted | 3.143 bits |
+| sine1g9 | efold_interp and the previous drawing of efold_fold extracted | 3.403 bits |
+
+The sine_1g9 row of the converter (at least 3.5 bits at 1906.25 MHz) is missed on the extracted core. The runs with one cell at a time were made with scratch copies of the configuration under build/, and they put most of the loss in the folder and the ring, with the previous drawing of the folder as well (see the note on ENOB at 1.9 GHz on the extracted core). The preamp of sixteen units costs 0.08 bits of it. The run with all three cells extracted also started from an unsettled operating point (start_settled 0), and the one with the previous folder likewise.
+
+These rows come from the drawing before this one (one preamp row of eight units, each folder tail as one device a side), from `signoff sim` runs of 2026-12-20, and were not run again:
 
 | Bench | Where | Extracted | Schematic |
 |---|---|---|---|
-| dnl, without mismatch | tt | DNL 0.0195 LSB, INL 0.0287 LSB, LSB 50.39 mV | DNL 0.0194 LSB, INL 0.0283 LSB, LSB 50.73 mV |
 | bw | slow, -20 C | 14.10 GHz, 0.29 dB peaking | 12.37 GHz, no peaking |
 | bw | slow, 85 C | 12.35 GHz, 0.19 dB peaking | 11.04 GHz, no peaking |
 | ramp | tt, -20 C | no missing code or reversal, error 1 LSB, Vce at most 1.475 V, one OTR error, pins valid 80.4 ps before and 169.2 ps after the edge | the same codes, OTR error and pin timing, Vce at most 1.477 V |
 
-The extraction raises the track bandwidth and adds a little peaking; its cause was not traced, and the row holds either way. The Vce probes of benches/vce_probes.py name collector and emitter nets, which the extraction keeps, so they resolve inside the extracted cells unchanged. The extraction costs CPU: dnl took 43 s against 32 s on the schematic, the two bw runs 45 s against 33 s, and the ramp 529 s against 436 s.
+The extraction raises the track bandwidth and adds a little peaking; its cause was not traced, and the row holds either way. The Vce probes of benches/vce_probes.py name collector and emitter nets, which the extraction keeps, so they resolve inside the extracted cells unchanged. The extraction costs CPU: dnl took 42 s on this drawing, sine1g9 13 minutes with all three cells extracted against 9 minutes on the schematic.
 
 ## Wire resistance
 
