@@ -33,8 +33,21 @@ def test_preamp_pair_shares_its_centroid(built):
     assert len(found) == 1
     (sides,) = found.values()
     assert sorted(sides) == ["inn", "inp"]
-    assert [len(points) for points in sides.values()] == [4, 4]
+    assert [len(points) for points in sides.values()] == [8, 8]
     assert matching.check(found) == []
+
+
+def test_preamp_miller_caps_mirrored(built):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "efold_preamp.gds"))
+    top = layout.cell("efold_preamp")
+    caps = [inst.dbbox() for inst in top.each_inst() if inst.cell.name.startswith("cmim")]
+    assert len(caps) == 2
+    left, right = sorted(caps, key=lambda box: box.center().x)
+    assert left.center().x == pytest.approx(-right.center().x, abs=0.001)
+    assert left.center().y == pytest.approx(right.center().y, abs=0.001)
+    assert left.width() == pytest.approx(right.width(), abs=0.001)
 
 
 def folder_pairs():
@@ -45,6 +58,26 @@ def folder_pairs():
         if words and words[0].lower().startswith("x") and "npn13G2" in words and "Nx=1" in words:
             pairs.add(words[3])
     return pairs
+
+
+def folder_tail_units():
+    """Unit sinks (w=10u ng=2, one each) on the folder tails, from its schematic."""
+    count = 0
+    for line in (ROOT / "cells" / "efold_fold.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "sg13_hv_nmos" in words and words[2] == "nb":
+            if "w=10u" in words and "ng=2" in words:
+                count += 1
+    return count
+
+
+def test_folder_tails_drawn_as_separate_units(built):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "efold_fold.gds"))
+    top = layout.cell("efold_fold")
+    units = [inst for inst in top.each_inst() if inst.cell.name == "efold_sink_2x5"]
+    assert len(units) == folder_tail_units() >= 40
 
 
 def test_every_folder_pair_shares_its_centroid(built):
