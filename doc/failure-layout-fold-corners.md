@@ -8,8 +8,10 @@ The fold_crossings row of the drawn core asks every crossing of folders A and B 
 
 All nine crossings move by the same factor: the +-400 mV crossings of B sit at +-386.7 mV at slow and +-410.9 mV at fast, and every other crossing in proportion (-3.3 % and +2.7 %). The folders' full scale is the ladder current times the ladder step, and the bench holds the T/H gain at an ideal 0.75, so the row sees any drift of that product with the corner.
 
-Part of it comes from the rppd model. A ladder segment (w=20u l=1.165u) is 15.1 ohm of sheet and 3.5 ohm of end resistance (rzspec/w, 1.75 ohm an end). The end resistance follows neither the sheet's process corner (about +-10 %) nor its temperature coefficient (tc1rc is -950 ppm/K against 170 ppm/K), while the IREF resistor is almost all sheet. By the model card's numbers this moves full scale by about -0.8 % at slow. The rest was not traced; base current drawn from the ladder taps and the mirror ratio of the ladder sinks at -20 C and 85 C are the next suspects.
+Part of it comes from the rppd model. A ladder segment (w=20u l=1.165u at the time) is 15.1 ohm of sheet and 3.5 ohm of end resistance (rzspec/w, 1.75 ohm an end). The end resistance follows neither the sheet's process corner (about +-10 %) nor its temperature coefficient (tc1rc is -950 ppm/K against 170 ppm/K), while the IREF resistor is almost all sheet. A bench with the IREF resistor and one segment alone puts IREF x R of a ladder at 296.1, 298.5 and 300.6 mV at slow, tt and fast (-0.8 % and +0.7 %).
+
+The larger part is the mirror of the ladder sinks. With the 4 mA ladders of the present schematic the ladder voltage p0 - p8 reads 288.8, 299.2 and 307.4 mV (fold_dc deck with an operating point, signoff sim on the schematic, 2026-12-20). The sinks' drains sit at 0.74, 1.13 and 1.55 V, because the cascode base vcasq follows VCC, while the reference device in efold_bias sits at its own gate voltage of 1.09, 1.05 and 1.02 V. The channel-length modulation of the 1 um sinks turns that difference into -2.5 % and +2.0 % of ladder current.
 
 ## Fix
 
-None is made, because the folder's circuit is being changed on another branch. A ladder segment with the aspect ratio of the IREF resistor, or an IREF resistor built from the same segment shape, would make the two track. Whether 2 mV at every corner is the right bound also depends on the T/H gain at that corner, which moves the converter's thresholds the other way or the same way. The row stays on the pending list with its figures.
+None is made. A reference whose drain sits where the sinks' drains sit would remove the mirror part, but the sinks' drain voltage moves by 0.8 V over the supply range, and a cascoded reference under vcasq has no headroom at fast. A cascode base at a fixed level would hold the drains still but breaks the Vce limit at the ends of the supply range (see the design review, case V2). The converter's own thresholds move further, because the T/H gain falls with temperature as well (see the note on the OTR threshold). The row stays on the pending list with its figures.
