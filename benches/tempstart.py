@@ -7,8 +7,9 @@ Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, prints the deck'
 (run.log) and exits non-zero when a simulation fails. The solution of the last sweep point
 holds the deck's own operating point, as .ic lines for a transient and as .nodeset lines
 (--nodeset) for a DC or AC deck. With --per-point each block of the deck's control is run
-on its own, from a point of a DC sweep of the source that it sets. --set replaces the value
-of the deck's own '.param NAME=...' line, so that one deck serves several benches."""
+on its own, from a DC sweep of the source that it sets, at a value or at the zero of a node
+difference found on that sweep. --set replaces the value of the deck's own '.param NAME=...'
+line, so that one deck serves several benches."""
 
 import os
 import re
@@ -26,6 +27,9 @@ SHUNT_LADDERS = ((1e8, 1e9), (1e6, 2e6, 5e6, 1e7, 2e7, 5e7, 1e8, 1e9))
 # gate lines and cascode bases behind large filters, with the inner nodes of their capacitors
 BIAS_LINE = re.compile(r"(^|\.)(nb|nbq|nbi|iref|vcasqf|votf)$|(^|\.)(xbias\.xc[fq]|xbias\.xccq|xth\.xcti|xth\.xcotf)\.")
 SWEEP_STEP = 0.005
+# a --per-point block's source setting, to a value or to a zero of a node difference
+SETTING = re.compile(r"^[ \t]*alter[ \t]+(\w+)[ \t]+dc[ \t]*=[ \t]*(.*?)[ \t]*$", re.I | re.M)
+ZERO = re.compile(r"zero\(\s*v\(([^()\s]+)\)\s*-\s*v\(([^()\s]+)\)\s*,\s*([^,\s]+)\s*,\s*([^,\s)]+)\s*\)", re.I)
 CPU_SECONDS = {}
 # A failed operating point silently falls back to a transient one, which leaves latches
 # undecided, so that fallback counts as a failure too.
@@ -151,35 +155,114 @@ def nodes(kind, volts):
     return "".join(f".{kind} v({node})={value:.10g}\n" for node, value in sorted(volts.items()))
 
 
+def crossing(points, positive, negative, nominal, window):
+    """The swept value nearest nominal, and within window of it, at which v(positive) - v(negative)
+    crosses zero. Points are [(value, {node: volts})] in rising order."""
+    values = [value for value, _ in points]
+    try:
+        differences = [volts[positive] - volts[negative] for _, volts in points]
+    except KeyError as error:
+        raise StartError(f"the sweep holds no node {error}") from None
+    found = []
+    for index in range(len(points) - 1):
+        low, high = differences[index], differences[index + 1]
+        if low == high == 0:
+            found.append(values[index])
+        elif low == 0 or low * high < 0:
+            found.append(inverse(values, differences, index))
+    near = [value for value in found if abs(value - nominal) <= window]
+    if not near:
+        raise StartError(f"v({positive}) - v({negative}) does not cross zero within {window:g} of {nominal:g}")
+    return min(near, key=lambda value: abs(value - nominal))
+
+
+def inverse(values, differences, index):
+    """Where the differences cross zero between points index and index + 1. We fit the value as a
+    cubic in the difference through the two points either side, which is far closer than a straight
+    line at the sweep's 5 mV step, and take the line where the four do not rise or fall together."""
+    around = range(max(index - 1, 0), min(index + 3, len(values)))
+    steps = [differences[at + 1] - differences[at] for at in around[:-1]]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        around = range(index, index + 2)
+    value = 0.0
+    for at in around:
+        term = values[at]
+        for other in around:
+            if other != at:
+                term *= differences[other] / (differences[other] - differences[at])
+        value += term
+    if not values[index] <= value <= values[index + 1]:
+        low, high = differences[index], differences[index + 1]
+        value = values[index] + (values[index + 1] - values[index]) * low / (low - high)
+    return value
+
+
+def volts_at(points, value):
+    """{node: volts} at value, on a straight line between the sweep points either side of it."""
+    values = [point for point, _ in points]
+    if value <= values[0]:
+        return points[0][1]
+    if value >= values[-1]:
+        return points[-1][1]
+    index = max(at for at, point in enumerate(values) if point <= value)
+    (low, below), (high, above) = points[index], points[index + 1]
+    weight = (value - low) / (high - low)
+    return {node: volts + weight * (above[node] - volts) for node, volts in below.items() if node in above}
+
+
+def point_settings(blocks):
+    """[(source, value or None, (positive, negative, nominal, window) or None)] of each block's first
+    'alter SOURCE dc = ...' line."""
+    settings = []
+    for block in blocks:
+        found = SETTING.search(block)
+        if not found:
+            raise StartError("every block must start with 'alter SOURCE dc = ...'")
+        target = ZERO.fullmatch(found[2])
+        try:
+            if target:
+                settings.append((found[1], None, (target[1], target[2], float(target[3]), float(target[4]))))
+            else:
+                settings.append((found[1], float(found[2]), None))
+        except ValueError:
+            raise StartError(f"cannot read '{found[0].strip()}'") from None
+    if not settings or len({source.lower() for source, _, _ in settings}) != 1:
+        raise StartError("every block must set the same source")
+    return settings
+
+
 def per_point(title, circuit, control, header, netlist, folder, start):
     """Run each block of the deck's control, split at 'destroy all', as its own deck. A block
-    starts by setting a source ('alter NAME dc = VALUE'), and its operating point is held by
-    .nodeset lines from a DC sweep of that source, run both ways from the start point."""
+    starts by setting a source, either to a value ('alter NAME dc = VALUE') or to where a node
+    difference crosses zero ('alter NAME dc = zero(v(A)-v(B), NOMINAL, WINDOW)'). One DC sweep of
+    that source, run both ways from the start point, finds each zero and holds each block's
+    operating point as .nodeset lines taken between its two nearest sweep points."""
     blocks = [block.strip() for block in "\n".join(control[0]).split("destroy all") if block.strip()]
-    settings = [re.search(r"^\s*alter\s+(\w+)\s+dc\s*=\s*(\S+)", block, re.I | re.M) for block in blocks]
-    if not blocks or not all(settings) or len({found[1].lower() for found in settings}) != 1:
-        sys.exit("tempstart: every block must start with 'alter SOURCE dc = VALUE' on one source")
-    source = settings[0][1]
-    values = [float(found[2]) for found in settings]
-    reach = max(abs(value) for value in values) + SWEEP_STEP
-    points = []
-    for name, end in (("sweep_up", reach), ("sweep_down", -reach)):
-        step = SWEEP_STEP if end > 0 else -SWEEP_STEP
-        deck = "\n".join([title, f".include {header}", f".include {netlist}", *circuit, nodes("nodeset", start).rstrip(),
-                          ".control", "set filetype=ascii", f"dc {source} 0 {end:.6g} {step:.6g}", f"write {name}.raw",
-                          ".endc", ".end"]) + "\n"
-        code, text = ngspice(deck, folder, f"{name}.log")
-        if code != 0 or FAILED.search(text) or not (folder / f"{name}.raw").is_file():
-            sys.exit(f"tempstart: the sweep of {source} failed; see {folder}/{name}.log")
-        try:
-            points += raw_points((folder / f"{name}.raw").read_text())
-        except StartError as error:
-            sys.exit(f"tempstart: {name}.raw: {error}")
+    try:
+        settings = point_settings(blocks)
+    except StartError as error:
+        sys.exit(f"tempstart: {error}")
+    source = settings[0][0]
+    reach = SWEEP_STEP + max(abs(value) if target is None else abs(target[2]) + target[3] + SWEEP_STEP
+                             for _, value, target in settings)
+    deck = "\n".join([title, f".include {header}", f".include {netlist}", *circuit, nodes("nodeset", start).rstrip(),
+                      ".control", "set filetype=ascii", f"dc {source} 0 {reach:.6g} {SWEEP_STEP:.6g}", "write sweep_up.raw",
+                      f"dc {source} 0 {-reach:.6g} {-SWEEP_STEP:.6g}", "write sweep_down.raw", ".endc", ".end"]) + "\n"
+    code, text = ngspice(deck, folder, "sweep.log")
+    if code != 0 or FAILED.search(text) or not all((folder / f"sweep_{way}.raw").is_file() for way in ("up", "down")):
+        sys.exit(f"tempstart: the sweep of {source} failed; see {folder}/sweep.log")
+    try:
+        up, down = (raw_points((folder / f"sweep_{way}.raw").read_text()) for way in ("up", "down"))
+        points = sorted(down[1:] + up, key=lambda point: point[0])
+        values = [value if target is None else crossing(points, *target) for _, value, target in settings]
+    except StartError as error:
+        sys.exit(f"tempstart: {error}")
+
     logs = []
     for index, (block, value) in enumerate(zip(blocks, values)):
-        volts = min(points, key=lambda point: abs(point[0] - value))[1]
-        deck = "\n".join([title, f".include {header}", f".include {netlist}", *circuit, nodes("nodeset", volts).rstrip(),
-                          ".control", block, ".endc", ".end"]) + "\n"
+        block = SETTING.sub(f"alter {source} dc = {value:.9g}", block, count=1)
+        deck = "\n".join([title, f".include {header}", f".include {netlist}", *circuit,
+                          nodes("nodeset", volts_at(points, value)).rstrip(), ".control", block, ".endc", ".end"]) + "\n"
         code, text = ngspice(deck, folder, f"point_{index}.log")
         logs.append(text)
         if code != 0 or FAILED.search(text):
@@ -187,6 +270,9 @@ def per_point(title, circuit, control, header, netlist, folder, start):
             sys.exit(f"tempstart: block {index} ({source} = {value:g}) failed; see {folder}/point_{index}.log")
     (folder / "run.log").write_text("".join(logs))
     print("".join(logs))
+    points_cpu = sum(seconds for log, seconds in CPU_SECONDS.items() if log.startswith("point_"))
+    print(f"start_cpu_s = {sum(CPU_SECONDS.values()) - points_cpu:.1f}")
+    print(f"run_cpu_s = {points_cpu:.1f}")
 
 
 def ngspice(deck, folder, log):

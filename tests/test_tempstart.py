@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -112,3 +113,54 @@ def test_shunt_ladders_settle_toward_the_run():
         assert list(ladder) == sorted(ladder)
         assert ladder[-1] < 1e10
     assert tempstart.SHUNT_LADDERS[1][0] < tempstart.SHUNT_LADDERS[0][0]
+
+
+def sweep(difference, step=0.005, reach=0.1):
+    """Sweep points from -reach to reach, with v(a) - v(b) = difference(value)."""
+    count = round(reach / step)
+    return [(index * step, {"a": 1.0 + difference(index * step), "b": 1.0, "c": 2 * index * step})
+            for index in range(-count, count + 1)]
+
+
+def test_zero_found_between_sweep_points():
+    # a folding-like input with zeros every 100 mV, one at 12.3 mV
+    points = sweep(lambda value: 0.3 * math.sin(math.pi * (value - 0.0123) / 0.1) + 0.02)
+    exact = 0.0123 + 0.1 / math.pi * math.asin(-0.02 / 0.3)
+    # a straight line between the two sweep points would be 0.24 uV off
+    assert tempstart.crossing(points, "a", "b", 0.0, 0.04) == pytest.approx(exact, abs=5e-8)
+    assert tempstart.crossing(points, "b", "a", 0.0, 0.04) == pytest.approx(exact, abs=5e-8)
+
+
+def test_zero_nearest_the_nominal():
+    points = sweep(lambda value: math.sin(math.pi * (value + 0.03) / 0.1))
+    assert tempstart.crossing(points, "a", "b", 0.05, 0.04) == pytest.approx(0.07, abs=2e-6)
+    assert tempstart.crossing(points, "a", "b", -0.01, 0.04) == pytest.approx(-0.03, abs=2e-6)
+
+
+def test_zero_outside_the_window_fails():
+    points = sweep(lambda value: math.sin(math.pi * (value + 0.03) / 0.1))
+    with pytest.raises(tempstart.StartError):
+        tempstart.crossing(points, "a", "b", 0.02, 0.04)
+    with pytest.raises(tempstart.StartError):
+        tempstart.crossing(points, "a", "x", 0.07, 0.04)
+
+
+def test_nodesets_between_sweep_points():
+    points = sweep(lambda value: value)
+    volts = tempstart.volts_at(points, 0.0121)
+    assert volts["c"] == pytest.approx(0.0242)
+    assert volts["a"] == pytest.approx(1.0121)
+    assert tempstart.volts_at(points, 0.5) == points[-1][1]
+
+
+def test_point_settings():
+    blocks = ["* t0\nalter vsrcp dc = zero(v(x.p0p)-v(x.p0n), -0.1750, 0.04)\nac lin 1 1 1",
+              "alter VSRCP dc = 0.025\nac lin 1 1 1"]
+    assert tempstart.point_settings(blocks) == [("vsrcp", None, ("x.p0p", "x.p0n", -0.175, 0.04)),
+                                                ("VSRCP", 0.025, None)]
+    for garbled in ["alter vsrcp dc = zero(v(x.p0p)-v(x.p0n), -0.1750)", "alter vsrcp dc = 0.1 V",
+                    "ac lin 1 1 1"]:
+        with pytest.raises(tempstart.StartError):
+            tempstart.point_settings([garbled])
+    with pytest.raises(tempstart.StartError):
+        tempstart.point_settings(blocks + ["alter vcc dc = 3.3"])
