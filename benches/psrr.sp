@@ -33,471 +33,342 @@ rsrcn srcn vinn 50
 xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
 + cp cn dp dn gp gn hp hn nb nbq vcas vcasf vcasq vcc 0 efold_front
 
+* keep each ac's operating point, for the residual
+.option keepopinfo
+
 .control
-* Each point first finds the input at which its comparator input crosses zero, within
-* 80 mV of the nominal threshold. Mismatch moves the threshold, and away from it the
-* folder and preamp gains, which follow VCC through their tails, would multiply the
-* comparator input's own offset and read as supply coupling that no decision sees.
-* The search sweeps up from the nominal input, and down instead when the comparator
-* input shows the crossing lies below. Both sweeps start two steps short of the nominal
-* input, near the nodesets of the operating point, because a start far from them can
-* fail to converge, and because meas misses a crossing in a sweep's first interval.
+* Each point sits at the input where its comparator input crosses zero, within 80 mV of
+* the nominal threshold. Mismatch moves the threshold, and away from it the folder and
+* preamp gains, which follow VCC through their tails, would multiply the comparator
+* input's own offset and read as supply coupling that no decision sees.
+* tempstart.py finds each zero, zero(v(A)-v(B), NOMINAL, WINDOW) in vsrcp, on one DC
+* sweep of the input and starts the point's operating point from that sweep there. A
+* start far from it can fail to converge, or land the holding slave latches in the
+* other state, at the cost of a minute of gmin stepping.
 * Then the gain from VCC and from the input to that comparator input, at 100 MHz.
-* Each ac solves its own operating point, so no op runs before it.
-alter vsrcp dc = -0.1750
-dc vsrcp -0.1790 -0.1350 0.002
-let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp -0.1710 -0.2150 -0.002
-  let compin = v(xfront.p0p)-v(xfront.p0n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+* Each ac solves its own operating point, so no op runs before it. The comparator
+* input at that operating point (residual) shows that it landed on the sweep.
+alter vsrcp dc = zero(v(xfront.p0p)-v(xfront.p0n), -0.1750, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p0p)-op1.v(xfront.p0n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 -0.350 $supply $&gain $found"
+echo "point t0 -0.350 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.0750
-dc vsrcp -0.0790 -0.0350 0.002
-let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = -1 * compin[2]
-if below >= 0
-  dc vsrcp -0.0710 -0.1150 -0.002
-  let compin = v(xfront.p0p)-v(xfront.p0n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p0p)-v(xfront.p0n), -0.0750, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p0p)-op1.v(xfront.p0n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 -0.150 $supply $&gain $found"
+echo "point t0 -0.150 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.0250
-dc vsrcp 0.0210 0.0650 0.002
-let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp 0.0290 -0.0150 -0.002
-  let compin = v(xfront.p0p)-v(xfront.p0n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p0p)-v(xfront.p0n), 0.0250, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p0p)-op1.v(xfront.p0n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 0.050 $supply $&gain $found"
+echo "point t0 0.050 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.1250
-dc vsrcp 0.1210 0.1650 0.002
-let compin = v(xfront.p0p)-v(xfront.p0n)
-let below = -1 * compin[2]
-if below >= 0
-  dc vsrcp 0.1290 0.0850 -0.002
-  let compin = v(xfront.p0p)-v(xfront.p0n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p0p)-v(xfront.p0n), 0.1250, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p0p)-op1.v(xfront.p0n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p0p)-v(xfront.p0n))
-echo "point t0 0.250 $supply $&gain $found"
+echo "point t0 0.250 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.1500
-dc vsrcp -0.1540 -0.1100 0.002
-let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp -0.1460 -0.1900 -0.002
-  let compin = v(xfront.p1p)-v(xfront.p1n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p1p)-v(xfront.p1n), -0.1500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p1p)-op1.v(xfront.p1n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 -0.300 $supply $&gain $found"
+echo "point t1 -0.300 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.0500
-dc vsrcp -0.0540 -0.0100 0.002
-let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = -1 * compin[2]
-if below >= 0
-  dc vsrcp -0.0460 -0.0900 -0.002
-  let compin = v(xfront.p1p)-v(xfront.p1n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p1p)-v(xfront.p1n), -0.0500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p1p)-op1.v(xfront.p1n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 -0.100 $supply $&gain $found"
+echo "point t1 -0.100 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.0500
-dc vsrcp 0.0460 0.0900 0.002
-let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp 0.0540 0.0100 -0.002
-  let compin = v(xfront.p1p)-v(xfront.p1n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p1p)-v(xfront.p1n), 0.0500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p1p)-op1.v(xfront.p1n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 0.100 $supply $&gain $found"
+echo "point t1 0.100 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.1500
-dc vsrcp 0.1460 0.1900 0.002
-let compin = v(xfront.p1p)-v(xfront.p1n)
-let below = -1 * compin[2]
-if below >= 0
-  dc vsrcp 0.1540 0.1100 -0.002
-  let compin = v(xfront.p1p)-v(xfront.p1n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p1p)-v(xfront.p1n), 0.1500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p1p)-op1.v(xfront.p1n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p1p)-v(xfront.p1n))
-echo "point t1 0.300 $supply $&gain $found"
+echo "point t1 0.300 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.1250
-dc vsrcp -0.1290 -0.0850 0.002
-let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp -0.1210 -0.1650 -0.002
-  let compin = v(xfront.p2p)-v(xfront.p2n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p2p)-v(xfront.p2n), -0.1250, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p2p)-op1.v(xfront.p2n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 -0.250 $supply $&gain $found"
+echo "point t2 -0.250 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.0250
-dc vsrcp -0.0290 0.0150 0.002
-let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = -1 * compin[2]
-if below >= 0
-  dc vsrcp -0.0210 -0.0650 -0.002
-  let compin = v(xfront.p2p)-v(xfront.p2n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p2p)-v(xfront.p2n), -0.0250, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p2p)-op1.v(xfront.p2n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 -0.050 $supply $&gain $found"
+echo "point t2 -0.050 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.0750
-dc vsrcp 0.0710 0.1150 0.002
-let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp 0.0790 0.0350 -0.002
-  let compin = v(xfront.p2p)-v(xfront.p2n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p2p)-v(xfront.p2n), 0.0750, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p2p)-op1.v(xfront.p2n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 0.150 $supply $&gain $found"
+echo "point t2 0.150 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.1750
-dc vsrcp 0.1710 0.2150 0.002
-let compin = v(xfront.p2p)-v(xfront.p2n)
-let below = -1 * compin[2]
-if below >= 0
-  dc vsrcp 0.1790 0.1350 -0.002
-  let compin = v(xfront.p2p)-v(xfront.p2n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p2p)-v(xfront.p2n), 0.1750, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p2p)-op1.v(xfront.p2n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p2p)-v(xfront.p2n))
-echo "point t2 0.350 $supply $&gain $found"
+echo "point t2 0.350 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.1000
-dc vsrcp -0.1040 -0.0600 0.002
-let compin = v(xfront.p3p)-v(xfront.p3n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp -0.0960 -0.1400 -0.002
-  let compin = v(xfront.p3p)-v(xfront.p3n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p3p)-v(xfront.p3n), -0.1000, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p3p)-op1.v(xfront.p3n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
-echo "point t3 -0.200 $supply $&gain $found"
+echo "point t3 -0.200 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.0000
-dc vsrcp -0.0040 0.0400 0.002
-let compin = v(xfront.p3p)-v(xfront.p3n)
-let below = -1 * compin[2]
-if below >= 0
-  dc vsrcp 0.0040 -0.0400 -0.002
-  let compin = v(xfront.p3p)-v(xfront.p3n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p3p)-v(xfront.p3n), 0.0000, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p3p)-op1.v(xfront.p3n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
-echo "point t3 0.000 $supply $&gain $found"
+echo "point t3 0.000 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.1000
-dc vsrcp 0.0960 0.1400 0.002
-let compin = v(xfront.p3p)-v(xfront.p3n)
-let below = compin[2]
-if below >= 0
-  dc vsrcp 0.1040 0.0600 -0.002
-  let compin = v(xfront.p3p)-v(xfront.p3n)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.p3p)-v(xfront.p3n), 0.1000, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
 set supply = "$&gain"
+let residual = op1.v(xfront.p3p)-op1.v(xfront.p3n)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.p3p)-v(xfront.p3n))
-echo "point t3 0.200 $supply $&gain $found"
+echo "point t3 0.200 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.0500
-dc vsrcp -0.0540 -0.0100 0.002
-let compin = v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1)
-let below = compin[2]
-if below >= 0
-  dc vsrcp -0.0460 -0.0900 -0.002
-  let compin = v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1), -0.0500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1))
 set supply = "$&gain"
+let residual = op1.v(xfront.xcoarse.ad2)-op1.v(xfront.xcoarse.ad1)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ad2)-v(xfront.xcoarse.ad1))
-echo "point d -0.100 $supply $&gain $found"
+echo "point d -0.100 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.0500
-dc vsrcp 0.0460 0.0900 0.002
-let compin = v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1)
-let below = compin[2]
-if below >= 0
-  dc vsrcp 0.0540 0.0100 -0.002
-  let compin = v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1), 0.0500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1))
 set supply = "$&gain"
+let residual = op1.v(xfront.xcoarse.ac2)-op1.v(xfront.xcoarse.ac1)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ac2)-v(xfront.xcoarse.ac1))
-echo "point c 0.100 $supply $&gain $found"
+echo "point c 0.100 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = -0.1500
-dc vsrcp -0.1540 -0.1100 0.002
-let compin = v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1)
-let below = compin[2]
-if below >= 0
-  dc vsrcp -0.1460 -0.1900 -0.002
-  let compin = v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1), -0.1500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1))
 set supply = "$&gain"
+let residual = op1.v(xfront.xcoarse.ah2)-op1.v(xfront.xcoarse.ah1)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ah2)-v(xfront.xcoarse.ah1))
-echo "point h -0.300 $supply $&gain $found"
+echo "point h -0.300 $supply $&gain $found $residual"
 destroy all
 
-alter vsrcp dc = 0.1500
-dc vsrcp 0.1460 0.1900 0.002
-let compin = v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1)
-let below = compin[2]
-if below >= 0
-  dc vsrcp 0.1540 0.1100 -0.002
-  let compin = v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1)
-end
-meas dc threshold when compin=0
-let found = 2 * threshold
+alter vsrcp dc = zero(v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1), 0.1500, 0.04)
+let found = 2 * @vsrcp[dc]
 set found = "$&found"
-alter vsrcp dc = $&threshold
 alter @vcc[acmag] = 1
 alter @vsrcp[acmag] = 0
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1))
 set supply = "$&gain"
+let residual = op1.v(xfront.xcoarse.ag2)-op1.v(xfront.xcoarse.ag1)
+set residual = "$&residual"
 alter @vcc[acmag] = 0
 alter @vsrcp[acmag] = 0.5
 ac lin 1 100meg 100meg
 let gain = mag(v(xfront.xcoarse.ag2)-v(xfront.xcoarse.ag1))
-echo "point g 0.300 $supply $&gain $found"
+echo "point g 0.300 $supply $&gain $found $residual"
 destroy all
 .endc
 .end

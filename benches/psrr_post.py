@@ -10,25 +10,30 @@ from pathlib import Path
 
 # the deck looks for each threshold within 80 mV of its nominal value
 WINDOW = 0.08
+# A point's own operating point must leave its comparator input within 0.1 mV of zero. More
+# means that it did not land on the sweep that found the threshold.
+RESIDUAL = 1e-4
 
 
 def rejection(log_text):
-    """[(comparator, vid, dB)] from 'point NAME VID SUPPLY_GAIN INPUT_GAIN THRESHOLD' lines."""
+    """[(comparator, vid, dB)] from 'point NAME VID SUPPLY_GAIN INPUT_GAIN THRESHOLD RESIDUAL' lines."""
     found = []
     for line in log_text.splitlines():
         if not line.startswith("point "):
             continue
         words = line.split()
-        if len(words) != 6 or not re.fullmatch(r"\w+", words[1]):
+        if len(words) != 7 or not re.fullmatch(r"\w+", words[1]):
             raise ValueError(f"cannot read '{line}'")
         try:
-            vid, supply, gain, threshold = (float(word) for word in words[2:])
+            vid, supply, gain, threshold, residual = (float(word) for word in words[2:])
         except ValueError:
             raise ValueError(f"cannot read '{line}'") from None
         if not (math.isfinite(supply) and math.isfinite(gain)) or supply <= 0 or gain <= 0:
             raise ValueError(f"no finite positive gains in '{line}'")
         if not abs(threshold - vid) <= WINDOW:
             raise ValueError(f"threshold {threshold} lies outside the search window in '{line}'")
+        if not abs(residual) <= RESIDUAL:
+            raise ValueError(f"the comparator input is {residual * 1e3:.3g} mV off zero at its operating point in '{line}'")
         found.append((words[1], vid, 20 * math.log10(gain / supply)))
     return found
 

@@ -10,8 +10,8 @@ sys.path.insert(0, str(BENCHES))
 import psrr_post  # noqa: E402
 
 
-def log(points):
-    return "\n".join(f"point t{k} {vid:.3f} {supply:.6g} {gain:.6g} {vid + 0.012:.4f}"
+def log(points, residual=2e-5):
+    return "\n".join(f"point t{k} {vid:.3f} {supply:.6g} {gain:.6g} {vid + 0.012:.4f} {residual:.6g}"
                      for k, (vid, supply, gain) in enumerate(points)) + "\n"
 
 
@@ -59,16 +59,27 @@ def test_too_few_thresholds_fail(tmp_path):
 
 def test_garbled_line_fails(tmp_path):
     points = [(0.0, 0.01, 10.0)] * 19
-    done = run(tmp_path, log(points) + "point t19 0.0 nan 10\n")
+    done = run(tmp_path, log(points) + "point t19 0.0 nan 10 0.01 0\n")
     assert done.returncode != 0
     done = run(tmp_path, log(points[:18]) + "point t18 0.0 0.01 10\n")
+    assert done.returncode != 0
+    done = run(tmp_path, log(points[:18]) + "point t18 0.0 0.01 10 0.01\n")
     assert done.returncode != 0
 
 
 def test_threshold_not_found_fails(tmp_path):
     # a failed search leaves the threshold empty or far off, which must not pass as a figure
     points = [(0.0, 0.01, 10.0)] * 18
-    done = run(tmp_path, log(points) + "point t18 0.0 0.01 10 \n")
+    done = run(tmp_path, log(points) + "point t18 0.0 0.01 10  0\n")
     assert done.returncode != 0
-    done = run(tmp_path, log(points) + "point t18 0.0 0.01 10 0.2\n")
+    done = run(tmp_path, log(points) + "point t18 0.0 0.01 10 0.2 0\n")
     assert done.returncode != 0 and "search window" in done.stderr
+
+
+@pytest.mark.parametrize("residual", [3e-4, -3e-4])
+def test_point_off_its_sweep_fails(tmp_path, residual):
+    # an operating point that left the comparator input 0.3 mV off zero is not at the threshold
+    points = [(0.0, 0.01, 10.0)] * 18
+    assert run(tmp_path, log(points) + log([(0.0, 0.01, 10.0)], -8e-5)).returncode == 0
+    done = run(tmp_path, log(points) + log([(0.0, 0.01, 10.0)], residual))
+    assert done.returncode != 0 and "off zero" in done.stderr
