@@ -14,7 +14,7 @@ A DC sweep of temperature that starts where the operating point converges reache
 
 ## DC and AC benches
 
-The dnl and psrr benches, which hold the front end with static clocks, failed their operating point at every start temperature while their clock sources drove the clock nets directly. Each static clock now goes through 50 ohm, as the clock sources of the other benches do, and the operating point then converges. The dnl bench takes its start as `.nodeset` lines. The psrr bench needs an operating point at each of its 19 thresholds, and with the nodesets of 0 V two of twenty seeds still failed one of them. It now sweeps the input at DC from 0 V to both ends of the range and starts each threshold from the nearest point of that sweep (tempstart.py --per-point), and all twenty seeds run.
+The dnl and psrr benches, which hold the front end with static clocks, failed their operating point at every start temperature while their clock sources drove the clock nets directly. Each static clock now goes through 50 ohm, as the clock sources of the other benches do, and the operating point then converges. The dnl bench takes its start as `.nodeset` lines. The psrr bench needs an operating point at each of its 19 thresholds, and with the nodesets of 0 V two of twenty seeds still failed one of them. It now sweeps the input at DC from 0 V to both ends of the range and starts each threshold from that sweep at its own input (tempstart.py --per-point), and all twenty seeds run.
 
 ## Crossed corners
 

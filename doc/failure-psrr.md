@@ -20,9 +20,18 @@ Folder A's balancing pair puts eight more collectors on `eap` than on `ean`. A d
 
 ## How the bench measures it
 
-The psrr bench sets the input at each of the 19 thresholds in turn, with the T/H tracking and the comparator masters transparent, and takes the gain from VCC and from the input to that comparator's input at 100 MHz. Under mismatch the nominal input leaves the comparator input at its own offset times the gain, and the folder and preamp gains follow VCC through their tails. The first cut read that product as supply coupling, although no decision sees it. Each point therefore first sweeps the input from the nominal value until the comparator input crosses zero, up to 80 mV away, and measures there.
+The psrr bench sets the input at each of the 19 thresholds in turn, with the T/H tracking and the comparator masters transparent, and takes the gain from VCC and from the input to that comparator's input at 100 MHz. Under mismatch the nominal input leaves the comparator input at its own offset times the gain, and the folder and preamp gains follow VCC through their tails. The first cut read that product as supply coupling, although no decision sees it. Each point therefore sits where its comparator input crosses zero, up to 80 mV from the nominal value, and is measured there.
 
-Some thresholds need gmin stepping for every operating point, because the holding slave latches are bistable and a fresh operating point does not always land in the state of the sweep it starts from. That, with the search, puts the bench at about 3 CPU-minutes a seed (62 CPU-minutes for 20 seeds in the run below, against about 50 before).
+We find all 19 zeros on one DC sweep of the input, run in 5 mV steps from 0 V to both ends of the range, starting from the operating point that tempstart.py reaches by temperature. Each zero is interpolated from the four sweep points around it, which agrees with a 2 mV sweep to within 2 uV. The two ac analyses of a point then start from `.nodeset` lines taken from the sweep at that input, so every operating point lands on the sweep's branch, slave latches included. The comparator input at that operating point is printed with the point, and psrr_post.py fails any point more than 0.1 mV off zero (the runs below stay within 21 uV).
+
+Before, each point searched with DC sweeps of its own and started from the sweep point nearest its nominal input. A start that far from the solution could take a minute of gmin stepping, because the holding slave latches are bistable and the fresh operating point did not always land in the state of the sweep. No point of the runs below needed gmin stepping either way.
+
+| Run | CPU a seed | Worst figure, seeds 1 to 5 |
+|---|---|---|
+| search in each point (commit 8676a5b) | 107 s | 35.67, 36.17, 35.69, 36.10, 35.90 dB |
+| zeros from one sweep | 71 s | 35.67, 36.17, 35.69, 36.10, 35.90 dB |
+
+Both rows come from `signoff sim signoff/errfreefold.toml psrr --corner tt --samples 5`, the first with the bench scripts of commit 8676a5b, core extracted and the other blocks from their schematics, run side by side on 2026-12-20 on a loaded machine (user and system time of the whole run over five seeds). Without mismatch (`--samples 0`) both read 35.94 dB at -350 mV, in 87 s and 55 s of CPU. No point moved by more than 0.13 dB, and the only ones that moved by more than 0.01 dB read above 56 dB. Of the 71 s, about 20 s is the start by temperature and the sweep. The rest is 19 ngspice runs, each about 1 s to load the netlist and two operating points of about 0.5 s, because every ac analysis solves its own. The 20 seeds of CI should now take about 24 CPU-minutes.
 
 ## Attempts
 
