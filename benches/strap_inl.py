@@ -11,8 +11,8 @@ import numpy as np
 import adc_measure as m
 
 # ladder step of the schematic, its current and the T/H gain ahead of it
-STEP_OHM = 18.75
-LADDER_MA = 2.0
+STEP_OHM = 9.375
+LADDER_MA = 4.0
 TH_GAIN = 0.75
 TAPS = 9
 

@@ -449,20 +449,28 @@ BLEED_GAP = 0.6
 VSS_TRUNK = 39.6
 NB_TRUNK = 41.2
 OUTPUT_TRUNKS = (43.3, 45.3)
+# tap columns, one for each distance from the middle tap, then the ladder
 JOG = 47.25
-LADDER_INNER = 48.8
-LADDER_WIDTH = 20.0
-COLUMN_ORIGIN = 76.3
-VCC_TRUNK = 80.3
-VCASQ_TRUNK = 82.3
+JOG_PITCH = 2.5
+LADDER_INNER = 58.8
+LADDER_WIDTH = 40.0
+VCC_TRUNK = 100.8
+VCASQ_TRUNK = 102.8
+COLUMN_ORIGIN = 109.5
+
+# ladder segments stacked with their pSD and EXTBlock 0.31 um apart, so that a strap is
+# short and the tap's own wiring, not the strap, sets its capacitance
+LADDER_PITCH = 2.7
+# ladder-end devices beyond the end straps
+LADDER_END_GAP = 5.3
 
 # output stage, and the half height of the vss plane
 CASCODE_PITCH = 10.0
 PLANE_HALF = 30.0
 
-# npn13G2 pins relative to the centre of its emitters (Nx = 2 and 4)
-NPN_EMITTER_HALF = {2: 1.85, 4: 3.7}
-NPN_BASE_HALF = {2: 1.9, 4: 3.75}
+# npn13G2 pins relative to the centre of its emitters (Nx = 2, 4 and 8)
+NPN_EMITTER_HALF = {2: 1.85, 4: 3.7, 8: 7.4}
+NPN_BASE_HALF = {2: 1.9, 4: 3.75, 8: 7.45}
 
 
 
@@ -665,14 +673,14 @@ def draw_fold(layout):
     rows = plan["rows"]
     taps = len(plan["p"]["taps"])
     row_y = [(r - (len(rows) - 1) / 2) * ROW_PITCH for r in range(len(rows))]
-    ladder_pitch = ROW_PITCH * (len(rows) - 1) / (taps - 1)
-    tap_y = [(k - (taps - 1) / 2) * ladder_pitch for k in range(taps)]
+    tap_y = [(k - (taps - 1) / 2) * LADDER_PITCH for k in range(taps)]
     left_nets = sorted(net for net, c in plan["cascodes"].items() if c["output"].endswith("p"))
     right_nets = sorted(net for net, c in plan["cascodes"].items() if c["output"].endswith("n"))
     trunk_x = {net: -OUTPUT_TRUNKS[i] for i, net in enumerate(left_nets)}
     trunk_x.update({net: OUTPUT_TRUNKS[i] for i, net in enumerate(right_nets)})
     trunk_low = {}
     vcasq_ends = {}
+    vcc_ends = {}
 
     # pair rows
     for row, y in zip(rows, row_y):
@@ -753,11 +761,14 @@ def draw_fold(layout):
 
     # ladders: segments, Metal1 straps with their taps, and the jogs to the rows
     # Each strap runs from the contact row of one segment to that of the next, and its tap
-    # leaves from the middle, so every step carries one whole strap.
+    # leaves from its inner end, so every step carries one whole strap.
     segment_length = float(plan["segment"]["l"][:-1])
-    strap_half = ladder_pitch / 2 - segment_length / 2 - 0.13
-    between_rows = ladder_pitch - segment_length - 2 * PAD_ROW
-    jogs = []
+    strap_half = LADDER_PITCH / 2 - segment_length / 2 - 0.13
+    between_rows = LADDER_PITCH - segment_length - 2 * PAD_ROW
+    middle = (taps - 1) / 2
+    if JOG + middle * JOG_PITCH + 1.0 > LADDER_INNER:
+        raise RuntimeError("efold_fold: the tap columns do not fit between the trunks and the ladder")
+    runs = []
     for side, sign in (("p", -1), ("n", 1)):
         inner, outer = sign * LADDER_INNER, sign * (LADDER_INNER + LADDER_WIDTH)
         left = min(inner, outer)
@@ -770,83 +781,91 @@ def draw_fold(layout):
             y = tap_y[k]
             draw.metal(1, inner + sign * 0.02, y - strap_half, outer - sign * 0.02, y + strap_half)
             draw.wires[("strap", net)] = [("metal", 1, between_rows, LADDER_WIDTH - 0.04)]
-            draw.vias(1, 3, inner + sign * 0.02, y - 0.5, inner + sign * 0.92, y + 0.5)
-            draw.metal(3, inner + sign * 0.02, y - 0.25, sign * JOG, y + 0.25)
-            # the jog reaches the nearest row fed by this tap, and a Metal4 riser at the
-            # row ends joins any other, so that no jog passes another tap's run
+            draw.vias(1, 3, inner + sign * 0.02, y - 0.45, inner + sign * 0.92, y + 0.45)
+
+            # The farther a tap's row, the nearer its column stands to the ladder, so that
+            # no run crosses another. A Metal4 riser at the row ends joins any other row.
             fed = [ry - 3.0 for row, ry in zip(rows, row_y) if row["tap"] == k]
             near = min(fed, key=lambda bus: abs(bus - y))
-            draw.metal(3, sign * (JOG - 0.25), min(y, near) - 0.25, sign * (JOG + 0.25), max(y, near) + 0.25)
-            draw.metal(3, sign * JOG, near - 0.25, sign * (BUS_SPAN - 1.0), near + 0.25)
+            jog = sign * (JOG + abs(k - middle) * JOG_PITCH)
+            boxes = [(inner + sign * 0.02, y - 0.25, jog, y + 0.25),
+                     (jog - 0.25, min(y, near) - 0.25, jog + 0.25, max(y, near) + 0.25),
+                     (jog, near - 0.25, sign * (BUS_SPAN - 1.0), near + 0.25)]
+            for box in boxes:
+                draw.metal(3, *box)
             if len(fed) > 1:
                 riser = sign * (BUS_SPAN - 0.5)
                 for bus in fed:
                     draw.vias(3, 4, riser - 0.5, bus - 0.25, riser + 0.5, bus + 0.25)
                 draw.metal(4, riser - 0.5, min(fed) - 0.25, riser + 0.5, max(fed) + 0.25)
-            jogs.append((min(y, near), max(y, near), y))
+            runs.append((net, [db.DBox(*box) for box in boxes]))
 
-    for low, high, y in jogs:
-        for other_low, other_high, other in jogs:
-            if other != y and other_low - 0.5 <= high and low <= other_high + 0.5:
-                raise RuntimeError(f"efold_fold: the jogs of the taps at {y:g} and {other:g} um overlap")
+    for net, boxes in runs:
+        for other, other_boxes in runs:
+            if other != net and any(a.enlarged(0.25).overlaps(b.enlarged(0.25)) for a in boxes for b in other_boxes):
+                raise RuntimeError(f"efold_fold: the tap runs of {net} and {other} touch")
 
-    # the ladder-end devices clear the rows and the ladders by 5 um, the output stage sits beside them
-    end_y = math.ceil((max(row_y[-1] + 5.25, tap_y[-1] + strap_half) + 5.0) * 10.0) / 10.0
+    # the output stage clears the rows by 5 um
+    end_y = math.ceil((row_y[-1] + 5.25 + 5.0) * 10.0) / 10.0
     stage_y = end_y + 1.0
     load_y = stage_y + 6.8
     output_runs = (end_y - 3.0, end_y - 1.0)
 
-    # ladder ends: P follower at the bottom left, N follower at the top right, each ladder's
+    # ladder ends: P follower below the P ladder, N follower above the N ladder, each ladder's
     # sink cascode at its other end; the N half is the P half turned by 180 degrees
     end_x = LADDER_INNER + LADDER_WIDTH / 2
-    ladder_end = tap_y[-1] + strap_half - 0.1
+    end_strap = tap_y[-1]
+    device_y = math.ceil((end_strap + strap_half + LADDER_END_GAP) * 10.0) / 10.0
     for side, sign in (("p", -1), ("n", 1)):
         xc = sign * end_x
-        follower_y, cascode_y = sign * end_y, -sign * end_y
+        follower_y, cascode_y = sign * device_y, -sign * device_y
+        near_strap, far_strap = sign * end_strap, -sign * end_strap
         follower = plan[side]["follower"]
         emitter, collector, base = place_npn(draw, int(follower[3]["nx"]), xc, follower_y, sign > 0)
         draw.vias(2, 3, *emitter)
-        reach = sign * (ladder_end - 0.5)
-        draw.metal(3, emitter[0], follower_y, emitter[2], reach)
-        draw.vias(1, 3, emitter[0], sign * ladder_end, emitter[2], sign * (ladder_end - 1.0))
+        draw.metal(3, emitter[0], follower_y, emitter[2], near_strap)
+        draw.vias(1, 3, emitter[0], near_strap - strap_half + 0.02, emitter[2], near_strap + strap_half - 0.02)
         x1, y1, x2, y2 = pin_vias(draw, collector)
         draw.metal(2, min(x1, sign * VCC_TRUNK), y1, max(x2, sign * VCC_TRUNK), y2)
         ym = (y1 + y2) / 2
         draw.vias(2, 4, sign * VCC_TRUNK - 0.5, ym - 0.5, sign * VCC_TRUNK + 0.5, ym + 0.5)
+        vcc_ends[sign] = ym
         x1, y1, x2, y2 = pin_vias(draw, base)
-        near, far = sign * (end_y + 1.5), sign * (end_y + 2.5)
+        near, far = sign * (device_y + 1.5), sign * (device_y + 2.5)
         draw.metal(2, xc - 0.5, min(y1, far), xc + 0.5, max(y2, far))
         draw.vias(2, 3, xc - 0.5, min(near, far), xc + 0.5, max(near, far))
         draw.port(3, follower[1][1], xc - 0.5, min(near, far), xc + 0.5, max(near, far))
 
-        # sink cascode at the far end of the same ladder, its sink column beside the ladder
+        # sink cascode at the far end of the same ladder, its sink column beyond the trunks
         cascode = plan[side]["cascode"]
         emitter, collector, base = place_npn(draw, int(cascode[3]["nx"]), xc, cascode_y, sign < 0)
         x1, y1, x2, y2 = pin_vias(draw, collector)
-        draw.metal(2, x1, min(y1, -reach), x2, max(y2, -reach))
-        draw.vias(1, 2, x1, -sign * ladder_end, x2, -sign * (ladder_end - 1.0))
+        draw.metal(2, x1, min(y1, far_strap), x2, max(y2, far_strap))
+        draw.vias(1, 2, x1, far_strap - strap_half + 0.02, x2, far_strap + strap_half - 0.02)
         draw.vias(2, 3, *emitter)
         drain = sign * (COLUMN_ORIGIN - 2.5)
         draw.metal(3, min(drain - 0.25, emitter[0]), emitter[1], max(drain + 0.25, emitter[2]), emitter[3])
         fingers = 2 * int(plan[side]["sink"][3].get("m", "1"))
         length = fingers * FINGER_PITCH + 0.3
         column_half = length / 2
+        if column_half < device_y + 1.0:
+            raise RuntimeError("efold_fold: the ladder sink column is shorter than the ladder")
         column = sink_cell(layout, fingers, True)
         if sign < 0:
             trans = db.DCplxTrans(1.0, 270, False, snap(-COLUMN_ORIGIN), snap(length / 2))
         else:
             trans = db.DCplxTrans(1.0, 90, False, snap(COLUMN_ORIGIN), snap(-length / 2))
         draw.cell.insert(db.DCellInstArray(column.cell_index(), trans))
-        draw.metal(3, drain - 0.25, min(cascode_y, -sign * (length / 2 - 1.0)), drain + 0.25,
-                   max(cascode_y, -sign * (length / 2 - 1.0)))
+        # the base's via stack stands clear of the emitter run, which passes the trunks on Metal3
         x1, y1, x2, y2 = pin_vias(draw, base)
-        ym = (y1 + y2) / 2
         draw.metal(2, min(x1, sign * VCASQ_TRUNK), y1, max(x2, sign * VCASQ_TRUNK), y2)
+        ym = cascode_y - sign * 2.6
+        draw.metal(2, sign * VCASQ_TRUNK - 0.5, min(y1, ym), sign * VCASQ_TRUNK + 0.5, max(y2, ym))
         draw.vias(2, 4, sign * VCASQ_TRUNK - 0.5, ym - 0.5, sign * VCASQ_TRUNK + 0.5, ym + 0.5)
         vcasq_ends[sign] = ym
 
     # Metal5: a wide vss plane over the middle of the cell and the bias lines beside it
-    # The ladder sinks carry 2 mA each, so their sources must see a fraction of an ohm to the
+    # The ladder sinks carry 4 mA each, so their sources must see a fraction of an ohm to the
     # vss port; through one small via stack they sat 46 mV up and lost a fifth of the current.
     band = [(row_y[r] + row_y[r + 1]) / 2 for r in range(len(rows) - 1)]
     plane = (-PLANE_HALF, PLANE_HALF)
@@ -912,7 +931,7 @@ def draw_fold(layout):
     # supply: the top bar over the loads, fed down the edges to both followers
     top = supply_y + 0.65
     for sign in (-1, 1):
-        draw.metal(4, sign * VCC_TRUNK - 0.5, min(sign * end_y, top) - 2.0, sign * VCC_TRUNK + 0.5, top + 0.5)
+        draw.metal(4, sign * VCC_TRUNK - 0.5, vcc_ends[sign] - 0.5, sign * VCC_TRUNK + 0.5, top + 0.5)
     draw.metal(5, -VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
     draw.vias(4, 5, -VCC_TRUNK - 0.5, top - 0.5, -VCC_TRUNK + 0.5, top + 0.5)
     draw.vias(4, 5, VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
