@@ -466,7 +466,7 @@ LADDER_END_GAP = 5.3
 
 # output stage, and the half height of the vss plane
 CASCODE_PITCH = 10.0
-PLANE_HALF = 30.0
+PLANE_HALF = 31.0
 
 # npn13G2 pins relative to the centre of its emitters (Nx = 2, 4 and 8)
 NPN_EMITTER_HALF = {2: 1.85, 4: 3.7, 8: 7.4}
@@ -872,10 +872,31 @@ def draw_fold(layout):
     nbq_y, nb_y, vcasq_y = band[-2], band[-1], band[0]
     gate = COLUMN_ORIGIN - SINK_HEIGHT - 0.33
     source = COLUMN_ORIGIN + 1.6
-    # two halves with a slit between them (Slt.c.M5), joined at the port and at the columns
-    draw.metal(5, -source - 1.0, plane[0], source + 1.0, -1.0)
-    draw.metal(5, -source - 1.0, 1.0, source + 1.0, plane[1])
-    draw.port(5, "vss", -2.0, plane[0], 2.0, plane[1])
+    # The plane stays off the signal wiring: it has windows over the base and collector
+    # buses of the rows, over the output trunks and over the ladders with their tap runs,
+    # because every square um of Metal5 there added 23 aF to a tap or an output.
+    # Its two halves have a slit between them (Slt.c.M5) and are joined at the columns.
+    whole = db.Region()
+    for low, high in ((plane[0], -1.0), (1.0, plane[1])):
+        whole.insert(db.Box(*(round(v * 1000) for v in (-source - 1.0, low, source + 1.0, high))))
+    windows = db.Region()
+
+    def window(x1, y1, x2, y2):
+        windows.insert(db.Box(*(round(v * 1000) for v in (x1, y1, x2, y2))))
+
+    for y in row_y:
+        window(-BUS_SPAN - 0.5, y - 5.5, BUS_SPAN + 0.5, y - 2.5)
+    ladder_top = device_y + 3.8
+    bridges = [y for y in band if ladder_top + 1.5 < abs(y) < PLANE_HALF]
+    for sign in (-1, 1):
+        inner = OUTPUT_TRUNKS[0] - 0.5 - 0.5
+        outer = OUTPUT_TRUNKS[-1] + 0.5 + 0.5
+        for low, high in zip([plane[0] - 1.0] + [y + 1.5 for y in bridges], [y - 1.5 for y in bridges] + [plane[1] + 1.0]):
+            window(sign * inner, low, sign * outer, high)
+        window(sign * outer, -ladder_top, sign * (LADDER_INNER + LADDER_WIDTH + 0.5), ladder_top)
+    for polygon in (whole - windows).each():
+        draw.cell.shapes(draw.layer(METAL[5])).insert(polygon.to_dtype(draw.layout.dbu))
+    draw.port(5, "vss", -2.0, -2.4, 2.0, 2.4)
     for sign in (-1, 1):
         for y in band:
             if plane[0] + 1.0 < y < plane[1] - 1.0:
