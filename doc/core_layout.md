@@ -12,31 +12,48 @@ The picture is written by `make layout-picture` (layout/plot.py) from the built 
 
 The folder holds eleven matched pairs: four for folder A, the balancing pair of A and its dummy, and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. A 0.4 mA tail is four unit sinks (sg13_hv_nmos w=10u ng=2), each drawn as a device of its own so that each is its own mismatch draw, and two of them stand at each end of the row on the emitter bar. The rows stand 12 um apart, sorted by the P tap they use.
 
-The two ladders run side by side up the cell, the P ladder left of the rows and the N ladder right of them, in opposite directions. The P ladder starts at its follower at the bottom (p0) and ends at its sink cascode at the top (p8); the N ladder is the same drawing turned by 180 degrees, with n0 at the top. Every pair takes p(k) and n(8 - k), so its two taps stand at the same height on either side of the cell. For example, the pair at -300 mV takes p1 and n7, which both sit 45 um below the centre, beside the second row from the bottom. From the middle of each strap a Metal3 run leaves the ladder, drops or rises a few um in one column, and enters the near end of the row's base bus. Tap 4 feeds three rows: the balancing pair of folder A, its dummy and the pair of B at 0 mV.
+The two ladders stand beside the rows, the P ladder left of them and the N ladder right of them. Each is a compact stack of its eight rppd segments (w=40u l=1.165u), 2.7 um apart and centred on the middle row, so that the whole ladder is 23 um tall against 132 um of rows. The P ladder has p0 at the bottom and p8 at the top; the N ladder is the same drawing turned by 180 degrees, with n0 at the top. Every pair takes p(k) and n(8 - k), so its two taps stand at the same height on either side of the cell. From the inner end of each strap a Metal3 run leaves towards the rows, turns up or down in a column of its own and enters the near end of the row's base bus. The farther a tap's row, the nearer its column stands to the ladder, so no run crosses another. For example, the pair at -300 mV takes p1 and n7, which both sit 8.1 um below the centre, and their runs go down 43 um to the second row from the bottom. Tap 4 feeds three rows: the balancing pair of folder A, its dummy and the pair of B at 0 mV.
 
 The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap and its dummy all eight on ean. Each of the two rows still carries the bus of the other output, unused, so that both outputs of A have a bus in every row.
 
-Each 2 mA ladder sink is one sg13_hv_nmos of forty 5 um fingers, standing outside its ladder beside the middle of the cell. Its sources reach a Metal5 vss plane over the middle of the cell through a Metal1 and Metal2 bar and via arrays along its whole length. The bias lines nbq, nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down the edges on Metal4 to the two followers.
+Each ladder follower (npn13G2 Nx=8) stands 5 um beyond the end strap of its ladder, its emitter on a Metal3 plate over the strap, and the sink cascode (Nx=8) stands beyond the other end with its collector on a Metal2 plate. Each 4 mA ladder sink is one sg13_hv_nmos of eighty 5 um fingers, a column 111 um long outside its ladder, and the vcc and vcasq trunks run on Metal4 between the ladder and the column. The sink sources reach a Metal5 vss plane through a Metal1 and Metal2 bar and via arrays over the middle 62 um of the column. The plane has windows over the base buses of the rows, over the output trunks and over the ladders with their tap runs and end devices, because Metal5 adds about 23 aF/um2 to the Metal3 below it. The parts of the plane are joined over the rows, at the columns and by two 3 um bridges across the output trunks above and below the ladders. From the sheet resistance, a column's sources sit about 0.3 ohm from the vss port (1.3 mV at 4 mA), against 0.16 ohm for the whole plane of the previous drawing. The bias lines nbq, nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down Metal4 trunks to the two followers.
 
-Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. In the capacitance-only extraction of the run in the checks below, the two taps of every pair, p(k) and n(8 - k), carry the same wiring to within 0.5 fF (26.6 to 33.6 fF a tap). Tap 4 carries three rows, 57.8 fF on p4 and 59.1 fF on n4. The taps of the two outer pairs of folder B also carry a follower or a sink cascode and differ by 2.6 fF (27.7 to 30.5 fF). The folder outputs ebp and ebn carry 77.9 and 78.4 fF, and eap and ean 94.3 and 96.1 fF. The dummy puts eight collector stubs on ean to match those of the balancing pair on eap, so the two outputs of folder A differ by 1.8 fF.
+Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction (`signoff extract` at commit a8af505) gives every tap and folder output the wiring below, against the previous drawing with 20 um segments spread over the height of the rows. The two taps of every pair carry the same wiring to within 0.5 fF. The strap of the previous drawing, a Metal1 plate 20 um by 13 um, carried about 12 fF of each tap, and at 40 um width it would have carried 25 fF. The stacked ladder brings the strap down to about 5 fF, but the runs to the rows are longer, so a tap with one row gains only 2 to 8 fF. The rest of a tap's 24 fF is its base bus and stubs in the row (about 9 fF) and its run. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate.
+
+| Net | Previous drawing | This drawing |
+|---|---|---|
+| p0, n0 | 30.3, 30.5 fF | 35.2, 35.5 fF |
+| p1, n7 | 26.6, 26.7 fF | 24.6, 24.5 fF |
+| p2, n6 | 28.2, 28.3 fF | 23.5, 23.4 fF |
+| p3, n5 | 33.2, 33.6 fF | 25.1, 25.2 fF |
+| p4, n4 | 57.8, 59.1 fF | 46.5, 46.8 fF |
+| p5, n3 | 32.7, 33.1 fF | 24.4, 24.5 fF |
+| p6, n2 | 28.5, 28.5 fF | 23.8, 23.9 fF |
+| p7, n1 | 27.0, 27.0 fF | 24.3, 24.4 fF |
+| p8, n8 | 27.9, 27.7 fF | 30.0, 29.8 fF |
+| eap, ean | 94.3, 96.1 fF | 89.3, 91.1 fF |
+| ebp, ebn | 77.9, 78.4 fF | 71.4, 71.9 fF |
+| ap, an, bp, bn | 2.6 fF each | 2.6 fF each |
+
+The extraction keeps every folder unit as an npn13G2 of its own (88 devices of nx=1), as in efold_preamp, so every unit is its own mismatch draw in the benches that simulate mismatch. In the extraction of the previous drawing each side of a pair came out as one device of nx=4, although the units were drawn apart, with a base each. Magic gives a device for every emitter, and the sign-off tool then writes the emitters that share all their nodes as devices of the largest Nx that the cell's schematic uses and that divides their number, unless that number is itself no Nx of the schematic. The old followers and cascodes were Nx=4, so the four units of a side became one nx=4 device. With Nx=1, 2 and 8 in the schematic the four units stay apart. Nothing in the drawing can change this, and the merge will come back if a device of Nx=4 enters the schematic of efold_fold.
 
 | Port | Where |
 |---|---|
-| inp, inn | below the P follower at the bottom left, above the N follower at the top right |
+| inp, inn | below the P follower under the left ladder, above the N follower over the right ladder |
 | ap, an, bp, bn | on each cascode's collector, below its load: bp, ap, an, bn from left to right |
 | vcasf | left end of the bar along the cascode bases |
 | vcc | Metal5 bar across the tops of the loads |
-| vss | Metal5 plane over the middle of the cell |
+| vss | Metal5 plane, labelled on the axis at the middle row |
 | nbq, nb | Metal5 lines above the plane, to the gates of the ladder sinks and to the row trunks of the tail gates |
 | vcasq | Metal5 line below the plane, to the bases of the two sink cascodes |
 
-Every ladder joint is one Metal1 strap, 19.96 um wide and 13.28 um long between the contact rows of its two segments, with the tap in its middle. A step therefore carries exactly one strap, half from the joint below and half from the one above:
+Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between the contact rows of its two segments, with the tap at its inner end. The end straps p0, p8, n0 and n8 are drawn as if a segment followed, so a step carries exactly one strap, half from the joint below and half from the one above:
 
 | Part | Resistance |
 |---|---|
-| ladder strap, p0 to p8 and n0 to n8 | 0.073 ohm |
+| ladder strap, p0 to p8 and n0 to n8 | 0.003 ohm |
 
-A step is 18.75 ohm, so the straps widen full scale by 0.39 % and move no threshold against its neighbours. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. That end of the balancing pair's row, two units and a bleed, sets how far out the vss trunk stands. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the jogs of two taps would overlap or a tail does not fit beside its row.
+A step is 9.375 ohm, so the straps widen full scale by 0.03 % and move no threshold against its neighbours. The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. That end of the balancing pair's row, two units and a bleed, sets how far out the vss trunk stands. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch, the tap columns do not fit beside the ladder or a tail does not fit beside its row.
 
 ## efold_preamp
 
@@ -80,16 +97,16 @@ A segment is 600 ohm, so the strap adds 0.03 % to it, equally on all eight.
 
 ## Checks and figures
 
-Figures from `signoff run signoff/errfreefold_core.toml` on commit e7b8649, 2026-12-20 (extracted, capacitance only). DRC found no error and LVS matched in all three cells. The whole run took 25 s of wall time and 74 s of CPU, DRC 13 s and LVS 3 s for the three cells.
+Figures from `signoff run signoff/errfreefold_core.toml -j 1` on commit a8af505, 2026-12-20 (extracted, capacitance only). DRC found no error and LVS matched in all three cells. DRC took 24 s and LVS 25 s for the three cells.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | preamp_gain, from 400 ohm a side at 10 MHz | 3.5 to 5.5 | 4.31 | 4.99 | 3.68 |
 | ring_crossings | exactly 17 | 17 | 17 | 17 |
 | ring_error | at most 1 mV | 0 mV | 0 mV | 0 mV |
-| fold_crossings | at most 2 mV | 0.62 mV | 14.63 mV (pending) | 10.00 mV (pending) |
+| fold_crossings | at most 2 mV | 1.50 mV | 15.92 mV (pending) | 9.29 mV (pending) |
 
-The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). The fold_dc bench was not run on the schematic for this drawing.
+The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). On the schematic the fold_dc bench reads 1.09 mV at tt (`signoff sim` with `--schematic`), so the drawing adds 0.41 mV there.
 
 The preamp bench also prints its bandwidth:
 
@@ -103,7 +120,7 @@ Each output carries 19.7 fF of wiring on top of the 23 fF load, 4.0 fF of it bet
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| efold_fold | 26759 um2 | 1347 fF |
+| efold_fold | 33677 um2 | 1417 fF |
 | efold_preamp | 2396.5 um2 | 91.9 fF |
 | efold_interp | 1056.0 um2 | 53.8 fF |
 
@@ -142,4 +159,4 @@ The rest of that 4.60 mV does not come from the drawing. In the RC netlist every
 
 Magic does not count the contact resistance of rppd twice. The RC netlist marks the segments with postsim=1, for which the kit's model drops rqrc/w of its end resistance (0.225 ohm an end on a 20 um ladder segment, 2.25 ohm on a 2 um ring segment), while Magic adds the contact rows themselves (about 0.26 ohm on a ladder segment, and the 2.6 ohm an end that was seen on the ring). The two segments that end on p8 and n8, where Magic did not split the net, miss the flag and keep their whole end resistance, 0.45 ohm more than the others.
 
-The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item is on the pending list as a tool item. In its place, benches/strap_inl.py builds the ladders from the 18.75 ohm step and the strap resistances that the layout script prints, and gives the transition levels with their DNL and INL. For the drawn core it reads 0.0000 LSB for both, since every strap is equal, and `tests/test_layout.py` holds it under 0.01 LSB. As a check on the method, 9 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.
+The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item is on the pending list as a tool item. In its place, benches/strap_inl.py builds the ladders from the 9.375 ohm step and the strap resistances that the layout script prints, and gives the transition levels with their DNL and INL. For the drawn core it reads 0.0000 LSB for both, since every strap is equal, and `tests/test_layout.py` holds it under 0.01 LSB. As a check on the method, 9 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.
