@@ -126,7 +126,17 @@ Each output carries 19.7 fF of wiring on top of the 23 fF load, 4.0 fF of it bet
 
 ## The converter on the extracted core
 
-With the layout keys in signoff/errfreefold.toml, every bench of the converter simulates the three cells as extracted (capacitance only), while the wire loads of efold_front stay on the nets between blocks. Figures from `signoff sim` runs of 2026-12-20 on this drawing (commit 5532b60), at tt without mismatch:
+With the layout keys in signoff/errfreefold.toml, every bench of the converter simulates the three cells as extracted (capacitance only), while the wire loads of efold_front stay on the nets between blocks. Figures from `signoff sim` runs of 2026-12-20 on the stacked ladders (commit a8af505), at tt without mismatch:
+
+| Bench | Netlist | Result |
+|---|---|---|
+| fold_step | schematic | tau_fold 46.35 ps, tau_ring 62.83 ps, tau_preamp 24.32 ps |
+| fold_step | all three cells extracted | tau_fold 67.15 ps, tau_ring 87.49 ps, tau_preamp 39.47 ps |
+| sine1g9 | all three cells extracted | 3.665 bits (start_settled 0) |
+
+The sine_1g9 row (at least 3.5 bits) is met on the extracted core with this drawing, against 3.143 bits with the previous one. The folder still settles 21 ps slower than its schematic (see the note on ENOB at 1.9 GHz on the extracted core).
+
+The figures below come from the previous drawing of the folder (20 um ladders at 2 mA, commit 5532b60), at tt without mismatch:
 
 | Bench | Netlist | Result |
 |---|---|---|

@@ -39,4 +39,4 @@ The fold_step bench at tt (`signoff sim`, 2026-12-20) reads these time constants
 | core extracted, ladders stacked, full vss plane (commit 8da8104) | 68.25 ps | 88.53 ps | 39.75 ps |
 | core extracted, ladders stacked, plane with windows (commit a8af505) | 67.15 ps | 87.49 ps | 39.47 ps |
 
-The drawn folder is thus still 21 ps slower than its schematic, where the hand-edited netlist of the same circuit read 61 to 63 ps. The tap capacitance is now a little below that of the hand-edited netlist, so the remaining gap lies elsewhere. Candidates are the follower and cascode plates on p0 and p8, and the folder outputs and tails, which were not changed in the trial. The next step is to take the wiring off one group of nets at a time in a copy of this extraction, as was done for the taps.
+The sine1g9 bench at tt on the extracted core of commit a8af505 reads 3.665 bits (start_settled 0), against 3.143 bits with the previous drawing and 3.925 bits on the schematic, so the sine_1g9 row (at least 3.5 bits) is met at tt. The drawn folder is still 21 ps slower than its schematic, where the hand-edited netlist of the same circuit read 61 to 63 ps. The tap capacitance is now a little below that of the hand-edited netlist, so the remaining gap lies elsewhere. Candidates are the follower and cascode plates on p0 and p8, and the folder outputs and tails, which were not changed in the trial. The next step is to take the wiring off one group of nets at a time in a copy of this extraction, as was done for the taps.
