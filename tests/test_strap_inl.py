@@ -29,13 +29,13 @@ def test_equal_straps_only_widen_full_scale():
     levels = strap_inl.levels(strap_inl.read_straps((CASES / "straps_uniform.txt").read_text()))
     dnl, inl = adc_measure.dnl_inl(levels)
     assert abs(adc_measure.worst(inl)) < 1e-9 and abs(adc_measure.worst(dnl)) < 1e-9
-    assert levels[-1] - levels[0] == pytest.approx(0.7 * (1 + 0.065 / 18.75))
+    assert levels[-1] - levels[0] == pytest.approx(0.7 * (1 + 0.065 / strap_inl.STEP_OHM))
 
 
-def test_nine_ohm_in_the_first_p_step():
-    # half of an 18 ohm end strap lies in step 1: 9 ohm x 2 mA / 0.75 = 24 mV on every
+def test_four_and_a_half_ohm_in_the_first_p_step():
+    # half of a 9 ohm end strap lies in step 1: 4.5 ohm x 4 mA / 0.75 = 24 mV on every
     # crossing above -400 mV, and half of it on the -350 mV midpoint
-    levels = strap_inl.levels(straps(p0=18.0))
+    levels = strap_inl.levels(straps(p0=9.0))
     assert levels[0] == pytest.approx(-0.338)
     assert levels[1] == pytest.approx(-0.276)
     _, inl = adc_measure.dnl_inl(levels)
@@ -43,7 +43,7 @@ def test_nine_ohm_in_the_first_p_step():
 
 
 def test_same_strap_on_the_n_ladder_moves_the_other_way():
-    levels = strap_inl.levels(straps(n0=18.0))
+    levels = strap_inl.levels(straps(n0=9.0))
     assert levels[-1] == pytest.approx(0.338)
     assert levels[-2] == pytest.approx(0.276)
     _, inl = adc_measure.dnl_inl(levels)
