@@ -6,7 +6,7 @@ The currents that set full scale and gain no longer hang on `nb`. efold_bias fil
 
 | Sink | Drain held by |
 |---|---|
-| fine ladder sinks (efold_fold, 2 x 2 mA) | npn13G2 cascode, base `vcasq` |
+| fine ladder sinks (efold_fold, 2 x 4 mA) | npn13G2 cascode, base `vcasq` |
 | coarse ladder sinks (efold_coarse, 2 x 0.8 mA) | npn13G2 cascode, base `vcasq` |
 | T/H output pair tail (efold_th, 3 mA) | npn13G2 cascode, base `vcot` |
 | T/H input pair tail (efold_th, 4 mA) | the source's common mode, on its own line `nbi` filtered from `nbq` |
