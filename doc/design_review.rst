@@ -90,37 +90,37 @@ After the first working converter the landing was read again as a design review 
    * - F2
      - The psrr row read 15.8 to 19.95 dB over 20 seeds against 34 dB, with no fix.
      - breaks the psrr row
-     - See V1. The attempts and their figures are in the note on supply rejection in doc/.
+     - See V1. Folder A also got a dummy of its balancing pair, and the bench measures each comparator at its own threshold. The attempts and their figures are in the note on supply rejection in doc/. The row is met on the extracted core (README results).
      - psrr row, 20 seeds
    * - F3
      - INL read 0.286 LSB over 20 seeds on the schematic against 0.3, before wire loads, extraction and wire resistance.
      - breaks the INL row after layout
-     - Find the largest mismatch contributors and aim at 0.2 LSB on the schematic.
-     - dnl row, 20 seeds
+     - Preamp pairs of eight units a side, folder tails of four unit sinks and wider ladder segments took the schematic to 0.260 LSB. The folder pairs carry most of what is left, and eight units a side there costs 14 ps of folder settling. The extracted core reads just over 0.3 LSB at one seed, so the row is pending with three recorded attempts (note on INL margin in doc/).
+     - dnl row, 20 seeds, extracted core
    * - F4
      - The T/H output offset reached about 37 mV over 20 seeds (near 1 LSB at the input), because its pairs and resistors were single instances.
      - about 1 LSB of offset at the pins
-     - Unit instances in the T/H pairs. The dnl bench prints the input-referred offset of the converter (offset_mv) and of the T/H alone (th_offset_mv). Aim 0.5 LSB.
+     - Unit instances in the T/H pairs. The dnl bench prints the input-referred offset of the converter (offset_mv) and of the T/H alone (th_offset_mv), both within 0.5 LSB over the 20 seeds (README results, note on T/H offset in doc/).
      - dnl bench, 20 seeds
    * - F5
      - The latch margin was known only at typical (30 ps late margin), and the wire loads slow the comparator clock.
      - ENOB at 1.9 GHz at slow or fast
-     - Skew runs at slow and fast with the wire loads; at least 20 ps of late margin at every corner.
+     - Skew runs at slow and fast with the wire loads. The late margin is at least 40 ps at typical and slow and 30 ps at fast.
      - make skew at three corners, doc/skew.md
    * - F6
      - OTR asserted 10 to 25 mV inside +-400 mV because T3's outer crossings sat up to 0.5 LSB off. The codes hide it, but a LiDAR host reads OTR to flag saturated returns.
      - wrong OTR at the host
-     - Place T3's outer crossings at +-400 mV. A project row holds ramp.otr_errors at 0 at every corner.
-     - ramp.otr_errors, project row otr
+     - T3's outer crossings sit at +-408 mV at typical on the extracted core, but they follow the converter's full scale, which moves by -4 to +6 % over corner and temperature, while the ramp leaves about 6 mV either side of 400 mV. The project row otr holds ramp.otr_errors at 0 at every corner and stands on the pending list with its figures (note on the OTR threshold in doc/).
+     - ramp.otr_errors, project row otr (pending)
    * - F7
      - ramp.vce_max_v read 1.473 V at fast, -20 C, 27 mV under the limit, before wire loads and supply-rejection changes.
      - risk to the Vce requirement
-     - Every change keeps 50 mV of margin as the aim.
+     - Every change was checked against the 1.5 V limit. The 50 mV margin is not reached at -20 C (own:vce_margin on the pending list).
      - ramp.vce_max_v at every corner
    * - F8
      - CI took 34 minutes, with one 68 ns run holding both sine tones last to finish.
      - over the CI aim
-     - Each tone is its own bench (sine and sine1g9), and the 1.9 GHz tone has a project row so that CI runs it.
+     - Each tone is its own bench (sine and sine1g9), and the 1.9 GHz tone has a project row so that CI runs it. The extracted core made every converter bench slower, so the sinks are drawn with few wide fingers and the ramp, droop and psrr benches were made cheaper (README, CI cost).
      - CI wall and CPU time
    * - V1
      - nb drives about 6,900 um of nMOS gate, 6,500 um of it with drains that follow VCC. Above about 1 MHz Cgd against Cgs puts 3 to 10 % of the ripple on nb, and the ladder currents that set full scale move with it (19 to 30 dB).

@@ -2,7 +2,7 @@
 
 errfreefold is a 4-bit, 4 GS/s folding and interpolating ADC hard macro for IHP SG13G2, built on npn13G2 bipolar transistors and one 3.3 V supply. It digitizes the return pulses of a pulsed LiDAR receiver. It carries the bipolar converter of "A 4 GS/s 4 bit ADC with 3.8 GHz analog bandwidth in GaAs HBT technology" over to SG13G2: a switched-emitter-follower track-and-hold, two folders with a 2x resistive interpolation ring, four fine comparators and a coarse quantizer whose gate e = (not a + c) d keeps the MSB aligned with the fine code. Two more coarse comparators clamp inputs beyond full scale to code 0 or 15 and set OTR.
 
-Every block is a hand-written SPICE subcircuit in cells/, built only from the kit's npn13G2, sg13_hv_nmos, rppd and cap_cmim. The core is not laid out yet, so every figure below is from the schematic.
+Every block is a hand-written SPICE subcircuit in cells/, built only from the kit's npn13G2, sg13_hv_nmos, rppd and cap_cmim. The core (efold_fold, efold_interp and efold_preamp) is drawn by one klayout.db script, layout/core.py, and every converter bench simulates its capacitance-only extraction. The other blocks are simulated from their schematics with the wire loads of the floorplan in doc/blocks.md.
 
 ```
  VINP/VINN --> efold_th --+--> efold_fold --> efold_interp --> 4 x efold_preamp --> 4 x comparator --+
@@ -16,33 +16,21 @@ Every block is a hand-written SPICE subcircuit in cells/, built only from the ki
 
 ## Results
 
-All figures come from the schematic: the CI run of 2026-12-20 on commit ede686a (`.ci/run` in a clean clone, `signoff run signoff/errfreefold.toml`, SIGNOFF OPEN). The core is not laid out, so the rows that the specification sets on the extracted core (DNL, INL, bandwidth) are judged on the schematic for now.
+The figures below come from one CI run, `.ci/run` in a clean clone of commit RUNCOMMIT on RUNDATE (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block from its schematic, which is how every converter bench runs. The core cells' own rows come from the configuration of the drawn core.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| ramp, missing codes | 0 | 0 | tt, slow, fast at -20 and 85 C | met |
-| ramp, reversals | 0 | 0 | same | met |
-| ramp, code error | at most 1 LSB | 1 LSB | same | met |
-| HBT Vce | at most 1.5 V | 1.473 V | fast, -20 C | met |
-| DNL | at most 0.3 LSB | 0.215 LSB | tt, 20 seeds | met |
-| INL | at most 0.3 LSB | 0.286 LSB | tt, 20 seeds | met |
-| track bandwidth | at least 3 GHz | 10.6 GHz | slow, 85 C | met |
-| supply rejection at 100 MHz | at least 34 dB | 15.8 dB | tt, 20 seeds | pending |
-| hold droop | at most 0.25 LSB | 0.013 LSB | slow, 85 C | met |
-| power | at most 280 mW | 237.7 mW (72 mA) | tt | met |
-| ENOB, 531.25 MHz sine | at least 3.5 bits | 3.975 bits | tt | met |
-| logic errors, every comparator pattern | 0 | 0 | tt, slow, fast | met |
-| logic setup slack | at least 0 ps | 173 ps | all corners | met |
-| pin valid before the CLKP edge (project row) | at least 50 ps | 76.8 ps | slow, 85 C | met |
-| pin valid after the CLKP edge (project row) | at least 50 ps | 158.7 ps | fast, -20 C | met |
-| 5 GS/s ramp (stretch) | 0 missing, 0 reversals, 1 LSB | 0, 0, 1 LSB | tt | met |
-| ENOB with supply aggressor, model agreement | | | | not built |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+RESULTS_TABLE
 
-The sine bench also prints 3.906 bits at 1906.25 MHz at typical. The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of that run.
+OTR and INL stand on the pending list (signoff/pending) with the analysis in the notes on the OTR threshold and on INL margin in doc/. OTR follows T3's outer crossings, which move with the converter's full scale over corner and temperature, while the codes on either side of the threshold are right. The converter's input-referred offset over the 20 seeds is at most OFFSET_MV mV, and the T/H's own at most TH_OFFSET_MV mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from a sine record of the schematic.
 
 ![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
 
-The whole converter takes about 16 s of CPU per simulated nanosecond at typical (schematic, signoff sim of the power bench on 2026-12-20: 79 s for 5 ns). CI ran for 34 minutes on eight cores, most of it in the 68 ns sine bench, which starts late in the run.
+The core as drawn, efold_fold on the left, efold_interp in the middle and efold_preamp on the right (doc/core_layout.png, written by `make layout-picture`). The note on the layout of the core in doc/ describes it.
+
+![the drawn core](doc/core_layout.png)
+
+CI_COST
 
 ## Set-up
 
