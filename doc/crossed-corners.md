@@ -9,7 +9,7 @@ The signoff corners pair slow devices with 3.0 V, -20 C and wcs passives, and fa
 | fast_wcs_passives | ff | bcs | wcs | 3.6 V | -20 C | fast devices give the highest HBT Vce at 3.6 V and -20 C, and wcs passives slow every RC node |
 | slow_bcs_passives | ss | wcs | bcs | 3.0 V | -20 C | bcs rppd raises IREF (1.2 V over the rppd reference) and every sink current, which slow sinks carry with the least drain headroom |
 
-Rows that set their own temperatures keep them, so bw runs at -20 and 85 C and droop at 85 C at every crossing. The dnl bench runs once without mismatch (`--samples 0`).
+These runs were made on the schematic with 2 mA ladders, before the ladders went to 4 mA and before the core was drawn, and were not repeated since. Rows that set their own temperatures keep them, so bw runs at -20 and 85 C and droop at 85 C at every crossing. The dnl bench runs once without mismatch (`--samples 0`).
 
 ## Block benches
 
@@ -41,7 +41,7 @@ The ramp bench (4 GS/s ramp over +-480 mV, then steps to +-800 mV) ran at the tw
 | slow_cold_high, -20 C | 0 | 0 | 1 LSB | 1.480 | 0 | 74.5 | 175.1 | met, 20 mV under the Vce limit |
 | fast_wcs_passives, -20 C | 0 | 0 | 1 LSB | 1.460 | 2 | 79.7 | 169.9 | met |
 
-The highest Vce of either run is on the hold-switch cascodes of efold_th (xqchp, xqchn) during the +-800 mV steps. At slow_cold_high it comes within 20 mV of the specification's 1.5 V, short of the 50 mV that the design aims for, and this is listed on the pending list (own:vce_margin) with the signoff corners' figures. The two OTR errors at fast_wcs_passives are the known early OTR threshold, which is already listed (own:otr_threshold).
+The highest Vce of either run is on the hold-switch cascodes of efold_th (xqchp, xqchn) during the +-800 mV steps. At slow_cold_high it comes within 20 mV of the specification's 1.5 V, short of the 50 mV that the design aims for, and this is listed on the pending list (own:vce_margin) with the signoff corners' figures. The two OTR errors at fast_wcs_passives come from the full-scale drift that moves the OTR threshold at the signoff corners too, which is listed with the otr row (see the note on the OTR threshold).
 
 ## CPU time
 
