@@ -76,8 +76,14 @@ def test_folder_tails_drawn_as_separate_units(built):
     layout = db.Layout()
     layout.read(str(out / "efold_fold.gds"))
     top = layout.cell("efold_fold")
-    units = [inst for inst in top.each_inst() if inst.cell.name == "efold_sink_2x5"]
+    units = [inst for inst in top.each_inst() if inst.cell.name == "efold_sink_1x10"]
     assert len(units) == folder_tail_units() >= 40
+
+    # one gate a unit, so that the extraction gives one device a unit
+    unit = units[0].cell
+    poly = db.Region(unit.begin_shapes_rec(layout.layer(5, 0)))
+    active = db.Region(unit.begin_shapes_rec(layout.layer(1, 0)))
+    assert (poly & active).merged().count() == 1
 
 
 def test_every_folder_pair_shares_its_centroid(built):
