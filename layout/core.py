@@ -137,18 +137,17 @@ NPN_PITCH = 6.6
 NPN_COLLECTOR = (-0.925, 1.01, 0.925, 1.25)
 NPN_BASE = (-0.975, -1.26, 0.975, -1.02)
 
-# sg13_hv_nmos fingers, l=1u: strips of source and drain contacts at the finger pitch,
-# gates between them; row sinks share their top edge at SINK_HEIGHT
-FINGER_PITCH = 1.38
+# sg13_hv_nmos w=10u l=1u ng=2 unit sink
+SINK = {"w": "10u", "l": "1u", "ng": "2"}
+SINK_PITCH = 3.8
+SINK_SOURCES = (0.07, 2.83)
+SINK_DRAIN = 1.45
 SINK_STRIP = 0.16
+SINK_GATES = ((0.34, 1.34), (1.72, 2.72))
 SINK_HEIGHT = 5.0
 # a folder tail unit is one finger of 10 um, with the row's source bar below it
 UNIT_FINGER = 10.0
 SOURCE_BAR = (SINK_HEIGHT - UNIT_FINGER - 1.2, SINK_HEIGHT - UNIT_FINGER - 0.6)
-# the ladder sinks as four fingers, so both outer strips are sources
-LADDER_SINK_FINGERS = 4
-
-PREAMP_SCHEMATIC = globals().get("preamp_schematic", "cells/efold_preamp.spice")
 
 # common-centroid order of a matched pair's eight units: A is the P side, B the N side
 CENTROID_ORDER = "ABBABAAB"
@@ -236,7 +235,9 @@ def draw_preamp(layout):
             stub(draw, x, y + b[3] - 0.02, base_y(base, x))
         draw.metal(2, unit_x(0), y - 0.3, unit_x(7), y + 0.3)
 
+    # emitter bars joined by the tail riser on the axis
     tail_y = row_y[-1] - 6.0
+    draw.metal(2, -0.5, tail_y - 0.25, 0.5, row_y[0])
 
     def bus_at(row, net, x):
         collector_y, base_y = buses[row]
@@ -268,16 +269,28 @@ def draw_preamp(layout):
         top_half = MIM_SIDE / 2 - MIM_TOP_INSET
         draw.box(TOP_METAL, sign * (span + 0.3), cap_y - top_half, sign * (mim + 1.0), cap_y + top_half)
 
-    # tail sink as one finger of the schematic's whole width, lying under the rows, and the
-    # tail riser on the axis from the emitter bars down to its drain
-    _, body = read_subckt(PREAMP_SCHEMATIC, "efold_preamp")
-    finger = sum(float(m[3]["w"][:-1]) * int(m[3].get("m", "1")) for m in body if m[2] == "sg13_hv_nmos")
-    x0, y0 = -finger / 2, tail_y - 2.0
-    sink = preamp_sink_cell(layout, finger)
-    draw.cell.insert(db.DCellInstArray(sink.cell_index(), db.DCplxTrans(1.0, 90, True, x0, y0)))
-    draw.metal(2, -0.5, y0 + 1.4, 0.5, row_y[0])
-    vss_y = y0 - 1.2
-    gate = (x0 + finger + 0.6, y0 + 0.34, x0 + finger + 1.6, y0 + 1.34)
+    # tail sink, five units of 100 uA
+    sink_y = tail_y - 1.0 - SINK_HEIGHT - 0.8
+    count = 5
+    origins = [(k - (count - 1) / 2) * SINK_PITCH - 1.53 for k in range(count)]
+    for x0 in origins:
+        draw.place("nmosHV", SINK, x0, sink_y)
+        draw_sink_wiring(draw, x0, sink_y, tail_y)
+    left = origins[0]
+    right = origins[-1] + 3.06
+    draw.metal(2, left + SINK_DRAIN - 0.05, tail_y - 0.25, right - 3.06 + SINK_DRAIN + 0.21, tail_y + 0.25)
+    gate_y = sink_y + SINK_HEIGHT + 0.2
+    draw.metal(1, left + 0.34, gate_y, right + 1.6, gate_y + 0.26)
+    draw.box(THICK_OXIDE, left - 0.27, sink_y - 0.52, right + 0.27, sink_y + SINK_HEIGHT + 0.52)
+    vss_y = sink_y - 0.9
+    draw.metal(1, left - 1.0, vss_y - 0.3, right + 1.0, vss_y + 0.3)
+
+    # substrate ties under the sinks
+    ties = 4
+    for k in range(ties):
+        x = left + (right - left) * (k + 0.5) / ties - 0.5
+        draw.place("ptap1", {"w": "1u", "l": "1u"}, x, vss_y - 1.6)
+        draw.metal(1, x + 0.08, vss_y - 1.0, x + 0.92, vss_y)
 
     # loads over the first row, mirrored about the axis
     load = {"w": "2u", "l": "3.3u"}
@@ -299,11 +312,30 @@ def draw_preamp(layout):
     bus_port("outn", 1)
     bus_port("inp", -1)
     bus_port("inn", 1)
-    draw.vias(1, 3, *gate)
-    draw.port(3, "nb", *gate)
-    draw.vias(1, 3, x0 - 1.0, vss_y - 0.3, x0, vss_y + 0.3)
-    draw.port(3, "vss", x0 - 1.0, vss_y - 0.3, x0, vss_y + 0.3)
+    draw.vias(1, 3, right + 0.6, gate_y, right + 1.6, gate_y + 0.26)
+    draw.port(3, "nb", right + 0.6, gate_y, right + 1.6, gate_y + 0.26)
+    draw.vias(1, 3, left - 1.0, vss_y - 0.3, left + 1.0, vss_y + 0.3)
+    draw.port(3, "vss", left - 1.0, vss_y - 0.3, left + 1.0, vss_y + 0.3)
     return draw
+
+
+def draw_sink_wiring(draw, x0, y0, tail_y):
+    """Gate contact, drain to the tail bus and sources to the vss bar of one sink unit."""
+    # gate contacts over a poly strip joining both fingers
+    strip_y = y0 + SINK_HEIGHT + 0.18
+    draw.box(POLY, x0 + SINK_GATES[0][0], strip_y, x0 + SINK_GATES[1][1], strip_y + 0.3)
+    for g1, g2 in SINK_GATES:
+        xc = x0 + (g1 + g2) / 2
+        draw.box(CONT, xc - 0.08, strip_y + 0.07, xc + 0.08, strip_y + 0.23)
+
+    # drain up to the tail
+    xd = x0 + SINK_DRAIN + SINK_STRIP / 2
+    draw.vias(1, 2, xd - 0.13, y0 + 0.3, xd + 0.13, y0 + SINK_HEIGHT - 0.3)
+    draw.metal(2, xd - 0.13, y0 + 0.3, xd + 0.13, tail_y + 0.25)
+
+    # sources down to the vss bar
+    for xs in SINK_SOURCES:
+        draw.metal(1, x0 + xs, y0 - 0.9, x0 + xs + SINK_STRIP, y0 + 0.2)
 
 
 # ring segment, rppd w=2u l=4.35u: pads' contact rows lie 0.28 um outside the body
@@ -411,6 +443,7 @@ SCHEMATIC = globals().get("schematic", "cells/efold_fold.spice")
 
 ROW_PITCH = 12.0
 BUS_SPAN = unit_x(7) + 2.0
+FINGER_PITCH = 1.38
 
 # x of the columns left of the axis; the right side is their mirror image
 ROW_SINK_EDGE = 29.24
@@ -426,9 +459,7 @@ LADDER_INNER = 58.8
 LADDER_WIDTH = 40.0
 VCC_TRUNK = 100.8
 VCASQ_TRUNK = 102.8
-# inner edge of the ladder sink's fingers, and its gate pads inside it
-LADDER_SINK_X = 104.9
-LADDER_GATE_PAD = -0.73
+COLUMN_ORIGIN = 109.5
 
 # ladder segments stacked with their pSD and EXTBlock 0.31 um apart, so that a strap is
 # short and the tap's own wiring, not the strap, sets its capacitance
@@ -557,118 +588,52 @@ def fold_plan(path=SCHEMATIC):
     return plan
 
 
-def gate_strip(draw, fingers, y):
-    """Poly strip with a contact on every finger and Metal1 over it, 0.18 um beyond the fingers' end at y."""
-    low = y + 0.18 if y > 0 else y - 0.48
-    draw.box(POLY, 0.34, low, (fingers - 1) * FINGER_PITCH + 1.34, low + 0.3)
-    draw.metal(1, 0.34, low + 0.02, (fingers - 1) * FINGER_PITCH + 1.34, low + 0.28)
-    for finger in range(fingers):
-        xc = finger * FINGER_PITCH + 0.84
-        draw.box(CONT, xc - 0.08, low + 0.07, xc + 0.08, low + 0.23)
-    return low
+def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT, floor=(-1.2, -0.6)):
+    """An sg13_hv_nmos with its wiring, in its own cell, origin at the corner of a 5 um finger.
 
-
-def sink_cell(layout, fingers, finger):
-    """A row sink, an sg13_hv_nmos with its wiring in its own cell, fingers finger um long.
-
-    Every sink of a row keeps its top edge at SINK_HEIGHT, with the gate bar above it, and
-    reaches down to the row's source bar at SOURCE_BAR. The drains rise on Metal2 through
-    the middle, where the row's emitter bar runs."""
-    name = f"efold_sink_{fingers}x{finger:g}"
+    Gate bar on Metal1 above, source bar on Metal1 below, drains on Metal2 risers and, with
+    drain_bar, joined by a Metal3 bar across the middle. Shorter fingers keep the top edge,
+    so that every device of a row shares its gate bar, and their drains reach down to the
+    middle, where the row's emitter bar runs."""
+    name = f"efold_sink_{fingers}x{finger:g}{'_bar' if drain_bar else ''}"
     existing = layout.cell(name)
     if existing is not None:
         return existing
     draw = Drawing(layout, name)
     bottom = SINK_HEIGHT - finger
-    if bottom < SOURCE_BAR[1] + 0.6:
-        raise RuntimeError(f"efold_fold: a {finger:g} um sink finger reaches the row's source bar")
+    if bottom < floor[1] + 0.6:
+        raise RuntimeError(f"efold_fold: a {finger:g} um sink finger reaches its source bar")
     draw.place("nmosHV", {"w": f"{finger * fingers:g}u", "l": "1u", "ng": str(fingers)}, 0.0, bottom)
     width = fingers * FINGER_PITCH + 0.3
-    gate_strip(draw, fingers, SINK_HEIGHT)
+    strip_y = SINK_HEIGHT + 0.18
+    draw.box(POLY, 0.34, strip_y, (fingers - 1) * FINGER_PITCH + 1.34, strip_y + 0.3)
+    draw.metal(1, 0.34, strip_y + 0.02, (fingers - 1) * FINGER_PITCH + 1.34, strip_y + 0.28)
+    for finger in range(fingers):
+        xc = finger * FINGER_PITCH + 0.84
+        draw.box(CONT, xc - 0.08, strip_y + 0.07, xc + 0.08, strip_y + 0.23)
     for strip in range(fingers + 1):
         x = strip * FINGER_PITCH + 0.07
         if strip % 2 == 0:
-            draw.metal(1, x, SOURCE_BAR[0] + 0.3, x + SINK_STRIP, bottom + 0.2)
+            draw.metal(1, x, floor[0] + 0.3, x + SINK_STRIP, bottom + 0.2)
         else:
             xd = x + SINK_STRIP / 2
-            draw.vias(1, 2, xd - 0.13, bottom + 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
+            draw.vias(1, 2, xd - 0.13, max(bottom, 0.0) + 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
             if bottom > 0:
                 draw.metal(2, xd - 0.13, SINK_HEIGHT / 2 - 0.3, xd + 0.13, bottom + 0.3)
-    draw.metal(1, -0.1, SOURCE_BAR[0], width + 0.1, SOURCE_BAR[1])
-    return draw.cell
+            if drain_bar:
+                draw.vias(2, 3, xd - 0.13, 2.25, xd + 0.13, 2.75)
+    draw.metal(1, -0.1, floor[0], width + 0.1, floor[1])
 
-
-def preamp_sink_cell(layout, finger):
-    """The preamp's tail as one finger, drawn upright and placed lying down.
-
-    The source strip is joined along its whole length to a Metal2 plate and the vss bar
-    beside it, so that no part of the finger sits higher than another."""
-    name = f"efold_preamp_sink_{finger:g}"
-    existing = layout.cell(name)
-    if existing is not None:
-        return existing
-    draw = Drawing(layout, name)
-    draw.place("nmosHV", {"w": f"{finger:g}u", "l": "1u", "ng": "1"}, 0.0, 0.0)
-    gate_strip(draw, 1, finger)
-    draw.metal(1, 0.34, finger + 0.2, 1.34, finger + 1.6)
-    draw.vias(1, 2, 0.02, 0.3, 0.28, finger - 0.3)
-    draw.vias(1, 2, 1.40, 0.3, 1.66, finger - 0.3)
-    draw.metal(2, -1.5, 0.3, 0.28, finger - 0.3)
-    draw.metal(1, -1.5, -1.0, -0.9, finger + 1.0)
-    draw.vias(1, 2, -1.5, 0.3, -0.9, finger - 0.3)
-    draw.box(THICK_OXIDE, -0.27, -0.52, FINGER_PITCH + 0.57, finger + 0.52)
-
-    # substrate ties beside the vss bar
-    ties = 4
-    for k in range(ties):
-        y = finger * (k + 0.5) / ties - 0.5
-        draw.place("ptap1", {"w": "1u", "l": "1u"}, -3.1, y)
-        draw.metal(1, -2.5, y + 0.08, -1.2, y + 0.92)
-    return draw.cell
-
-
-def ladder_sink_cell(layout, fingers, finger, drain_y):
-    """A ladder sink as a column of long fingers, drawn for the right-hand ladder.
-
-    Every source strip carries a via stack to a Metal5 band over the column, which joins
-    the vss plane, and every drain strip rises to Metal2. A Metal3 bar across the column at
-    drain_y joins the drains and meets the cascode's emitter run; the source stacks stop on
-    either side of it. The gate is contacted at both ends, each with a pad up to Metal4 on
-    the inner side, so that the column turned by 180 degrees serves the left ladder."""
-    name = f"efold_ladder_sink_{fingers}x{finger:g}"
-    existing = layout.cell(name)
-    if existing is not None:
-        return existing
-    draw = Drawing(layout, name)
-    half = finger / 2
-    width = fingers * FINGER_PITCH + 0.3
-    draw.place("nmosHV", {"w": f"{finger * fingers:g}u", "l": "1u", "ng": str(fingers)}, 0.0, -half)
-    for end in (-half, half):
-        low = gate_strip(draw, fingers, end)
-        pad = (low - 0.5, low + 0.5) if end < 0 else (low - 0.2, low + 0.8)
-        draw.metal(1, LADDER_GATE_PAD - 0.25, low + 0.02, 0.34, low + 0.28)
-        draw.vias(1, 4, LADDER_GATE_PAD - 0.25, pad[0], LADDER_GATE_PAD + 0.25, pad[1])
-
-    # strips: sources stacked to Metal5 clear of the drain bar, drains to Metal2
-    gap = (drain_y - 1.1, drain_y + 1.1)
-    for strip in range(fingers + 1):
-        xc = strip * FINGER_PITCH + 0.07 + SINK_STRIP / 2
-        draw.vias(1, 2, xc - 0.13, -half + 0.3, xc + 0.13, half - 0.3)
-        if strip % 2 == 0:
-            draw.vias(2, 5, xc - 0.13, -half + 0.3, xc + 0.13, gap[0])
-            draw.vias(2, 5, xc - 0.13, gap[1], xc + 0.13, half - 0.3)
-        else:
-            draw.vias(2, 3, xc - 0.13, drain_y - 0.8, xc + 0.13, drain_y + 0.8)
-    draw.metal(3, LADDER_GATE_PAD + 0.3, drain_y - 0.8, width - FINGER_PITCH, drain_y + 0.8)
-    draw.metal(5, 0.02, -half + 0.3, width - 0.02, half - 0.3)
-    draw.box(THICK_OXIDE, -0.27, -half - 0.52, width + 0.27, half + 0.52)
-
-    # substrate ties along the outer side, within the 20 um of LU.b
-    ties = int((finger - 4.0) / 12.0) + 1
-    for k in range(ties):
-        y = -half + 2.0 + 12.0 * k + (finger - 4.0 - 12.0 * (ties - 1)) / 2 - 0.5
-        draw.place("ptap1", {"w": "1u", "l": "1u"}, width + 1.3, y)
-        draw.metal(1, width - 0.28, y + 0.2, width + 1.7, y + 0.8)
+    # A long device gets substrate ties within the 20 um of LU.b, and a source bar on
+    # Metal1 and Metal2 wide enough for its whole current.
+    if width > 12.0:
+        for x in [2.0 + 12.0 * k for k in range(int((width - 3.0) / 12.0) + 1)]:
+            draw.place("ptap1", {"w": "1u", "l": "1u"}, x, -2.5)
+        draw.metal(1, -0.1, -2.6, width + 0.1, -0.6)
+        draw.vias(1, 2, -0.1, -1.3, width + 0.1, -0.6)
+        draw.metal(2, -0.1, -2.6, width + 0.1, -0.6)
+    if drain_bar:
+        draw.metal(3, 0.07, 2.25, width - 0.07, 2.75)
     return draw.cell
 
 
@@ -758,17 +723,20 @@ def draw_fold(layout):
         # bleeds beyond them on the left
         sink_y = y - SINK_HEIGHT / 2
         placed = {-1: [], 1: []}
-        unit = sink_cell(layout, 1, UNIT_FINGER)
-        unit_width = FINGER_PITCH + 0.3
-        for k in range(row["tail_units"] // 2):
-            offset = ROW_SINK_EDGE + k * (unit_width + BLEED_GAP)
-            placed[-1].append((unit, -(offset + unit_width), unit_width, UNIT_FINGER))
-            placed[1].append((unit, offset, unit_width, UNIT_FINGER))
+        # The units at one end share the drain strips between their fingers, which keeps the
+        # emitter's junction capacitance at that of the two-finger units; each finger is still
+        # one unit and one device in the extraction.
+        count = row["tail_units"] // 2
+        if count:
+            units = sink_cell(layout, count, False, UNIT_FINGER, SOURCE_BAR)
+            width = count * FINGER_PITCH + 0.3
+            placed[-1].append((units, -(ROW_SINK_EDGE + width), width, UNIT_FINGER))
+            placed[1].append((units, ROW_SINK_EDGE, width, UNIT_FINGER))
         edge = -ROW_SINK_EDGE - sum(width + BLEED_GAP for _, _, width, _ in placed[-1])
         for finger, fingers in row["bleeds"]:
             width = fingers * FINGER_PITCH + 0.3
             edge -= width
-            placed[-1].append((sink_cell(layout, fingers, finger), edge, width, finger))
+            placed[-1].append((sink_cell(layout, fingers, False, finger, SOURCE_BAR), edge, width, finger))
             edge -= BLEED_GAP
         if edge + BLEED_GAP < -(VSS_TRUNK - 1.2):
             raise RuntimeError(f"efold_fold: tail of {row['emitter']} does not fit between the row and its trunks")
@@ -886,18 +854,18 @@ def draw_fold(layout):
         draw.metal(2, x1, min(y1, far_strap), x2, max(y2, far_strap))
         draw.vias(1, 2, x1, far_strap - strap_half + 0.02, x2, far_strap + strap_half - 0.02)
         draw.vias(2, 3, *emitter)
-        drain = sign * (LADDER_SINK_X - 0.35)
+        drain = sign * (COLUMN_ORIGIN - 2.5)
         draw.metal(3, min(drain - 0.25, emitter[0]), emitter[1], max(drain + 0.25, emitter[2]), emitter[3])
-        params = plan[side]["sink"][3]
-        total = float(params["w"][:-1]) * int(params.get("m", "1"))
-        finger = total / LADDER_SINK_FINGERS
-        if finger / 2 < device_y + 1.0:
+        fingers = 2 * int(plan[side]["sink"][3].get("m", "1"))
+        length = fingers * FINGER_PITCH + 0.3
+        column_half = length / 2
+        if column_half < device_y + 1.0:
             raise RuntimeError("efold_fold: the ladder sink column is shorter than the ladder")
-        column = ladder_sink_cell(layout, LADDER_SINK_FINGERS, finger, -device_y)
+        column = sink_cell(layout, fingers, True)
         if sign < 0:
-            trans = db.DCplxTrans(1.0, 180, False, snap(-LADDER_SINK_X), 0.0)
+            trans = db.DCplxTrans(1.0, 270, False, snap(-COLUMN_ORIGIN), snap(length / 2))
         else:
-            trans = db.DCplxTrans(1.0, 0, False, snap(LADDER_SINK_X), 0.0)
+            trans = db.DCplxTrans(1.0, 90, False, snap(COLUMN_ORIGIN), snap(-length / 2))
         draw.cell.insert(db.DCellInstArray(column.cell_index(), trans))
         # the base's via stack stands clear of the emitter run, which passes the trunks on Metal3
         x1, y1, x2, y2 = pin_vias(draw, base)
@@ -913,15 +881,15 @@ def draw_fold(layout):
     band = [(row_y[r] + row_y[r + 1]) / 2 for r in range(len(rows) - 1)]
     plane = (-PLANE_HALF, PLANE_HALF)
     nbq_y, nb_y, vcasq_y = band[-2], band[-1], band[0]
-    gate = LADDER_SINK_X + LADDER_GATE_PAD
-    source = LADDER_SINK_X + LADDER_SINK_FINGERS * FINGER_PITCH + 0.3
+    gate = COLUMN_ORIGIN - SINK_HEIGHT - 0.33
+    source = COLUMN_ORIGIN + 1.6
     # The plane stays off the signal wiring: it has windows over the base and collector
     # buses of the rows, over the output trunks and over the ladders with their tap runs,
     # because every square um of Metal5 there added 23 aF to a tap or an output.
     # Its two halves have a slit between them (Slt.c.M5) and are joined at the columns.
     whole = db.Region()
     for low, high in ((plane[0], -1.0), (1.0, plane[1])):
-        whole.insert(db.Box(*(round(v * 1000) for v in (-source, low, source, high))))
+        whole.insert(db.Box(*(round(v * 1000) for v in (-source - 1.0, low, source + 1.0, high))))
     windows = db.Region()
 
     def window(x1, y1, x2, y2):
@@ -944,7 +912,11 @@ def draw_fold(layout):
         for y in band:
             if plane[0] + 1.0 < y < plane[1] - 1.0:
                 draw.vias(2, 5, sign * VSS_TRUNK - 0.5, y - 0.5, sign * VSS_TRUNK + 0.5, y + 0.5)
-        riser = finger / 2 + 0.98
+        reach = max(abs(plane[0]), abs(plane[1]))
+        draw.vias(2, 5, sign * source - 1.0, -min(reach, column_half) + 0.5, sign * source + 1.0,
+                  min(reach, column_half) - 0.5)
+        riser = column_half - 1.5
+        draw.vias(1, 4, sign * gate - 0.13, riser - 0.5, sign * gate + 0.13, riser + 0.5)
         draw.metal(4, sign * gate - 0.25, riser - 0.5, sign * gate + 0.25, nbq_y + 0.5)
         draw.vias(4, 5, sign * gate - 0.25, nbq_y - 0.5, sign * gate + 0.25, nbq_y + 0.5)
         draw.vias(2, 5, sign * NB_TRUNK - 0.5, nb_y - 0.5, sign * NB_TRUNK + 0.5, nb_y + 0.5)

@@ -76,14 +76,17 @@ def test_folder_tails_drawn_as_separate_units(built):
     layout = db.Layout()
     layout.read(str(out / "efold_fold.gds"))
     top = layout.cell("efold_fold")
-    units = [inst for inst in top.each_inst() if inst.cell.name == "efold_sink_1x10"]
-    assert len(units) == folder_tail_units() >= 40
+    ends = [inst.cell for inst in top.each_inst() if re.fullmatch(r"efold_sink_\d+x10", inst.cell.name)]
 
-    # one gate a unit, so that the extraction gives one device a unit
-    unit = units[0].cell
-    poly = db.Region(unit.begin_shapes_rec(layout.layer(5, 0)))
-    active = db.Region(unit.begin_shapes_rec(layout.layer(1, 0)))
-    assert (poly & active).merged().count() == 1
+    # one gate of 10 um a unit, so that the extraction gives one device a unit
+    gates = 0
+    for cell in ends:
+        poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+        active = db.Region(cell.begin_shapes_rec(layout.layer(1, 0)))
+        for gate in (poly & active).merged().each():
+            assert gate.bbox().height() == pytest.approx(10000, abs=10)
+            gates += 1
+    assert gates == folder_tail_units() >= 40
 
 
 def test_every_folder_pair_shares_its_centroid(built):
