@@ -10,7 +10,7 @@ The picture is written by `make layout-picture` (layout/plot.py) from the built 
 
 ## efold_fold
 
-The folder holds eleven matched pairs: four for folder A, the balancing pair of A and its dummy, and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. A 0.4 mA tail is four unit sinks (sg13_hv_nmos w=10u ng=2), each drawn as a device of its own so that each is its own mismatch draw, and two of them stand at each end of the row on the emitter bar. The rows stand 12 um apart, sorted by the P tap they use.
+The folder holds eleven matched pairs: four for folder A, the balancing pair of A and its dummy, and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. A 0.4 mA tail is four unit sinks (sg13_hv_nmos w=10u ng=2 in the schematic), and two of them stand at each end of the row on the emitter bar. Each unit is drawn as one finger of 10 um, so that it is one device and its own mismatch draw in the extraction. The two fingers at a row end share the drain strip between them, which keeps the emitter's junction capacitance at that of the two-finger units drawn before (1.9 um2 of drain a unit). The fingers reach 7.5 um below the centre of the row to its source bar, and the row's substrate tie stands at the inner end of that bar. The rows stand 12 um apart, sorted by the P tap they use.
 
 The two ladders stand beside the rows, the P ladder left of them and the N ladder right of them. Each is a compact stack of its eight rppd segments (w=40u l=1.165u), 2.7 um apart and centred on the middle row, so that the whole ladder is 23 um tall against 132 um of rows. The P ladder has p0 at the bottom and p8 at the top; the N ladder is the same drawing turned by 180 degrees, with n0 at the top. Every pair takes p(k) and n(8 - k), so its two taps stand at the same height on either side of the cell. From the inner end of each strap a Metal3 run leaves towards the rows, turns up or down in a column of its own and enters the near end of the row's base bus. The farther a tap's row, the nearer its column stands to the ladder, so no run crosses another. For example, the pair at -300 mV takes p1 and n7, which both sit 8.1 um below the centre, and their runs go down 43 um to the second row from the bottom. Tap 4 feeds three rows: the balancing pair of folder A, its dummy and the pair of B at 0 mV.
 
@@ -47,13 +47,25 @@ The extraction keeps every folder unit as an npn13G2 of its own (88 devices of n
 | nbq, nb | Metal5 lines above the plane, to the gates of the ladder sinks and to the row trunks of the tail gates |
 | vcasq | Metal5 line below the plane, to the bases of the two sink cascodes |
 
+Every drawn gate becomes one sg13_hv_nmos in the extraction, and every one is a model evaluation at each time step of every bench on the extracted core. The extraction of efold_fold holds 202 MOS devices (the 160 fingers of the two ladder sinks, 40 tail units and 2 bleeds), against 242 with two-finger units, and efold_preamp holds 10. Wider fingers would cut this further, but the kit's model gives a wide finger less current than the 5 um fingers of the bias reference (w=10u ng=2) at the same gate voltage. The table gives the current for each 10 um of width from an ngspice operating point of single devices at tt, with the gate set by a reference unit at 100 uA and the drain at 1.5 V:
+
+| Finger | Current per 10 um | Against 5 um fingers |
+|---|---|---|
+| 5 um | 102.2 uA | |
+| 10 um | 100.4 uA | -1.8 % |
+| 25 um | 99.3 uA | -2.8 % |
+| 50 um | 97.0 uA | -5.1 % |
+| 100 um | 95.1 uA | -7.0 % |
+
+A trial drawing with each ladder sink as four fingers of 100 um and the preamp tail as one finger of 50 um brought the extractions down to 50 and 1 MOS devices. The ladder current fell with the model, though, and fold_crossings read 7.3 mV at tt and 51 mV at slow, while the preamp gain at fast fell to 3.58. The ladder sinks and the preamp tail therefore keep their 5 um fingers. The tail units take the 1.8 %, which scales every folder tail alike and moves no crossing.
+
 Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between the contact rows of its two segments, with the tap at its inner end. The end straps p0, p8, n0 and n8 are drawn as if a segment followed, so a step carries exactly one strap, half from the joint below and half from the one above:
 
 | Part | Resistance |
 |---|---|
 | ladder strap, p0 to p8 and n0 to n8 | 0.003 ohm |
 
-A step is 9.375 ohm, so the straps widen full scale by 0.03 % and move no threshold against its neighbours. The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. That end of the balancing pair's row, two units and a bleed, sets how far out the vss trunk stands. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch, the tap columns do not fit beside the ladder or a tail does not fit beside its row.
+A step is 9.375 ohm, so the straps widen full scale by 0.03 % and move no threshold against its neighbours. The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. The vss and nb trunks were placed for the wider two-finger units, so about 3.8 um is left free at the left end of the balancing pair's row, which holds two units and a bleed. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch, the tap columns do not fit beside the ladder or a tail does not fit beside its row.
 
 ## efold_preamp
 
@@ -97,16 +109,16 @@ A segment is 600 ohm, so the strap adds 0.03 % to it, equally on all eight.
 
 ## Checks and figures
 
-Figures from `signoff run signoff/errfreefold_core.toml -j 1` on commit a8af505, 2026-12-20 (extracted, capacitance only). DRC found no error and LVS matched in all three cells. DRC took 24 s and LVS 25 s for the three cells.
+Figures from `signoff run signoff/errfreefold_core.toml -j 1` on commit 94592ad, 2026-12-20 (extracted, capacitance only). DRC found no error and LVS matched in all three cells. DRC took 46 s and LVS 5 s for the three cells.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | preamp_gain, from 400 ohm a side at 10 MHz | 3.5 to 5.5 | 4.31 | 4.99 | 3.68 |
 | ring_crossings | exactly 17 | 17 | 17 | 17 |
 | ring_error | at most 1 mV | 0 mV | 0 mV | 0 mV |
-| fold_crossings | at most 2 mV | 1.50 mV | 15.92 mV (pending) | 9.29 mV (pending) |
+| fold_crossings | at most 2 mV | 1.40 mV | 15.79 mV (pending) | 9.37 mV (pending) |
 
-The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). On the schematic the fold_dc bench reads 1.09 mV at tt (`signoff sim` with `--schematic`), so the drawing adds 0.41 mV there.
+The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). On the schematic the fold_dc bench reads 1.09 mV at tt (`signoff sim` with `--schematic`), so the drawing adds 0.31 mV there.
 
 The preamp bench also prints its bandwidth:
 
@@ -120,9 +132,11 @@ Each output carries 19.7 fF of wiring on top of the 23 fF load, 4.0 fF of it bet
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| efold_fold | 33677 um2 | 1417 fF |
+| efold_fold | 34502 um2 | 1408 fF |
 | efold_preamp | 2396.5 um2 | 91.9 fF |
 | efold_interp | 1056.0 um2 | 53.8 fF |
+
+The folder grew by 825 um2 with the single-finger tail units, because the tail units of the lowest row and their substrate ties reach about 4 um lower than before.
 
 ## The converter on the extracted core
 
@@ -132,6 +146,8 @@ With the layout keys in signoff/errfreefold.toml, every bench of the converter s
 |---|---|---|
 | fold_step | schematic | tau_fold 46.35 ps, tau_ring 62.83 ps, tau_preamp 24.32 ps |
 | fold_step | all three cells extracted | tau_fold 67.15 ps, tau_ring 87.49 ps, tau_preamp 39.47 ps |
+| fold_step | all three cells extracted, single-finger tail units (commit 94592ad) | tau_fold 67.11 ps, tau_ring 87.56 ps, tau_preamp 39.51 ps |
+| power | all three cells extracted, single-finger tail units (commit 94592ad) | 250.95 mW, 32.1 s of CPU to the start and 121.5 s for the run |
 | sine1g9 | all three cells extracted | 3.665 bits (start_settled 0) |
 
 The sine_1g9 row (at least 3.5 bits) is met on the extracted core with this drawing, against 3.143 bits with the previous one. The folder still settles 21 ps slower than its schematic (see the note on ENOB at 1.9 GHz on the extracted core).
