@@ -145,6 +145,9 @@ SINK_DRAIN = 1.45
 SINK_STRIP = 0.16
 SINK_GATES = ((0.34, 1.34), (1.72, 2.72))
 SINK_HEIGHT = 5.0
+# a folder tail unit is one finger of 10 um, with the row's source bar below it
+UNIT_FINGER = 10.0
+SOURCE_BAR = (SINK_HEIGHT - UNIT_FINGER - 1.2, SINK_HEIGHT - UNIT_FINGER - 0.6)
 
 # common-centroid order of a matched pair's eight units: A is the P side, B the N side
 CENTROID_ORDER = "ABBABAAB"
@@ -585,7 +588,7 @@ def fold_plan(path=SCHEMATIC):
     return plan
 
 
-def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT):
+def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT, floor=(-1.2, -0.6)):
     """An sg13_hv_nmos with its wiring, in its own cell, origin at the corner of a 5 um finger.
 
     Gate bar on Metal1 above, source bar on Metal1 below, drains on Metal2 risers and, with
@@ -598,6 +601,8 @@ def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT):
         return existing
     draw = Drawing(layout, name)
     bottom = SINK_HEIGHT - finger
+    if bottom < floor[1] + 0.6:
+        raise RuntimeError(f"efold_fold: a {finger:g} um sink finger reaches its source bar")
     draw.place("nmosHV", {"w": f"{finger * fingers:g}u", "l": "1u", "ng": str(fingers)}, 0.0, bottom)
     width = fingers * FINGER_PITCH + 0.3
     strip_y = SINK_HEIGHT + 0.18
@@ -609,15 +614,15 @@ def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT):
     for strip in range(fingers + 1):
         x = strip * FINGER_PITCH + 0.07
         if strip % 2 == 0:
-            draw.metal(1, x, -0.9, x + SINK_STRIP, bottom + 0.2)
+            draw.metal(1, x, floor[0] + 0.3, x + SINK_STRIP, bottom + 0.2)
         else:
             xd = x + SINK_STRIP / 2
-            draw.vias(1, 2, xd - 0.13, bottom + 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
+            draw.vias(1, 2, xd - 0.13, max(bottom, 0.0) + 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
             if bottom > 0:
                 draw.metal(2, xd - 0.13, SINK_HEIGHT / 2 - 0.3, xd + 0.13, bottom + 0.3)
             if drain_bar:
                 draw.vias(2, 3, xd - 0.13, 2.25, xd + 0.13, 2.75)
-    draw.metal(1, -0.1, -1.2, width + 0.1, -0.6)
+    draw.metal(1, -0.1, floor[0], width + 0.1, floor[1])
 
     # A long device gets substrate ties within the 20 um of LU.b, and a source bar on
     # Metal1 and Metal2 wide enough for its whole current.
@@ -718,43 +723,49 @@ def draw_fold(layout):
         # bleeds beyond them on the left
         sink_y = y - SINK_HEIGHT / 2
         placed = {-1: [], 1: []}
-        unit = sink_cell(layout, 2, False)
-        unit_width = 2 * FINGER_PITCH + 0.3
-        for k in range(row["tail_units"] // 2):
-            offset = ROW_SINK_EDGE + k * (unit_width + BLEED_GAP)
-            placed[-1].append((unit, -(offset + unit_width), unit_width))
-            placed[1].append((unit, offset, unit_width))
-        edge = -ROW_SINK_EDGE - sum(width + BLEED_GAP for _, _, width in placed[-1])
+        # The units at one end share the drain strips between their fingers, which keeps the
+        # emitter's junction capacitance at that of the two-finger units; each finger is still
+        # one unit and one device in the extraction.
+        count = row["tail_units"] // 2
+        if count:
+            units = sink_cell(layout, count, False, UNIT_FINGER, SOURCE_BAR)
+            width = count * FINGER_PITCH + 0.3
+            placed[-1].append((units, -(ROW_SINK_EDGE + width), width, UNIT_FINGER))
+            placed[1].append((units, ROW_SINK_EDGE, width, UNIT_FINGER))
+        edge = -ROW_SINK_EDGE - sum(width + BLEED_GAP for _, _, width, _ in placed[-1])
         for finger, fingers in row["bleeds"]:
             width = fingers * FINGER_PITCH + 0.3
             edge -= width
-            placed[-1].append((sink_cell(layout, fingers, False, finger), edge, width))
+            placed[-1].append((sink_cell(layout, fingers, False, finger, SOURCE_BAR), edge, width, finger))
             edge -= BLEED_GAP
         if edge + BLEED_GAP < -(VSS_TRUNK - 1.2):
             raise RuntimeError(f"efold_fold: tail of {row['emitter']} does not fit between the row and its trunks")
-        ends = [x0 + (1.0 if x0 < 0 else width - 1.0) for side in placed.values() for _, x0, width in side]
+        ends = [x0 + (1.4 if x0 < 0 else width - 0.02) for side in placed.values() for _, x0, width, _ in side]
         draw.metal(2, min(ends + [-BUS_SPAN]), y - 0.3, max(ends + [BUS_SPAN]), y + 0.3)
+        bar_y = sink_y + sum(SOURCE_BAR) / 2
         for sign in (-1, 1):
-            for sink, x0, width in placed[sign]:
+            for sink, x0, _, _ in placed[sign]:
                 draw.cell.insert(db.DCellInstArray(sink.cell_index(), db.DTrans(snap(x0), snap(sink_y))))
             if not placed[sign]:
                 continue
-            lowest = min(x0 for _, x0, _ in placed[sign])
-            highest = max(x0 + width for _, x0, width in placed[sign])
-            x0, width = lowest, highest - lowest
-            draw.box(THICK_OXIDE, x0 - 0.27, sink_y - 0.52, x0 + width + 0.27, sink_y + SINK_HEIGHT + 0.52)
-            draw.metal(1, sign * (VSS_TRUNK + 0.5), sink_y - 1.2, sign * ROW_SINK_EDGE, sink_y - 0.6)
-            draw.vias(1, 2, sign * VSS_TRUNK - 0.5, sink_y - 1.2, sign * VSS_TRUNK + 0.5, sink_y - 0.6)
+            lowest = min(x0 for _, x0, _, _ in placed[sign])
+            highest = max(x0 + width for _, x0, width, _ in placed[sign])
+            deepest = max(finger for _, _, _, finger in placed[sign])
+            draw.box(THICK_OXIDE, lowest - 0.27, sink_y + SINK_HEIGHT - deepest - 0.52, highest + 0.27,
+                     sink_y + SINK_HEIGHT + 0.52)
+            draw.metal(1, sign * (VSS_TRUNK + 0.5), bar_y - 0.3, sign * (ROW_SINK_EDGE - 2.3), bar_y + 0.3)
+            draw.vias(1, 2, sign * VSS_TRUNK - 0.5, bar_y - 0.3, sign * VSS_TRUNK + 0.5, bar_y + 0.3)
             draw.metal(1, sign * (NB_TRUNK + 0.5), sink_y + SINK_HEIGHT + 0.2, sign * (ROW_SINK_EDGE + 0.34),
                        sink_y + SINK_HEIGHT + 0.46)
             draw.vias(1, 2, sign * NB_TRUNK - 0.5, sink_y + SINK_HEIGHT + 0.2, sign * NB_TRUNK + 0.5,
                       sink_y + SINK_HEIGHT + 0.46)
-            tie = sign * (ROW_SINK_EDGE + placed[sign][0][2] / 2) - 0.5
-            draw.place("ptap1", {"w": "1u", "l": "1u"}, tie, sink_y - 2.5)
-            draw.metal(1, tie + 0.08, sink_y - 1.9, tie + 0.92, sink_y - 0.9)
+
+            # The units reach down to the source bar, so the row's substrate tie stands at the
+            # inner end of the bar, clear of the thick oxide.
+            draw.place("ptap1", {"w": "1u", "l": "1u"}, sign * (ROW_SINK_EDGE - 1.8) - 0.5, bar_y - 0.5)
 
     # row trunks for vss and nb, each side, run the height of the rows
-    low, high = row_y[0] - 4.0, row_y[-1] + 3.5
+    low, high = row_y[0] - SINK_HEIGHT / 2 + SOURCE_BAR[0], row_y[-1] + 3.5
     for sign in (-1, 1):
         draw.metal(2, sign * VSS_TRUNK - 0.5, low, sign * VSS_TRUNK + 0.5, high)
         draw.metal(2, sign * NB_TRUNK - 0.5, low, sign * NB_TRUNK + 0.5, high)
