@@ -24,14 +24,11 @@ The psrr bench sets the input at each of the 19 thresholds in turn, with the T/H
 
 We find all 19 zeros on one DC sweep of the input, run in 5 mV steps from 0 V to both ends of the range, starting from the operating point that tempstart.py reaches by temperature. Each zero is interpolated from the four sweep points around it, which agrees with a 2 mV sweep to within 2 uV. The two ac analyses of a point then start from `.nodeset` lines taken from the sweep at that input, so every operating point lands on the sweep's branch, slave latches included. The comparator input at that operating point is printed with the point, and psrr_post.py fails any point more than 0.1 mV off zero (the runs below stay within 21 uV).
 
-Before, each point searched with DC sweeps of its own and started from the sweep point nearest its nominal input. A start that far from the solution could take a minute of gmin stepping, because the holding slave latches are bistable and the fresh operating point did not always land in the state of the sweep. No point of the runs below needed gmin stepping either way.
+Before, each point searched with DC sweeps of its own and started from the sweep point nearest its nominal input, which cost about a third more CPU on the same figures (signoff sim psrr at tt, seeds 1 to 5, previous drawing of the core).
 
-| Run | CPU a seed | Worst figure, seeds 1 to 5 |
-|---|---|---|
-| search in each point (commit 8676a5b) | 107 s | 35.67, 36.17, 35.69, 36.10, 35.90 dB |
-| zeros from one sweep | 71 s | 35.67, 36.17, 35.69, 36.10, 35.90 dB |
+On the drawn core the points at -350 and +350 mV (t0 and t2) still fall into gmin stepping in most seeds (point 0 in 18 and point 11 in 15 of the 20 seeds of the CI run of commit 70d0468). Setting every nodeset to the solution the op finally reaches does not help. ngspice reports that the temperature limiting function received NaN and a singular matrix at a ladder resistor of the folder in its first Newton iterations, so the trouble sits at device-internal nodes that no nodeset reaches. Those two points take about 130 s of a seed's 200 s of points. More Newton iterations (itl1=1000) and source stepping were tried and were slower or failed. The bench costs about 210 CPU-seconds a seed on the drawn core, 70 CPU-minutes for the 20 seeds of CI.
 
-Both rows come from `signoff sim signoff/errfreefold.toml psrr --corner tt --samples 5`, the first with the bench scripts of commit 8676a5b, core extracted and the other blocks from their schematics, run side by side on 2026-12-20 on a loaded machine (user and system time of the whole run over five seeds). Without mismatch (`--samples 0`) both read 35.94 dB at -350 mV, in 87 s and 55 s of CPU. No point moved by more than 0.13 dB, and the only ones that moved by more than 0.01 dB read above 56 dB. Of the 71 s, about 20 s is the start by temperature and the sweep. The rest is 19 ngspice runs, each about 1 s to load the netlist and two operating points of about 0.5 s, because every ac analysis solves its own. The 20 seeds of CI should now take about 24 CPU-minutes.
+Taking the input gain from the slope of the DC sweep, which would save one operating point a point, was tried and not kept. The DC derivative reads 0.19 to 0.50 dB above the small-signal gain at every point, and the small-signal gain is flat from 1 uHz to 10 kHz at that same point, so the two differ in ngspice's linearisation (most likely of the npn13G2 self-heating), not in bandwidth. The supply gain is a small-signal figure, so the input gain stays one too.
 
 ## Attempts
 
@@ -39,8 +36,9 @@ Both rows come from `signoff sim signoff/errfreefold.toml psrr --corner tt --sam
 |---|---|---|---|
 | 1 | first cut, every sink on `nb` | 15.8 dB (19.95 dB at the best seed) | CI run of 2026-12-20 |
 | 2 | quiet gate line, held cascodes, measurement at each comparator's own threshold | 48.36 dB (53.67 dB at the best seed), worst at T2 +350 mV | signoff sim psrr at tt, 20 seeds, on commit 45e1bd3 (schematic) |
+| 2, drawn | the same circuit with the core extracted, 4 mA ladders | 42.04 dB (43.06 dB at the best seed) | CI run in a clean clone of commit 70d0468 (extracted core) |
 
-Attempt two in the first cut's bench, which measured at the nominal inputs, read 28.3 dB at the worst of the 18 seeds that ran (two failed their first operating point before the quiet line had a nodeset). Without mismatch attempt two reads 52.4 dB after the dummy in folder A (46.95 dB before it, signoff sim psrr --samples 0 at tt).
+The extraction costs about 11 dB: without mismatch the schematic reads 54.03 dB and the extracted core 42.89 dB (signoff sim psrr --samples 0 at tt, 2026-12-20). Its cause was not traced. The two sides of every differential node carry the same wiring to within 0.5 fF, so the next suspects are the couplings to nb and vcc. Attempt two in the first cut's bench, which measured at the nominal inputs, read 28.3 dB at the worst of the 18 seeds that ran (two failed their first operating point before the quiet line had a nodeset). Without mismatch attempt two reads 52.4 dB after the dummy in folder A (46.95 dB before it, signoff sim psrr --samples 0 at tt).
 
 ## Paths at the worst threshold
 
