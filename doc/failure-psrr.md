@@ -22,7 +22,7 @@ Folder A's balancing pair puts eight more collectors on `eap` than on `ean`. A d
 
 The psrr bench sets the input at each of the 19 thresholds in turn, with the T/H tracking and the comparator masters transparent, and takes the gain from VCC and from the input to that comparator's input at 100 MHz. Under mismatch the nominal input leaves the comparator input at its own offset times the gain, and the folder and preamp gains follow VCC through their tails. The first cut read that product as supply coupling, although no decision sees it. Each point therefore sits where its comparator input crosses zero, up to 80 mV from the nominal value, and is measured there.
 
-We find all 19 zeros on one DC sweep of the input, run in 5 mV steps from 0 V to both ends of the range, starting from the operating point that tempstart.py reaches by temperature. Each zero is interpolated from the four sweep points around it, which agrees with a 2 mV sweep to within 2 uV. The two ac analyses of a point then start from `.nodeset` lines taken from the sweep at that input, so every operating point lands on the sweep's branch, slave latches included. The comparator input at that operating point is printed with the point, and psrr_post.py fails any point more than 0.1 mV off zero (the runs below stay within 21 uV).
+We find all 19 zeros on one DC sweep of the input, run in 5 mV steps from 0 V to both ends of the range, starting from the operating point that tempstart.py reaches by temperature. Each zero is interpolated from the four sweep points around it, which agrees with a 2 mV sweep to within 2 uV. The two ac analyses of a point then start from `.nodeset` lines taken from the sweep at that input, so every operating point lands on the sweep's branch, slave latches included. The comparator input at that operating point is printed with the point, and psrr_post.py fails any point more than 0.1 mV off zero (within 21 uV in the runs made when the method was built).
 
 Before, each point searched with DC sweeps of its own and started from the sweep point nearest its nominal input, which cost about a third more CPU on the same figures (signoff sim psrr at tt, seeds 1 to 5, previous drawing of the core).
 
