@@ -151,8 +151,14 @@ def last_point(raw):
     return raw_points(raw)[-1][1]
 
 
+# Self-heating nodes of npn13G2 (t) and rppd (dt). A nodeset on them sends the npn13G2
+# temperature limiter NaN in the first Newton step, so the op falls into gmin stepping or fails.
+THERMAL_NODE = re.compile(r"\.d?t$")
+
+
 def nodes(kind, volts):
-    return "".join(f".{kind} v({node})={value:.10g}\n" for node, value in sorted(volts.items()))
+    return "".join(f".{kind} v({node})={value:.10g}\n" for node, value in sorted(volts.items())
+                   if kind != "nodeset" or not THERMAL_NODE.search(node))
 
 
 def crossing(points, positive, negative, nominal, window):
