@@ -95,7 +95,7 @@ After the first working converter the landing was read again as a design review 
    * - F3
      - INL read 0.286 LSB over 20 seeds on the schematic against 0.3, before wire loads, extraction and wire resistance.
      - breaks the INL row after layout
-     - Preamp pairs of eight units a side, folder tails of four unit sinks and wider ladder segments took the schematic to 0.260 LSB. The folder pairs carry most of what is left, and eight units a side there costs 14 ps of folder settling. The extracted core reads just over 0.3 LSB at one seed, so the row is pending with three recorded attempts (note on INL margin in doc/).
+     - Preamp pairs of eight units a side, folder tails of four unit sinks and wider ladder segments took the schematic to 0.260 LSB. The folder pairs carry most of what is left, and eight units a side there costs 14 ps of folder settling. The extracted core reads 0.276 LSB at the worst seed, met with little margin, and the worst seed moves by a few hundredths with each drawing (note on INL margin in doc/).
      - dnl row, 20 seeds, extracted core
    * - F4
      - The T/H output offset reached about 37 mV over 20 seeds (near 1 LSB at the input), because its pairs and resistors were single instances.
