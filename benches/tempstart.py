@@ -151,14 +151,15 @@ def last_point(raw):
     return raw_points(raw)[-1][1]
 
 
-# Self-heating nodes of npn13G2 (t) and rppd (dt). A nodeset on them sends the npn13G2
-# temperature limiter NaN in the first Newton step, so the op falls into gmin stepping or fails.
+# Self-heating nodes of npn13G2 (t) and rppd (dt). In the psrr points a nodeset on them sends
+# the npn13G2 temperature limiter NaN in the first Newton step, so the op falls into gmin
+# stepping or fails. The settle steps of a hot start need them, so only the points leave them out.
 THERMAL_NODE = re.compile(r"\.d?t$")
 
 
-def nodes(kind, volts):
+def nodes(kind, volts, thermal=True):
     return "".join(f".{kind} v({node})={value:.10g}\n" for node, value in sorted(volts.items())
-                   if kind != "nodeset" or not THERMAL_NODE.search(node))
+                   if thermal or not THERMAL_NODE.search(node))
 
 
 def crossing(points, positive, negative, nominal, window):
@@ -268,7 +269,7 @@ def per_point(title, circuit, control, header, netlist, folder, start):
     for index, (block, value) in enumerate(zip(blocks, values)):
         block = SETTING.sub(f"alter {source} dc = {value:.9g}", block, count=1)
         deck = "\n".join([title, f".include {header}", f".include {netlist}", *circuit,
-                          nodes("nodeset", volts_at(points, value)).rstrip(), ".control", block, ".endc", ".end"]) + "\n"
+                          nodes("nodeset", volts_at(points, value), thermal=False).rstrip(), ".control", block, ".endc", ".end"]) + "\n"
         code, text = ngspice(deck, folder, f"point_{index}.log")
         logs.append(text)
         if code != 0 or FAILED.search(text):

@@ -166,10 +166,10 @@ def test_point_settings():
         tempstart.point_settings(blocks + ["alter vcc dc = 3.3"])
 
 
-def test_no_nodeset_on_self_heating_nodes():
+def test_points_set_no_nodeset_on_self_heating_nodes():
     volts = {"xfront.xfold.xqa0p1.t": 1.5, "xbias.xrcas.dt": 0.0, "xfront.t0p": 2.9, "nb": 1.06}
-    nodeset = tempstart.nodes("nodeset", volts)
+    nodeset = tempstart.nodes("nodeset", volts, thermal=False)
     assert ".t)" not in nodeset and ".dt)" not in nodeset
     assert "v(xfront.t0p)=2.9" in nodeset and "v(nb)=1.06" in nodeset
-    held = tempstart.nodes("ic", volts)
-    assert "v(xfront.xfold.xqa0p1.t)=1.5" in held and "v(xbias.xrcas.dt)=0" in held
+    settle = tempstart.nodes("nodeset", volts)
+    assert "v(xfront.xfold.xqa0p1.t)=1.5" in settle and "v(xbias.xrcas.dt)=0" in settle

@@ -26,7 +26,7 @@ We find all 19 zeros on one DC sweep of the input, run in 5 mV steps from 0 V to
 
 Before, each point searched with DC sweeps of its own and started from the sweep point nearest its nominal input, which cost about a third more CPU on the same figures (signoff sim psrr at tt, seeds 1 to 5, previous drawing of the core).
 
-On the drawn core the points at -350 and +350 mV (t0 and t2) fell into gmin stepping in most seeds (point 0 in 18 and point 11 in 15 of the 20 seeds of the CI run of commit 70d0468), and in a later run one of them found no operating point at all (seed 12, commit d396d79). ngspice reported that the npn13G2 temperature limiter received NaN in the first Newton step, then a singular matrix. The cause was the nodesets on the self-heating nodes (t of every npn13G2, dt of every rppd). tempstart.py now sets no nodeset on those nodes, and the failed point then converges at once to the same figures (supply gain 0.0204588 against 0.0204591 from a run without KLU, which also converged). Seeds 1 to 3 read 42.17, 41.90 and 43.09 dB before and after, with 83 CPU-seconds of points a seed against 142 to 218 s (signoff sim psrr at tt, extracted core, 2026-12-20). With the start by temperature a seed takes about 115 CPU-seconds.
+On the drawn core the points at -350 and +350 mV (t0 and t2) fell into gmin stepping in most seeds (point 0 in 18 and point 11 in 15 of the 20 seeds of the CI run of commit 70d0468), and in a later run one of them found no operating point at all (seed 12, commit d396d79). ngspice reported that the npn13G2 temperature limiter received NaN in the first Newton step, then a singular matrix. The cause was the nodesets on the self-heating nodes (t of every npn13G2, dt of every rppd). tempstart.py now sets no nodeset on those nodes in the psrr points, and the failed point then converges at once to the same figures (supply gain 0.0204588 against 0.0204591 from a run without KLU, which also converged). Seeds 1 to 3 read 42.17, 41.90 and 43.09 dB before and after, with 83 CPU-seconds of points a seed against 142 to 218 s (signoff sim psrr at tt, extracted core, 2026-12-20). With the start by temperature a seed takes about 115 CPU-seconds. The settle steps of the start by temperature keep their nodesets on those nodes: without them the bw bench at slow and 85 C found no settled start at any start temperature (a CI run of commit 08adc95, stopped).
 
 Taking the input gain from the slope of the DC sweep, which would save one operating point a point, was tried and not kept. The DC derivative reads 0.19 to 0.50 dB above the small-signal gain at every point, and the small-signal gain is flat from 1 uHz to 10 kHz at that same point, so the two differ in ngspice's linearisation (most likely of the npn13G2 self-heating), not in bandwidth. The supply gain is a small-signal figure, so the input gain stays one too.
 
