@@ -22,7 +22,7 @@ The figures below come from one CI run, `.ci/run` in a clean clone of commit RUN
 |---|---|---|---|---|---|
 RESULTS_TABLE
 
-OTR and INL stand on the pending list (signoff/pending) with the analysis in the notes on the OTR threshold and on INL margin in doc/. OTR follows T3's outer crossings, which move with the converter's full scale over corner and temperature, while the codes on either side of the threshold are right. The converter's input-referred offset over the 20 seeds is at most OFFSET_MV mV, and the T/H's own at most TH_OFFSET_MV mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from a sine record of the schematic.
+The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The converter's input-referred offset over the 20 seeds is at most CONVERTER_OFFSET mV, and the T/H's own at most THOLD_OFFSET mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from a sine record of the schematic.
 
 ![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
 
