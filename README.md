@@ -45,7 +45,7 @@ make test
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this workplace. It runs every bench of signoff/errfreefold.toml at the corners of the specification and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints and which also names the parts not built yet.
+The project needs `signoff`, the sign-off command of this workplace. It runs every bench of signoff/errfreefold.toml at the corners of the specification and holds each figure to its limit, and signoff/errfreefold_core.toml checks the drawn core (DRC, LVS, extraction and one row for each cell at every corner). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints and which also names the parts not built yet.
 
 ## Layout of the repository
 
