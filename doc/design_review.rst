@@ -100,7 +100,7 @@ After the first working converter the landing was read again as a design review 
    * - F4
      - The T/H output offset reached about 37 mV over 20 seeds (near 1 LSB at the input), because its pairs and resistors were single instances.
      - about 1 LSB of offset at the pins
-     - Unit instances in the T/H pairs. The dnl bench prints the input-referred offset of the converter (offset_mv) and of the T/H alone (th_offset_mv), over the 20 seeds on the extracted core. The T/H stays within 14.4 mV (0.29 LSB). The converter's middle transition reaches 28.7 mV (0.57 LSB) at its worst seed, so the rest comes after the T/H, from the pair of folder B that sets the 0 mV crossing and the T3 preamp (README results, note on T/H offset in doc/).
+     - Unit instances in the T/H pairs. The dnl bench prints the input-referred offset of the converter (offset_mv) and of the T/H alone (th_offset_mv), over the 20 seeds on the extracted core. The T/H stays within 14.4 mV (0.29 LSB). The converter's middle transition reaches 28.7 mV (0.57 LSB) at its worst seed, so most of it arises after the T/H, in the folders, preamps and latches that set the middle transition, and which part was not traced (README results, note on T/H offset in doc/).
      - dnl bench, 20 seeds
    * - F5
      - The latch margin was known only at typical (30 ps late margin), and the wire loads slow the comparator clock.
