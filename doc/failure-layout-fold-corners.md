@@ -15,3 +15,15 @@ The larger part is the mirror of the ladder sinks. With the 4 mA ladders of the 
 ## Fix
 
 None is made. A reference whose drain sits where the sinks' drains sit would remove the mirror part, but the sinks' drain voltage moves by 0.8 V over the supply range, and a cascoded reference under vcasq has no headroom at fast. A cascode base at a fixed level would hold the drains still but breaks the Vce limit at the ends of the supply range (see the design review, case V2). The converter's own thresholds move further, because the T/H gain falls with temperature as well (see the note on the OTR threshold). The row stays on the pending list with its figures.
+
+## Trials
+
+Both trials below are scratch copies of the schematic, run through the fold_dc bench with the cascode Vce and the sink Vds printed over the +-480 mV sweep (signoff sim at each corner, 2026-12-20). In both, the ladder cascodes' base came from an ideal level one Vbe (0.86 V) above the sink gate line, so that the sinks sit at about the reference's own drain voltage. That level stands in for a circuit that is not built, for example a diode-connected npn13G2 stacked over the reference device so that the IREF pin sits at Vgs + Vbe.
+
+| Trial | tt | slow | fast | Cascode Vce over the sweep |
+|---|---|---|---|---|
+| present schematic | 1.09 mV | 13.53 mV | 10.88 mV | 0.48 to 0.96 V |
+| 1: sinks at the reference's drain voltage | 0.87 mV | 5.10 mV | 2.68 mV | 0.28 V (slow) to 1.29 V (fast) |
+| 2: as 1, with segments of w=80u l=2.614u (same resistance, end contacts a quarter as large a share) | 1.48 mV | 1.37 mV | 3.19 mV | 0.28 V (slow) to 1.29 V (fast) |
+
+Matching the drain voltage removes most of the drift, and a segment dominated by its sheet removes most of the rest at slow. Neither is kept. The cascode then runs at 0.28 V Vce at slow within the sweep and lower on the +-800 mV steps, which is the headroom that case V2 of the design review gave the tracking base for, and at fast it comes within about 0.2 V of the Vce limit. Segments of 80 um would double the ladder's area and the wiring on its taps, which the folder's settling cannot afford (see the note on the slow reference ladders). Fast still misses by 1.2 mV after trial 2.
