@@ -7,8 +7,8 @@ xqfp vcc inp p0 vss npn13G2 Nx=8
 xqfn vcc inn n0 vss npn13G2 Nx=8
 
 * P ladder, 9.4 ohm a segment for 37.5 mV a tap at 4 mA
-* The ladder is an RC line driven from p0 and open at the foot, and the drawn
-* taps carry 30 to 60 fF of wire each. At 2 mA and 18.75 ohm the extracted
+* The ladder is an RC line driven from p0 and open at the foot, and in the first
+* drawing its taps carried 30 to 60 fF of wire each. At 2 mA and 18.75 ohm the extracted
 * folders settled with 86 ps against 55 ps on the schematic, so the current is
 * doubled and the segments are twice as wide. 1.165 um was trimmed in the
 * fine_dc bench at 20 um width; doubling w keeps the ratio of the end contacts.
