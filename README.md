@@ -45,7 +45,7 @@ The figures below come from one CI run, `.ci/run` in a clean clone of commit 74c
 | DRC, LVS of efold_fold, efold_interp, efold_preamp | 0 errors, match | 0, match | | drawn | met |
 | ENOB under a supply aggressor, model agreement | | | | model | not built |
 
-The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The converter's input-referred offset over the 20 seeds is at most 28.7 mV, and the T/H's own at most 14.4 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from a sine record of the schematic.
+The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The converter's input-referred offset over the 20 seeds is at most 28.7 mV, and the T/H's own at most 14.4 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of a `make converter` run of 2026-12-20 on the schematic, before the core was drawn, and not redrawn since.
 
 ![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
 
