@@ -18,9 +18,11 @@ xqbn eb bn es vss npn13G2 Nx=1
 xqk yp vcc eb vss npn13G2 Nx=1
 
 * Bleed 14 uA from each idle branch. The npn13G2 self-heating network
-* stalls the solver when a device carries no current at all.
-xmba ea nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmbb eb nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* stalls the solver when a device carries no current at all. A 160k rhigh
+* resistor to VSS carries it: the bleed needs no accuracy (9 to 21 uA over the
+* corners), and an nMOS sink here cost the simulator several times as much.
+xrba ea vss vss rhigh w=0.5u l=49u
+xrbb eb vss vss rhigh w=0.5u l=49u
 
 * 0.4 mA tail
 xms es nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=4 as=1.5p ad=1.5p ps=11.2u pd=11.2u

@@ -18,9 +18,11 @@ xqcp et ckp es vss npn13G2 Nx=1
 xqcn eh ckn es vss npn13G2 Nx=1
 
 * Bleed 14 uA from the idle pair. The npn13G2 self-heating network
-* stalls the solver when a device carries no current at all.
-xmbt et nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmbh eh nb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* stalls the solver when a device carries no current at all. A 160k rhigh
+* resistor to VSS carries it: the bleed needs no accuracy (9 to 21 uA over the
+* corners), and an nMOS sink here cost the simulator several times as much.
+xrbt et vss vss rhigh w=0.5u l=49u
+xrbh eh vss vss rhigh w=0.5u l=49u
 
 * 0.5 mA tail so the hold pair regenerates within half a 4 GHz period
 xms es nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 as=1.5p ad=1.5p ps=11.2u pd=11.2u
