@@ -359,6 +359,18 @@ def main(argv):
         sys.exit(f"tempstart: {error}")
     title, circuit, control = split_deck(deck_text)
 
+    # A DC deck at the first start temperature runs as it stands first: its own operating
+    # point needs no start there (dnl bench at tt: the same levels to 1e-9 V, with 24 CPU-s
+    # less a seed). The start follows only if that run fails.
+    if hold == "nodeset" and abs(temp - STARTS[0]) < 1e-9:
+        code, text = run_deck(deck_text, header, netlist, folder, with_start=False)
+        if code == 0 and not FAILED.search(text):
+            report(text, "start_direct = 1")
+            return
+        (folder / "run.log").replace(folder / "direct.log")
+        CPU_SECONDS["direct.log"] = CPU_SECONDS.pop("run.log")
+        print(f"tempstart: the deck does not run as it stands at {temp:g} C; starting from a sweep", file=sys.stderr)
+
     # operating point by temperature continuation
     # The sweep runs with a 10 nS shunt on every node (1 uS where that fails), which helps it
     # converge but starves the bias line through its filter resistor, so the shunt is then
@@ -377,16 +389,25 @@ def main(argv):
     (folder / "start.ic").write_text(nodes(hold, volts))
 
     # the deck itself, held at that point for its own operating point
-    body = deck_text.splitlines()
-    deck = [body[0], f".include {header}", f".include {netlist}", ".include start.ic", *body[1:]]
-    code, text = ngspice("\n".join(deck) + "\n", folder, "run.log")
-    print(text)
-    print(f"start_settled = {how}")
-    print(f"start_cpu_s = {sum(CPU_SECONDS.values()) - CPU_SECONDS['run.log']:.1f}")
-    print(f"run_cpu_s = {CPU_SECONDS['run.log']:.1f}")
+    code, text = run_deck(deck_text, header, netlist, folder, with_start=True)
+    report(text, f"start_settled = {how}")
     if code != 0 or FAILED.search(text):
         sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
 
+
+def run_deck(deck_text, header, netlist, folder, with_start):
+    """(exit code, log) of the deck itself, after the header and netlist, and start.ic if with_start."""
+    body = deck_text.splitlines()
+    deck = [body[0], f".include {header}", f".include {netlist}", *([".include start.ic"] if with_start else []), *body[1:]]
+    return ngspice("\n".join(deck) + "\n", folder, "run.log")
+
+
+def report(text, how):
+    """The deck's log, how it started, and the CPU of the start and of the run."""
+    print(text)
+    print(how)
+    print(f"start_cpu_s = {sum(CPU_SECONDS.values()) - CPU_SECONDS['run.log']:.1f}")
+    print(f"run_cpu_s = {CPU_SECONDS['run.log']:.1f}")
 
 if __name__ == "__main__":
     main(sys.argv)

@@ -173,3 +173,49 @@ def test_points_set_no_nodeset_on_self_heating_nodes():
     assert "v(xfront.t0p)=2.9" in nodeset and "v(nb)=1.06" in nodeset
     settle = tempstart.nodes("nodeset", volts)
     assert "v(xfront.xfold.xqa0p1.t)=1.5" in settle and "v(xbias.xrcas.dt)=0" in settle
+
+
+def fake_run(monkeypatch, tmp_path, temp, outcomes):
+    """main() on a one-line DC deck with ngspice replaced by outcomes, a list of (code, log)
+    taken in turn, and the temperature start replaced by a fixed point; returns the logs run."""
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* test deck\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "h.spice").write_text(".option rshunt=1e10\n")
+    (tmp_path / "n.spice").write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    ran = []
+
+    def ngspice(text, folder, log):
+        code, out = outcomes.pop(0)
+        (folder / log).write_text(out)
+        tempstart.CPU_SECONDS[log] = 1.0
+        ran.append((log, ".include start.ic" in text))
+        return code, out
+
+    monkeypatch.setattr(tempstart, "ngspice", ngspice)
+    monkeypatch.setattr(tempstart, "start_point", lambda *args: ({"a": 1.0}, 1))
+    tempstart.CPU_SECONDS.clear()
+    tempstart.main(["tempstart.py", "--nodeset", str(deck)])
+    return ran
+
+
+def test_dc_deck_at_the_start_temperature_runs_as_it_stands(monkeypatch, tmp_path, capsys):
+    ran = fake_run(monkeypatch, tmp_path, 27, [(0, "done\n")])
+    assert ran == [("run.log", False)]
+    assert "start_direct = 1" in capsys.readouterr().out
+
+
+def test_failed_direct_run_falls_back_to_the_start(monkeypatch, tmp_path, capsys):
+    ran = fake_run(monkeypatch, tmp_path, 27, [(0, "Error: operating point failed\n"), (0, "done\n")])
+    assert ran == [("run.log", False), ("run.log", True)]
+    assert (tmp_path / "direct.log").is_file()
+    out = capsys.readouterr().out
+    assert "start_settled = 1" in out and "start_cpu_s = 1.0" in out
+
+
+def test_dc_deck_at_another_temperature_starts_from_a_sweep(monkeypatch, tmp_path):
+    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")])
+    assert ran == [("run.log", True)]
