@@ -8,6 +8,7 @@ xrref bg bgs 0 rppd w=1u l=46.4u
 vsense bgs 0 0
 fref vcc iref vsense 1
 .include cells/efold_bias.spice
+.include cells/efold_lsink.spice
 xbias iref nb nbq vcas vcasf vcasq vcc 0 efold_bias
 
 * T/H output stand-in: VCC - 0.3 V common mode, gain 0.75, 200 ohm a side like its loads
@@ -17,7 +18,8 @@ bthn thn 0 v=v(vcc)-0.3-0.375*v(vid)
 rthp thp inp 200
 rthn thn inn 200
 
-xdut inp inn ap an bp bn nb nbq vcasf vcasq vcc 0 efold_fold
+xdut inp inn ap an bp bn nb sp sn vcasf vcasq vcc 0 efold_fold
+xlsink sp sn nbq 0 efold_lsink
 
 * ring stand-in: the eight 600 ohm segments of efold_interp, without its taps
 xr0 ap f2p 0 rppd w=2u l=4.35u

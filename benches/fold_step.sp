@@ -21,7 +21,8 @@ rthp thp inp 100
 rthn thn inn 100
 
 * folders, ring and four fine preamps
-xfold inp inn ap an bp bn nb nbq vcasf vcasq vcc 0 efold_fold
+xfold inp inn ap an bp bn nb sp sn vcasf vcasq vcc 0 efold_fold
+xlsink sp sn nbq 0 efold_lsink
 xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
 xpre0 f0p f0n o0p o0n nb vcc 0 efold_preamp
 xpre1 f1p f1n o1p o1n nb vcc 0 efold_preamp

@@ -28,7 +28,8 @@ xdut vinp vinn thp thn outp outn nb nbq vcas vcc 0 efold_th
 
 * load: the folders with their ring, and 20 fF a side standing in for the
 * coarse offset generator inputs
-xfold outp outn ap an bp bn nb nbq vcasf vcasq vcc 0 efold_fold
+xfold outp outn ap an bp bn nb sp sn vcasf vcasq vcc 0 efold_fold
+xlsink sp sn nbq 0 efold_lsink
 xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n 0 efold_interp
 xccoarsep outp 0 cap_cmim w=3.6u l=3.6u
 xccoarsen outn 0 cap_cmim w=3.6u l=3.6u

@@ -1,5 +1,5 @@
 * efold_fold: reference ladders and the two folders A and B
-.subckt efold_fold inp inn ap an bp bn nb nbq vcasf vcasq vcc vss
+.subckt efold_fold inp inn ap an bp bn nb sp sn vcasf vcasq vcc vss
 
 * ladder followers
 * Nx=8 for the 4 mA ladder current
@@ -31,7 +31,7 @@ xrn6 n5 n6 vss rppd w=40u l=1.165u
 xrn7 n6 n7 vss rppd w=40u l=1.165u
 xrn8 n7 n8 vss rppd w=40u l=1.165u
 
-* ladder sinks, 40 units for 4 mA
+* ladder cascodes, over the ladder sinks of efold_lsink at sp and sn
 * The ladder current sets full scale, so the sinks hang on the quiet line nbq
 * under npn13G2 cascodes whose base vcasq is held at AC. The cascode keeps the
 * sink drain still, so neither its Cgd reaches nbq nor its 100 fF of drain
@@ -40,8 +40,6 @@ xrn8 n7 n8 vss rppd w=40u l=1.165u
 * Nx=8 for 4 mA
 xqcsp p8 vcasq sp vss npn13G2 Nx=8
 xqcsn n8 vcasq sn vss npn13G2 Nx=8
-xmsp sp nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=40 as=1.5p ad=1.5p ps=11.2u pd=11.2u
-xmsn sn nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=40 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * Folder A, pairs at -300, -100, +100, +300 mV. Each side is four Nx=1 units
 * because one instance is one mismatch draw (0.1 mA a unit).

@@ -5,7 +5,8 @@
 xth vinp vinn thp thn shp shn nb nbq vcas vcc vss efold_th
 
 * fine path
-xfold shp shn ap an bp bn nb nbq vcasf vcasq vcc vss efold_fold
+xfold shp shn ap an bp bn nb sp sn vcasf vcasq vcc vss efold_fold
+xlsink sp sn nbq vss efold_lsink
 xring ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n vss efold_interp
 xpre0 f0p f0n p0p p0n nb vcc vss efold_preamp
 xpre1 f1p f1n p1p p1n nb vcc vss efold_preamp
@@ -35,6 +36,10 @@ cwthn thn vss 20f
 * T/H output to the ladder and coarse followers, 150 um
 cwshp shp vss 15f
 cwshn shn vss 15f
+
+* ladder cascode emitters to the ladder sinks beside the folder, 20 um
+cwsp sp vss 2f
+cwsn sn vss 2f
 
 * folder outputs to the ring, 40 um
 cwap ap vss 4f
