@@ -459,7 +459,8 @@ LADDER_INNER = 58.8
 LADDER_WIDTH = 40.0
 VCC_TRUNK = 100.8
 VCASQ_TRUNK = 102.8
-COLUMN_ORIGIN = 109.5
+# the ladder cascode emitters end at the cell edge, beyond the vcasq trunks
+SINK_PORT = 104.8
 
 # ladder segments stacked with their pSD and EXTBlock 0.31 um apart, so that a strap is
 # short and the tap's own wiring, not the strap, sets its capacitance
@@ -524,9 +525,10 @@ def fold_plan(path=SCHEMATIC):
             segment = one(following, f"segment from {taps[-1]}")
             plan.setdefault("segment", {"w": segment[3]["w"], "l": segment[3]["l"]})
             taps.append(segment[1][1])
-        sink_cascode = one([q for q in npn if q[1][0] == taps[-1]], f"cascode under {taps[-1]}")
-        sink = one([m for m in nmos if m[1][0] == sink_cascode[1][2]], f"sink of {sink_cascode[0]}")
-        return {"follower": follower, "taps": taps, "cascode": sink_cascode, "sink": sink}
+        cascode = one([q for q in npn if q[1][0] == taps[-1]], f"cascode under {taps[-1]}")
+        if cascode[1][2] not in ports:
+            raise RuntimeError(f"efold_fold: emitter {cascode[1][2]} of {cascode[0]} is not a port")
+        return {"follower": follower, "taps": taps, "cascode": cascode}
 
     plan = {"ports": ports}
     plan["p"], plan["n"] = ladder("inp"), ladder("inn")
@@ -588,14 +590,13 @@ def fold_plan(path=SCHEMATIC):
     return plan
 
 
-def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT, floor=(-1.2, -0.6)):
+def sink_cell(layout, fingers, finger=SINK_HEIGHT, floor=(-1.2, -0.6)):
     """An sg13_hv_nmos with its wiring, in its own cell, origin at the corner of a 5 um finger.
 
-    Gate bar on Metal1 above, source bar on Metal1 below, drains on Metal2 risers and, with
-    drain_bar, joined by a Metal3 bar across the middle. Shorter fingers keep the top edge,
-    so that every device of a row shares its gate bar, and their drains reach down to the
-    middle, where the row's emitter bar runs."""
-    name = f"efold_sink_{fingers}x{finger:g}{'_bar' if drain_bar else ''}"
+    Gate bar on Metal1 above, source bar on Metal1 below and drains on Metal2 risers. Shorter
+    fingers keep the top edge, so that every device of a row shares its gate bar, and their
+    drains reach down to the middle, where the row's emitter bar runs."""
+    name = f"efold_sink_{fingers}x{finger:g}"
     existing = layout.cell(name)
     if existing is not None:
         return existing
@@ -620,20 +621,7 @@ def sink_cell(layout, fingers, drain_bar, finger=SINK_HEIGHT, floor=(-1.2, -0.6)
             draw.vias(1, 2, xd - 0.13, max(bottom, 0.0) + 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
             if bottom > 0:
                 draw.metal(2, xd - 0.13, SINK_HEIGHT / 2 - 0.3, xd + 0.13, bottom + 0.3)
-            if drain_bar:
-                draw.vias(2, 3, xd - 0.13, 2.25, xd + 0.13, 2.75)
     draw.metal(1, -0.1, floor[0], width + 0.1, floor[1])
-
-    # A long device gets substrate ties within the 20 um of LU.b, and a source bar on
-    # Metal1 and Metal2 wide enough for its whole current.
-    if width > 12.0:
-        for x in [2.0 + 12.0 * k for k in range(int((width - 3.0) / 12.0) + 1)]:
-            draw.place("ptap1", {"w": "1u", "l": "1u"}, x, -2.5)
-        draw.metal(1, -0.1, -2.6, width + 0.1, -0.6)
-        draw.vias(1, 2, -0.1, -1.3, width + 0.1, -0.6)
-        draw.metal(2, -0.1, -2.6, width + 0.1, -0.6)
-    if drain_bar:
-        draw.metal(3, 0.07, 2.25, width - 0.07, 2.75)
     return draw.cell
 
 
@@ -728,7 +716,7 @@ def draw_fold(layout):
         # one unit and one device in the extraction.
         count = row["tail_units"] // 2
         if count:
-            units = sink_cell(layout, count, False, UNIT_FINGER, SOURCE_BAR)
+            units = sink_cell(layout, count, UNIT_FINGER, SOURCE_BAR)
             width = count * FINGER_PITCH + 0.3
             placed[-1].append((units, -(ROW_SINK_EDGE + width), width, UNIT_FINGER))
             placed[1].append((units, ROW_SINK_EDGE, width, UNIT_FINGER))
@@ -736,7 +724,7 @@ def draw_fold(layout):
         for finger, fingers in row["bleeds"]:
             width = fingers * FINGER_PITCH + 0.3
             edge -= width
-            placed[-1].append((sink_cell(layout, fingers, False, finger, SOURCE_BAR), edge, width, finger))
+            placed[-1].append((sink_cell(layout, fingers, finger, SOURCE_BAR), edge, width, finger))
             edge -= BLEED_GAP
         if edge + BLEED_GAP < -(VSS_TRUNK - 1.2):
             raise RuntimeError(f"efold_fold: tail of {row['emitter']} does not fit between the row and its trunks")
@@ -823,7 +811,7 @@ def draw_fold(layout):
     output_runs = (end_y - 3.0, end_y - 1.0)
 
     # ladder ends: P follower below the P ladder, N follower above the N ladder, each ladder's
-    # sink cascode at its other end; the N half is the P half turned by 180 degrees
+    # ladder cascode at its other end; the N half is the P half turned by 180 degrees
     end_x = LADDER_INNER + LADDER_WIDTH / 2
     end_strap = tap_y[-1]
     device_y = math.ceil((end_strap + strap_half + LADDER_END_GAP) * 10.0) / 10.0
@@ -847,26 +835,17 @@ def draw_fold(layout):
         draw.vias(2, 3, xc - 0.5, min(near, far), xc + 0.5, max(near, far))
         draw.port(3, follower[1][1], xc - 0.5, min(near, far), xc + 0.5, max(near, far))
 
-        # sink cascode at the far end of the same ladder, its sink column beyond the trunks
+        # ladder cascode at the far end of the same ladder, its emitter out past the trunks to
+        # the port where the ladder sink block meets it
         cascode = plan[side]["cascode"]
         emitter, collector, base = place_npn(draw, int(cascode[3]["nx"]), xc, cascode_y, sign < 0)
         x1, y1, x2, y2 = pin_vias(draw, collector)
         draw.metal(2, x1, min(y1, far_strap), x2, max(y2, far_strap))
         draw.vias(1, 2, x1, far_strap - strap_half + 0.02, x2, far_strap + strap_half - 0.02)
         draw.vias(2, 3, *emitter)
-        drain = sign * (COLUMN_ORIGIN - 2.5)
-        draw.metal(3, min(drain - 0.25, emitter[0]), emitter[1], max(drain + 0.25, emitter[2]), emitter[3])
-        fingers = 2 * int(plan[side]["sink"][3].get("m", "1"))
-        length = fingers * FINGER_PITCH + 0.3
-        column_half = length / 2
-        if column_half < device_y + 1.0:
-            raise RuntimeError("efold_fold: the ladder sink column is shorter than the ladder")
-        column = sink_cell(layout, fingers, True)
-        if sign < 0:
-            trans = db.DCplxTrans(1.0, 270, False, snap(-COLUMN_ORIGIN), snap(length / 2))
-        else:
-            trans = db.DCplxTrans(1.0, 90, False, snap(COLUMN_ORIGIN), snap(-length / 2))
-        draw.cell.insert(db.DCellInstArray(column.cell_index(), trans))
+        edge = sign * SINK_PORT
+        draw.metal(3, min(edge, emitter[0]), emitter[1], max(edge, emitter[2]), emitter[3])
+        draw.port(3, cascode[1][2], edge - sign * 1.0, emitter[1], edge, emitter[3])
         # the base's via stack stands clear of the emitter run, which passes the trunks on Metal3
         x1, y1, x2, y2 = pin_vias(draw, base)
         draw.metal(2, min(x1, sign * VCASQ_TRUNK), y1, max(x2, sign * VCASQ_TRUNK), y2)
@@ -876,20 +855,18 @@ def draw_fold(layout):
         vcasq_ends[sign] = ym
 
     # Metal5: a wide vss plane over the middle of the cell and the bias lines beside it
-    # The ladder sinks carry 4 mA each, so their sources must see a fraction of an ohm to the
-    # vss port; through one small via stack they sat 46 mV up and lost a fifth of the current.
     band = [(row_y[r] + row_y[r + 1]) / 2 for r in range(len(rows) - 1)]
     plane = (-PLANE_HALF, PLANE_HALF)
-    nbq_y, nb_y, vcasq_y = band[-2], band[-1], band[0]
-    gate = COLUMN_ORIGIN - SINK_HEIGHT - 0.33
-    source = COLUMN_ORIGIN + 1.6
+    nb_y, vcasq_y = band[-1], band[0]
+    plane_edge = VCASQ_TRUNK + 0.5
     # The plane stays off the signal wiring: it has windows over the base and collector
     # buses of the rows, over the output trunks and over the ladders with their tap runs,
     # because every square um of Metal5 there added 23 aF to a tap or an output.
-    # Its two halves have a slit between them (Slt.c.M5) and are joined at the columns.
+    # Its two halves have a slit between them (Slt.c.M5) and are joined by the vss port on
+    # the axis and by the row trunks.
     whole = db.Region()
     for low, high in ((plane[0], -1.0), (1.0, plane[1])):
-        whole.insert(db.Box(*(round(v * 1000) for v in (-source - 1.0, low, source + 1.0, high))))
+        whole.insert(db.Box(*(round(v * 1000) for v in (-plane_edge, low, plane_edge, high))))
     windows = db.Region()
 
     def window(x1, y1, x2, y2):
@@ -912,22 +889,13 @@ def draw_fold(layout):
         for y in band:
             if plane[0] + 1.0 < y < plane[1] - 1.0:
                 draw.vias(2, 5, sign * VSS_TRUNK - 0.5, y - 0.5, sign * VSS_TRUNK + 0.5, y + 0.5)
-        reach = max(abs(plane[0]), abs(plane[1]))
-        draw.vias(2, 5, sign * source - 1.0, -min(reach, column_half) + 0.5, sign * source + 1.0,
-                  min(reach, column_half) - 0.5)
-        riser = column_half - 1.5
-        draw.vias(1, 4, sign * gate - 0.13, riser - 0.5, sign * gate + 0.13, riser + 0.5)
-        draw.metal(4, sign * gate - 0.25, riser - 0.5, sign * gate + 0.25, nbq_y + 0.5)
-        draw.vias(4, 5, sign * gate - 0.25, nbq_y - 0.5, sign * gate + 0.25, nbq_y + 0.5)
         draw.vias(2, 5, sign * NB_TRUNK - 0.5, nb_y - 0.5, sign * NB_TRUNK + 0.5, nb_y + 0.5)
         draw.vias(4, 5, sign * VCASQ_TRUNK - 0.5, vcasq_y - 0.5, sign * VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
         end = vcasq_ends[sign]
         draw.metal(4, sign * VCASQ_TRUNK - 0.5, min(vcasq_y, end) - 0.5, sign * VCASQ_TRUNK + 0.5,
                    max(vcasq_y, end) + 0.5)
-    draw.metal(5, -gate - 0.25, nbq_y - 0.5, gate + 0.25, nbq_y + 0.5)
     draw.metal(5, -NB_TRUNK - 0.5, nb_y - 0.5, NB_TRUNK + 0.5, nb_y + 0.5)
     draw.metal(5, -VCASQ_TRUNK - 0.5, vcasq_y - 0.5, VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
-    draw.port(5, "nbq", -2.0, nbq_y - 0.5, 2.0, nbq_y + 0.5)
     draw.port(5, "nb", -2.0, nb_y - 0.5, 2.0, nb_y + 0.5)
     draw.port(5, "vcasq", -2.0, vcasq_y - 0.5, 2.0, vcasq_y + 0.5)
 

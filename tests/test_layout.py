@@ -89,6 +89,20 @@ def test_folder_tails_drawn_as_separate_units(built):
     assert gates == folder_tail_units() >= 40
 
 
+def test_folder_ports_labelled_as_in_schematic(built):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "efold_fold.gds"))
+    top = layout.cell("efold_fold")
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
+    text = (ROOT / "cells" / "efold_fold.spice").read_text()
+    ports = re.search(r"^\.subckt efold_fold (.*)$", text, re.MULTILINE).group(1).split()
+    assert labels == set(ports)
+
+
 def test_every_folder_pair_shares_its_centroid(built):
     out, _ = built
     found = matching.pairs(out / "efold_fold.gds", "efold_fold")

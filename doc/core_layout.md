@@ -16,7 +16,7 @@ The two ladders stand beside the rows, the P ladder left of them and the N ladde
 
 The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap and its dummy all eight on ean. Each of the two rows still carries the bus of the other output, unused, so that both outputs of A have a bus in every row.
 
-Each ladder follower (npn13G2 Nx=8) stands 5 um beyond the end strap of its ladder, its emitter on a Metal3 plate over the strap, and the sink cascode (Nx=8) stands beyond the other end with its collector on a Metal2 plate. Each 4 mA ladder sink is one sg13_hv_nmos of eighty 5 um fingers, a column 111 um long outside its ladder, and the vcc and vcasq trunks run on Metal4 between the ladder and the column. The sink sources reach a Metal5 vss plane through a Metal1 and Metal2 bar and via arrays over the middle 62 um of the column. The plane has windows over the base buses of the rows, over the output trunks and over the ladders with their tap runs and end devices, because Metal5 adds about 23 aF/um2 to the Metal3 below it. The parts of the plane are joined over the rows, at the columns and by two 3 um bridges across the output trunks above and below the ladders. From the sheet resistance, a column's sources sit about 0.3 ohm from the vss port (1.3 mV at 4 mA), against 0.16 ohm for the whole plane of the previous drawing. The bias lines nbq, nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down Metal4 trunks to the two followers.
+Each ladder follower (npn13G2 Nx=8) stands 5 um beyond the end strap of its ladder, its emitter on a Metal3 plate over the strap, and the ladder cascode (Nx=8) stands beyond the other end with its collector on a Metal2 plate. The 4 mA ladder sinks are not drawn in this cell. They form the block efold_lsink, which is placed outside the folder beside the foot of each ladder. The cascode's emitter runs out on Metal3, past the vcc and vcasq trunks on Metal4, to the port sp or sn at the cell edge, level with the cascode, so the wire to the sinks can stay short (efold_front counts 20 um for it). The sink sources must still reach vss through a fraction of an ohm in the wiring outside the cell, because the ladder current sets full scale (see the note on the ladder sinks lifted off vss). The row trunks reach a Metal5 vss plane at every row gap. The plane has windows over the base buses of the rows, over the output trunks and over the ladders with their tap runs and end devices, because Metal5 adds about 23 aF/um2 to the Metal3 below it. The parts of the plane are joined over the rows, over the vcc and vcasq trunks beside the ladders and by two 3 um bridges across the output trunks above and below the ladders. The bias lines nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down Metal4 trunks to the two followers.
 
 Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction (`signoff extract` at commit a8af505) gives every tap and folder output the wiring below, against the previous drawing with 20 um segments spread over the height of the rows. The two taps of every pair carry the same wiring to within 0.5 fF. The strap of the previous drawing, a Metal1 plate 20 um by 13 um, carried about 12 fF of each tap, and at 40 um width it would have carried 25 fF. The stacked ladder brings the strap down to about 5 fF, but the runs to the rows are longer, so a tap with one row gains only 2 to 8 fF. The rest of a tap's 24 fF is its base bus and stubs in the row (about 9 fF) and its run. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate.
 
@@ -44,10 +44,12 @@ The extraction keeps every folder unit as an npn13G2 of its own (88 devices of n
 | vcasf | left end of the bar along the cascode bases |
 | vcc | Metal5 bar across the tops of the loads |
 | vss | Metal5 plane, labelled on the axis at the middle row |
-| nbq, nb | Metal5 lines above the plane, to the gates of the ladder sinks and to the row trunks of the tail gates |
-| vcasq | Metal5 line below the plane, to the bases of the two sink cascodes |
+| sp | Metal3 at the left edge, level with the P ladder's cascode above the P ladder |
+| sn | Metal3 at the right edge, level with the N ladder's cascode below the N ladder |
+| nb | Metal5 line above the plane, to the row trunks of the tail gates |
+| vcasq | Metal5 line below the plane, to the bases of the two ladder cascodes |
 
-Every drawn gate becomes one sg13_hv_nmos in the extraction, and every one is a model evaluation at each time step of every bench on the extracted core. The extraction of efold_fold holds 202 MOS devices (the 160 fingers of the two ladder sinks, 40 tail units and 2 bleeds), against 242 with two-finger units, and efold_preamp holds 10. Wider fingers would cut this further, but the kit's model gives a wide finger less current than the 5 um fingers of the bias reference (w=10u ng=2) at the same gate voltage. The table gives the current for each 10 um of width from an ngspice operating point of single devices at tt, with the gate set by a reference unit at 100 uA and the drain at 1.5 V:
+Every drawn gate becomes one sg13_hv_nmos in the extraction, and every one is a model evaluation at each time step of every bench on the extracted core. The extraction of efold_fold holds 42 MOS devices (40 tail units and 2 bleeds), and efold_preamp holds 10. The two ladder sinks, 160 fingers of 5 um when they were drawn in the folder, are now one instance each with m=40 in efold_lsink. Wider fingers would cut this further, but the kit's model gives a wide finger less current than the 5 um fingers of the bias reference (w=10u ng=2) at the same gate voltage. The table gives the current for each 10 um of width from an ngspice operating point of single devices at tt, with the gate set by a reference unit at 100 uA and the drain at 1.5 V:
 
 | Finger | Current per 10 um | Against 5 um fingers |
 |---|---|---|
@@ -57,7 +59,7 @@ Every drawn gate becomes one sg13_hv_nmos in the extraction, and every one is a 
 | 50 um | 97.0 uA | -5.1 % |
 | 100 um | 95.1 uA | -7.0 % |
 
-A trial drawing with each ladder sink as four fingers of 100 um and the preamp tail as one finger of 50 um brought the extractions down to 50 and 1 MOS devices. The ladder current fell with the model, though, and fold_crossings read 7.3 mV at tt and 51 mV at slow, while the preamp gain at fast fell to 3.58. The ladder sinks and the preamp tail therefore keep their 5 um fingers. The tail units take the 1.8 %, which scales every folder tail alike and moves no crossing.
+A trial drawing with each ladder sink as four fingers of 100 um and the preamp tail as one finger of 50 um brought the extractions down to 50 and 1 MOS devices. The ladder current fell with the model, though, and fold_crossings read 7.3 mV at tt and 51 mV at slow, while the preamp gain at fast fell to 3.58. The ladder sinks and the preamp tail therefore keep their 5 um fingers (w=10u ng=2). The tail units take the 1.8 %, which scales every folder tail alike and moves no crossing.
 
 Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between the contact rows of its two segments, with the tap at its inner end. The end straps p0, p8, n0 and n8 are drawn as if a segment followed, so a step carries exactly one strap, half from the joint below and half from the one above:
 
@@ -137,6 +139,8 @@ Each output carries 19.7 fF of wiring on top of the 23 fF load, 4.0 fF of it bet
 | efold_interp | 1056.0 um2 | 53.8 fF |
 
 The folder grew by 825 um2 with the single-finger tail units, because the tail units of the lowest row and their substrate ties reach about 4 um lower than before.
+
+Without the ladder sink columns the folder is 209.6 um by 153.9 um, 32255 um2. On that drawing `signoff run signoff/errfreefold_core.toml --only drc,lvs -j 3` found no DRC error and LVS matched in all three cells (158 devices and 13 ports in efold_fold). `signoff sim` of fold_dc at tt reads 1.08 mV on the extraction, against 1.09 mV on the schematic, with the ladder sinks simulated from efold_lsink on both. The other rows and the wiring capacitance above were not run again on this drawing.
 
 ## The converter on the extracted core
 
