@@ -25,7 +25,7 @@ The sinks that set full scale and gain (the fine and coarse ladder sinks and the
 | nb | gate of the 100 uA unit sink (about 1.06 V at typical) | every tail and sink |
 | vcas | VCC - 0.6 V | cascodes of the T/H input and output pairs |
 | vcasf | VCC - 0.5 V | folder cascodes |
-| nbq | `nb` through 50 kOhm, about 0.6 MHz pole | ladder sinks, T/H tails |
+| nbq | `nb` through 50 kOhm, about 0.6 MHz pole | ladder sinks (efold_lsink), T/H tails |
 | vcasq | one Vbe under `vcasf`, held at AC by an RC low-pass | cascodes of the fine and coarse ladder sinks |
 
 ## Clocks
@@ -47,7 +47,8 @@ The sample is taken at the rising edge of CLKP - CLKN, which starts the hold pha
 | efold_bias | iref nb nbq vcas vcasf vcasq vcc vss | |
 | efold_clk | clkp clkn thp thn cmp cmn ofp ofn nb vcc vss | CLKP/CLKN at VCC - 0.3 V common mode, 600 mV p-p differential |
 | efold_th | vinp vinn thp thn outp outn nb nbq vcas vcc vss | in: VCC - 1.3 V common mode, +-400 mV differential full scale; out: L0, differential gain 0.75 |
-| efold_fold | inp inn ap an bp bn nb nbq vcasf vcasq vcc vss | in: T/H output; out: folder A and B at L0 |
+| efold_fold | inp inn ap an bp bn nb sp sn vcasf vcasq vcc vss | in: T/H output; out: folder A and B at L0; sp, sn: ladder cascode emitters |
+| efold_lsink | sp sn nbq vss | the two 4 mA ladder sinks |
 | efold_interp | ap an bp bn f0p f0n f1p f1n f2p f2n f3p f3n vss | rppd ring, eight taps |
 | efold_preamp | inp inn outp outn nb vcc vss | in and out at L0, gain 4 to 5, 0.5 mA |
 | efold_latch | dp dn ckp ckn qp qn nb vcc vss | d and q at L0, clock at L1; transparent while ckp > ckn |
@@ -102,6 +103,7 @@ Each net between blocks carries a capacitor of 0.1 fF/um of its estimated length
 | Net | Between | Length (um) | Load a side | Level |
 |---|---|---|---|---|
 | shp, shn | T/H output to ladder and coarse followers | 150 | 15 fF | efold_front |
+| sp, sn | ladder cascode emitters to the ladder sinks | 20 | 2 fF | efold_front |
 | ap, an, bp, bn | folder outputs to ring | 40 | 4 fF | efold_front |
 | f0 to f3 | ring taps to fine preamps | 40 | 4 fF | efold_front |
 | p0 to p3 | fine preamps to master latches | 80 | 8 fF | efold_front |
@@ -112,13 +114,15 @@ Each net between blocks carries a capacitor of 0.1 fF/um of its estimated length
 | ofp, ofn | output flip-flop clock | 250 | 25 fF | efold_back |
 | D[3:0], OTR | encoder to pins | 100 | 10 fF, plus the 50 fF pin load of the bench | efold_back |
 
+The ladder sinks (efold_lsink) sit against the foot of the two ladders, just outside the drawn folder. They carry DC only, so they are not drawn with the core. Their vss strap must stay well under 1 ohm, because the ladder current sets full scale and a source drop of tens of mV on these sinks moves it by percent.
+
 The coarse preamps and their latches are both inside efold_coarse, so that block carries its own preamp-to-latch estimate. When a block is drawn, the extraction of its own nets replaces any estimate inside it, while the nets between blocks keep theirs.
 
 ## Netlist hierarchy
 
 | Subcircuit | Contents | Used by |
 |---|---|---|
-| efold_front | efold_th, efold_fold, efold_interp, four efold_preamp, eight fine comparator latches, efold_coarse, and the wire loads of their nets | efold_top, and the dnl, psrr, bw, droop and skew benches |
+| efold_front | efold_th, efold_fold, efold_lsink, efold_interp, four efold_preamp, eight fine comparator latches, efold_coarse, and the wire loads of their nets | efold_top, and the dnl, psrr, bw, droop and skew benches |
 | efold_back | efold_enc with its clock and pin wire loads | efold_top, and the logic and skew benches |
 | efold_top | efold_bias, efold_clk, efold_front, efold_back | ramp, ramp5g, sine, sine1g9 and power benches |
 
