@@ -95,12 +95,12 @@ After the first working converter the landing was read again as a design review 
    * - F3
      - INL read 0.286 LSB over 20 seeds on the schematic against 0.3, before wire loads, extraction and wire resistance.
      - breaks the INL row after layout
-     - Preamp pairs of eight units a side, folder tails of four unit sinks and wider ladder segments took the schematic to 0.260 LSB. The folder pairs carry most of what is left, and eight units a side there costs 14 ps of folder settling. The extracted core reads 0.276 LSB at the worst seed, met with little margin, and the worst seed moves by a few hundredths with each drawing (note on INL margin in doc/).
+     - Preamp pairs of eight units a side, folder tails of four unit sinks and wider ladder segments took the schematic to 0.260 LSB. The folder pairs carry most of what is left, and eight units a side there costs 14 ps of folder settling. The extracted core read 0.276 LSB at the worst seed, and 0.287 LSB once the ladder sinks moved to efold_lsink (CI run in a clean clone of d7c3079), met with little margin. The worst seed moves by a few hundredths with each change of the device count (note on INL margin in doc/).
      - dnl row, 20 seeds, extracted core
    * - F4
      - The T/H output offset reached about 37 mV over 20 seeds (near 1 LSB at the input), because its pairs and resistors were single instances.
      - about 1 LSB of offset at the pins
-     - Unit instances in the T/H pairs. The dnl bench prints the input-referred offset of the converter (offset_mv) and of the T/H alone (th_offset_mv), over the 20 seeds on the extracted core. The T/H stays within 14.4 mV (0.29 LSB). The converter's middle transition reaches 28.7 mV (0.57 LSB) at its worst seed, so most of it arises after the T/H, in the folders, preamps and latches that set the middle transition, and which part was not traced (README results, note on T/H offset in doc/).
+     - Unit instances in the T/H pairs. The dnl bench prints the input-referred offset of the converter (offset_mv) and of the T/H alone (th_offset_mv), over the 20 seeds on the extracted core. The T/H stays within 14.4 mV (0.29 LSB). The converter's middle transition reaches 27.7 mV (0.55 LSB) at its worst seed (CI run in a clean clone of d7c3079), so most of it arises after the T/H, in the folders, preamps and latches that set the middle transition, and which part was not traced (README results, note on T/H offset in doc/).
      - dnl bench, 20 seeds
    * - F5
      - The latch margin was known only at typical (30 ps late margin), and the wire loads slow the comparator clock.
@@ -110,7 +110,7 @@ After the first working converter the landing was read again as a design review 
    * - F6
      - OTR asserted 10 to 25 mV inside +-400 mV because T3's outer crossings sat up to 0.5 LSB off. The codes hide it, but a LiDAR host reads OTR to flag saturated returns.
      - wrong OTR at the host
-     - T3's outer crossings sit at +-408 mV at typical on the extracted core, but they follow the converter's full scale, which moves by -4 to +6 % over corner and temperature, while the ramp leaves about 6 mV either side of 400 mV. The project row otr holds ramp.otr_errors at 0 at every corner and stands on the pending list with its figures (note on the OTR threshold in doc/).
+     - T3's outer crossings sit at +-408 mV at typical on the extracted core, but they follow the converter's full scale, which moves by -4 to +6 % over corner and temperature, while the ramp leaves about 6 mV either side of 400 mV. The project row otr holds ramp.otr_errors at 0 at every corner. Three attempts are recorded in the note on the OTR threshold in doc/; the best, with the ladder sinks at the reference's drain voltage, sheet-dominated ladder segments and a T/H load that offsets re over temperature, leaves 0 wrong flags at slow and -20 C and 2 at fast and 85 C on the schematic, so the row stays on the pending list with its figures.
      - ramp.otr_errors, project row otr (pending)
    * - F7
      - ramp.vce_max_v read 1.473 V at fast, -20 C, 27 mV under the limit, before wire loads and supply-rejection changes.

@@ -2,7 +2,7 @@
 
 errfreefold is a 4-bit, 4 GS/s folding and interpolating ADC hard macro for IHP SG13G2, built on npn13G2 bipolar transistors and one 3.3 V supply. It digitizes the return pulses of a pulsed LiDAR receiver. It carries the bipolar converter of "A 4 GS/s 4 bit ADC with 3.8 GHz analog bandwidth in GaAs HBT technology" over to SG13G2: a switched-emitter-follower track-and-hold, two folders with a 2x resistive interpolation ring, four fine comparators and a coarse quantizer whose gate e = (not a + c) d keeps the MSB aligned with the fine code. Two more coarse comparators clamp inputs beyond full scale to code 0 or 15 and set OTR.
 
-Every block is a hand-written SPICE subcircuit in cells/, built only from the kit's npn13G2, sg13_hv_nmos, rppd and cap_cmim. The core (efold_fold, efold_interp and efold_preamp) is drawn by one klayout.db script, layout/core.py, and every converter bench simulates its capacitance-only extraction. The other blocks are simulated from their schematics with the wire loads of the floorplan in doc/blocks.md.
+Every block is a hand-written SPICE subcircuit in cells/, built only from the kit's npn13G2, sg13_hv_nmos, rppd, rhigh and cap_cmim. The core (efold_fold, efold_interp and efold_preamp) is drawn by one klayout.db script, layout/core.py, and every converter bench simulates its capacitance-only extraction. The other blocks are simulated from their schematics with the wire loads of the floorplan in doc/blocks.md.
 
 ```
  VINP/VINN --> efold_th --+--> efold_fold --> efold_interp --> 4 x efold_preamp --> 4 x comparator --+
@@ -16,36 +16,36 @@ Every block is a hand-written SPICE subcircuit in cells/, built only from the ki
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` in a clean clone of commit 74cf372 on 2026-12-20 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block from its schematic, which is how every converter bench runs. The core cells' own rows come from the configuration of the drawn core.
+The figures below come from one CI run, `.ci/run` in a clean clone of commit d7c3079 on 2026-12-20 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. The core cells' own rows come from the configuration of the drawn core.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | ramp, missing codes | 0 | 0 codes | every corner at -20 and 85 C | extracted | met |
 | ramp, reversals | 0 | 0 steps | same | extracted | met |
 | ramp, code error | at most 1 LSB | 1 LSB | same | extracted | met |
-| HBT Vce | at most 1.5 V | 1.477 V | fast -20 C | extracted | met |
-| DNL, 20 seeds | at most 0.3 LSB | 0.1728 LSB | tt sample 6 | extracted | met |
-| INL, 20 seeds | at most 0.3 LSB | 0.2758 LSB | tt sample 1 | extracted | met |
-| track bandwidth | at least 3 GHz | 11.48944 GHz | slow 85 C | extracted | met |
-| supply rejection at 100 MHz, 20 seeds | at least 34 dB | 41.9 dB | tt sample 2 | extracted | met |
-| hold droop | at most 0.25 LSB | 0.013512 LSB | tt 85 C | extracted | met |
-| power | at most 280 mW | 250.9483 mW | tt | extracted | met |
-| ENOB, 531.25 MHz sine | at least 3.5 bits | 3.872 bits | tt | extracted | met |
+| HBT Vce | at most 1.5 V | 1.4779 V | fast -20 C | extracted | met |
+| DNL, 20 seeds | at most 0.3 LSB | 0.2418 LSB | tt sample 10 | extracted | met |
+| INL, 20 seeds | at most 0.3 LSB | 0.2874 LSB | tt sample 10 | extracted | met |
+| track bandwidth | at least 3 GHz | 11.49494 GHz | slow 85 C | extracted | met |
+| supply rejection at 100 MHz, 20 seeds | at least 34 dB | 42.23 dB | tt sample 18 | extracted | met |
+| hold droop | at most 0.25 LSB | 0.0132027 LSB | tt 85 C | extracted | met |
+| power | at most 280 mW | 251.5894 mW | tt | extracted | met |
+| ENOB, 531.25 MHz sine | at least 3.5 bits | 3.805 bits | tt | extracted | met |
 | logic errors, every comparator pattern | 0 | 0 codes | tt | schematic | met |
-| logic setup slack | at least 0 ps | 174.05 ps | slow | schematic | met |
-| pins valid before the CLKP edge (project row) | at least 50 ps | 70.7 ps | slow 85 C | extracted | met |
-| pins valid after the CLKP edge (project row) | at least 50 ps | 163.2 ps | fast -20 C | extracted | met |
-| wrong OTR flags on the ramp (project row) | 0 | 4 conversions | fast 85 C | extracted | pending |
-| ENOB, 1906.25 MHz sine (project row) | at least 3.5 bits | 3.63 bits | tt | extracted | met |
+| logic setup slack | at least 0 ps | 172.9 ps | slow | schematic | met |
+| pins valid before the CLKP edge (project row) | at least 50 ps | 70.5 ps | slow 85 C | extracted | met |
+| pins valid after the CLKP edge (project row) | at least 50 ps | 163.3 ps | fast -20 C | extracted | met |
+| wrong OTR flags on the ramp (project row) | 0 | 5 conversions | fast 85 C | extracted | pending |
+| ENOB, 1906.25 MHz sine (project row) | at least 3.5 bits | 3.62 bits | tt | extracted | met |
 | 5 GS/s ramp (stretch): missing codes, reversals, code error | 0, 0, at most 1 LSB | 0, 0, 1 LSB | tt | extracted | met |
 | preamp gain (drawn core) | 3.5 to 5.5 | 3.675841 | fast | extracted | met |
 | ring crossings (drawn core) | exactly 17 | 17 | tt | extracted | met |
 | ring crossing error (drawn core) | at most 1 mV | 0 mV | tt | extracted | met |
-| folder crossing error (drawn core) | at most 2 mV | 15.7925 mV | slow | extracted | pending |
+| folder crossing error (drawn core) | at most 2 mV | 13.5075 mV | slow | extracted | pending |
 | DRC, LVS of efold_fold, efold_interp, efold_preamp | 0 errors, match | 0, match | | drawn | met |
 | ENOB under a supply aggressor, model agreement | | | | model | not built |
 
-The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The converter's input-referred offset over the 20 seeds is at most 28.7 mV, and the T/H's own at most 14.4 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of a `make converter` run of 2026-12-20 on the schematic, before the core was drawn, and not redrawn since.
+The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The converter's input-referred offset over the 20 seeds is at most 27.7 mV, and the T/H's own at most 14.4 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of a `make converter` run of 2026-12-20 on the schematic, before the core was drawn, and not redrawn since.
 
 ![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
 
@@ -53,7 +53,7 @@ The core as drawn, efold_fold on the left, efold_interp in the middle and efold_
 
 ![the drawn core](doc/core_layout.png)
 
-CI (`.ci/run` in that clean clone, with an empty HOME) took 41 minutes of wall time on eight cores and 201 CPU-minutes in all. That is over the 150 CPU-minutes that a 2-core machine allows, and it stands on the pending list (own:ci_cpu). The costliest benches in CPU-minutes were ramp 72.7 (6 runs), psrr 40.1 (20 runs), dnl 22.1 (20 runs), sine1g9 13.5 (1 run), sine 13.4 (1 run), droop 11.2 (3 runs). The extraction of the core about doubled every converter bench, mostly because it holds one sg13_hv_nmos for each drawn 5 um finger.
+CI (`.ci/run` in that clean clone, with an empty HOME) took 24 minutes of wall time on eight cores and 128 CPU-minutes in all, under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 58.4 (6 runs, 24.6 of it in temperature starts, 22.8 of those at fast and at tt and 85 C), psrr 18.5 (20 runs), sine1g9 8.8 (1 run), sine 7.9 (1 run), ramp5g 7.9 (1 run), dnl 7.2 (20 runs) and droop 6.0 (3 runs). The note on the CI budget in doc/ says how it came down from 201 CPU-minutes.
 
 ## Set-up
 

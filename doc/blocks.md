@@ -134,4 +134,6 @@ The MSB gate e = (not T3 + c) d and the over-range gates hi and lo sit in efold_
 
 efold_th makes its own cascode base at VCC - 0.35 V instead of using `vcas` (VCC - 0.6 V), because `vcas` left its input and output pairs near 0.2 V Vce on ±800 mV inputs. It also shifts the T/H clocks down by 0.3 V through resistors, which draws 0.5 mA from each clock line of efold_clk.
 
+The 14 uA bleeds that keep the idle pairs of every CML latch and gate conducting are rhigh resistors of 160 kOhm to vss rather than nMOS sinks on `nb`. Their current needs no accuracy, and as 222 PSP instances they cost about 7 % of the CPU of every converter transient (see the note on the CI budget in doc/).
+
 The whole-converter benches start from an operating point reached by a sweep of temperature (benches/tempstart.py), because the direct operating point of efold_top is not dependable. The note on the operating point in doc/ gives the cause.

@@ -25,5 +25,12 @@ Both trials below are scratch copies of the schematic, run through the fold_dc b
 | present schematic | 1.09 mV | 13.53 mV | 10.88 mV | 0.48 to 0.96 V |
 | 1: sinks at the reference's drain voltage | 0.87 mV | 5.10 mV | 2.68 mV | 0.28 V (slow) to 1.29 V (fast) |
 | 2: as 1, with segments of w=80u l=2.614u (same resistance, end contacts a quarter as large a share) | 1.48 mV | 1.37 mV | 3.19 mV | 0.28 V (slow) to 1.29 V (fast) |
+| 3: segments as 2, and an ideal amplifier driving the cascode base so that the sink drains sit exactly at the reference's drain voltage | 1.28 mV | 0.69 mV | 2.19 mV | not recorded |
 
 Matching the drain voltage removes most of the drift, and a segment dominated by its sheet removes most of the rest at slow. Neither is kept. The cascode then runs at 0.28 V Vce at slow within the sweep and lower on the +-800 mV steps, which is the headroom that case V2 of the design review gave the tracking base for, and at fast it comes within about 0.2 V of the Vce limit. Segments of 80 um would double the ladder's area and the wiring on its taps, which the folder's settling cannot afford (see the note on the slow reference ladders). Fast still misses by 1.2 mV after trial 2.
+
+Trial 3 takes the mirror error out completely, as a limit that no circuit here reaches. It was run on the ladder sinks of efold_lsink, through a scratch copy of the fold_dc deck (signoff sim at each corner, 2026-12-20). Fast still misses by 0.19 mV, and the rest is no longer a full-scale error. The crossings at +-200 mV sit 2.2 mV out and those at +-400 mV only 1.5 mV, so the largest error now comes from the residual current of each pair's neighbours, which grows with Vt at 85 C. That part is the folder's own and is already 1.1 to 1.3 mV at tt.
+
+## Status
+
+Three trials are recorded, and none is a circuit that fits the headroom at slow. The row stays on the pending list with the figures of the drawn core. Meeting it would take a ladder reference at the sinks' drain voltage that leaves the cascode its Vce at 3.0 V and -20 C, segments with a smaller share of end resistance, and folder pairs spread further apart or with more gain at 85 C.

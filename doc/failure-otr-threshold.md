@@ -27,6 +27,19 @@ The threshold is in the right place at typical. What moves it is the converter's
 
 The ladder sinks run at a drain voltage that follows VCC through vcasq, while the reference device in efold_bias sits at its own gate voltage, so the channel-length modulation of the 1 um sinks puts -2.5 % and +2.0 % on the ladder current. The T/H gain is RL / (RE + re) per side, and re = Vt / Ic grows with temperature.
 
+## Attempts
+
+Each attempt is a scratch copy of the cells, simulated on the schematic at the two corners that sit furthest apart, slow at -20 C and fast at 85 C (signoff sim, 2026-12-20). The T3 crossings come from the dnl deck run without mismatch, and the wrong flags from the ramp bench itself. Attempts 1 and 2 are the first two trials in the note on the folder crossings at the corners, which hold the ladder cascode base one Vbe above the sink gate line with an ideal source.
+
+| Attempt | T3 outer crossing, slow -20 C | Wrong flags, slow -20 C | Wrong flags, fast 85 C |
+|---|---|---|---|
+| present design | +-387.1 mV | 3 | 4 |
+| 1: ladder sinks at the reference's drain voltage (ideal level) | +-396.3 mV | not run | no operating point |
+| 2: as 1, with segments of w=80u l=2.614u | +-400.2 mV | not run | no operating point |
+| 3: as 2, with a tenth of each T/H load resistor in rsil | +-405.4 mV | 0 | 2 |
+
+In attempt 3 the rsil part (tc1 +3100 ppm/K) raises the load resistance with temperature as fast as re raises the degenerated input resistance, so the T/H gain holds over temperature to first order. The crossings of attempts 1 and 2 at fast could not be read, because neither the dnl deck nor the ramp bench reached an operating point with the ideal level source at 85 C (the ramp run was stopped after six of the seven start temperatures had failed on both shunt ladders). At fast the folder alone reads 2.68 and 3.19 mV of crossing error in those two trials, before the T/H's own +2.5 %, so both would set OTR beyond 407 mV there as well.
+
 ## Status
 
-Not fixed. A reference with the sinks' drain voltage would take out the mirror part and leave about -2 % and +3 %, still outside the window, so the flag needs a full scale that holds to about 1 % over temperature. The otr row stays on the pending list with its figures. The codes are right at every corner, since the clamp gives 0 or 15 on both sides of the threshold.
+Not met. Attempt 3 clears slow and cold but still gives two wrong flags at fast and hot, and it rests on an ideal level source for the cascode base, which no circuit in the present stack can make at 3.0 V and -20 C (see the note on the folder crossings at the corners). The flag needs a full scale that holds to about 1 % over every corner and temperature. The otr row stays on the pending list with its figures. The codes are right at every corner, since the clamp gives 0 or 15 on both sides of the threshold.
