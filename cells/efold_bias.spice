@@ -15,8 +15,10 @@ xcf nb vss cap_cmim w=30u l=30u
 xrq nb nbq vss rppd w=1u l=190u
 xcq nbq vss cap_cmim w=30u l=30u
 
-* vcas = VCC - 0.6 V: 500 uA from five units through 1.2k, so the drop tracks IREF x R
-xrcas vcc vcas vss rppd w=2u l=8.2u
+* vcas = VCC - 0.5 V for the T/H pull-down cascodes: 500 uA from five units through 1.0k
+* At 0.6 V the cascode reached 1.5007 V Vce at ss, wcs, 3.6 V and -20 C, on the hold
+* edge after a +-800 mV input, where it carries 2 mA under a follower base near VCC.
+xrcas vcc vcas vss rppd w=2u l=6.8u
 xmcas vcas nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * vcasf = VCC - 0.5 V for the folder cascodes, 500 uA through 1.0k

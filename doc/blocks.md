@@ -23,7 +23,7 @@ The sinks that set full scale and gain (the fine and coarse ladder sinks and the
 | Net | Value | Used by |
 |---|---|---|
 | nb | gate of the 100 uA unit sink (about 1.06 V at typical) | every tail and sink |
-| vcas | VCC - 0.6 V | cascodes of the T/H input and output pairs |
+| vcas | VCC - 0.5 V | T/H pull-down cascodes |
 | vcasf | VCC - 0.5 V | folder cascodes |
 | nbq | `nb` through 50 kOhm, about 0.6 MHz pole | ladder sinks (efold_lsink), T/H tails |
 | vcasq | one Vbe under `vcasf`, held at AC by an RC low-pass | cascodes of the fine and coarse ladder sinks |
