@@ -115,7 +115,7 @@ After the first working converter the landing was read again as a design review 
    * - F7
      - ramp.vce_max_v read 1.473 V at fast, -20 C, 27 mV under the limit, before wire loads and supply-rejection changes.
      - risk to the Vce requirement
-     - Every change was checked against the 1.5 V limit. The 50 mV margin is not reached at -20 C (own:vce_margin on the pending list).
+     - Every change was checked against the 1.5 V limit. At the crossed corner ss, wcs, 3.6 V, -20 C the T/H pull-down cascodes read 1.5007 V, mended by moving vcas to VCC - 0.5 V (note on the T/H pull-down cascode at a crossed corner in doc/). The highest Vce now reads 1.4621 V at fast and -20 C (CI run in a clean clone of 513dae9) and 1.4624 V at that crossing, so the 50 mV margin is not reached at -20 C (own:vce_margin on the pending list).
      - ramp.vce_max_v at every corner
    * - F8
      - CI took 34 minutes, with one 68 ns run holding both sine tones last to finish.

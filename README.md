@@ -16,20 +16,20 @@ Every block is a hand-written SPICE subcircuit in cells/, built only from the ki
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` in a clean clone of commit d7c3079 on 2026-12-20 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. The core cells' own rows come from the configuration of the drawn core.
+The figures below come from one CI run, `.ci/run` in a clean clone of commit 513dae9 on 2026-12-20 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. The core cells' own rows come from the configuration of the drawn core.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | ramp, missing codes | 0 | 0 codes | every corner at -20 and 85 C | extracted | met |
 | ramp, reversals | 0 | 0 steps | same | extracted | met |
 | ramp, code error | at most 1 LSB | 1 LSB | same | extracted | met |
-| HBT Vce | at most 1.5 V | 1.4779 V | fast -20 C | extracted | met |
+| HBT Vce | at most 1.5 V | 1.4621 V | fast -20 C | extracted | met |
 | DNL, 20 seeds | at most 0.3 LSB | 0.2418 LSB | tt sample 10 | extracted | met |
 | INL, 20 seeds | at most 0.3 LSB | 0.2874 LSB | tt sample 10 | extracted | met |
-| track bandwidth | at least 3 GHz | 11.49494 GHz | slow 85 C | extracted | met |
+| track bandwidth | at least 3 GHz | 11.48895 GHz | slow 85 C | extracted | met |
 | supply rejection at 100 MHz, 20 seeds | at least 34 dB | 42.23 dB | tt sample 18 | extracted | met |
-| hold droop | at most 0.25 LSB | 0.0132027 LSB | tt 85 C | extracted | met |
-| power | at most 280 mW | 251.5894 mW | tt | extracted | met |
+| hold droop | at most 0.25 LSB | 0.0133573 LSB | tt 85 C | extracted | met |
+| power | at most 280 mW | 252.083 mW | tt | extracted | met |
 | ENOB, 531.25 MHz sine | at least 3.5 bits | 3.805 bits | tt | extracted | met |
 | logic errors, every comparator pattern | 0 | 0 codes | tt | schematic | met |
 | logic setup slack | at least 0 ps | 172.9 ps | slow | schematic | met |
@@ -53,7 +53,7 @@ The core as drawn, efold_fold on the left, efold_interp in the middle and efold_
 
 ![the drawn core](doc/core_layout.png)
 
-CI (`.ci/run` in that clean clone, with an empty HOME) took 24 minutes of wall time on eight cores and 128 CPU-minutes in all, under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 58.4 (6 runs, 24.6 of it in temperature starts, 22.8 of those at fast and at tt and 85 C), psrr 18.5 (20 runs), sine1g9 8.8 (1 run), sine 7.9 (1 run), ramp5g 7.9 (1 run), dnl 7.2 (20 runs) and droop 6.0 (3 runs). The note on the CI budget in doc/ says how it came down from 201 CPU-minutes.
+CI (`.ci/run` in that clean clone, with an empty HOME) took 21 minutes of wall time on eight cores and 115 CPU-minutes in all, under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 47.8 (6 runs, 15.3 of it in temperature starts, 13.9 of those at fast and at tt and 85 C), psrr 17.0 (20 runs), sine1g9 8.2 (1 run), sine 8.1 (1 run), ramp5g 7.6 (1 run), dnl 7.1 (20 runs) and droop 5.9 (3 runs). The note on the CI budget in doc/ says how it came down from 201 CPU-minutes.
 
 ## Set-up
 

@@ -24,7 +24,7 @@ The dnl bench also ran a temperature start before every seed. At 27 C its deck c
 - The bleeds of efold_latch, efold_and and efold_xor are rhigh resistors of 160 kOhm (9 to 21 uA over the corners). Their current needs no accuracy.
 - tempstart.py first runs a DC deck as it stands when the run is at 27 C, and starts from a temperature sweep only if that fails.
 
-CI then took 128 CPU-minutes in 24 minutes of wall time (clean clone of d7c3079, 2026-12-20). The ramp still takes 58 CPU-minutes, of which 25 are temperature starts. 23 of those are spent at fast and at tt and 85 C, where settling steps fail before the run starts from the swept point or a later start temperature.
+CI then took 128 CPU-minutes in 24 minutes of wall time (clean clone of d7c3079, 2026-12-20, with other simulations running on the machine for part of it), and 115 CPU-minutes in 21 minutes once the machine was left to it (clean clone of 513dae9). The ramp still takes 48 CPU-minutes, of which 15 are temperature starts. 14 of those are spent at fast and at tt and 85 C, where settling steps fail before the run starts from the swept point or a later start temperature.
 
 ## Tried and not kept
 
