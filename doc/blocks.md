@@ -134,6 +134,8 @@ The MSB gate e = (not T3 + c) d and the over-range gates hi and lo sit in efold_
 
 efold_th makes its own cascode base at VCC - 0.35 V instead of using `vcas` (VCC - 0.6 V), because `vcas` left its input and output pairs near 0.2 V Vce on ±800 mV inputs. It also shifts the T/H clocks down by 0.3 V through resistors, which draws 0.5 mA from each clock line of efold_clk.
 
+The two ladder sinks sit in efold_lsink, a block that the plan does not name, rather than in efold_fold. Drawn inside the folder, each 5 um finger became a device of its own in the extraction, and those 160 PSP instances cost about a fifth of the CPU of every converter bench. They carry DC only, so the extraction has nothing to add for them, and one instance of m=40 a side keeps the mismatch of forty units. Their cascodes stay in the folder at the ladder foot.
+
 The 14 uA bleeds that keep the idle pairs of every CML latch and gate conducting are rhigh resistors of 160 kOhm to vss rather than nMOS sinks on `nb`. Their current needs no accuracy, and as 222 PSP instances they cost about 7 % of the CPU of every converter transient (see the note on the CI budget in doc/).
 
 The whole-converter benches start from an operating point reached by a sweep of temperature (benches/tempstart.py), because the direct operating point of efold_top is not dependable. The note on the operating point in doc/ gives the cause.
