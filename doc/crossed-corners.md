@@ -13,7 +13,7 @@ The runs below are of the design as it now stands, with the extraction of the dr
 
 ## Block benches
 
-`signoff sim benches/crossed/crossed.toml` runs of the benches and crossings that `make crossed` runs. th_step and droop were run again after vcas moved to VCC - 0.5 V (see the note on the T/H pull-down cascode at a crossed corner), and their figures are from that run. The last column gives the same figure at the three signoff corners (tt, slow, fast), from `signoff sim signoff/errfreefold.toml` runs of the same day for th_step, fold_step and fine_dc, and from the CI run in a clean clone of d7c3079 for bw, droop and logic.
+`signoff sim benches/crossed/crossed.toml` runs of the benches and crossings that `make crossed` runs. th_step and droop were run again after vcas moved to VCC - 0.5 V (see the note on the T/H pull-down cascode at a crossed corner), and their figures are from that run. The last column gives the same figure at the three signoff corners (tt, slow, fast), from `signoff sim signoff/errfreefold.toml` runs of the same day for th_step, fold_step and fine_dc, and from the CI run in a clean clone of 513dae9 for bw, droop and logic.
 
 | Block | Bench and figure | slow_cold_high | fast_hot_low | fast_wcs_passives | slow_bcs_passives | tt, slow, fast | Result |
 |---|---|---|---|---|---|---|---|
