@@ -33,7 +33,8 @@ Each attempt is a scratch copy of the cells, simulated on the schematic at the t
 
 | Attempt | T3 outer crossing, slow -20 C | Wrong flags, slow -20 C | Wrong flags, fast 85 C |
 |---|---|---|---|
-| present design | +-387.1 mV | 3 | 4 |
+| design as it stood (dnl without mismatch on the schematic; ramp in the CI run of 70d0468, extracted) | +-387.1 mV | 3 | 4 |
+| design now, ladder sinks in efold_lsink (ramp in the CI run of 513dae9, extracted) | not run | 2 | 5 |
 | 1: ladder sinks at the reference's drain voltage (ideal level) | +-396.3 mV | not run | no operating point |
 | 2: as 1, with segments of w=80u l=2.614u | +-400.2 mV | not run | no operating point |
 | 3: as 2, with a tenth of each T/H load resistor in rsil | +-405.4 mV | 0 | 2 |
