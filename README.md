@@ -53,7 +53,7 @@ The core as drawn, efold_fold on the left, efold_interp in the middle and efold_
 
 ![the drawn core](doc/core_layout.png)
 
-CI (`.ci/run` in that clean clone, with an empty HOME) took 21 minutes of wall time on eight cores and 115 CPU-minutes in all, under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 47.8 (6 runs, 15.3 of it in temperature starts, 13.9 of those at fast and at tt and 85 C), psrr 17.0 (20 runs), sine1g9 8.2 (1 run), sine 8.1 (1 run), ramp5g 7.6 (1 run), dnl 7.1 (20 runs) and droop 5.9 (3 runs). The note on the CI budget in doc/ says how it came down from 201 CPU-minutes.
+CI (`.ci/run` in that clean clone, with an empty HOME) took 21 minutes of wall time on eight cores and 115 CPU-minutes in all, under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 47.8 (6 runs, 15.3 of it in temperature starts, 13.9 of those at fast and at tt and 85 C), psrr 17.0 (20 runs), sine1g9 8.2 (1 run), sine 8.1 (1 run), ramp5g 7.6 (1 run), dnl 7.1 (20 runs) and droop 5.9 (3 runs). Two later CI runs of the same circuits (commits d154498 and bf8e360, with the same figures) took 143 and 149 CPU-minutes, every bench about a fifth to a quarter slower, so the CPU time of this machine varies by that much from run to run and the margin to 150 is thin. The note on the CI budget in doc/ says how it came down from 201 CPU-minutes.
 
 ## Set-up
 
