@@ -6,7 +6,7 @@ CONFIG = signoff/errfreefold.toml
 CELLS = $(wildcard cells/*.spice)
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-.PHONY: all probes layout layout-picture test signoff converter skew crossed clean
+.PHONY: all probes layout layout-picture test behav signoff converter skew crossed clean
 
 all: probes layout
 
@@ -28,6 +28,15 @@ layout-picture: layout
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# behavioural view against its self-checking testbench in Icarus
+BEHAV = build/behav
+behav:
+	mkdir -p $(BEHAV)
+	iverilog -g2012 -Wall -o $(BEHAV)/errfreefold_tb.vvp behav/errfreefold.sv tests/behav/errfreefold_tb.sv
+	vvp -n $(BEHAV)/errfreefold_tb.vvp > $(BEHAV)/errfreefold_tb.log || { cat $(BEHAV)/errfreefold_tb.log; exit 1; }
+	cat $(BEHAV)/errfreefold_tb.log
+	grep -q '^PASS' $(BEHAV)/errfreefold_tb.log && ! grep -q '^FAIL' $(BEHAV)/errfreefold_tb.log
 
 signoff: all
 	signoff run $(CONFIG)
