@@ -6,7 +6,7 @@ CONFIG = signoff/errfreefold.toml
 CELLS = $(wildcard cells/*.spice)
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-.PHONY: all probes layout layout-picture test signoff converter skew crossed clean
+.PHONY: all probes layout layout-picture test signoff plots converter skew crossed clean
 
 all: probes layout
 
@@ -31,6 +31,11 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# datasheet plots from the run folders of `make signoff` or CI, without simulating
+RUNS = build/signoff/errfreefold/spec
+plots:
+	$(PYTHON) doc/plots.py --dnl $(RUNS)/dnl --sine $(RUNS)/sine/tt --bw $(RUNS)/bw/slow_temp_-20 $(RUNS)/bw/slow_temp_85 --out doc
 
 converter: all
 	signoff sim $(CONFIG) sine --corner tt

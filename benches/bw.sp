@@ -40,6 +40,9 @@ let iclk_ma = 1e3 * (vthp#branch + vthn#branch)
 print iclk_ma
 ac dec 50 10meg 100g
 let gain = db(v(xfront.shp) - v(xfront.shn))
+set wr_singlescale
+set wr_vecnames
+wrdata bw.txt gain
 meas ac dc_db find gain at=10meg
 meas ac max_db max gain
 let half_power = dc_db - 3
