@@ -1,0 +1,95 @@
+# errfreefold datasheet
+
+errfreefold is a 4-bit, 4 GS/s analog-to-digital converter hard macro for IHP SG13G2, made to digitize the return pulses of a pulsed LiDAR receiver. It is a folding and interpolating converter built on npn13G2 bipolar transistors and runs from one 3.3 V supply. A switched-emitter-follower track-and-hold feeds two folders, a 2x resistive interpolation ring and four fine comparators, and a coarse quantizer keeps the MSB aligned with the fine code. Inputs beyond full scale are clamped to code 0 or 15 and flagged on OTR. The input is DC coupled and differential, the clock is differential CML, and the code leaves on CML pins two clock cycles after its sample. The floorplan estimate is about 400 x 350 um.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VINP, VINN | input | common mode VCC - 1.3 V, +-400 mV differential full scale | analog input, DC coupled, no on-chip termination |
+| CLKP, CLKN | input | CML, common mode VCC - 0.3 V, 600 mV peak-to-peak differential | sampling clock, the sample is taken at the rising edge of CLKP |
+| IREF | input | 100 uA into the pin, which sits at about 1.02 to 1.09 V | reference current for every tail and sink, and with them full scale |
+| D3P, D3N to D0P, D0N | output | CML, 300 mV a side, high at VCC and low at VCC - 0.3 V | output code, offset binary, D3 is the MSB |
+| OTRP, OTRN | output | CML, as D | out of range, asserted with D at 0000 or 1111 |
+| VCC | supply | 3.0 to 3.6 V | supply |
+| VSS | supply | 0 V | ground and substrate |
+
+Every differential pin pair reads 1 when its P pin is above its N pin. The IREF pin voltage is the gate voltage of the mirror's reference device at slow, tt and fast (note on the folder crossings at the corners).
+
+## Transfer function
+
+With Vid = VINP - VINN, the code is 8 + floor(Vid / 50 mV), limited to 0 to 15. The transitions lie at (k - 8) x 50 mV for k = 1 to 15, so code 0 covers everything below -350 mV and code 15 everything from +350 mV up. OTR is asserted when the sampled input lies beyond +-400 mV. For example, Vid = +120 mV gives code 10 (1010), and Vid = -600 mV gives code 0 with OTR asserted.
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| supply VCC | 3.0 to 3.6 V, 3.3 V typical |
+| temperature | -20 to 85 C |
+| IREF | 100 uA from the host, made from its bandgap across an rppd resistor (1.2 V over 12 kOhm in every testbench), so that full scale tracks the on-chip resistors |
+| input common mode | VCC - 1.3 V |
+| input full scale | +-400 mV differential, 50 mV an LSB |
+| input beyond full scale | up to +-800 mV differential, clamped to code 0 or 15 |
+| input source | 50 ohm a side |
+| clock | 4 GHz, 50 % duty, each side between VCC - 0.45 V and VCC - 0.15 V through 50 ohm, 25 ps 20 to 80 % edges |
+| output load | 50 fF on each pin |
+
+These are the conditions under which the testbenches drive the macro. The full-scale figure assumes an IREF that follows the rppd corner. With a fixed current, full scale moved from 357 to 445 mV over the resistor corners and temperature (design review, case R5). The benches run at three corners, and rows that name a temperature run at -20 and 85 C at each of them:
+
+| Corner | MOS | HBT, rppd, cap_cmim | VCC | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 27 C |
+| slow | ss | wcs | 3.0 V | -20 C |
+| fast | ff | bcs | 3.6 V | 85 C |
+
+## Timing
+
+The input is sampled at the rising edge of CLKP, which starts the 125 ps hold phase. The comparators decide at the falling edge that ends it. The output flip-flops load one cycle later, so D and OTR change just after a falling edge of CLKP, and the code of the sample taken at rising edge n is captured by the host at rising edge n + 2. The latency is two cycles at every corner and temperature of the ramp bench (CI run of commit 7e028de).
+
+The ramp bench reads the pins at each rising edge of CLKP and reports the least time from the last change of any of D and OTR to that edge (valid before) and from the edge to the next change (valid after). The project holds both at no less than 50 ps at every corner, to leave room for the host's capture flip-flops and clock skew. Figures from the CI run of commit 7e028de on 2026-12-20, extracted core, with 50 fF on each pin:
+
+| Corner | Temperature | Valid before the rising edge | Valid after the rising edge |
+|---|---|---|---|
+| tt | -20 C | 80.4 ps | 169.2 ps |
+| tt | 85 C | 77.5 ps | 171.8 ps |
+| slow | -20 C | 73.9 ps | 175.6 ps |
+| slow | 85 C | 70.5 ps | 179.1 ps |
+| fast | -20 C | 86.2 ps | 163.3 ps |
+| fast | 85 C | 84.1 ps | 165.4 ps |
+
+## Results
+
+| Figure | Limit | tt | slow | fast | Netlist |
+|---|---|---|---|---|---|
+
+Rows to be filled from the CI run of the release commit.
+
+Figures that include noise come from ngspice .noise analyses rather than from the transient runs, in which the devices are silent, so they are estimates.
+
+## Plots
+
+"Extracted core" below means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block from its schematic with the wire loads of the floorplan, which is how every converter testbench runs. `make plots` draws the first three plots again from the run folders that a `signoff run` leaves in build/signoff/errfreefold/spec.
+
+### Static linearity
+
+![DNL and INL of the 20 mismatch samples](dnl_inl.png)
+
+DNL of every code and INL of every transition for the 20 mismatch samples of the dnl bench at tt, from DC transition levels with the T/H in track, against the specification's limit of 0.3 LSB (doc/dnl_inl.png, dnl bench, CI run of commit 7e028de, 2026-12-20, extracted core).
+
+### Spectrum
+
+![spectrum of a 531.25 MHz sine](sine_spectrum.png)
+
+Spectrum of 128 conversions of a 531.25 MHz sine at -0.5 dBFS, read at the output pins of the whole converter at 4 GS/s (doc/sine_spectrum.png, sine bench at tt, CI run of commit 7e028de, 2026-12-20, extracted core).
+
+### Track-mode bandwidth
+
+![track-mode response](track_response.png)
+
+Differential gain from VINP and VINN to the T/H output in track mode, relative to its value at 10 MHz, with the T/H output loaded by the folders and the coarse block (doc/track_response.png, bw bench at slow, -20 and 85 C, `signoff sim` on commit 6cb34a6, 2026-12-20, extracted core).
+
+### Layout of the core
+
+![efold_fold, efold_interp and efold_preamp as drawn](core_layout.png)
+
+efold_fold on the left, efold_interp in the middle and efold_preamp on the right, as drawn by layout/core.py (doc/core_layout.png, written by `make layout-picture` from the GDS of commit 7e028de).
