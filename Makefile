@@ -44,7 +44,8 @@ signoff: all
 # datasheet plots from the run folders of `make signoff` or CI, without simulating
 RUNS = build/signoff/errfreefold/spec
 plots:
-	$(PYTHON) doc/plots.py --dnl $(RUNS)/dnl --sine $(RUNS)/sine/tt --bw $(RUNS)/bw/slow_temp_-20 $(RUNS)/bw/slow_temp_85 --out doc
+	$(PYTHON) doc/plots.py --dnl $(RUNS)/dnl --sine $(RUNS)/sine/tt --bw $(RUNS)/bw/slow_temp_-20 $(RUNS)/bw/slow_temp_85 \
+		--model $(RUNS)/model/tt --agree $(RUNS)/agree/tt --out doc
 
 converter: all
 	signoff sim $(CONFIG) sine --corner tt

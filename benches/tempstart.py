@@ -19,6 +19,9 @@ import sys
 from pathlib import Path
 
 STARTS = (27, 45, -20, 0, 60, 10, 35)
+# With ff devices at 3.6 V only the 35 C start has reached the converter's operating point (ramp
+# at fast, -20 and 85 C, CI of 2026-12-20), after six failed starts of 20 to 60 CPU-s each.
+FIRST_START = {"ff": 35}
 STEP = 3
 # Each ladder starts the sweep at its first shunt and settles through the rest to the run's own.
 # The second is tried only when every start of the first fails, as with ff devices and wcs
@@ -91,8 +94,17 @@ def split_deck(text):
 
 
 def bare(circuit):
-    return [line for line in circuit
-            if not re.match(r"\s*\.(save|meas|ic)\b", line, re.I) and "build/probes" not in line]
+    """The circuit without its saves, measures, initial conditions and probes, continuation lines too."""
+    kept, dropping = [], False
+    for line in circuit:
+        if line.lstrip().startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = bool(re.match(r"\s*\.(save|meas|ic)\b", line, re.I)) or "build/probes" in line
+        if not dropping:
+            kept.append(line)
+    return kept
 
 
 def sweep_deck(title, circuit, header, netlist, start, temp):
@@ -294,6 +306,12 @@ def ngspice(deck, folder, log):
     return done.returncode, text
 
 
+def start_order(process):
+    """Start temperatures in the order they are tried for this process corner."""
+    first = FIRST_START.get(process)
+    return STARTS if first is None else (first, *[start for start in STARTS if start != first])
+
+
 def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder):
     """({node: volts}, how) from the first start temperature that reaches temp on this shunt
     ladder, or (None, None)."""
@@ -303,7 +321,7 @@ def start_point(title, circuit, header, header_text, netlist, folder, temp, hold
         Path(path).write_text(with_shunt(header_text, value))
         shunts.append(path)
     tag = "" if ladder_index == 0 else f"{ladder_index}_"
-    for start in STARTS:
+    for start in start_order(os.environ.get("SIGNOFF_PROCESS", "")):
         raw = folder / "start.raw"
         raw.unlink(missing_ok=True)
         code, text = ngspice(sweep_deck(title, circuit, shunts[0], netlist, start, temp), folder, f"start_{tag}{start}.log")

@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(1, str(ROOT))
 import adc_measure as m  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "errfreefold.limits.toml"
@@ -229,6 +230,69 @@ def plot_bw(responses, limit, out):
     save(figure, out)
 
 
+# ENOB against input frequency
+
+def read_model(folder):
+    """The model's parameters from a model bench run at one corner."""
+    from model import adc
+
+    info = run_info(folder, "params.json")
+    try:
+        parameters = adc.load_parameters(Path(folder) / "params.json")
+    except ValueError as error:
+        raise m.MeasureError(str(error)) from None
+    return parameters, info
+
+
+def read_agree(folder):
+    """The transistor converter's ENOB at the agreement bench's two tones, as (MHz, bits)."""
+    info = run_info(folder, "command.log")
+    values = m.log_values(Path(folder) / "command.log", "")
+    points = []
+    for label in ("", "_1g9"):
+        try:
+            points.append((values[f"tone{label}_mhz"], values[f"transistor_enob{label}_bits"]))
+        except KeyError as error:
+            raise m.MeasureError(f"{folder}/command.log has no {error}") from None
+    return points, info
+
+
+def enob_curves(parameters, cycles=range(101, 2048, 64), count=4096):
+    """Model ENOB over coherent tones: with noise and jitter, with the supply aggressor too,
+    and with every noise term off."""
+    from model import adc
+
+    frequencies, curves = [], {"noise": [], "aggressor": [], "quiet": []}
+    for cycle in cycles:
+        tone = adc.Tone(cycles=cycle, count=count, phase_rad=0.3)
+        frequencies.append(tone.frequency / 1e6)
+        curves["noise"].append(adc.enob_of(parameters, tone))
+        curves["aggressor"].append(adc.enob_of(parameters, tone, aggressor=True))
+        curves["quiet"].append(adc.enob_of(parameters, tone, noise=False, jitter=False))
+    return np.array(frequencies), {name: np.array(values) for name, values in curves.items()}
+
+
+def plot_enob(model, agree, limit, out):
+    (parameters, model_info), (points, agree_info) = model, agree
+    frequencies, curves = enob_curves(parameters)
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(WIDTH_INCHES, 3.6), dpi=DPI)
+    axes.plot(frequencies, curves["quiet"], color="0.6", label="model, noise terms off")
+    axes.plot(frequencies, curves["noise"], color="C0", label="model, noise and jitter (estimates)")
+    axes.plot(frequencies, curves["aggressor"], color="C3", label="model, and 50 mV at 250 MHz on VCC")
+    axes.plot(*zip(*points), "ko", label="transistor converter, 128 conversions")
+    axes.axhline(limit, color="C3", linestyle=":", linewidth=1)
+    axes.set_xlabel("input frequency (MHz)")
+    axes.set_ylabel("ENOB (bits)")
+    axes.set_ylim(3.0, 4.2)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(f"ENOB at 4 GS/s, -0.5 dBFS, {corner_text(model_info['corner'])}\n"
+                   f"model bench and agree bench, {common([model_info, agree_info], 'date')}, {model_info['netlist']}",
+                   fontsize=8)
+    save(figure, out)
+
+
 # output
 
 def pyplot():
@@ -256,11 +320,15 @@ def main():
     parser.add_argument("--dnl", type=Path, help="the dnl bench folder, holding one folder a sample")
     parser.add_argument("--sine", type=Path, help="the run folder of the sine bench")
     parser.add_argument("--bw", type=Path, nargs="+", help="run folders of the bw bench")
+    parser.add_argument("--model", type=Path, help="a run folder of the model bench")
+    parser.add_argument("--agree", type=Path, help="the run folder of the agree bench")
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
-    if not (arguments.dnl or arguments.sine or arguments.bw):
-        parser.error("give at least one of --dnl, --sine and --bw")
+    if not (arguments.dnl or arguments.sine or arguments.bw or arguments.model):
+        parser.error("give at least one of --dnl, --sine, --bw and --model with --agree")
+    if bool(arguments.model) != bool(arguments.agree):
+        parser.error("--model and --agree go together")
     # read every run before writing any plot, so that a bad folder leaves no mixed set
     try:
         plots = []
@@ -275,6 +343,9 @@ def main():
             row = read_limit(arguments.limits, "bw.f3db_ghz")
             responses = [read_bw(folder) for folder in arguments.bw]
             plots.append((plot_bw, (responses, row["min"]), "track_response.png"))
+        if arguments.model:
+            row = read_limit(arguments.limits, "model.enob_aggressor_bits")
+            plots.append((plot_enob, (read_model(arguments.model), read_agree(arguments.agree), row["min"]), "enob_frequency.png"))
     except (m.MeasureError, KeyError) as error:
         sys.exit(f"plots: {error}")
     for plot, inputs, name in plots:

@@ -785,6 +785,8 @@ def draw_fold(layout):
             # The farther a tap's row, the nearer its column stands to the ladder, so that
             # no run crosses another. A Metal4 riser at the row ends joins any other row.
             fed = [ry - 3.0 for row, ry in zip(rows, row_y) if row["tap"] == k]
+            if not fed:
+                continue
             near = min(fed, key=lambda bus: abs(bus - y))
             jog = sign * (JOG + abs(k - middle) * JOG_PITCH)
             boxes = [(inner + sign * 0.02, y - 0.25, jog, y + 0.25),

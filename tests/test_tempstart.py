@@ -219,3 +219,14 @@ def test_failed_direct_run_falls_back_to_the_start(monkeypatch, tmp_path, capsys
 def test_dc_deck_at_another_temperature_starts_from_a_sweep(monkeypatch, tmp_path):
     ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")])
     assert ran == [("run.log", True)]
+
+
+def test_bare_drops_continuations_of_dropped_lines():
+    circuit = ["x1 a b c sub", "+ d e", ".save v(a)", "+ v(b) v(c)", "r1 a 0 1k", ".ic v(a)=1", "c1 a 0 1p"]
+    assert tempstart.bare(circuit) == ["x1 a b c sub", "+ d e", "r1 a 0 1k", "c1 a 0 1p"]
+
+
+def test_start_order():
+    assert tempstart.start_order("tt") == tempstart.STARTS
+    assert tempstart.start_order("ff")[0] == 35
+    assert sorted(tempstart.start_order("ff")) == sorted(tempstart.STARTS)

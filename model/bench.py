@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""The model's command bench: block simulations at this corner, then conversions in the model.
+
+usage: python3 -m model.bench model | agree
+
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, each simulation in a folder of
+its own. 'model' prints enob_aggressor_bits and enob_bits at 1.9 GHz over 4096 conversions;
+'agree' runs the transistor converter and the model without noise on the same sine."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from benches import adc_measure as m
+from model import adc, blocks
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+COUNT = 4096
+CYCLES_1G9 = 1945
+# the transistor sine bench's record: 128 conversions after 4 skipped edges
+SINE_COUNT = 128
+SINE_SKIP = 4
+
+
+class BenchError(Exception):
+    pass
+
+
+def simulate(name, deck, *options):
+    """Run one deck through tempstart in its own folder; the folder."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    command = [sys.executable, str(BENCHES / "tempstart.py"), *options, str(BENCHES / deck)]
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (folder / "tempstart.log").write_text(done.stdout + done.stderr)
+    for line in done.stdout.splitlines():
+        if line.startswith(("start_cpu_s", "run_cpu_s")):
+            print(f"{name}_{line.strip()}")
+    if done.returncode:
+        raise BenchError(f"{deck} failed at this corner; see {folder}/tempstart.log")
+    return folder
+
+
+def table(folder, name):
+    try:
+        return m.read_table(folder / name)
+    except m.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def converter_parameters():
+    """Levels, timing and hold terms of this corner, from its own DC sweep and step."""
+    levels = table(simulate("levels", "model_levels.sp", "--nodeset"), "levels.txt")
+    fine_below, fine_crossings, coarse = blocks.levels(levels)
+    curves = blocks.channel_curves(levels)
+    stepped = table(simulate("step", "model_step.sp"), "step.txt")
+    found = blocks.step(stepped)
+    settling = blocks.channel_settling(stepped, curves, found["gain"])
+    return adc.Parameters(
+        fine_below=fine_below, fine_crossings=fine_crossings, coarse_levels=coarse,
+        natural_hz=found["natural_hz"], damping=found["damping"], delay_s=found["delay_s"],
+        aperture_s=found["aperture_s"], latch_s=found["latch_s"], hold_s=found["hold_s"],
+        droop=found["droop"], feedthrough=found["feedthrough"], late_weight=found["late_weight"],
+        channel_curves=curves,
+        channel_delay_s={name: delay for name, (delay, _, _) in settling.items()},
+        channel_tau_s={name: tau for name, (_, tau, _) in settling.items()},
+        notes={"th_gain": found["gain"], "preamp_weight": found["preamp_weight"],
+               "channel_fit_rms_v": {name: rms for name, (_, _, rms) in settling.items()}})
+
+
+def report(parameters):
+    """The parameters as figures, and as params.json in the run folder."""
+    print(f"aperture_ps = {parameters.aperture_s * 1e12:.2f}")
+    print(f"latch_ps = {parameters.latch_s * 1e12:.2f}")
+    print(f"track_natural_ghz = {parameters.natural_hz / 1e9:.2f}")
+    print(f"track_damping = {parameters.damping:.3f}")
+    print(f"track_delay_ps = {parameters.delay_s * 1e12:.1f}")
+    print(f"droop_percent = {parameters.droop * 100:.4f}")
+    print(f"feedthrough_percent = {parameters.feedthrough * 100:.3f}")
+    print(f"late_weight_percent = {parameters.late_weight * 100:.3f}")
+    for name in adc.FINE:
+        print(f"channel_{name}_delay_ps = {parameters.channel_delay_s[name] * 1e12:.1f}")
+        print(f"channel_{name}_tau_ps = {parameters.channel_tau_s[name] * 1e12:.1f}")
+    for name in adc.FINE:
+        for index, level in enumerate(parameters.fine_crossings[name]):
+            print(f"level_{name}_{index}_mv = {level * 1e3:.2f}")
+    for name in adc.COARSE:
+        print(f"level_{name}_mv = {parameters.coarse_levels[name] * 1e3:.2f}")
+    saved = {key: value for key, value in vars(parameters).items()}
+    Path(os.environ["SIGNOFF_DIR"], "params.json").write_text(json.dumps(saved, indent=1, default=float) + "\n")
+
+
+def model_bench():
+    parameters = converter_parameters()
+    report(parameters)
+    tone = adc.Tone(cycles=CYCLES_1G9, count=COUNT, phase_rad=0.3)
+    print(f"tone_mhz = {tone.frequency / 1e6:.2f}")
+    print(f"enob_bits = {adc.enob_of(parameters, tone, aggressor=False):.3f}")
+    print(f"enob_aggressor_bits = {adc.enob_of(parameters, tone, aggressor=True):.3f}")
+
+
+def transistor_enob(name, cycles):
+    """ENOB of the transistor converter's own sine run, with the record's first captured edge."""
+    folder = simulate(name, "sine.sp", "--set", f"cycles={cycles}")
+    record = table(folder, "sine.txt")
+    try:
+        edges = m.capture_edges(record, "clk", SINE_SKIP)
+        vid = m.sample(record["time"], m.differential(record, "src"), edges)
+        _, codes, _ = m.align(m.capture(record, edges), m.ideal_code(vid))
+        if len(codes) < SINE_COUNT:
+            raise BenchError(f"{name}: {len(codes)} aligned conversions, fewer than {SINE_COUNT}")
+        return m.enob(codes[:SINE_COUNT], cycles), float(edges[0])
+    except m.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def agree_bench():
+    parameters = converter_parameters()
+    report(parameters)
+    for label, cycles in (("", 17), ("_1g9", 61)):
+        transistors, first_edge = transistor_enob(f"sine{cycles}", cycles)
+        tone = adc.Tone(cycles=cycles, count=SINE_COUNT, phase_rad=math.radians(cycles), first_edge_s=first_edge)
+        model = adc.enob_of(parameters, tone, noise=False, jitter=False, aggressor=False)
+        print(f"tone{label}_mhz = {tone.frequency / 1e6:.2f}")
+        print(f"transistor_enob{label}_bits = {transistors:.3f}")
+        print(f"model_enob{label}_bits = {model:.3f}")
+        print(f"enob_delta{label}_bits = {abs(model - transistors):.3f}")
+
+
+def main():
+    benches = {"model": model_bench, "agree": agree_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit("usage: python3 -m model.bench model | agree")
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(variable):
+            sys.exit(f"model.bench: ${variable} is not set")
+    try:
+        benches[sys.argv[1]]()
+    except (BenchError, blocks.BlockError) as error:
+        sys.exit(f"model.bench: {error}")
+
+
+if __name__ == "__main__":
+    main()
