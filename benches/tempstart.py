@@ -426,6 +426,8 @@ def report(text, how):
     print(how)
     print(f"start_cpu_s = {sum(CPU_SECONDS.values()) - CPU_SECONDS['run.log']:.1f}")
     print(f"run_cpu_s = {CPU_SECONDS['run.log']:.1f}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    (folder / "cpu.txt").write_text("".join(f"{log} {seconds:.1f}\n" for log, seconds in CPU_SECONDS.items()))
 
 if __name__ == "__main__":
     main(sys.argv)

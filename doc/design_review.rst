@@ -55,8 +55,8 @@ The architecture plan was reviewed before any circuit was drawn, by reviewers wh
    * - S1
      - With the comparators 30 ps late at the slow corner, the model sees the latch instant only through the settled fraction of a step, after which the input is held, so a later latch looks better settled. The 500 MHz rows pass and the 1.9 GHz transistor figure is only printed.
      - can ship below 3.5 bits with every row met
-     - The model is not built yet. When it is, it must also step the input just after the sampling edge at each corner and weigh how much of that later input reaches the preamp outputs at the latch instant.
-     - pending: model
+     - The model bench steps the input by 20 mV 30 ps after the sampling edge at each corner and weighs how much of it is at the T3 preamp output when the masters latch (the late-input weight, less the T/H's own feed-through). The same step deck fits each fine channel's delay and time constant, so a latch that comes before a channel has settled costs ENOB in the model as in the transistors. The agreement bench prints the gap near 1.9 GHz as well as at 531 MHz.
+     - model bench (late_weight_percent, channel delays and time constants at every corner); agree bench (enob_delta_bits, enob_delta_1g9_bits)
    * - S2
      - D and OTR change just after the falling edge of CLKP. If the clock-to-output delay reached about 125 ps at the slow corner, they would change at the rising edge where the host captures them, and 0111 to 1000 could read as 1111.
      - wrong codes at the host
@@ -140,8 +140,8 @@ After the first working converter the landing was read again as a design review 
    * - V4
      - Droop is proportional to the held value, so ten times the droop is a 1.6 % gain error that the sine fit absorbs, and no model row moves.
      - the model fault would not be caught
-     - The fault that moves the model shifts an outer threshold by a whole LSB. It comes with the model.
-     - pending: faults, with the model
+     - The fault that moves the model wires folder A's +300 mV pair to the taps of folder B's +400 mV pair, which moves the +300 mV and +350 mV levels by about two and one LSB and loses the +250 mV level.
+     - model.enob_aggressor_bits with the fault outer_pair_on_wrong_taps
    * - V5
      - bw, dnl, psrr, droop and skew joined the blocks themselves, so their rows ran without the wire loads of efold_top.
      - bandwidth read high
