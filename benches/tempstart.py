@@ -125,10 +125,17 @@ def with_shunt(header_text, rshunt):
     return header_text.rstrip("\n") + f"\n.option rshunt={rshunt:g}\n"
 
 
+# A settle only refines a nearby point, so it goes without source stepping and with a 2 ps
+# transient op: a failing settle of the ramp at tt and 85 C took 192 CPU-s with them and 103
+# without (2026-12-21). Of the settles that succeeded in that CI run only the logic bench's at
+# fast needed source stepping; it now starts from its sweep, as the hot ramps do.
+SETTLE_OP = "optran 1 1 0 1p 2p 0"
+
+
 def settle_deck(title, circuit, header, netlist, volts):
     """An operating point from the nodesets of a nearby one."""
     return "\n".join([title, f".include {header}", f".include {netlist}", *bare(circuit), nodes("nodeset", volts).rstrip(),
-                      ".control", "set filetype=ascii", "op", "write settle.raw", ".endc", ".end"]) + "\n"
+                      ".control", "set filetype=ascii", SETTLE_OP, "op", "write settle.raw", ".endc", ".end"]) + "\n"
 
 
 def raw_points(raw):

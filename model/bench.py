@@ -12,6 +12,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import adc_measure as m
@@ -120,10 +121,15 @@ def transistor_enob(name, cycles):
 
 
 def agree_bench():
-    parameters = converter_parameters()
-    report(parameters)
-    for label, cycles in (("", 17), ("_1g9", 61)):
-        transistors, first_edge = transistor_enob(f"sine{cycles}", cycles)
+    # The two transistor runs take most of the time, so they run beside the block simulations.
+    tones = (("", 17), ("_1g9", 61))
+    with ThreadPoolExecutor(max_workers=len(tones)) as pool:
+        runs = {cycles: pool.submit(transistor_enob, f"sine{cycles}", cycles) for _, cycles in tones}
+        parameters = converter_parameters()
+        report(parameters)
+        results = {cycles: run.result() for cycles, run in runs.items()}
+    for label, cycles in tones:
+        transistors, first_edge = results[cycles]
         tone = adc.Tone(cycles=cycles, count=SINE_COUNT, phase_rad=math.radians(cycles), first_edge_s=first_edge)
         model = adc.enob_of(parameters, tone, noise=False, jitter=False, aggressor=False)
         print(f"tone{label}_mhz = {tone.frequency / 1e6:.2f}")
