@@ -48,7 +48,7 @@ The slope comes from the same run. A +-5 mV square wave at 1 GHz rides on each l
 
 ## Results
 
-`signoff sim` of each deck at each corner on 2026-12-21, with the core extracted (efold_fold, efold_interp, efold_preamp) and every other block from its schematic. CPU is start_cpu_s plus run_cpu_s from command.log, plus 1.2 s for the rppd check of the noise deck.
+`signoff sim` of each deck at each corner on 2026-12-21, with the core extracted (efold_fold, efold_interp, efold_preamp) and every other block from its schematic. CPU is start_cpu_s plus run_cpu_s from command.log, plus 1.2 s for the rppd check of the noise deck. The CPU of one deck varies by up to a fifth from run to run on this machine, as the supply deck's two runs at tt show.
 
 | Corner | noise_uv (estimate) | channels t0, t1, t2, t3 (uV) | CPU (s) |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The slope comes from the same run. A +-5 mV square wave at 1 GHz rides on each l
 
 | Corner | supply_gain (mV/V) | supply_phase_deg | t1 near +300 mV | CPU (s) |
 |---|---|---|---|---|
-| tt | 22.14 | -106.1 | 17.54 mV/V at -96.4 deg | 99.2 |
+| tt | 22.14 | -106.1 | 17.54 mV/V at -96.4 deg | 84.6 to 99.2 |
 | slow | 23.96 | -105.7 | 18.63 mV/V at -97.6 deg | 145.5 |
 | fast | 19.86 | -104.4 | 16.46 mV/V at -96.9 deg | 220.9 |
 
@@ -76,6 +76,6 @@ At tt, t2's level keeps 10 conversions after the first is dropped for want of a 
 
 ## CPU
 
-The model bench runs all three decks at every corner, and a planted fault reruns them, so we aim at 10 CPU-s for each noise deck and 90 CPU-s for the supply deck at tt. The supply deck takes 99 s at tt, 12 s of it in the DC sweep that finds the crossings, which starts from scratch because ngspice uses the start's `.ic` lines only for a transient. A 5 ps step limit reads the same figures as 2 ps in 12 % less CPU, and 10 ps stopped with "timestep too small". The noise decks miss their aim, because every operating point of efold_front or efold_clk that does not start from nodesets costs 6 to 12 CPU-s at tt, and at the fast corner even those that do fall into gmin stepping and cost about a minute each. The note on the model's operating points in doc/ gives the details.
+The model bench runs all three decks at every corner, and a planted fault reruns them, so we aim at 10 CPU-s for each noise deck and 90 CPU-s for the supply deck at tt. The supply deck takes 85 to 99 s at tt, 12 s of it in the DC sweep that finds the crossings, which starts from scratch because ngspice uses the start's `.ic` lines only for a transient. A 5 ps step limit reads the same figures as 2 ps in 12 % less CPU, and 10 ps stopped with "timestep too small". The noise decks miss their aim, because every operating point of efold_front or efold_clk that does not start from nodesets costs 6 to 12 CPU-s at tt, and at the fast corner even those that do fall into gmin stepping and cost about a minute each. The note on the model's operating points in doc/ gives the details.
 
 Over the three corners the three decks take about 1100 CPU-s, half of it at the fast corner, and a fault that reruns them takes as much again.
