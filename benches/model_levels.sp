@@ -16,17 +16,19 @@ vthp vcc thps 1.18
 vthn vcc thns 0.88
 vcmp vcc cmps 0.88
 vcmn vcc cmns 1.18
-rthp thps thp 50
-rthn thns thn 50
-rcmp cmps cmp 50
-rcmn cmns cmn 50
+* The 50 ohm resistors of the clocks and the source are silent: the source's own noise and
+* jitter are counted apart from the converter's.
+rthp thps thp 50 noisy=0
+rthn thns thn 50 noisy=0
+rcmp cmps cmp 50 noisy=0
+rcmn cmns cmn 50 noisy=0
 
 * input: vid = 2 x v(srcp, cm), 50 ohm a side
 vcm cm 0 {vdd-1.3}
-vsrcp srcp cm dc 0
+vsrcp srcp cm dc 0 ac 0
 esrcn srcn cm srcp cm -1
-rsrcp srcp vinp 50
-rsrcn srcn vinn 50
+rsrcp srcp vinp 50 noisy=0
+rsrcn srcn vinn 50 noisy=0
 
 * front end with its wire loads
 .include cells/efold_front.spice

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run a bench from an operating point reached by a sweep of temperature.
 
-usage: tempstart.py [--nodeset | --per-point] [--set NAME=VALUE ...] DECK
+usage: tempstart.py [--nodeset | --per-point] [--set NAME=VALUE ...] [--start FILE] DECK
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, prints the deck's log
 (run.log) and exits non-zero when a simulation fails. The solution of the last sweep point
@@ -9,7 +9,8 @@ holds the deck's own operating point, as .ic lines for a transient and as .nodes
 (--nodeset) for a DC or AC deck. With --per-point each block of the deck's control is run
 on its own, from a DC sweep of the source that it sets, at a value or at the zero of a node
 difference found on that sweep. --set replaces the value of the deck's own '.param NAME=...'
-line, so that one deck serves several benches."""
+line, so that one deck serves several benches. --start takes the start.ic of another deck of the
+same circuit."""
 
 import os
 import re
@@ -363,9 +364,12 @@ def main(argv):
     hold = "ic"
     if len(argv) >= 3 and argv[1] in ("--nodeset", "--per-point"):
         hold, argv = argv[1][2:], argv[1:]
-    settings = []
-    while len(argv) >= 4 and argv[1] == "--set":
-        settings.append(argv[2])
+    settings, shared = [], None
+    while len(argv) >= 4 and argv[1] in ("--set", "--start"):
+        if argv[1] == "--set":
+            settings.append(argv[2])
+        else:
+            shared = Path(argv[2])
         argv = argv[:1] + argv[3:]
     if len(argv) != 2:
         sys.exit(__doc__.strip())
@@ -383,6 +387,18 @@ def main(argv):
     except StartError as error:
         sys.exit(f"tempstart: {error}")
     title, circuit, control = split_deck(deck_text)
+
+    # Another deck of the same circuit can lend its start (--start FILE, its start.ic), which
+    # saves the sweep of temperature; the search below follows only if the run fails from it.
+    if shared is not None and shared.is_file():
+        (folder / "start.ic").write_text(shared.read_text())
+        code, text = run_deck(deck_text, header, netlist, folder, with_start=True)
+        if code == 0 and not FAILED.search(text):
+            report(text, "start_shared = 1")
+            return
+        (folder / "run.log").replace(folder / "shared.log")
+        CPU_SECONDS["shared.log"] = CPU_SECONDS.pop("run.log")
+        print(f"tempstart: the deck does not run from {shared}; starting from a sweep", file=sys.stderr)
 
     # A DC deck at the first start temperature runs as it stands first: its own operating
     # point needs no start there (dnl bench at tt: the same levels to 1e-9 V, with 24 CPU-s

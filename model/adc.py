@@ -135,9 +135,11 @@ def thermal_noise(shape, sigma, rng):
     return rng.normal(0.0, sigma, shape)
 
 
-def supply_coupling(latch_instants, gain, phase_rad, volts=AGGRESSOR_VOLTS, frequency=AGGRESSOR_HZ):
-    """Input-referred error from a sine on VCC, as the transistor transient finds it at the latched samples."""
-    return gain * volts * np.sin(2 * math.pi * frequency * latch_instants + phase_rad)
+def supply_coupling(latch_instants, level, gain, phase_rad, volts=AGGRESSOR_VOLTS, frequency=AGGRESSOR_HZ):
+    """Input-referred error from a sine on VCC at the latched samples. The transistor transient
+    finds it growing with the distance from zero input, as if full scale followed VCC, so gain is
+    in volts of error per volt of VCC and per volt of input."""
+    return gain * level * volts * np.sin(2 * math.pi * frequency * latch_instants + phase_rad)
 
 
 # fine channels
@@ -251,7 +253,7 @@ def convert(parameters, tone, count=None, noise=True, aggressor=False, jitter=Tr
     level = late_input(held, tracked(tone, latch_instants, parameters), parameters.late_weight)
     error = np.zeros(count)
     if aggressor:
-        error = supply_coupling(latch_instants, parameters.supply_gain, parameters.supply_phase_rad)
+        error = supply_coupling(latch_instants, level, parameters.supply_gain, parameters.supply_phase_rad)
     sigma = parameters.noise_v if noise else 0.0
 
     if not parameters.channel_curves:

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import adc_measure as m
-from model import adc, blocks
+from model import adc, blocks, noise, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -74,6 +74,35 @@ def converter_parameters():
                "channel_fit_rms_v": {name: rms for name, (_, _, rms) in settling.items()}})
 
 
+def noise_terms(parameters):
+    """Front-end noise at the comparators and efold_clk's jitter, estimates from .noise, and the
+    supply coupling from the transient with the aggressor on VCC."""
+    start = Path(os.environ["SIGNOFF_DIR"]) / "levels" / "start.ic"
+    shared = ["--start", str(start)] if start.is_file() else []
+    folder = simulate("noise", "model_noise.sp", "--nodeset", *shared)
+    ratio = noise.rppd_verdict(noise.check_rppd(folder, os.environ["SIGNOFF_HEADER"]))
+    front = noise.front_end((folder / "run.log").read_text(), {"t3": 0.0})
+    parameters.noise_v = front["t3"]
+    parameters.notes["rppd_noise_ratio"] = ratio
+
+    folder = simulate("clock", "model_clock_noise.sp")
+    clocks = noise.clock((folder / "run.log").read_text(), folder / "clock_edges.txt")
+    parameters.clock_jitter_s = clocks["th"][2]
+
+    # The supply deck is the step deck's circuit with the aggressor on VCC, and both start near
+    # +350 mV, so it starts from the step deck's start.
+    start = Path(os.environ["SIGNOFF_DIR"]) / "step" / "start.ic"
+    folder = simulate("supply", "model_supply.sp", *(["--start", str(start)] if start.is_file() else []))
+    rows, _ = supply.latched(supply.read_table(folder / "supply.txt", supply.COLUMNS))
+    found = supply.coupling(rows)
+    # The error grows with the level, so each level's figure is scaled to a volt of input.
+    worst = max(found.values(), key=lambda result: result["gain"] / abs(result["level"]))
+    parameters.supply_gain = worst["gain"] / abs(worst["level"])
+    parameters.supply_phase_rad = math.radians(worst["phase_deg"]) + (math.pi if worst["level"] < 0 else 0.0)
+    parameters.notes["supply"] = {f"{channel} at {nominal * 1e3:+.0f} mV": (result["gain"], result["phase_deg"])
+                                  for (channel, nominal), result in found.items()}
+
+
 def report(parameters):
     """The parameters as figures, and as params.json in the run folder."""
     print(f"aperture_ps = {parameters.aperture_s * 1e12:.2f}")
@@ -84,6 +113,11 @@ def report(parameters):
     print(f"droop_percent = {parameters.droop * 100:.4f}")
     print(f"feedthrough_percent = {parameters.feedthrough * 100:.3f}")
     print(f"late_weight_percent = {parameters.late_weight * 100:.3f}")
+    if parameters.noise_v:
+        print(f"noise_uv = {parameters.noise_v * 1e6:.1f} (estimate from .noise, T3 at zero input)")
+        print(f"clock_jitter_fs = {parameters.clock_jitter_s * 1e15:.1f} (estimate from .noise, T/H clock)")
+        print(f"supply_gain_percent_per_v = {parameters.supply_gain * 100:.3f}")
+        print(f"supply_phase_deg = {math.degrees(parameters.supply_phase_rad):.1f}")
     for name in adc.FINE:
         print(f"channel_{name}_delay_ps = {parameters.channel_delay_s[name] * 1e12:.1f}")
         print(f"channel_{name}_tau_ps = {parameters.channel_tau_s[name] * 1e12:.1f}")
@@ -98,6 +132,7 @@ def report(parameters):
 
 def model_bench():
     parameters = converter_parameters()
+    noise_terms(parameters)
     report(parameters)
     tone = adc.Tone(cycles=CYCLES_1G9, count=COUNT, phase_rad=0.3)
     print(f"tone_mhz = {tone.frequency / 1e6:.2f}")
@@ -147,7 +182,7 @@ def main():
             sys.exit(f"model.bench: ${variable} is not set")
     try:
         benches[sys.argv[1]]()
-    except (BenchError, blocks.BlockError) as error:
+    except (BenchError, blocks.BlockError, noise.NoiseError, supply.SupplyError) as error:
         sys.exit(f"model.bench: {error}")
 
 

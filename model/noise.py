@@ -97,19 +97,19 @@ def rppd_verdict(ratio):
     return ratio
 
 
-def front_end(log_text):
+def front_end(log_text, channels=CHANNELS):
     """{channel: input-referred rms noise in V} from the 'noise NAME VID RESIDUAL GAIN TOTAL TOP' lines
-    of benches/model_noise.sp."""
+    of a noise deck, which must hold every one of channels."""
     found = {}
     for match in re.finditer(r"^noise .*$", log_text, re.M):
         line = match[0]
         name, (vid, residual, gain, total, top) = numbers(line, 5)
         sparse_before(log_text, match.start(), name)
-        if name not in CHANNELS:
+        if name not in channels:
             raise NoiseError(f"unknown channel in '{line.strip()}'")
         if name in found:
             raise NoiseError(f"channel {name} appears twice")
-        if not abs(vid - CHANNELS[name]) <= WINDOW:
+        if not abs(vid - channels[name]) <= WINDOW:
             raise NoiseError(f"{name}: threshold {vid * 1e3:.1f} mV lies outside the search window")
         if not abs(residual) <= RESIDUAL:
             raise NoiseError(f"{name}: the preamp output is {residual * 1e3:.3g} mV off zero at its operating point")
@@ -117,7 +117,7 @@ def front_end(log_text):
             raise NoiseError(f"{name}: no positive gain and noise in '{line.strip()}'")
         check_top(name, top)
         found[name] = total / gain
-    missing = sorted(set(CHANNELS) - set(found))
+    missing = sorted(set(channels) - set(found))
     if missing:
         raise NoiseError(f"no noise line for {', '.join(missing)}")
     return found

@@ -64,15 +64,17 @@ def test_track_response():
 
 
 def test_supply_coupling_amplitude_and_phase():
+    # 6 % of full scale a volt of VCC: 50 mV on VCC moves a +350 mV level by 1.05 mV
     instants = np.arange(16) / adc.SAMPLE_RATE
-    error = adc.supply_coupling(instants, 0.1, math.pi / 2)
-    assert error[0] == pytest.approx(0.005)
-    assert error.max() == pytest.approx(0.005)
-    assert adc.supply_coupling(instants, 0.1, -math.pi / 2)[0] == pytest.approx(-0.005)
+    error = adc.supply_coupling(instants, 0.35, 0.06, math.pi / 2)
+    assert error[0] == pytest.approx(1.05e-3)
+    assert error.max() == pytest.approx(1.05e-3)
+    assert adc.supply_coupling(instants, 0.35, 0.06, -math.pi / 2)[0] == pytest.approx(-1.05e-3)
+    assert adc.supply_coupling(instants, -0.35, 0.06, math.pi / 2)[0] == pytest.approx(-1.05e-3)
 
 
 def test_aggressor_costs_enob():
-    parameters = replace(adc.ideal_parameters(), supply_gain=0.5)
+    parameters = replace(adc.ideal_parameters(), supply_gain=2.0)
     clean = adc.enob_of(parameters, TONE, aggressor=False)
     hit = adc.enob_of(parameters, TONE, aggressor=True)
     assert clean - hit > 0.1

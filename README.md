@@ -64,7 +64,7 @@ python3 -m pip install -r requirements.txt && make converter
 make test
 ```
 
-`make converter` runs the whole converter at typical on a 531.25 MHz sine, prints its codes and ENOB and writes the plot to doc/sine_tt.png. `make test` runs the unit tests of the measurement scripts. `make skew` and `make crossed` run the longer sweeps that CI leaves out, the comparator latch margin at three corners and the blocks at the crossed corners (doc/skew.md and doc/crossed-corners.md hold their results). CI (.ci/run) runs `make test` and then `signoff run` on each configuration in signoff/.
+`make converter` runs the whole converter at typical on a 531.25 MHz sine, prints its codes and ENOB and writes the plot to doc/sine_tt.png. `make test` runs the unit tests of the measurement scripts and the model, and the Icarus test of the behavioural view (`make behav` runs that alone, and needs Icarus Verilog, which .ci/run installs from Debian when it is missing). `make plots` draws the datasheet's plots again from the run folders that a `signoff run` leaves in build/signoff/errfreefold/spec. `make skew` and `make crossed` run the longer sweeps that CI leaves out, the comparator latch margin at three corners and the blocks at the crossed corners (doc/skew.md and doc/crossed-corners.md hold their results). CI (.ci/run) runs `make test` and then `signoff run` on each configuration in signoff/.
 
 ## Sign-off
 
@@ -78,5 +78,7 @@ The project needs `signoff`, the sign-off command of this workplace. It runs eve
 | benches/ | ngspice decks and the Python scripts that measure their records |
 | layout/ | the klayout.db script that draws the core cells (`make layout`), their centroid check and picture |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| tests/ | unit tests of the measurement scripts, with their inputs in tests/cases/ |
-| doc/ | block contract, design review table and notes on design failures |
+| model/ | the Python model of the converter, its readers of the block runs and its command bench (`python3 -m model.bench model` or `agree`) |
+| behav/ | the SystemVerilog behavioural view for the host's digital simulation, with its Icarus testbench in tests/behav/ |
+| tests/ | unit tests of the measurement scripts and the model, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | datasheet, port note from the GaAs design, block contract, design review table and notes on design failures |
