@@ -392,25 +392,15 @@ def main(argv):
     # saves the sweep of temperature; the search below follows only if the run fails from it.
     if shared is not None and shared.is_file():
         (folder / "start.ic").write_text(shared.read_text())
-        code, text = run_deck(deck_text, header, netlist, folder, with_start=True)
-        if code == 0 and not FAILED.search(text):
-            report(text, "start_shared = 1")
+        if ran_as_it_stands(deck_text, header, netlist, folder, True, "shared", f"from {shared}"):
             return
-        (folder / "run.log").replace(folder / "shared.log")
-        CPU_SECONDS["shared.log"] = CPU_SECONDS.pop("run.log")
-        print(f"tempstart: the deck does not run from {shared}; starting from a sweep", file=sys.stderr)
 
     # A DC deck at the first start temperature runs as it stands first: its own operating
     # point needs no start there (dnl bench at tt: the same levels to 1e-9 V, with 24 CPU-s
     # less a seed). The start follows only if that run fails.
     if hold == "nodeset" and abs(temp - STARTS[0]) < 1e-9:
-        code, text = run_deck(deck_text, header, netlist, folder, with_start=False)
-        if code == 0 and not FAILED.search(text):
-            report(text, "start_direct = 1")
+        if ran_as_it_stands(deck_text, header, netlist, folder, False, "direct", f"as it stands at {temp:g} C"):
             return
-        (folder / "run.log").replace(folder / "direct.log")
-        CPU_SECONDS["direct.log"] = CPU_SECONDS.pop("run.log")
-        print(f"tempstart: the deck does not run as it stands at {temp:g} C; starting from a sweep", file=sys.stderr)
 
     # operating point by temperature continuation
     # The sweep runs with a 10 nS shunt on every node (1 uS where that fails), which helps it
@@ -434,6 +424,19 @@ def main(argv):
     report(text, f"start_settled = {how}")
     if code != 0 or FAILED.search(text):
         sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
+
+
+def ran_as_it_stands(deck_text, header, netlist, folder, with_start, how, where):
+    """Whether the deck ran and was reported without a start of its own; a failed run's log and
+    CPU are kept under how."""
+    code, text = run_deck(deck_text, header, netlist, folder, with_start)
+    if code == 0 and not FAILED.search(text):
+        report(text, f"start_{how} = 1")
+        return True
+    (folder / "run.log").replace(folder / f"{how}.log")
+    CPU_SECONDS[f"{how}.log"] = CPU_SECONDS.pop("run.log")
+    print(f"tempstart: the deck does not run {where}; starting from a sweep", file=sys.stderr)
+    return False
 
 
 def run_deck(deck_text, header, netlist, folder, with_start):

@@ -175,7 +175,7 @@ def test_points_set_no_nodeset_on_self_heating_nodes():
     assert "v(xfront.xfold.xqa0p1.t)=1.5" in settle and "v(xbias.xrcas.dt)=0" in settle
 
 
-def fake_run(monkeypatch, tmp_path, temp, outcomes):
+def fake_run(monkeypatch, tmp_path, temp, outcomes, extra=()):
     """main() on a one-line DC deck with ngspice replaced by outcomes, a list of (code, log)
     taken in turn, and the temperature start replaced by a fixed point; returns the logs run."""
     deck = tmp_path / "deck.sp"
@@ -198,7 +198,7 @@ def fake_run(monkeypatch, tmp_path, temp, outcomes):
     monkeypatch.setattr(tempstart, "ngspice", ngspice)
     monkeypatch.setattr(tempstart, "start_point", lambda *args: ({"a": 1.0}, 1))
     tempstart.CPU_SECONDS.clear()
-    tempstart.main(["tempstart.py", "--nodeset", str(deck)])
+    tempstart.main(["tempstart.py", "--nodeset", *extra, str(deck)])
     return ran
 
 
@@ -230,3 +230,27 @@ def test_start_order():
     assert tempstart.start_order("tt") == tempstart.STARTS
     assert tempstart.start_order("ff")[0] == 35
     assert sorted(tempstart.start_order("ff")) == sorted(tempstart.STARTS)
+
+
+def test_shared_start_saves_the_sweep(monkeypatch, tmp_path, capsys):
+    lent = tmp_path / "lent.ic"
+    lent.write_text(".nodeset v(a)=0.5\n")
+    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--start", str(lent)])
+    assert ran == [("run.log", True)]
+    assert (tmp_path / "start.ic").read_text() == ".nodeset v(a)=0.5\n"
+    assert "start_shared = 1" in capsys.readouterr().out
+
+
+def test_failed_shared_start_falls_back_to_the_sweep(monkeypatch, tmp_path, capsys):
+    lent = tmp_path / "lent.ic"
+    lent.write_text(".nodeset v(a)=0.5\n")
+    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "Timestep too small\n"), (0, "done\n")], ["--start", str(lent)])
+    assert ran == [("run.log", True), ("run.log", True)]
+    assert (tmp_path / "shared.log").is_file()
+    assert (tmp_path / "start.ic").read_text() == ".nodeset v(a)=1\n"
+    assert "start_settled = 1" in capsys.readouterr().out
+
+
+def test_missing_shared_start_is_the_normal_start(monkeypatch, tmp_path):
+    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--start", str(tmp_path / "none.ic")])
+    assert ran == [("run.log", True)]
