@@ -245,13 +245,15 @@ def read_model(folder):
 
 
 def read_agree(folder):
-    """The transistor converter's ENOB at the agreement bench's two tones, as (MHz, bits)."""
+    """ENOB of the transistor converter and of the model on the same 128 samples at the agreement
+    bench's two tones, as {"transistor": [(MHz, bits)], "model": [...]}."""
     info = run_info(folder, "command.log")
     values = m.log_values(Path(folder) / "command.log", "")
-    points = []
+    points = {"transistor": [], "model": []}
     for label in ("", "_1g9"):
         try:
-            points.append((values[f"tone{label}_mhz"], values[f"transistor_enob{label}_bits"]))
+            points["transistor"].append((values[f"tone{label}_mhz"], values[f"transistor_enob{label}_bits"]))
+            points["model"].append((values[f"tone{label}_mhz"], values[f"model_enob{label}_bits"]))
         except KeyError as error:
             raise m.MeasureError(f"{folder}/command.log has no {error}") from None
     return points, info
@@ -280,7 +282,9 @@ def plot_enob(model, agree, limit, out):
     axes.plot(frequencies, curves["quiet"], color="0.6", label="model, noise terms off")
     axes.plot(frequencies, curves["noise"], color="C0", label="model, noise and jitter (estimates)")
     axes.plot(frequencies, curves["aggressor"], color="C3", label="model, and 50 mV at 250 MHz on VCC")
-    axes.plot(*zip(*points), "ko", label="transistor converter, 128 conversions")
+    axes.plot(*zip(*points["transistor"]), "ko", label="transistor converter, 128 conversions")
+    axes.plot(*zip(*points["model"]), "o", color="0.4", markerfacecolor="none",
+              label="model on the same 128 samples, noise terms off")
     axes.axhline(limit, color="C3", linestyle=":", linewidth=1)
     axes.set_xlabel("input frequency (MHz)")
     axes.set_ylabel("ENOB (bits)")

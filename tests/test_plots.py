@@ -267,3 +267,45 @@ def test_bw_missing_record_fails(tmp_path):
     (folder / "bw.txt").unlink()
     with pytest.raises(m.MeasureError):
         plots.read_bw(folder)
+
+
+# ENOB against frequency
+
+AGREE_LOG = """tone_mhz = 531.25
+transistor_enob_bits = 3.805
+model_enob_bits = 3.985
+tone_1g9_mhz = 1906.25
+transistor_enob_1g9_bits = 3.620
+model_enob_1g9_bits = 3.863
+"""
+
+
+def test_read_agree(tmp_path):
+    folder = make_run(tmp_path / "agree" / "tt", "tt")
+    (folder / "command.log").write_text(AGREE_LOG)
+    points, info = plots.read_agree(folder)
+    assert points["transistor"] == [(531.25, 3.805), (1906.25, 3.62)]
+    assert points["model"] == [(531.25, 3.985), (1906.25, 3.863)]
+    assert info["bench"] == "agree"
+
+
+def test_read_agree_missing_tone_fails(tmp_path):
+    folder = make_run(tmp_path / "agree" / "tt", "tt")
+    (folder / "command.log").write_text(AGREE_LOG.replace("transistor_enob_1g9_bits = 3.620\n", ""))
+    with pytest.raises(m.MeasureError, match="transistor_enob_1g9_bits"):
+        plots.read_agree(folder)
+
+
+def test_read_model_garbled_fails(tmp_path):
+    folder = make_run(tmp_path / "model" / "tt", "tt")
+    (folder / "params.json").write_text('{"natural_hz": ')
+    with pytest.raises(m.MeasureError, match="not JSON"):
+        plots.read_model(folder)
+
+
+def test_enob_curves_of_an_ideal_converter():
+    from model import adc
+
+    frequencies, curves = plots.enob_curves(adc.ideal_parameters(), cycles=(101, 1945))
+    assert frequencies == pytest.approx([98.63, 1899.41], abs=0.01)
+    assert np.all((curves["quiet"] > 3.9) & (curves["quiet"] < 4.1))

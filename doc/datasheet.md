@@ -59,12 +59,24 @@ The ramp bench reads the pins at each rising edge of CLKP and reports the least 
 
 ## Results
 
-| Figure | Limit | tt | slow | fast | Netlist |
-|---|---|---|---|---|---|
+RESULTS_TABLE
 
-Rows to be filled from the CI run of the release commit.
+Figures that include noise come from ngspice .noise analyses rather than from the transient runs, in which the devices are silent, so they are estimates. Rows that name a temperature give the worse of -20 and 85 C at that corner. "Extracted" means the drawn core from its capacitance-only extraction and every other block from its schematic with the wire loads of the floorplan. The model rows come from the model of the converter (doc/model.md), whose parameters its own bench takes from block runs at the same corner.
 
-Figures that include noise come from ngspice .noise analyses rather than from the transient runs, in which the devices are silent, so they are estimates.
+RESULTS_NOTE
+
+## Model of the converter
+
+The Python model in model/ stands for the converter where a transistor run would be too long, as in the 4096-conversion records of the ENOB rows. It samples at the T/H's hold edge with the source's 200 fs and efold_clk's jitter, passes the track-mode response, droops and takes feed-through during hold, weighs in the next track value that reaches the preamps before the masters latch, lets each fine channel settle through its own delay and pole, adds thermal noise and supply coupling at the comparators, and decides with the levels of a DC sweep through the encoder's own equations. doc/model.md gives every term and where it comes from. A host can run it on its own records with the parameters of a model bench run (params.json), for example:
+
+```
+python3 -c "from model import adc; p = adc.load_parameters('build/signoff/errfreefold/spec/model/tt/params.json'); \
+print(adc.enob_of(p, adc.Tone(cycles=1945, count=4096), aggressor=True))"
+```
+
+## Behavioural view
+
+behav/errfreefold.sv is a SystemVerilog model of the converter for the host's digital simulation: real-valued VINP and VINN, CLKP, D[3:0] and OTR, with the same sampling edge and two-cycle latency as the transistor converter, the clamp and OTR at +-400 mV, and the fifteen thresholds and an offset as parameters. D and OTR are unknown until two rising edges have passed. Its default clock-to-output delay (20 ps after the falling edge) gives a wider valid window than the transistors do; set CLOCK_TO_OUTPUT to 54.5 ps for a setup check and to 38.3 ps for a hold check to see the converter's narrowest window. doc/behavioural-view.md gives its ports, parameters and Icarus testbench.
 
 ## Plots
 
@@ -87,6 +99,12 @@ Spectrum of 128 conversions of a 531.25 MHz sine at -0.5 dBFS, read at the outpu
 ![track-mode response](track_response.png)
 
 Differential gain from VINP and VINN to the T/H output in track mode, relative to its value at 10 MHz, with the T/H output loaded by the folders and the coarse block (doc/track_response.png, bw bench at slow, -20 and 85 C, `signoff sim` on commit 6cb34a6, 2026-12-20, extracted core).
+
+### ENOB against input frequency
+
+![ENOB of the model and of the transistor converter against input frequency](enob_frequency.png)
+
+ENOB_CAPTION
 
 ### Layout of the core
 

@@ -15,3 +15,7 @@ The noise deck needs one operating point at each fine channel's threshold, and t
 Going straight to gmin stepping (`option noopiter`) halves the clock deck at fast (26 CPU-s of run against 54 s), where every operating point needs it anyway. In a noise point at slow it took 13.3 s against 2.9 s, so only the clock deck uses it.
 
 The first noise deck switched KLU off with `.option sparse` among its circuit lines, which tempstart.py copies into the start and the sweep. Its start took 195 CPU-s at slow. With `option sparse` in each control block instead, the start and the sweep keep KLU and the start takes 58 s.
+
+## Noise at one channel, from the levels deck's start
+
+Over the three corners the noise, clock and supply decks took about 1100 CPU-s, and the planted fault that moves the model runs them again, which did not fit the CI budget. The noise deck is now the levels deck's circuit with one .noise analysis at T3's crossing at zero input, where the levels deck's own start holds the circuit (`tempstart.py --start`), so it needs no temperature sweep and no DC sweep of its own: 14 CPU-s at tt, 3 s at slow and 66 s at fast in the model bench runs of 2026-12-21, against 29, 70 and 405 s before. T3 reads about a tenth less than the interpolated channels at tt (495 against 552 uV), and the model note says so. The supply deck starts from the step deck's start in the same way.
