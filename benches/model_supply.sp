@@ -16,14 +16,14 @@ rclkp clksp clkp 50
 rclkn clksn clkn 50
 
 * input: vid = 2 x v(srcp, cm), 50 ohm a side
-* Two DC levels, each held for 13 conversions: t2's threshold near +350 mV from the start, then
-* t1's near +300 mV. The control block moves each onto the crossing that it finds at DC.
-* On top sits a +-5 mV square wave at 1 GHz, whose amplitude in the latched samples gives each
-* channel's slope at its level. Both change 272.5 ps after a sampling edge, after the masters
-* have latched and early enough to settle in the track phase.
+* The input is held for 13 conversions at t2's crossing near +350 mV, where the coupling is
+* largest. The model bench sets the level from its own DC sweep (half of vid). On top sits a
+* +-5 mV square wave at 1 GHz, whose amplitude in the latched samples gives the channel's slope.
+* It changes 272.5 ps after a sampling edge, after the masters have latched and early enough
+* to settle in the track phase.
+.param level=0.175
 vcm cm 0 {vdd-1.3}
-vlevel srcp mid pwl(0 0.175 3272.5p 0.175 3297.5p 0.15)
-* dc 0 keeps the dither out of the DC sweep that finds the crossings
+vlevel srcp mid dc {level}
 vdither mid cm dc 0 pulse(-2.5m 2.5m 272.5p 25p 25p 475p 1000p)
 esrcn srcn cm srcp cm -1
 rsrcp srcp vinp 50
@@ -43,19 +43,10 @@ cofn ofn 0 160f
 .save v(vcc) v(clkp) v(clkn) v(srcp) v(mid) v(cm) v(cmp) v(cmn) v(xfront.p0p) v(xfront.p0n) v(xfront.p1p) v(xfront.p1n) v(xfront.p2p) v(xfront.p2n) v(xfront.p3p) v(xfront.p3n)
 
 .control
-* crossings at DC, T/H tracking and clocks at rest
-* Full scale moves by several percent over the corners. A level 20 mV off its crossing reads the
-* folder and preamp gains, which follow VCC, times that distance as supply coupling (15 mV/V at tt).
-dc vlevel 0.135 0.195 5m
-meas dc level_t2 when v(xfront.p2p)=v(xfront.p2n) from=0.16 to=0.195
-meas dc level_t1 when v(xfront.p1p)=v(xfront.p1n) from=0.135 to=0.17
-alter vlevel pwl = [ 0 $&level_t2 3272.5p $&level_t2 3297.5p $&level_t1 ]
-destroy all
-
 set wr_singlescale
 set wr_vecnames
 * A 5 ps step limit reads the same figures as 2 ps (within 0.1 mV/V and 0.1 deg at tt) in 12 % less CPU.
-tran 1p 6.55n 0 5p
+tran 1p 3.3n 0 5p
 let clock = v(clkp) - v(clkn)
 let level = 2 * (v(srcp) - v(mid))
 let dither = 2 * (v(mid) - v(cm))

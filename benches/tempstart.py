@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run a bench from an operating point reached by a sweep of temperature.
 
-usage: tempstart.py [--nodeset | --per-point] [--set NAME=VALUE ...] [--start FILE] DECK
+usage: tempstart.py [--nodeset | --per-point] [--quick] [--set NAME=VALUE ...] [--start FILE] DECK
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, prints the deck's log
 (run.log) and exits non-zero when a simulation fails. The solution of the last sweep point
@@ -10,7 +10,7 @@ holds the deck's own operating point, as .ic lines for a transient and as .nodes
 on its own, from a DC sweep of the source that it sets, at a value or at the zero of a node
 difference found on that sweep. --set replaces the value of the deck's own '.param NAME=...'
 line, so that one deck serves several benches. --start takes the start.ic of another deck of the
-same circuit."""
+same circuit. --quick settles by Newton's method alone."""
 
 import os
 import re
@@ -131,12 +131,16 @@ def with_shunt(header_text, rshunt):
 # without (2026-12-21). Of the settles that succeeded in that CI run only the logic bench's at
 # fast needed source stepping; it now starts from its sweep, as the hot ramps do.
 SETTLE_OP = "optran 1 1 0 1p 2p 0"
+# --quick: Newton's method alone, for long transients that leave their first nanosecond out and
+# so need no settled start; a settle that fails then costs seconds, not minutes.
+QUICK_SETTLE_OP = "optran 1 0 0 1p 2p 0"
+SETTLE_HOW = [SETTLE_OP]
 
 
-def settle_deck(title, circuit, header, netlist, volts):
+def settle_deck(title, circuit, header, netlist, volts, how=SETTLE_OP):
     """An operating point from the nodesets of a nearby one."""
     return "\n".join([title, f".include {header}", f".include {netlist}", *bare(circuit), nodes("nodeset", volts).rstrip(),
-                      ".control", "set filetype=ascii", SETTLE_OP, "op", "write settle.raw", ".endc", ".end"]) + "\n"
+                      ".control", "set filetype=ascii", how, "op", "write settle.raw", ".endc", ".end"]) + "\n"
 
 
 def raw_points(raw):
@@ -345,7 +349,8 @@ def start_point(title, circuit, header, header_text, netlist, folder, temp, hold
             for step, path in enumerate(shunts[1:] + [header]):
                 settled = folder / "settle.raw"
                 settled.unlink(missing_ok=True)
-                code, text = ngspice(settle_deck(title, circuit, path, netlist, point), folder, f"settle_{tag}{start}_{step}.log")
+                code, text = ngspice(settle_deck(title, circuit, path, netlist, point, SETTLE_HOW[0]), folder,
+                                     f"settle_{tag}{start}_{step}.log")
                 if code != 0 or not settled.is_file() or FAILED.search(text):
                     raise StartError(f"settling step {step} failed")
                 point = last_point(settled.read_text())
@@ -365,6 +370,9 @@ def main(argv):
     if len(argv) >= 3 and argv[1] in ("--nodeset", "--per-point"):
         hold, argv = argv[1][2:], argv[1:]
     settings, shared = [], None
+    while len(argv) >= 3 and argv[1] == "--quick":
+        SETTLE_HOW[0] = QUICK_SETTLE_OP
+        argv = argv[:1] + argv[2:]
     while len(argv) >= 4 and argv[1] in ("--set", "--start"):
         if argv[1] == "--set":
             settings.append(argv[2])

@@ -90,17 +90,19 @@ def noise_terms(parameters):
     parameters.clock_jitter_s = clocks["th"][2]
 
     # The supply deck is the step deck's circuit with the aggressor on VCC, and both start near
-    # +350 mV, so it starts from the step deck's start.
+    # +350 mV, so it starts from the step deck's start. Full scale moves with the corner, and a
+    # level 20 mV beside its crossing reads the folder and preamp gains, which follow VCC, times
+    # that distance as coupling (15 mV/V at tt), so the level is T2's crossing from the DC sweep.
     start = Path(os.environ["SIGNOFF_DIR"]) / "step" / "start.ic"
-    folder = simulate("supply", "model_supply.sp", *(["--start", str(start)] if start.is_file() else []))
+    level = max(parameters.fine_crossings["t2"])
+    folder = simulate("supply", "model_supply.sp", "--set", f"level={level / 2:.6f}",
+                      *(["--start", str(start)] if start.is_file() else []))
     rows, _ = supply.latched(supply.read_table(folder / "supply.txt", supply.COLUMNS))
-    found = supply.coupling(rows)
-    # The error grows with the level, so each level's figure is scaled to a volt of input.
-    worst = max(found.values(), key=lambda result: result["gain"] / abs(result["level"]))
-    parameters.supply_gain = worst["gain"] / abs(worst["level"])
-    parameters.supply_phase_rad = math.radians(worst["phase_deg"]) + (math.pi if worst["level"] < 0 else 0.0)
-    parameters.notes["supply"] = {f"{channel} at {nominal * 1e3:+.0f} mV": (result["gain"], result["phase_deg"])
-                                  for (channel, nominal), result in found.items()}
+    found = supply.coupling_of(rows, "t2")
+    # The error grows with the level, so the figure is scaled to a volt of input.
+    parameters.supply_gain = found["gain"] / abs(found["level"])
+    parameters.supply_phase_rad = math.radians(found["phase_deg"]) + (math.pi if found["level"] < 0 else 0.0)
+    parameters.notes["supply"] = {"level_v": found["level"], "gain": found["gain"], "phase_deg": found["phase_deg"]}
 
 
 def report(parameters):

@@ -127,19 +127,38 @@ def fit(rows, level, indices, channel, aggressor):
             "residual": residual / abs(slope)}
 
 
+def level_aggressor(rows, level, indices):
+    """The aggressor's phasor on VCC over one level's conversions, after checking them."""
+    if len(indices) < FEWEST:
+        raise SupplyError(f"{len(indices)} conversions at the {level * 1e3:g} mV level, fewer than {FEWEST}")
+    _, aggressor, _ = phasor(rows["time"][indices], rows["vcc"][indices])
+    if abs(aggressor) < 1e-3:
+        raise SupplyError(f"no aggressor on VCC at the {level * 1e3:g} mV level")
+    previous = rows["previous"][indices]
+    if not np.all(np.isfinite(previous)) or np.ptp(rows["dither"][indices]) <= 0:
+        raise SupplyError(f"no dither at the {level * 1e3:g} mV level")
+    return aggressor
+
+
+def coupling_of(rows, channel):
+    """The fit of one named channel held at its crossing for the whole record, as the model bench
+    holds it. Its crossing may lie anywhere, since a slip can move it."""
+    runs = levels(rows)
+    if len(runs) != 1:
+        raise SupplyError(f"the record holds {len(runs)} input levels, not one")
+    level, indices = runs[0]
+    result = fit(rows, level, indices, channel, level_aggressor(rows, level, indices))
+    if abs(result["aside"]) > ASIDE:
+        raise SupplyError(f"{channel} lies {result['aside'] * 1e3:.1f} mV from its crossing at the {level * 1e3:g} mV level")
+    return dict(result, level=level)
+
+
 def coupling(rows):
     """{(channel, nominal threshold): fit} of the channel at its crossing at every level, the fit
     holding the level too."""
     found = {}
     for level, indices in levels(rows):
-        if len(indices) < FEWEST:
-            raise SupplyError(f"{len(indices)} conversions at the {level * 1e3:g} mV level, fewer than {FEWEST}")
-        _, aggressor, _ = phasor(rows["time"][indices], rows["vcc"][indices])
-        if abs(aggressor) < 1e-3:
-            raise SupplyError(f"no aggressor on VCC at the {level * 1e3:g} mV level")
-        previous = rows["previous"][indices]
-        if not np.all(np.isfinite(previous)) or np.ptp(rows["dither"][indices]) <= 0:
-            raise SupplyError(f"no dither at the {level * 1e3:g} mV level")
+        aggressor = level_aggressor(rows, level, indices)
         near = {}
         for channel, places in CROSSINGS.items():
             if any(abs(level - place) <= NEAR for place in places):

@@ -141,3 +141,26 @@ def test_quiet_supply_fails():
     rows["vcc"] = np.full_like(rows["vcc"], 3.3)
     with pytest.raises(supply.SupplyError, match="aggressor"):
         supply.coupling(rows)
+
+
+def first_level(rows):
+    """The rows of the first level only (14 conversions at +350 mV)."""
+    keep = np.round(rows["level"], 4) == np.round(rows["level"][0], 4)
+    return {name: values[keep] for name, values in rows.items()}
+
+
+def test_one_named_channel():
+    found = supply.coupling_of(first_level(table()), "t2")
+    assert found["gain"] == pytest.approx(0.020, rel=1e-6)
+    assert found["phase_deg"] == pytest.approx(-110.0, abs=1e-4)
+    assert found["level"] == pytest.approx(0.35)
+
+
+def test_one_named_channel_needs_one_level():
+    with pytest.raises(supply.SupplyError, match="2 input levels"):
+        supply.coupling_of(table(), "t2")
+
+
+def test_one_named_channel_off_its_crossing_fails():
+    with pytest.raises(supply.SupplyError, match="t1"):
+        supply.coupling_of(first_level(table()), "t1")

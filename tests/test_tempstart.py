@@ -254,3 +254,12 @@ def test_failed_shared_start_falls_back_to_the_sweep(monkeypatch, tmp_path, caps
 def test_missing_shared_start_is_the_normal_start(monkeypatch, tmp_path):
     ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--start", str(tmp_path / "none.ic")])
     assert ran == [("run.log", True)]
+
+
+def test_quick_settles_by_newton_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(tempstart, "SETTLE_HOW", [tempstart.SETTLE_OP])
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--quick"])
+    assert tempstart.SETTLE_HOW[0] == tempstart.QUICK_SETTLE_OP
+    deck = tempstart.settle_deck("* t", ["r1 a 0 1k"], "h", "n", {"a": 1.0}, tempstart.SETTLE_HOW[0])
+    assert "optran 1 0 0 1p 2p 0" in deck and "optran 1 1 0" not in deck
+    assert "optran 1 1 0 1p 2p 0" in tempstart.settle_deck("* t", ["r1 a 0 1k"], "h", "n", {"a": 1.0})

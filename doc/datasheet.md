@@ -80,7 +80,7 @@ behav/errfreefold.sv is a SystemVerilog model of the converter for the host's di
 
 ## Plots
 
-"Extracted core" below means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block from its schematic with the wire loads of the floorplan, which is how every converter testbench runs. `make plots` draws the first three plots again from the run folders that a `signoff run` leaves in build/signoff/errfreefold/spec.
+"Extracted core" below means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block from its schematic with the wire loads of the floorplan, which is how every converter testbench runs. `make plots` draws the first four plots again from the run folders that a `signoff run` leaves in build/signoff/errfreefold/spec.
 
 ### Static linearity
 
