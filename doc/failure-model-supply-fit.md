@@ -13,3 +13,5 @@ The fit now has a memory term, the dither minus the dither of the conversion bef
 The levels first sat at the nominal thresholds. Full scale moves with corner, so the transient found t2's crossing 15.5 mV from +350 mV at slow and 22.5 mV from it at fast. A run at tt with both levels 20 mV beside their crossings (t2 17.8 mV and t1 25.5 mV from them) read 22.2 mV/V at -76 deg and 27.3 mV/V at +49 deg, against 24.6 mV/V at -113 deg and 19.4 mV/V at +78 deg on the crossings. The folder and preamp gains follow VCC, so the distance from the crossing, times their ripple, adds to the error phasor (15 mV/V there), although no decision sees it.
 
 The deck now finds both crossings on a DC sweep of the input before the transient and puts the levels there. That sweep starts from scratch and costs about 12 CPU-s at tt and 14 CPU-s at fast. So that one sweep finds both, the second level is now t1's threshold at +300 mV instead of -300 mV. The reader refuses a level more than 10 mV from the crossing of the channel it measures.
+
+For the CI budget the deck now holds one level, T2's crossing near +350 mV, where the coupling is largest, and takes that crossing from the levels deck of the same model bench run instead of a DC sweep of its own. At tt the model bench read 6.263 % a volt of VCC at -106.1 deg (22.0 mV/V at 351 mV) against 6.264 % from the two-level deck, in 25.5 CPU-s of run against 65.8 s (`signoff sim` of the model bench, 2026-12-21).

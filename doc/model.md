@@ -29,7 +29,7 @@ ENOB comes from the same three-parameter sine fit as the transistor benches use 
 2. benches/model_step.sp, a transient of efold_bias, efold_clk and efold_front clocked at 4 GHz: +350 mV held in cycle 1 (droop), a step to 0 early in its track phase (the track response and each channel's settling), and +20 mV stepped in 30 ps after the sampling edge of cycle 4. What reaches the T/H output by the end of that hold phase is the feed-through, and what reaches the T3 preamp output when the masters latch, less the feed-through, is the late-input weight.
 3. benches/model_noise.sp, the levels deck's circuit from the levels deck's own start, with a .noise analysis at T3's crossing at zero input, and benches/rppd_noise.sp, which must show rppd making 4kTR of noise in .noise (0.9 to 1.1 of it) or the bench fails.
 4. benches/model_clock_noise.sp, efold_clk with the clock loads of efold_top: its output noise at the switching point over the slope of its edges.
-5. benches/model_supply.sp, the step deck's circuit with 50 mV at 250 MHz on VCC, from the step deck's start.
+5. benches/model_supply.sp, the step deck's circuit with 50 mV at 250 MHz on VCC and the input at T2's crossing near +350 mV, from the step deck's start.
 
 It then converts 4096 samples of a 1899.41 MHz sine at -0.5 dBFS without the aggressor (`enob_bits`, the stretch row of 3.7 bits) and with it (`enob_aggressor_bits`, at least 3.5 bits at every corner), and writes the parameters to params.json in its run folder, where `make plots` finds them.
 
@@ -43,9 +43,9 @@ The clock deck holds efold_bias, efold_clk and its loads as in efold_top (efold_
 
 ## Supply coupling
 
-An AC run treats the latches as linear, so this term comes from a transient with the comparators clocked at 4 GHz and the aggressor on VCC. The input is held for 13 conversions at T2's crossing near +350 mV and for 13 at T1's near +300 mV, both found on a DC sweep in the same deck, with a ±5 mV dither at 1 GHz whose response gives each channel's slope. At every master latch instant the reader takes the preamp outputs and fits the channel at that level to a constant, the slope, a one-conversion memory and sin and cos at 250 MHz. The error over the slope and over the aggressor is the input-referred coupling at that level.
+An AC run treats the latches as linear, so this term comes from a transient with the comparators clocked at 4 GHz and the aggressor on VCC. The input is held for 13 conversions at T2's crossing near +350 mV, taken from the levels deck of the same run, with a ±5 mV dither at 1 GHz whose response gives the channel's slope. At every master latch instant the reader takes the preamp output and fits it to a constant, the slope, a one-conversion memory and sin and cos at 250 MHz. The error over the slope and over the aggressor is the input-referred coupling at that level.
 
-The coupling grows with the distance from zero, as if full scale followed VCC: an earlier version of the deck read 19.4 mV/V at +78 deg for T1 at -300 mV against 24.6 mV/V at -113 deg for T2 at +350 mV, and 1 to 2 mV/V for T3 at 0 mV (tt). The model therefore scales the error with the level, with the larger of the two measured channels' figure over its level as the gain and its phase against the ripple. The note on the supply fit in doc/ gives the fit's stability (13 conversions a level is the fewest that holds within about 10 %).
+The coupling grows with the distance from zero, as if full scale followed VCC: earlier versions of the deck read 19.4 mV/V at +78 deg for T1 at -300 mV against 24.6 mV/V at -113 deg for T2 at +350 mV, 17.5 mV/V for T1 at +300 mV, and 1 to 2 mV/V for T3 at 0 mV (tt). The model therefore scales the error with the level, with T2's figure over its level as the gain and its phase against the ripple, and the deck holds only that level, where the coupling is largest. The note on the supply fit in doc/ gives the fit's stability (13 conversions is the fewest that holds within about 10 %).
 
 ## Results
 
