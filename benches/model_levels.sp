@@ -38,8 +38,9 @@ xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
 .control
 set wr_singlescale
 set wr_vecnames
-* vid from -460 to +460 mV in 2 mV steps, past the outer fine crossings at +-400 mV
-dc vsrcp -0.23 0.23 0.001
+* vid from -460 to +460 mV in 4 mV steps, past the outer fine crossings at +-400 mV; the levels
+* lie within 0.06 mV of those of 2 mV steps (tt, 2026-12-21)
+dc vsrcp -0.23 0.23 0.002
 let m0 = v(xfront.m0p) - v(xfront.m0n)
 let m1 = v(xfront.m1p) - v(xfront.m1n)
 let m2 = v(xfront.m2p) - v(xfront.m2n)

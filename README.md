@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in cells/, built only from the ki
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` in a clean clone of commit 513dae9 on 2026-12-20 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. The core cells' own rows come from the configuration of the drawn core.
+The figures below come from one CI run, `.ci/run` in a clean clone of commit 61c5a42 on 2026-12-21 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. "Model" means the Python model in model/, whose bench takes its parameters from its own block runs at the same corner (doc/model.md). The core cells' own rows come from the configuration of the drawn core. doc/datasheet.md gives the figures corner by corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -38,14 +38,16 @@ The figures below come from one CI run, `.ci/run` in a clean clone of commit 513
 | wrong OTR flags on the ramp (project row) | 0 | 5 conversions | fast 85 C | extracted | pending |
 | ENOB, 1906.25 MHz sine (project row) | at least 3.5 bits | 3.62 bits | tt | extracted | met |
 | 5 GS/s ramp (stretch): missing codes, reversals, code error | 0, 0, at most 1 LSB | 0, 0, 1 LSB | tt | extracted | met |
+| ENOB at 1.9 GHz with 50 mV at 250 MHz on VCC, 4096 conversions | at least 3.5 bits | 3.735 bits | fast | model | met |
+| ENOB at 1.9 GHz without the aggressor (stretch) | at least 3.7 bits | 3.735 bits | fast | model | met |
+| model against transistors at 531.25 MHz, noise off | at most 0.25 bit | 0.18 bits | tt | model and extracted | met |
 | preamp gain (drawn core) | 3.5 to 5.5 | 3.675841 | fast | extracted | met |
 | ring crossings (drawn core) | exactly 17 | 17 | tt | extracted | met |
 | ring crossing error (drawn core) | at most 1 mV | 0 mV | tt | extracted | met |
 | folder crossing error (drawn core) | at most 2 mV | 13.5075 mV | slow | extracted | pending |
 | DRC, LVS of efold_fold, efold_interp, efold_preamp | 0 errors, match | 0, match | | drawn | met |
-| ENOB under a supply aggressor, model agreement | | | | model | not built |
 
-The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The converter's input-referred offset over the 20 seeds is at most 27.7 mV, and the T/H's own at most 14.4 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of a `make converter` run of 2026-12-20 on the schematic, before the core was drawn, and not redrawn since.
+The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis and three recorded attempts each in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The converter's input-referred offset over the 20 seeds is at most 27.7 mV, and the T/H's own at most 14.4 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The model reads 0.18 bit above the transistor converter at 531.25 MHz and 0.24 bit above it near 1.9 GHz on the same samples, and its noise and jitter terms are estimates from .noise (495 uV and 88 fs at tt). The planted faults are all caught: the MSB gate's inputs exchanged (logic errors), a hold capacitor ten times too large (bandwidth), folder A's +300 mV pair on the taps of folder B's outer pair (the model's ENOB under the aggressor) and a ring tap strap drawn to the wrong node (LVS of the core). The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of a `make converter` run of 2026-12-20 on the schematic, before the core was drawn, and not redrawn since. doc/datasheet.md has the spectrum of the extracted converter.
 
 ![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
 
@@ -53,7 +55,7 @@ The core as drawn, efold_fold on the left, efold_interp in the middle and efold_
 
 ![the drawn core](doc/core_layout.png)
 
-CI (`.ci/run` in that clean clone, with an empty HOME) took 21 minutes of wall time on eight cores and 115 CPU-minutes in all, under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 47.8 (6 runs, 15.3 of it in temperature starts, 13.9 of those at fast and at tt and 85 C), psrr 17.0 (20 runs), sine1g9 8.2 (1 run), sine 8.1 (1 run), ramp5g 7.6 (1 run), dnl 7.1 (20 runs) and droop 5.9 (3 runs). Two later CI runs of the same circuits (commits d154498 and bf8e360, with the same figures) took 143 and 149 CPU-minutes, every bench about a fifth to a quarter slower, so the CPU time of this machine varies by that much from run to run and the margin to 150 is thin. The note on the CI budget in doc/ says how it came down from 201 CPU-minutes.
+CI (`.ci/run` in that clean clone, with an empty HOME) took 30 minutes of wall time on eight cores and 151 CPU-minutes in all, one more than the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 44.9 (6 runs), agree 17.7 (1 run, two transistor sines of about 8.5 each), psrr 17.6 (20 runs), model 12.5 (3 runs), sine 8.7 (1 run), dnl 8.7 (20 runs), ramp5g 6.8 (1 run) and droop 6.7 (3 runs), and the planted faults took about 17 more, most of it the model bench again at three corners. CI runs of the same circuits have differed by a fifth to a quarter in CPU time on this machine. The note on the CI budget in doc/ says what was cut and what is left.
 
 ## Set-up
 

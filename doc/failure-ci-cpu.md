@@ -30,6 +30,18 @@ CI then took 128 CPU-minutes in 24 minutes of wall time (clean clone of d7c3079,
 
 The transient tolerance reltol was raised from 1e-4 to 1e-3 in the ramp and sine decks. It halved the time points, but the ramp's Vce maximum fell by 10 mV at slow and -20 C, the ramp at fast and 85 C stopped with "timestep too small", and the ENOB at 531 MHz moved from 3.872 to 3.845 bits. At 3e-4 it still fell by 13 mV against the same circuit at 1e-4. Both were dropped, since the figures must not depend on the tolerance.
 
+## The model and the agreement bench
+
+The model bench, its planted fault and the agreement bench added about 48 CPU-minutes, and the first CI run with all three took 175 CPU-minutes (clean clone of 160bcdc and later, 2026-12-21). What was cut, each without changing a figure of a locked row:
+
+- The 1.9 GHz transistor sine ran in a bench of its own (sine1g9) and runs again in the agreement bench, so the project's row at 1.9 GHz now reads the agreement bench's run and sine1g9 is gone (9 CPU-minutes).
+- tempstart.py starts ff corners at 35 C, the one start temperature that has reached the converter's operating point there, instead of after six failed starts (about 8 CPU-minutes over the ramp, droop and logic at fast).
+- A settling step runs without source stepping and with a 2 ps transient op, and the ramps (`--quick`) settle by Newton's method alone, since they leave their first nanosecond out. The failing settles of the hot ramps fell from 103 to 192 CPU-s each to 35 to 45 s.
+- The model bench's noise deck starts from the levels deck's start and its supply deck from the step deck's (`--start`), and the supply deck holds one level, the one where the coupling is largest. The levels deck sweeps in 4 mV steps. Together these took the model bench from about 1100 CPU-s over the corners to 750.
+- The agreement bench runs its two transistor sines side by side, which halves its wall time but not its CPU.
+
+CI then took 151 CPU-minutes in 30 minutes of wall time (clean clone of 61c5a42, 2026-12-21), one over the budget.
+
 ## Still open
 
-The temperature starts at fast and at tt and 85 C are the largest cost left (14 to 19 CPU-minutes a CI run). At the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C the last settling step fails before the run falls back to the swept point. Making those operating points converge is the next saving.
+The budget has no margin left. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and again under its fault, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The temperature starts at fast and at 85 C are still the largest cost that a design change could remove: at the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C every operating point of efold_front falls into gmin stepping (about a minute each).

@@ -49,8 +49,37 @@ The coupling grows with the distance from zero, as if full scale followed VCC: e
 
 ## Results
 
-RESULTS
+From the CI run of commit 61c5a42 on 2026-12-21 (model and agree benches, drawn core from its extraction). Noise and jitter are estimates from .noise.
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| hold edge after the CLKP edge (ps) | 14.4 | 16.2 | 12.8 |
+| latch instant after the CLKP edge (ps) | 140.1 | 142.1 | 138.4 |
+| track mode: natural frequency (GHz), damping, delay (ps) | 13.2, 0.57, 15.3 | 11.6, 0.58, 17.5 | 15.3, 0.58, 12.0 |
+| droop over the hold phase (% of the held value) | -0.093 | -0.029 | -0.098 |
+| feed-through (% of the input's change) | 2.64 | 2.85 | 2.40 |
+| late-input weight, less the feed-through (%) | -1.09 | -2.08 | -0.80 |
+| fine channels: delay (ps) | 46 to 68 | 50 to 76 | 44 to 60 |
+| fine channels: time constant (ps) | 30 to 55 | 34 to 55 | 27 to 49 |
+| front-end noise at T3, input-referred (uV rms, estimate) | 495 | 426 | 597 |
+| efold_clk jitter (fs rms, estimate) | 88 | 98 | 79 |
+| supply coupling (% of the level a volt of VCC), phase (deg) | 6.26, -106.1 | 7.13, -105.7 | 5.35, -104.6 |
+| ENOB at 1899.41 MHz without the aggressor (bits) | 3.859 | 3.918 | 3.735 |
+| ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.859 | 3.917 | 3.735 |
+
+The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through (1.6 % against 2.6 % at tt), so none of the next track value reaches the preamps by then, and the model keeps the difference as measured. The aggressor costs at most 0.001 bit, because 50 mV on VCC moves a level near full scale by only about 1.1 mV. Fast reads lowest. Its levels lie about 6 % wider (the outer fine levels at +-371 mV against +-354 mV at tt), so the same 378 mV sine spans less of its range, which accounts for at least part of that; we have not separated it from the other terms.
+
+The agreement bench read, at tt:
+
+| Tone | Transistor converter | Model, noise terms off | Gap |
+|---|---|---|---|
+| 531.25 MHz | 3.805 bits | 3.985 bits | 0.180 bit (at most 0.25) |
+| 1906.25 MHz | 3.620 bits | 3.863 bits | 0.243 bit (printed) |
+
+The model stays above the transistors at both tones. The note on the model agreement near 1.9 GHz in doc/ tells what was found and tried.
+
+CPU in that run (8 cores, start and run of every simulation): the model bench took 12.5 CPU-minutes over the three corners, 4.2 at tt, and the agreement bench 17.7, almost all of it in its two transistor runs of about 8.5 CPU-minutes each.
 
 ## The fault that moves the model
 
-tests/faults/outer_pair_on_wrong_taps.patch wires folder A's +300 mV pair to the taps p8 and n0 of folder B's outer pair, a slip of one row when pairs are copied, and rebuilds the drawn core from it. FAULT
+tests/faults/outer_pair_on_wrong_taps.patch wires folder A's +300 mV pair to the taps p8 and n0 of folder B's outer pair, a slip of one row when pairs are copied, and rebuilds the drawn core from it. Folder A's +300 mV level then sits near +410 mV, the interpolated +350 mV level moves with it and the +250 mV level is lost. The model bench at tt then read 2.285 bits with the aggressor (`signoff sim` of the patched copy, 2026-12-21) against 3.859, and the CI run caught it at every corner (FAULT_RUN).
