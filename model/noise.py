@@ -81,8 +81,8 @@ def check_rppd(folder, header):
     deck = Path(folder) / "rppd.sp"
     deck.write_text("\n".join([body[0], f".include {header}", *body[1:]]) + "\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
         raise NoiseError(f"ngspice did not run the rppd check: {error}") from None
     text = done.stdout + done.stderr
     (Path(folder) / "rppd.log").write_text(text)

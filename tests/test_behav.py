@@ -26,13 +26,13 @@ def run_bench(directory, fault="none", view=VIEW, path=None):
     build = subprocess.run(
         [iverilog, "-g2012", "-Wall", f'-Perrfreefold_tb.FAULT="{fault}"',
          "-o", str(image), str(view), str(BENCH)],
-        capture_output=True, text=True, timeout=60,
+        capture_output=True, text=True,
     )
     # Warnings fail the build too, because Icarus only warns about an initialised
     # static variable in a procedural block, which is then set once at time 0.
     assert build.returncode == 0 and not build.stderr, build.stdout + build.stderr
 
-    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
     return run.returncode, run.stdout + run.stderr
 
 

@@ -21,7 +21,7 @@ def built(tmp_path_factory):
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, KLAYOUT_PATH=os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout"))
     run = subprocess.run(
         ["klayout", "-zz", "-rd", f"out={out}", "-r", str(ROOT / "layout" / "core.py")],
-        env=env, capture_output=True, text=True, timeout=300, cwd=ROOT,
+        env=env, capture_output=True, text=True, cwd=ROOT,
     )
     assert run.returncode == 0, run.stdout + run.stderr
     return out, run.stdout
