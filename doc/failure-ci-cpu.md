@@ -32,7 +32,7 @@ The transient tolerance reltol was raised from 1e-4 to 1e-3 in the ramp and sine
 
 ## The model and the agreement bench
 
-The model bench, its planted fault and the agreement bench added about 48 CPU-minutes, and the first CI run with all three took 175 CPU-minutes (clean clone of 160bcdc and later, 2026-12-21). What was cut, each without changing a figure of a locked row:
+The model bench, its planted fault and the agreement bench added about 48 CPU-minutes, and the first CI run with all three took 175 CPU-minutes (clean clone of 9837acf, 2026-12-21). What was cut, with every figure of the locked rows as it was except the logic bench's slack at fast (186.0 ps before, 185.8 ps now, since that bench now starts from its sweep):
 
 - The 1.9 GHz transistor sine ran in a bench of its own (sine1g9) and runs again in the agreement bench, so the project's row at 1.9 GHz now reads the agreement bench's run and sine1g9 is gone (9 CPU-minutes).
 - tempstart.py starts ff corners at 35 C, the one start temperature that has reached the converter's operating point there, instead of after six failed starts (about 8 CPU-minutes over the ramp, droop and logic at fast).

@@ -15,3 +15,7 @@ The levels first sat at the nominal thresholds. Full scale moves with corner, so
 The deck now finds both crossings on a DC sweep of the input before the transient and puts the levels there. That sweep starts from scratch and costs about 12 CPU-s at tt and 14 CPU-s at fast. So that one sweep finds both, the second level is now t1's threshold at +300 mV instead of -300 mV. The reader refuses a level more than 10 mV from the crossing of the channel it measures.
 
 For the CI budget the deck now holds one level, T2's crossing near +350 mV, where the coupling is largest, and takes that crossing from the levels deck of the same model bench run instead of a DC sweep of its own. At tt the model bench read 6.263 % a volt of VCC at -106.1 deg (22.0 mV/V at 351 mV) against 6.264 % from the two-level deck, in 25.5 CPU-s of run against 65.8 s (`signoff sim` of the model bench, 2026-12-21).
+
+## The planted fault and the sweep window
+
+In the CI run of 9837acf (2026-12-21) the supply deck still found its levels on a DC sweep of its own, between +320 and +390 mV of input. The planted fault that moves the model puts T2's upper crossing at +409 mV, so the measure found nothing, the model bench stopped at every corner, and signoff did not count the fault as caught (a bench that stops is no catch). The level now comes from the levels deck of the same run, wherever the crossing lies, and the reader fits the named channel there (`supply.coupling_of`). With the fault the model bench then read 2.285 bits with the aggressor at tt, and the next CI run caught the fault.
