@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit in cells/, built only from the ki
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` in a clean clone of commit 61c5a42 on 2026-12-21 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. "Model" means the Python model in model/, whose bench takes its parameters from its own block runs at the same corner (doc/model.md). The core cells' own rows come from the configuration of the drawn core. doc/datasheet.md gives the figures corner by corner.
+The figures below come from one CI run, `.ci/run` in a clean clone of commit 6f4adf9 on 2026-12-21 (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. "Model" means the Python model in model/, whose bench takes its parameters from its own block runs at the same corner (doc/model.md). The core cells' own rows come from the configuration of the drawn core. doc/datasheet.md gives the figures corner by corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The core as drawn, efold_fold on the left, efold_interp in the middle and efold_
 
 ![the drawn core](doc/core_layout.png)
 
-CI (`.ci/run` in that clean clone, with an empty HOME) took 30 minutes of wall time on eight cores and 151 CPU-minutes in all, one more than the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 44.9 (6 runs), agree 17.7 (1 run, two transistor sines of about 8.5 each), psrr 17.6 (20 runs), model 12.5 (3 runs), sine 8.7 (1 run), dnl 8.7 (20 runs), ramp5g 6.8 (1 run) and droop 6.7 (3 runs), and the planted faults took about 17 more, most of it the model bench again at three corners. CI runs of the same circuits have differed by a fifth to a quarter in CPU time on this machine. The note on the CI budget in doc/ says what was cut and what is left.
+CI (`.ci/run` in that clean clone, with an empty HOME) took 29 minutes of wall time on eight cores and 148.5 CPU-minutes in all, just under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes were ramp 39.5 (6 runs), agree 20.6 (1 run, two transistor sines of about 9 each), psrr 16.9 (20 runs), model 13.1 (3 runs), sine 9.9 (1 run), ramp5g 8.4 (1 run), dnl 7.4 (20 runs) and droop 6.5 (3 runs), and the planted faults took about 17 more, most of it the model bench again at three corners. The run before it, of the same circuits, took 151 CPU-minutes, and CI runs of the same circuits have differed by a fifth to a quarter on this machine, so the budget has no margin. The note on the CI budget in doc/ says what was cut and what is left.
 
 ## Set-up
 

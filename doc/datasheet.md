@@ -44,9 +44,9 @@ These are the conditions under which the testbenches drive the macro. The full-s
 
 ## Timing
 
-The input is sampled at the rising edge of CLKP, which starts the 125 ps hold phase. The comparators decide at the falling edge that ends it. The output flip-flops load one cycle later, so D and OTR change just after a falling edge of CLKP, and the code of the sample taken at rising edge n is captured by the host at rising edge n + 2. The latency is two cycles at every corner and temperature of the ramp bench (CI run of commit 61c5a42, 2026-12-21).
+The input is sampled at the rising edge of CLKP, which starts the 125 ps hold phase. The comparators decide at the falling edge that ends it. The output flip-flops load one cycle later, so D and OTR change just after a falling edge of CLKP, and the code of the sample taken at rising edge n is captured by the host at rising edge n + 2. The latency is two cycles at every corner and temperature of the ramp bench (CI run of commit 6f4adf9, 2026-12-21).
 
-The ramp bench reads the pins at each rising edge of CLKP and reports the least time from the last change of any of D and OTR to that edge (valid before) and from the edge to the next change (valid after). The project holds both at no less than 50 ps at every corner, to leave room for the host's capture flip-flops and clock skew. Figures from the CI run of commit 61c5a42 on 2026-12-21, extracted core, with 50 fF on each pin:
+The ramp bench reads the pins at each rising edge of CLKP and reports the least time from the last change of any of D and OTR to that edge (valid before) and from the edge to the next change (valid after). The project holds both at no less than 50 ps at every corner, to leave room for the host's capture flip-flops and clock skew. Figures from the CI run of commit 6f4adf9 on 2026-12-21, extracted core, with 50 fF on each pin:
 
 | Corner | Temperature | Valid before the rising edge | Valid after the rising edge |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The ramp bench reads the pins at each rising edge of CLKP and reports the least 
 | logic: wrong codes over every comparator pattern | 0 | 0 | 0 | 0 | schematic | logic |
 | logic: setup slack (ps) | at least 0 | 180.0 | 172.9 | 185.8 | schematic | logic |
 | ENOB at 1899.41 MHz, 50 mV at 250 MHz on VCC (bits) | at least 3.5 | 3.859 | 3.917 | 3.735 | model | model |
-| ENOB at 1899.41 MHz without the aggressor (bits) | at least 3.7 (stretch) | 3.859 | 3.918 | 3.735 | model | model |
+| ENOB at 1899.41 MHz without the aggressor (bits) | at least 3.7 (stretch) | 3.860 | 3.918 | 3.735 | model | model |
 | model against transistors at 531.25 MHz (bits) | at most 0.25 | 0.180 | - | - | model and extracted | agree |
 | model against transistors at 1906.25 MHz (bits) | printed | 0.243 | - | - | model and extracted | agree |
 | front-end noise, input-referred (uV rms, estimate) | printed | 495 | 426 | 597 | model | model |
@@ -89,7 +89,7 @@ The ramp bench reads the pins at each rising edge of CLKP and reports the least 
 
 Figures that include noise come from ngspice .noise analyses rather than from the transient runs, in which the devices are silent, so they are estimates. Rows that name a temperature give the worse of -20 and 85 C at that corner. "Extracted" means the drawn core from its capacitance-only extraction and every other block from its schematic with the wire loads of the floorplan. The model rows come from the model of the converter (doc/model.md), whose parameters its own bench takes from block runs at the same corner.
 
-All figures come from one CI run, `.ci/run` in a clean clone of commit 61c5a42 on 2026-12-21 (`signoff run` of signoff/errfreefold.toml). The OTR row is the one row still open: its flag follows full scale, which moves by -4 % to +6 % over corner and temperature, while the codes on either side of it are right (note on the OTR threshold in doc/). The model's 4096 conversions at 1899.41 MHz lose almost nothing to the aggressor (at most 0.001 bit), because 50 mV on VCC moves a level near full scale by only about 1.1 mV. The model reads 0.18 bit above the transistor converter at 531.25 MHz and 0.24 bit above it near 1.9 GHz on the same 128 samples (note on the model agreement near 1.9 GHz in doc/).
+All figures come from one CI run, `.ci/run` in a clean clone of commit 6f4adf9 on 2026-12-21 (`signoff run` of signoff/errfreefold.toml). The OTR row is the one row still open: its flag follows full scale, which moves by -4 % to +6 % over corner and temperature, while the codes on either side of it are right (note on the OTR threshold in doc/). The model's 4096 conversions at 1899.41 MHz lose almost nothing to the aggressor (at most 0.001 bit), because 50 mV on VCC moves a level near full scale by only about 1.1 mV. The model reads 0.18 bit above the transistor converter at 531.25 MHz and 0.24 bit above it near 1.9 GHz on the same 128 samples (note on the model agreement near 1.9 GHz in doc/).
 
 ## Model of the converter
 
@@ -112,25 +112,25 @@ behav/errfreefold.sv is a SystemVerilog model of the converter for the host's di
 
 ![DNL and INL of the 20 mismatch samples](dnl_inl.png)
 
-DNL of every code and INL of every transition for the 20 mismatch samples of the dnl bench at tt, from DC transition levels with the T/H in track, against the specification's limit of 0.3 LSB (doc/dnl_inl.png, dnl bench, CI run of commit 61c5a42, 2026-12-21, extracted core).
+DNL of every code and INL of every transition for the 20 mismatch samples of the dnl bench at tt, from DC transition levels with the T/H in track, against the specification's limit of 0.3 LSB (doc/dnl_inl.png, dnl bench, CI run of commit 6f4adf9, 2026-12-21, extracted core).
 
 ### Spectrum
 
 ![spectrum of a 531.25 MHz sine](sine_spectrum.png)
 
-Spectrum of 128 conversions of a 531.25 MHz sine at -0.5 dBFS, read at the output pins of the whole converter at 4 GS/s (doc/sine_spectrum.png, sine bench at tt, CI run of commit 61c5a42, 2026-12-21, extracted core).
+Spectrum of 128 conversions of a 531.25 MHz sine at -0.5 dBFS, read at the output pins of the whole converter at 4 GS/s (doc/sine_spectrum.png, sine bench at tt, CI run of commit 6f4adf9, 2026-12-21, extracted core).
 
 ### Track-mode bandwidth
 
 ![track-mode response](track_response.png)
 
-Differential gain from VINP and VINN to the T/H output in track mode, relative to its value at 10 MHz, with the T/H output loaded by the folders and the coarse block (doc/track_response.png, bw bench at slow, -20 and 85 C, CI run of commit 61c5a42, 2026-12-21, extracted core).
+Differential gain from VINP and VINN to the T/H output in track mode, relative to its value at 10 MHz, with the T/H output loaded by the folders and the coarse block (doc/track_response.png, bw bench at slow, -20 and 85 C, CI run of commit 6f4adf9, 2026-12-21, extracted core).
 
 ### ENOB against input frequency
 
 ![ENOB of the model and of the transistor converter against input frequency](enob_frequency.png)
 
-ENOB of the model over 4096 conversions of coherent tones at -0.5 dBFS, with its noise terms off, with noise and jitter (estimates from .noise), and with 50 mV at 250 MHz on VCC as well; the transistor converter's ENOB over 128 conversions at 531.25 and 1906.25 MHz, and the model without noise on the same 128 samples (doc/enob_frequency.png, model and agree benches at tt, CI run of commit 61c5a42, 2026-12-21, model parameters from the extracted core). The three model curves lie within 0.01 bit of each other. A record of 128 conversions scatters by several hundredths of a bit from tone to tone, so the model's curve and its points on the same samples differ by that much.
+ENOB of the model over 4096 conversions of coherent tones at -0.5 dBFS, with its noise terms off, with noise and jitter (estimates from .noise), and with 50 mV at 250 MHz on VCC as well; the transistor converter's ENOB over 128 conversions at 531.25 and 1906.25 MHz, and the model without noise on the same 128 samples (doc/enob_frequency.png, model and agree benches at tt, CI run of commit 6f4adf9, 2026-12-21, model parameters from the extracted core). The three model curves lie within 0.01 bit of each other. A record of 128 conversions scatters by several hundredths of a bit from tone to tone, so the model's curve and its points on the same samples differ by that much.
 
 ### Layout of the core
 

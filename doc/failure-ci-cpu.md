@@ -40,7 +40,7 @@ The model bench, its planted fault and the agreement bench added about 48 CPU-mi
 - The model bench's noise deck starts from the levels deck's start and its supply deck from the step deck's (`--start`), and the supply deck holds one level, the one where the coupling is largest. The levels deck sweeps in 4 mV steps. Together these took the model bench from about 1100 CPU-s over the corners to 750.
 - The agreement bench runs its two transistor sines side by side, which halves its wall time but not its CPU.
 
-CI then took 151 CPU-minutes in 30 minutes of wall time (clean clone of 61c5a42, 2026-12-21), one over the budget.
+CI then took 151 CPU-minutes in 30 minutes of wall time (clean clone of 61c5a42, 2026-12-21), one over the budget, and 148.5 CPU-minutes in 29 minutes once the model's levels deck swept in 4 mV steps (clean clone of 6f4adf9, the same circuits otherwise).
 
 ## Still open
 

@@ -49,7 +49,7 @@ The coupling grows with the distance from zero, as if full scale followed VCC: e
 
 ## Results
 
-From the CI run of commit 61c5a42 on 2026-12-21 (model and agree benches, drawn core from its extraction). Noise and jitter are estimates from .noise.
+From the CI run of commit 6f4adf9 on 2026-12-21 (model and agree benches, drawn core from its extraction). Noise and jitter are estimates from .noise.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
@@ -64,7 +64,7 @@ From the CI run of commit 61c5a42 on 2026-12-21 (model and agree benches, drawn 
 | front-end noise at T3, input-referred (uV rms, estimate) | 495 | 426 | 597 |
 | efold_clk jitter (fs rms, estimate) | 88 | 98 | 79 |
 | supply coupling (% of the level a volt of VCC), phase (deg) | 6.26, -106.1 | 7.13, -105.7 | 5.35, -104.6 |
-| ENOB at 1899.41 MHz without the aggressor (bits) | 3.859 | 3.918 | 3.735 |
+| ENOB at 1899.41 MHz without the aggressor (bits) | 3.860 | 3.918 | 3.735 |
 | ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.859 | 3.917 | 3.735 |
 
 The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through (1.6 % against 2.6 % at tt), so none of the next track value reaches the preamps by then, and the model keeps the difference as measured. The aggressor costs at most 0.001 bit, because 50 mV on VCC moves a level near full scale by only about 1.1 mV. Fast reads lowest. Its levels lie about 6 % wider (the outer fine levels at +-371 mV against +-354 mV at tt), so the same 378 mV sine spans less of its range, which accounts for at least part of that; we have not separated it from the other terms.
@@ -78,7 +78,7 @@ The agreement bench read, at tt:
 
 The model stays above the transistors at both tones. The note on the model agreement near 1.9 GHz in doc/ tells what was found and tried.
 
-CPU in that run (8 cores, start and run of every simulation): the model bench took 12.5 CPU-minutes over the three corners, 4.2 at tt, and the agreement bench 17.7, almost all of it in its two transistor runs of about 8.5 CPU-minutes each.
+CPU in that run (8 cores, start and run of every simulation): the model bench took 13.1 CPU-minutes over the three corners, and the agreement bench 20.6, almost all of it in its two transistor runs of about 9 CPU-minutes each.
 
 ## The fault that moves the model
 
