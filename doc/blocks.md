@@ -122,11 +122,11 @@ The coarse preamps and their latches are both inside efold_coarse, so that block
 
 | Subcircuit | Contents | Used by |
 |---|---|---|
-| efold_front | efold_th, efold_fold, efold_lsink, efold_interp, four efold_preamp, eight fine comparator latches, efold_coarse, and the wire loads of their nets | efold_top, and the dnl, psrr, bw, droop and skew benches |
+| efold_front | efold_th, efold_fold, efold_lsink, efold_interp, four efold_preamp, eight fine comparator latches, efold_coarse, and the wire loads of their nets | efold_top, the dnl, psrr, bw, droop and skew benches, and the model bench's levels, noise, step and supply decks |
 | efold_back | efold_enc with its clock and pin wire loads | efold_top, and the logic and skew benches |
-| efold_top | efold_bias, efold_clk, efold_front, efold_back | ramp, ramp5g, sine, sine1g9 and power benches |
+| efold_top | efold_bias, efold_clk, efold_front, efold_back | ramp, ramp5g, sine and power benches, and the agreement bench's two transistor sines |
 
-The skew bench joins efold_front and efold_back itself because it feeds the comparator and flip-flop clocks from a second efold_clk.
+The skew bench joins efold_front and efold_back itself because it feeds the comparator and flip-flop clocks from a second efold_clk. The model bench's clock deck loads efold_clk with an efold_th and latch instances of its own and estimated wire instead of efold_front, and is on the pending list for it.
 
 ## Changes from the plan
 

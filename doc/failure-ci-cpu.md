@@ -42,6 +42,8 @@ The model bench, its planted fault and the agreement bench added about 48 CPU-mi
 
 CI then took 151 CPU-minutes in 30 minutes of wall time (clean clone of 61c5a42, 2026-12-21), one over the budget, and 148.5 CPU-minutes in 29 minutes once the model's levels deck swept in 4 mV steps (clean clone of 6f4adf9, the same circuits otherwise).
 
+Also tried in this round and not kept: the droop bench's three inputs in one transient of 2.5 ns instead of three of 1.5 ns read 0.013784 LSB against 0.013357 at tt and 85 C and took as much CPU (the input steps cost more time points than they saved), and a 4 ps step limit in the sine deck saved 9 % of its run but changed one of its 128 codes (ENOB 3.819 against 3.805 bits).
+
 ## Still open
 
 The budget has no margin left. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and again under its fault, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The temperature starts at fast and at 85 C are still the largest cost that a design change could remove: at the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C every operating point of efold_front falls into gmin stepping (about a minute each).

@@ -37,7 +37,7 @@ It then converts 4096 samples of a 1899.41 MHz sine at -0.5 dBFS without the agg
 
 ## Noise and jitter
 
-ngspice devices are silent in transient and ngspice has no periodic noise analysis, so both noise terms are estimates from .noise at a static operating point, and every figure that rests on them says so. The front end's noise is the preamp output noise of T3, integrated from 1 MHz to 100 GHz (where the spectrum has fallen to about 1 % of its peak) and divided by the gain from the input, in track mode with the masters transparent. It is taken at T3's crossing at zero input only, because every other operating point of efold_front costs about a minute of gmin stepping at the fast corner. At tt the four channels read 495 (T3), 506 (T1) and 552 uV (T0 and T2), so the interpolated channels carry about 11 % more than the figure the model uses. The 50 ohm resistors of the source and the clocks are silent, because the source's own noise and jitter are counted apart. KLU gives wrong .noise results, so the analysis runs on the sparse solver, and the reader refuses a noise line that the log does not put after "Using SPARSE 1.3".
+ngspice devices are silent in transient and ngspice has no periodic noise analysis, so both noise terms are estimates from .noise at a static operating point, and every figure that rests on them says so. The front end's noise is the preamp output noise of T3, integrated from 1 MHz to 100 GHz (where the spectrum has fallen to about 1 % of its peak) and divided by the gain from the input, in track mode with the masters transparent. It is taken at T3's crossing at zero input only, because every other operating point of efold_front costs about a minute of gmin stepping at the fast corner. At tt the four channels read 495 (T3), 506 (T1) and 552 uV (T0 and T2) in an earlier noise deck that took all four (`signoff sim` at tt, 2026-12-21, extracted core), so the interpolated channels carry about 11 % more than the figure the model uses. The 50 ohm resistors of the source and the clocks are silent, because the source's own noise and jitter are counted apart. KLU gives wrong .noise results, so the analysis runs on the sparse solver, and the reader refuses a noise line that the log does not put after "Using SPARSE 1.3".
 
 The clock deck holds efold_bias, efold_clk and its loads as in efold_top (efold_th, the sixteen comparator latches and the ten output flip-flop latches with their wire). Its output noise with CLKP = CLKN, integrated from 1 MHz to 100 GHz, over the slope of the T/H clock's rising edge in a 700 ps transient, is efold_clk's jitter. The model adds it to the source's 200 fs in quadrature.
 
@@ -45,7 +45,7 @@ The clock deck holds efold_bias, efold_clk and its loads as in efold_top (efold_
 
 An AC run treats the latches as linear, so this term comes from a transient with the comparators clocked at 4 GHz and the aggressor on VCC. The input is held for 13 conversions at T2's crossing near +350 mV, taken from the levels deck of the same run, with a ±5 mV dither at 1 GHz whose response gives the channel's slope. At every master latch instant the reader takes the preamp output and fits it to a constant, the slope, a one-conversion memory and sin and cos at 250 MHz. The error over the slope and over the aggressor is the input-referred coupling at that level.
 
-The coupling grows with the distance from zero, as if full scale followed VCC: earlier versions of the deck read 19.4 mV/V at +78 deg for T1 at -300 mV against 24.6 mV/V at -113 deg for T2 at +350 mV, 17.5 mV/V for T1 at +300 mV, and 1 to 2 mV/V for T3 at 0 mV (tt). The model therefore scales the error with the level, with T2's figure over its level as the gain and its phase against the ripple, and the deck holds only that level, where the coupling is largest. The note on the supply fit in doc/ gives the fit's stability (13 conversions is the fewest that holds within about 10 %).
+The coupling grows with the distance from zero, as if full scale followed VCC: earlier versions of the deck read 19.4 mV/V at +78 deg for T1 at -300 mV against 24.6 mV/V at -113 deg for T2 at +350 mV, 17.5 mV/V for T1 at +300 mV, and 1 to 2 mV/V for T3 at 0 mV (`signoff sim` at tt, 2026-12-21, extracted core). The model therefore scales the error with the level, with T2's figure over its level as the gain and its phase against the ripple, and the deck holds only that level, where the coupling is largest. The note on the supply fit in doc/ gives the fit's stability (13 conversions is the fewest that holds within about 10 %). The supply deck loads the output flip-flop clock with 160 fF a side, the ten latches that efold_clk's design assumes, while the step deck adds the 25 fF of wire that efold_back carries (185 fF); the two were not made alike, and that clock reaches the comparators only through efold_clk's shared receiver.
 
 ## Results
 
