@@ -39,8 +39,11 @@ def kit_resistance():
     via = {}
     for name, rpv in re.findall(r"VIA\s+Via(\d)\s*\{[^}]*RPV=([0-9.]+)", text):
         via[int(name)] = float(rpv)
-    if sorted(sheet) != [1, 2, 3, 4, 5] or sorted(via) != [1, 2, 3, 4]:
-        raise RuntimeError(f"{ITF}: metal or via resistance missing")
+    # poly contact as ohm um2, because the rppd PCell draws its contact row as one bar
+    found = re.search(r"VIA\s+Cont\s*\{[^}]*AREA=([0-9.]+)\s+RPV=([0-9.]+)", text)
+    if sorted(sheet) != [1, 2, 3, 4, 5] or sorted(via) != [1, 2, 3, 4] or not found:
+        raise RuntimeError(f"{ITF}: metal, via or contact resistance missing")
+    via["cont"] = float(found.group(1)) * float(found.group(2))
     return sheet, via
 
 
@@ -51,6 +54,7 @@ class Drawing:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.wires = {}
+        self.ladder = None
 
     def layer(self, number, datatype=0):
         return self.layout.layer(number, datatype)
@@ -817,15 +821,26 @@ def draw_fold(layout):
     end_x = LADDER_INNER + LADDER_WIDTH / 2
     end_strap = tap_y[-1]
     device_y = math.ceil((end_strap + strap_half + LADDER_END_GAP) * 10.0) / 10.0
+    # The follower and the cascode meet their end strap over its whole width, up to the tap's
+    # via stack, so that the end strap carries the ladder current across its length as the inner
+    # straps do. Fed from the middle alone, the strap carried it sideways to the tap's end, and
+    # the tap read 0.5 mV below the strap's mean.
+    feed_inner, feed_outer = LADDER_INNER + 1.15, LADDER_INNER + LADDER_WIDTH - 0.02
+    draw.ladder = {"taps": {side: plan[side]["taps"] for side in "pn"}, "segment": plan["segment"],
+                   "strap": (LADDER_WIDTH - 0.04, 2 * strap_half, between_rows), "ends": {}}
     for side, sign in (("p", -1), ("n", 1)):
         xc = sign * end_x
         follower_y, cascode_y = sign * device_y, -sign * device_y
         near_strap, far_strap = sign * end_strap, -sign * end_strap
         follower = plan[side]["follower"]
         emitter, collector, base = place_npn(draw, int(follower[3]["nx"]), xc, follower_y, sign > 0)
-        draw.vias(2, 3, *emitter)
-        draw.metal(3, emitter[0], follower_y, emitter[2], near_strap)
-        draw.vias(1, 3, emitter[0], near_strap - strap_half + 0.02, emitter[2], near_strap + strap_half - 0.02)
+        first, last = plan[side]["taps"][0], plan[side]["taps"][-1]
+        draw.via_group(("feed", first), 2, 3, *emitter)
+        draw.wire(("feed", first), 3, emitter[0], follower_y, emitter[2], near_strap, "y")
+        plate = (sign * feed_inner, follower_y, sign * feed_outer, near_strap + sign * (strap_half - 0.02))
+        draw.metal(3, *plate)
+        draw.via_group(("feed", first), 1, 3, sign * feed_inner, near_strap - strap_half + 0.02, sign * feed_outer,
+                       near_strap + strap_half - 0.02)
         x1, y1, x2, y2 = pin_vias(draw, collector)
         draw.metal(2, min(x1, sign * VCC_TRUNK), y1, max(x2, sign * VCC_TRUNK), y2)
         ym = (y1 + y2) / 2
@@ -841,9 +856,24 @@ def draw_fold(layout):
         # the port where the ladder sink block meets it
         cascode = plan[side]["cascode"]
         emitter, collector, base = place_npn(draw, int(cascode[3]["nx"]), xc, cascode_y, sign < 0)
-        x1, y1, x2, y2 = pin_vias(draw, collector)
-        draw.metal(2, x1, min(y1, far_strap), x2, max(y2, far_strap))
-        draw.vias(1, 2, x1, far_strap - strap_half + 0.02, x2, far_strap + strap_half - 0.02)
+        x1, y1, x2, y2 = collector
+        count = draw.vias(1, 2, x1, min(y1, y2) + 0.02, x2, max(y1, y2) - 0.02)
+        draw.wires.setdefault(("feed", last), []).append(("via", 1, count))
+        x1, y1, x2, y2 = x1, min(y1, y2) + 0.02, x2, max(y1, y2) - 0.02
+        draw.wire(("feed", last), 2, x1, min(y1, far_strap), x2, max(y2, far_strap), "y")
+        near_pin = y1 if sign < 0 else y2
+        collector_plate = (sign * feed_inner, far_strap - sign * (strap_half - 0.02), sign * feed_outer, near_pin)
+        draw.metal(2, *collector_plate)
+        draw.via_group(("feed", last), 1, 2, sign * feed_inner, far_strap - strap_half + 0.02, sign * feed_outer,
+                       far_strap + strap_half - 0.02)
+        half = NPN_EMITTER_HALF[int(follower[3]["nx"])]
+        draw.ladder["ends"][side] = {
+            "strap": sorted((sign * (LADDER_INNER + 0.02), sign * (LADDER_INNER + LADDER_WIDTH - 0.02))),
+            "feed": sorted((sign * feed_inner, sign * feed_outer)),
+            "tap": sorted((sign * (LADDER_INNER + 0.02), sign * (LADDER_INNER + 0.92))),
+            first: {"source": (xc - half, xc + half), "plate": (3, abs(plate[3] - plate[1])), "vias": (1, 3)},
+            last: {"source": (x1, x2), "plate": (2, abs(collector_plate[3] - collector_plate[1])), "vias": (1, 2)},
+        }
         draw.vias(2, 3, *emitter)
         edge = sign * SINK_PORT
         draw.metal(3, min(edge, emitter[0]), emitter[1], max(edge, emitter[2]), emitter[3])
@@ -942,6 +972,91 @@ def draw_fold(layout):
     return draw
 
 
+# rppd body and end resistance in ohm um, typical, from the kit's models
+RESISTOR_LIB = os.path.join(KIT, "libs.tech", "ngspice", "models", "resistors_mod.lib")
+CORNER_LIB = os.path.join(KIT, "libs.tech", "ngspice", "models", "cornerRES.lib")
+
+
+def kit_rppd():
+    rppd = re.search(r"\.subckt rppd .*?\.ends", open(RESISTOR_LIB).read(), re.DOTALL)
+    sheet = re.search(r"rsh_rppd\s*=\s*([0-9.]+)", open(CORNER_LIB).read())
+    end = rppd and re.search(r"rzspec=([0-9.e-]+)", rppd.group(0))
+    if not (sheet and end):
+        raise RuntimeError("rppd sheet or end resistance not found in the kit's models")
+    return float(sheet.group(1)), float(end.group(1)) * 1e6
+
+
+def end_offset(ladder, side, net, sheet, via, points=401):
+    """Tap reading against an equipotential end strap, as ohm of ladder current.
+
+    The end strap (Metal1) and the plate above it (Metal3 or Metal2) are each a line across the
+    ladder's width, joined by the via arrays where they overlap. The ladder current enters the
+    plate over the device's pins and leaves the strap into the segment's contact row, evenly,
+    because the segment's own resistance is far larger than the strap's."""
+    import numpy as np
+
+    end = ladder["ends"][side]
+    width, height, _ = ladder["strap"]
+    left, right = end["strap"]
+    x = np.linspace(left, right, points)
+    step = x[1] - x[0]
+    device = end[net]
+    plate_level, plate_height = device["plate"]
+    pitch = VIA_SIZE + VIA_SPACE
+    rows = int((height - 0.04 - 2 * VIA_ENCLOSURE - VIA_SIZE) / pitch + 1e-6) + 1
+    per_um = sum(via[level] for level in range(*device["vias"])) * pitch / rows
+    rsh, rz = kit_rppd()
+    length = float(ladder["segment"]["l"][:-1])
+    body = rsh * length + 2 * rz
+
+    fed = (x >= end["feed"][0] - 1e-9) & (x <= end["feed"][1] + 1e-9)
+    source = (x >= device["source"][0] - 1e-9) & (x <= device["source"][1] + 1e-9)
+    strap_r = sheet[1] / height * step
+    plate_r = sheet[plate_level] / plate_height * step
+    count = len(x)
+    matrix = np.zeros((2 * count, 2 * count))
+    current = np.zeros(2 * count)
+    for offset, r in ((0, strap_r), (count, plate_r)):
+        for i in range(count - 1):
+            a, b = offset + i, offset + i + 1
+            matrix[a, a] += 1 / r
+            matrix[b, b] += 1 / r
+            matrix[a, b] -= 1 / r
+            matrix[b, a] -= 1 / r
+    for i in range(count):
+        matrix[i, i] += step / body
+        if fed[i]:
+            g = step / per_um
+            matrix[i, i] += g
+            matrix[count + i, count + i] += g
+            matrix[i, count + i] -= g
+            matrix[count + i, i] -= g
+    current[count:][source] = 1.0 / source.sum()
+    strap = np.linalg.solve(matrix, current)[:count]
+    tap = np.interp(sum(end["tap"]) / 2, x, strap)
+    return tap - body / width
+
+
+def ladder_figures(draw, sheet, via):
+    """Drawn resistance of each ladder step outside the segment's body, and of each end's feed.
+
+    A step holds half of the strap at either end of its segment, the segment's two contact rows
+    and, at the ends, the offset of the end tap against the strap's mean."""
+    ladder = draw.ladder
+    width, height, between = ladder["strap"]
+    contact_row = via["cont"] / ((float(ladder["segment"]["w"][:-1]) - 0.14) * 0.16)
+    strap = sheet[1] * between / width
+    figures = {}
+    for side, names in ladder["taps"].items():
+        for k in range(1, len(names)):
+            figures[("step", names[k])] = strap + 2 * contact_row
+        figures[("step", names[1])] += end_offset(ladder, side, names[0], sheet, via)
+        figures[("step", names[-1])] += end_offset(ladder, side, names[-1], sheet, via)
+        for net in (names[0], names[-1]):
+            figures[("feed", net)] = resistance(draw.wires[("feed", net)], sheet, via)
+    return figures
+
+
 def main():
     out = globals().get("out", "build/gds")
     os.makedirs(out, exist_ok=True)
@@ -951,8 +1066,11 @@ def main():
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         draw = builder(layout)
-        for (kind, net), parts in sorted(draw.wires.items()):
-            print(f"{draw.cell.name} {kind} {net}: {resistance(parts, sheet, via):.3f} ohm")
+        figures = {name: resistance(parts, sheet, via) for name, parts in draw.wires.items() if name[0] != "feed"}
+        if draw.ladder:
+            figures.update(ladder_figures(draw, sheet, via))
+        for (kind, net), ohm in sorted(figures.items()):
+            print(f"{draw.cell.name} {kind} {net}: {ohm:.4f} ohm")
         path = os.path.join(out, draw.cell.name + ".gds")
         layout.write(path)
         print(f"wrote {path}")
