@@ -151,11 +151,32 @@ def test_ladder_straps_alike(built):
     assert 0.0 < float(next(iter(straps.values()))) < 0.2
 
 
-def test_drawn_straps_imply_no_inl(built, tmp_path):
+def test_ladder_steps_alike_and_end_taps_off_the_feeds(built):
+    _, printed = built
+    steps = {net: float(ohm) for net, ohm in re.findall(r"efold_fold step (\w+): ([0-9.-]+) ohm", printed)}
+    feeds = {net: float(ohm) for net, ohm in re.findall(r"efold_fold feed (\w+): ([0-9.-]+) ohm", printed)}
+    assert sorted(steps) == sorted(f"{side}{k}" for side in "pn" for k in range(1, 9))
+    assert sorted(feeds) == ["n0", "n8", "p0", "p8"]
+
+    # the N ladder is the P ladder turned, so its steps are the same
+    for k in range(1, 9):
+        assert steps[f"p{k}"] == steps[f"n{k}"]
+    inner = {steps[f"p{k}"] for k in range(2, 8)}
+    assert len(inner) == 1
+
+    # An end tap on the follower's or cascode's side of its via stack would carry the feed in
+    # its step; a tap on the strap reads at most 0.06 ohm off the inner steps.
+    (middle,) = inner
+    for end, feed in (("p1", "p0"), ("p8", "p8")):
+        assert feeds[feed] > 0.1
+        assert abs(steps[end] - middle) < 0.06 < feeds[feed]
+
+
+def test_drawn_ladders_imply_no_inl(built, tmp_path):
     _, printed = built
     (tmp_path / "printed.txt").write_text(printed)
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "strap_inl.py"), str(tmp_path / "printed.txt")],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     inl = float(re.search(r"strap_inl_lsb = ([0-9.]+)", run.stdout).group(1))
-    assert inl < 0.01
+    assert 0.0 < inl < 0.01

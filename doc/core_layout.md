@@ -1,6 +1,6 @@
 # Layout of the core
 
-The core cells are drawn by one klayout.db script, layout/core.py, from the kit's PCells (library SG13_dev: npn13G2, nmosHV for sg13_hv_nmos, rppd, cmim for cap_cmim, ptap1). Each device is placed on its own, and the wiring is plain boxes and via arrays. `make layout` writes build/gds/efold_fold.gds, efold_interp.gds and efold_preamp.gds, prints the resistance of every strap and tap, and runs benches/strap_inl.py on the ladder straps it printed.
+The core cells are drawn by one klayout.db script, layout/core.py, from the kit's PCells (library SG13_dev: npn13G2, nmosHV for sg13_hv_nmos, rppd, cmim for cap_cmim, ptap1). Each device is placed on its own, and the wiring is plain boxes and via arrays. `make layout` writes build/gds/efold_fold.gds, efold_interp.gds and efold_preamp.gds, prints the resistance of every strap and tap and of each ladder step and feed, and runs benches/strap_inl.py on the ladder figures it printed.
 
 Every port is labelled on metal in the top cell, with the ports of the schematic in cells/ unchanged. The cells are checked by signoff/errfreefold_core.toml (DRC, LVS, extraction and one short bench a cell), and `tests/test_layout.py` checks the matching that no extraction can see. The converter's own configuration, signoff/errfreefold.toml, simulates the capacitance-only extraction of all three cells in every bench.
 
@@ -16,13 +16,13 @@ The two ladders stand beside the rows, the P ladder left of them and the N ladde
 
 The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap and its dummy all eight on ean. Each of the two rows still carries the bus of the other output, unused, so that both outputs of A have a bus in every row.
 
-Each ladder follower (npn13G2 Nx=8) stands 5 um beyond the end strap of its ladder, its emitter on a Metal3 plate over the strap, and the ladder cascode (Nx=8) stands beyond the other end with its collector on a Metal2 plate. The 4 mA ladder sinks are not drawn in this cell. They form the block efold_lsink, which is placed outside the folder beside the foot of each ladder. The cascode's emitter runs out on Metal3, past the vcc and vcasq trunks on Metal4, to the port sp or sn at the cell edge, level with the cascode, so the wire to the sinks can stay short (efold_front counts 20 um for it). The sink sources must still reach vss through a fraction of an ohm in the wiring outside the cell, because the ladder current sets full scale (see the note on the ladder sinks lifted off vss). The row trunks reach a Metal5 vss plane at every row gap. The plane has windows over the base buses of the rows, over the output trunks and over the ladders with their tap runs and end devices, because Metal5 adds about 23 aF/um2 to the Metal3 below it. The parts of the plane are joined over the rows, over the vcc and vcasq trunks beside the ladders and by two 3 um bridges across the output trunks above and below the ladders. The bias lines nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down Metal4 trunks to the two followers.
+Each ladder follower (npn13G2 Nx=8) stands 5 um beyond the end strap of its ladder, and the ladder cascode (Nx=8) stands beyond the other end. The follower's emitter reaches its end strap through a Metal3 plate as wide as the ladder, and the cascode's collector through a Metal2 plate of the same width. Each plate meets the strap through Via1 (and Via2) arrays along its whole width, up to 0.23 um from the via stack of the end tap, which stays at the inner end of the strap like every other tap. The end strap therefore carries the ladder current straight across, from the plate to the segment's contact row, as the inner straps do, and the end tap sees no current sideways in the strap (see the note on the ladder's end taps). The 4 mA ladder sinks are not drawn in this cell. They form the block efold_lsink, which is placed outside the folder beside the foot of each ladder. The cascode's emitter runs out on Metal3, past the vcc and vcasq trunks on Metal4, to the port sp or sn at the cell edge, level with the cascode, so the wire to the sinks can stay short (efold_front counts 20 um for it). The sink sources must still reach vss through a fraction of an ohm in the wiring outside the cell, because the ladder current sets full scale (see the note on the ladder sinks lifted off vss). The row trunks reach a Metal5 vss plane at every row gap. The plane has windows over the base buses of the rows, over the output trunks and over the ladders with their tap runs and end devices, because Metal5 adds about 23 aF/um2 to the Metal3 below it. The parts of the plane are joined over the rows, over the vcc and vcasq trunks beside the ladders and by two 3 um bridges across the output trunks above and below the ladders. The bias lines nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down Metal4 trunks to the two followers.
 
-Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction (`signoff extract` at commit a8af505) gives every tap and folder output the wiring below, against the previous drawing with 20 um segments spread over the height of the rows. The two taps of every pair carry the same wiring to within 0.5 fF. The strap of the previous drawing, a Metal1 plate 20 um by 13 um, carried about 12 fF of each tap, and at 40 um width it would have carried 25 fF. The stacked ladder brings the strap down to about 5 fF, but the runs to the rows are longer, so a tap with one row gains only 2 to 8 fF. The rest of a tap's 24 fF is its base bus and stubs in the row (about 9 fF) and its run. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate.
+Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction (`signoff extract` at commit a8af505) gives every tap and folder output the wiring below, against the previous drawing with 20 um segments spread over the height of the rows. The two taps of every pair carry the same wiring to within 0.5 fF. The strap of the previous drawing, a Metal1 plate 20 um by 13 um, carried about 12 fF of each tap, and at 40 um width it would have carried 25 fF. The stacked ladder brings the strap down to about 5 fF, but the runs to the rows are longer, so a tap with one row gains only 2 to 8 fF. The rest of a tap's 24 fF is its base bus and stubs in the row (about 9 fF) and its run. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate. The plates that span the ladder's width (commit 2012b29) add 6.1 fF to p0 and n0, 4.1 fF to p8 and n8 and at most 0.3 fF to any other tap, summed per net over the capacitance-only extraction of `signoff sim` on both drawings. The followers drive p0 and n0, so the capacitance there costs no settling, and p8 and n8 see the ladder's 75 ohm.
 
 | Net | Previous drawing | This drawing |
 |---|---|---|
-| p0, n0 | 30.3, 30.5 fF | 35.2, 35.5 fF |
+| p0, n0 | 30.3, 30.5 fF | 41.2, 41.4 fF |
 | p1, n7 | 26.6, 26.7 fF | 24.6, 24.5 fF |
 | p2, n6 | 28.2, 28.3 fF | 23.5, 23.4 fF |
 | p3, n5 | 33.2, 33.6 fF | 25.1, 25.2 fF |
@@ -30,7 +30,7 @@ Everything but the ladder ends is a mirror image about the axis, and the ladder 
 | p5, n3 | 32.7, 33.1 fF | 24.4, 24.5 fF |
 | p6, n2 | 28.5, 28.5 fF | 23.8, 23.9 fF |
 | p7, n1 | 27.0, 27.0 fF | 24.3, 24.4 fF |
-| p8, n8 | 27.9, 27.7 fF | 30.0, 29.8 fF |
+| p8, n8 | 27.9, 27.7 fF | 34.0, 33.7 fF |
 | eap, ean | 94.3, 96.1 fF | 89.3, 91.1 fF |
 | ebp, ebn | 77.9, 78.4 fF | 71.4, 71.9 fF |
 | ap, an, bp, bn | 2.6 fF each | 2.6 fF each |
@@ -61,13 +61,21 @@ Every drawn gate becomes one sg13_hv_nmos in the extraction, and every one is a 
 
 A trial drawing with each ladder sink as four fingers of 100 um and the preamp tail as one finger of 50 um brought the extractions down to 50 and 1 MOS devices. The ladder current fell with the model, though, and fold_crossings read 7.3 mV at tt and 51 mV at slow, while the preamp gain at fast fell to 3.58. The ladder sinks and the preamp tail therefore keep their 5 um fingers (w=10u ng=2). The tail units take the 1.8 %, which scales every folder tail alike and moves no crossing.
 
-Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between the contact rows of its two segments, with the tap at its inner end. The end straps p0, p8, n0 and n8 are drawn as if a segment followed, so a step carries exactly one strap, half from the joint below and half from the one above:
+Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between the contact rows of its two segments, with the tap at its inner end. The end straps p0, p8, n0 and n8 are drawn as if a segment followed. The layout script computes every resistance in the ladder current's path from the drawn boxes, with the typical sheet, via and contact resistance of the kit's interconnect file, and prints it for each step and each end:
 
 | Part | Resistance |
 |---|---|
-| ladder strap, p0 to p8 and n0 to n8 | 0.003 ohm |
+| ladder strap, every joint | 0.0027 ohm |
+| contact row of a segment (one Cont bar of 39.86 um by 0.16 um) | 0.0602 ohm |
+| step 2 to 7 of either ladder, besides the segment: half a strap at each end and two contact rows | 0.1231 ohm |
+| step 1 (p0 to p1, n0 to n1), with the end tap's offset of -0.047 ohm | 0.0764 ohm |
+| step 8 (p7 to p8, n7 to n8), with the end tap's offset of -0.051 ohm | 0.0720 ohm |
+| follower's feed, emitter to end strap: Via2 on the emitter, Metal3 plate, Via1 and Via2 over the strap | 0.196 ohm |
+| cascode's feed, end strap to collector: Via1 over the strap, Metal2 plate, Via1 on the collector | 0.311 ohm |
 
-A step is 9.375 ohm, so the straps widen full scale by 0.03 % and move no threshold against its neighbours. The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. The vss and nb trunks were placed for the wider two-finger units, so about 3.8 um is left free at the left end of the balancing pair's row, which holds two units and a bleed. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch, the tap columns do not fit beside the ladder or a tail does not fit beside its row.
+The end tap's offset is what the tap reads against a strap at one potential, in ohm of ladder current. The script finds it from a line model of the end strap and its plate across the ladder's width: the current enters the plate over the device's pins, passes the via arrays and leaves the strap evenly into the contact row. The feeds lie outside the taps, so they move every tap of a ladder alike and no crossing. The contact row is the kit's Cont resistance (15 ohm for a 0.16 um square) scaled to the area of the bar that the rppd PCell draws. The kit's model keeps 0.1125 ohm an end of its own for the contact (rqrc/w), so the drawn rows stand for that share of the schematic's step and the drawing narrows full scale by about 1 %, which moves no threshold against its neighbours. Magic counts the same bar as 117 cuts of 15 ohm, 0.128 ohm.
+
+The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. The vss and nb trunks were placed for the wider two-finger units, so about 3.8 um is left free at the left end of the balancing pair's row, which holds two units and a bleed. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch, the tap columns do not fit beside the ladder or a tail does not fit beside its row.
 
 ## efold_preamp
 
@@ -189,4 +197,18 @@ The rest of that 4.60 mV does not come from the drawing. In the RC netlist every
 
 Magic does not count the contact resistance of rppd twice. The RC netlist marks the segments with postsim=1, for which the kit's model drops rqrc/w of its end resistance (0.225 ohm an end on a 20 um ladder segment, 2.25 ohm on a 2 um ring segment), while Magic adds the contact rows themselves (about 0.26 ohm on a ladder segment, and the 2.6 ohm an end that was seen on the ring). The two segments that end on p8 and n8, where Magic did not split the net, miss the flag and keep their whole end resistance, 0.45 ohm more than the others.
 
-The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item is on the pending list as a tool item. In its place, benches/strap_inl.py builds the ladders from the 9.375 ohm step and the strap resistances that the layout script prints, and gives the transition levels with their DNL and INL. For the drawn core it reads 0.0000 LSB for both, since every strap is equal, and `tests/test_layout.py` holds it under 0.01 LSB. As a check on the method, 9 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.
+### The stacked ladder
+
+The RC extraction was tried again on the stacked ladder, with `parasitics = "rc"` on efold_fold in scratch copies of both configurations. It repeats both faults of the earlier trial. Magic's resistance extraction gives an npn13G2 no place for its pins, so it hangs every transistor pin of a net on one node of the net's resistor network. On p0 and n0 that node is the label that signoff puts on the follower's first emitter finger, 1.70 ohm from the first segment through the follower's via stacks (1.64 ohm on the drawing with the wide feeds). The pair bases therefore sit on the follower's side of its via stack in the netlist. In the drawing they hang on the tap's own Via1 to Via3 stack at the inner end of the strap, 12.6 um from the follower's via array, and their Metal3 run never touches the follower's plate. On the inner taps the node is tied by 0.001 ohm to one of the strap's two contact rows, with both rows (0.257 ohm) on the other side, and the side is not the same for every tap. A step of the P ladder then carries 0, 0.257 or 0.514 ohm where the drawing gives each step two contact rows. The segments at p8 and n8 still miss the postsim flag.
+
+| Run at tt, commit 2012b29 (wide feeds) | efold_fold netlist | Result |
+|---|---|---|
+| fold_dc (core configuration) | capacitance only | 1.08 mV, folder B's outer crossings at +-400.5 mV |
+| fold_dc (core configuration) | RC | 10.51 mV, folder B's outer crossings at +-410.5 mV |
+| dnl, `--samples 0` | capacitance only | DNL 0.0199, INL 0.0294 LSB |
+| dnl, `--samples 0` | RC | DNL 0.0942, INL 0.0942 LSB |
+| dnl, `--samples 0`, diagnostic copy | RC, pair bases of p0 and n0 moved to the segment's side of the 1.64 ohm | DNL 0.0255, INL 0.0423 LSB |
+
+The diagnostic copy was run by hand with ngspice on a copy of the run folder and is not part of the project. The same drawing before the wide feeds (commit 9754bd4) read 10.81 mV on fold_dc with RC, and 3.16 mV with the end pairs moved to the segment's side, where folder A's crossing at +300 mV still sits 3.2 mV out because of the inner taps. The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item stays on the pending list as a tool item. It also costs CPU: the sine bench at tt took 297.0 s of transient CPU with efold_fold in RC against 273.7 s with capacitance only (8.5 % more, commit 9754bd4), so every converter bench keeps the capacitance-only extraction.
+
+In its place, benches/strap_inl.py builds both ladders from the schematic's 9.375 ohm step, less the kit's contact share, and the steps and feeds that the layout script prints, and gives the transition levels with their DNL and INL and each ladder's whole resistance. For the drawn core it reads 0.0045 LSB for both and 74.59 ohm from follower to cascode, and `tests/test_layout.py` holds it under 0.01 LSB. Every inner step is alike, so only the end steps move a level, by 0.05 ohm of ladder current. The same line model on the end feeds as first drawn, from the middle 14.8 um of the strap, gives about -0.13 ohm at each end and 0.012 LSB (a one-off script, not kept). As a check on the method, 4.5 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.
