@@ -73,7 +73,7 @@ Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between 
 | follower's feed, emitter to end strap: Via2 on the emitter, Metal3 plate, Via1 and Via2 over the strap | 0.196 ohm |
 | cascode's feed, end strap to collector: Via1 over the strap, Metal2 plate, Via1 on the collector | 0.311 ohm |
 
-The end tap's offset is what the tap reads against a strap at one potential, in ohm of ladder current. The script finds it from a line model of the end strap and its plate across the ladder's width: the current enters the plate over the device's pins, passes the via arrays and leaves the strap evenly into the contact row. The feeds lie outside the taps, so they move every tap of a ladder alike and no crossing. The contact row is the kit's Cont resistance (15 ohm for a 0.16 um square) scaled to the area of the bar that the rppd PCell draws. The kit's model keeps 0.1125 ohm an end of its own for the contact (rqrc/w), so the drawn rows stand for that share of the schematic's step and the drawing narrows full scale by about 1 %, which moves no threshold against its neighbours. Magic counts the same bar as 117 cuts of 15 ohm, 0.128 ohm.
+The end tap's offset is what the tap reads against a strap at one potential, in ohm of ladder current. The script finds it from a line model of the end strap and its plate across the ladder's width: the current enters the plate over the device's pins, passes the via arrays and leaves the strap evenly into the contact row. The feeds lie outside the taps, so they move every tap of a ladder alike and no crossing. The contact row is the kit's Cont resistance (15 ohm for a 0.16 um square) scaled to the area of the bar that the rppd PCell draws. The kit's model keeps 0.1125 ohm an end of its own for the contact (rqrc/w), and the stand-in below counts the drawn rows in place of that share. By this count full scale reads 1.2 % narrower than the schematic's, alike on every step, so no threshold moves against its neighbours. Magic counts the same bar as 117 cuts of 15 ohm, 0.128 ohm, so the area scaling is an estimate.
 
 The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. The vss and nb trunks were placed for the wider two-finger units, so about 3.8 um is left free at the left end of the balancing pair's row, which holds two units and a bleed. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch, the tap columns do not fit beside the ladder or a tail does not fit beside its row.
 
@@ -208,7 +208,10 @@ The RC extraction was tried again on the stacked ladder, with `parasitics = "rc"
 | dnl, `--samples 0` | capacitance only | DNL 0.0199, INL 0.0294 LSB |
 | dnl, `--samples 0` | RC | DNL 0.0942, INL 0.0942 LSB |
 | dnl, `--samples 0`, diagnostic copy | RC, pair bases of p0 and n0 moved to the segment's side of the 1.64 ohm | DNL 0.0255, INL 0.0423 LSB |
+| dnl, 20 seeds | capacitance only | worst DNL 0.2418, INL 0.2874 LSB (sample 10) |
+| dnl, 20 seeds | RC | worst DNL 0.2868 (sample 8), INL 0.3595 LSB (sample 10), two seeds above 0.3 |
+| dnl, 20 seeds, diagnostic copies | RC, pair bases of p0 and n0 moved as above | worst DNL 0.2271, INL 0.2837 LSB (sample 10) |
 
-The diagnostic copy was run by hand with ngspice on a copy of the run folder and is not part of the project. The same drawing before the wide feeds (commit 9754bd4) read 10.81 mV on fold_dc with RC, and 3.16 mV with the end pairs moved to the segment's side, where folder A's crossing at +300 mV still sits 3.2 mV out because of the inner taps. The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item stays on the pending list as a tool item. It also costs CPU: the sine bench at tt took 297.0 s of transient CPU with efold_fold in RC against 273.7 s with capacitance only (8.5 % more, commit 9754bd4), so every converter bench keeps the capacitance-only extraction.
+The diagnostic copies were run by hand with ngspice on copies of the run folders and are not part of the project. The same drawing before the wide feeds (commit 9754bd4) read 10.81 mV on fold_dc with RC, and 3.16 mV with the end pairs moved to the segment's side, where folder A's crossing at +300 mV still sits 3.2 mV out because of the inner taps. The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item stays on the pending list as a tool item. It also costs CPU: the sine bench at tt took 297.0 s of transient CPU with efold_fold in RC against 273.7 s with capacitance only (8.5 % more, commit 9754bd4), so every converter bench keeps the capacitance-only extraction.
 
 In its place, benches/strap_inl.py builds both ladders from the schematic's 9.375 ohm step, less the kit's contact share, and the steps and feeds that the layout script prints, and gives the transition levels with their DNL and INL and each ladder's whole resistance. For the drawn core it reads 0.0045 LSB for both and 74.59 ohm from follower to cascode, and `tests/test_layout.py` holds it under 0.01 LSB. Every inner step is alike, so only the end steps move a level, by 0.05 ohm of ladder current. The same line model on the end feeds as first drawn, from the middle 14.8 um of the strap, gives about -0.13 ohm at each end and 0.012 LSB (a one-off script, not kept). As a check on the method, 4.5 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.

@@ -14,4 +14,4 @@ The drawing did have a smaller fault of its own at the ends. The follower fed it
 
 The follower's Metal3 plate and the cascode's Metal2 plate now span the ladder's width, and each meets its end strap through via arrays along the whole strap, up to 0.23 um from the end tap's via stack (commit 2012b29). The end strap carries the current straight across to the contact row, as the inner straps do. The layout script prints each step's resistance from the drawn boxes (straps, contact rows and the end tap's offset) and each feed's (via stacks and plates), and benches/strap_inl.py takes them all. The end taps now read -0.047 and -0.051 ohm against the strap's mean, and strap_inl gives 0.0045 LSB of DNL and INL.
 
-DRC and LVS of the core are clean on the new drawing, and fold_dc at tt reads 1.08 mV with capacitance only, as before. The RC extraction still misplaces the taps, because the lumping of the transistor pins does not depend on the drawing: fold_dc reads 10.51 mV and the dnl bench DNL 0.0942 and INL 0.0942 LSB at tt without mismatch, against 0.0199 and 0.0294 with capacitance only, and with the end pairs moved to the segment's side in a copy of the netlist 0.0255 and 0.0423. The rows keep the capacitance-only extraction, and the tool item stays on the pending list. The layout note on the core gives the resistance of every part.
+DRC and LVS of the core are clean on the new drawing, and fold_dc at tt reads 1.08 mV with capacitance only, as before. The RC extraction still misplaces the taps, because the lumping of the transistor pins does not depend on the drawing: fold_dc reads 10.51 mV and the dnl bench DNL 0.0942 and INL 0.0942 LSB at tt without mismatch, against 0.0199 and 0.0294 with capacitance only, and with the end pairs moved to the segment's side in a copy of the netlist 0.0255 and 0.0423. Over the 20 seeds of the dnl row, the RC netlist reads worst INL 0.3595 LSB (two seeds above 0.3) and DNL 0.2868, the copies with the end pairs moved 0.2837 and 0.2271, and the capacitance-only extraction 0.2874 and 0.2418, all at tt on commit 2012b29. The rows keep the capacitance-only extraction, and the tool item stays on the pending list. The layout note on the core gives the resistance of every part.
