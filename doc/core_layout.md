@@ -212,6 +212,6 @@ The RC extraction was tried again on the stacked ladder, with `parasitics = "rc"
 | dnl, 20 seeds | RC | worst DNL 0.2868 (sample 8), INL 0.3595 LSB (sample 10), two seeds above 0.3 |
 | dnl, 20 seeds, diagnostic copies | RC, pair bases of p0 and n0 moved as above | worst DNL 0.2271, INL 0.2837 LSB (sample 10) |
 
-The diagnostic copies were run by hand with ngspice on copies of the run folders and are not part of the project. The same drawing before the wide feeds (commit 9754bd4) read 10.81 mV on fold_dc with RC, and 3.16 mV with the end pairs moved to the segment's side, where folder A's crossing at +300 mV still sits 3.2 mV out because of the inner taps. The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item stays on the pending list as a tool item. It also costs CPU: the sine bench at tt took 297.0 s of transient CPU with efold_fold in RC against 273.7 s with capacitance only (8.5 % more, commit 9754bd4), so every converter bench keeps the capacitance-only extraction.
+The diagnostic copies were run by hand with ngspice on copies of the run folders and are not part of the project. The same drawing before the wide feeds (commit 9754bd4) read 10.81 mV on fold_dc with RC, and 3.16 mV with the end pairs moved to the segment's side, where folder A's crossing at +300 mV still sits 3.2 mV out because of the inner taps. The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item stays on the pending list as a tool item. It also costs CPU. The sine bench at tt (`signoff sim` with `-j 1`) took 297.0 s of transient CPU with efold_fold in RC against 273.7 s with capacitance only on commit 9754bd4, and 326.1 s against 274.7 s on commit 2012b29, so RC adds 8.5 to 19 % while the machine was shared. Every converter bench therefore keeps the capacitance-only extraction. On commit 2012b29 the sine bench reads 3.819 bits with capacitance only and 3.656 bits with the folder in RC.
 
 In its place, benches/strap_inl.py builds both ladders from the schematic's 9.375 ohm step, less the kit's contact share, and the steps and feeds that the layout script prints, and gives the transition levels with their DNL and INL and each ladder's whole resistance. For the drawn core it reads 0.0045 LSB for both and 74.59 ohm from follower to cascode, and `tests/test_layout.py` holds it under 0.01 LSB. Every inner step is alike, so only the end steps move a level, by 0.05 ohm of ladder current. The same line model on the end feeds as first drawn, from the middle 14.8 um of the strap, gives about -0.13 ohm at each end and 0.012 LSB (a one-off script, not kept). As a check on the method, 4.5 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.
