@@ -22,9 +22,31 @@ xqt2b vcc tb thn vss npn13G2 Nx=2
 xmt2a thp nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 xmt2b thn nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
+* comparator latch delay
+* The masters latch about 30 ps after the T/H returns to track (35 ps at slow, 27 ps at
+* fast), because the fine channels of the drawn core are still settling at the end of hold
+* and the next track value needs 45 ps or more to reach the preamps. Two RC-loaded stages
+* set the delay, so it follows the corner as the front end does.
+* 600 ohm and 0.5 mA for the 300 mV swing of the receiver
+xqd1a d1b ra ed1 vss npn13G2 Nx=1
+xqd1b d1a rb ed1 vss npn13G2 Nx=1
+xrd1a vcc d1a vss rppd w=1u l=2.05u
+xrd1b vcc d1b vss rppd w=1u l=2.05u
+* about 25 fF each, for 15 ps a stage with the next stage's bases
+xcd1a d1a vss cap_cmim w=4u l=4u
+xcd1b d1b vss cap_cmim w=4u l=4u
+xmd1 ed1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+xqd2a d2b d1a ed2 vss npn13G2 Nx=1
+xqd2b d2a d1b ed2 vss npn13G2 Nx=1
+xrd2a vcc d2a vss rppd w=1u l=2.05u
+xrd2b vcc d2b vss rppd w=1u l=2.05u
+xcd2a d2a vss cap_cmim w=4u l=4u
+xcd2b d2b vss cap_cmim w=4u l=4u
+xmd2 ed2 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+
 * comparator latch tree
-xqc1a cb rb ec vss npn13G2 Nx=2
-xqc1b ca ra ec vss npn13G2 Nx=2
+xqc1a cb d2b ec vss npn13G2 Nx=2
+xqc1b ca d2a ec vss npn13G2 Nx=2
 xrc1a vcc ca vss rppd w=2u l=1.15u
 xrc1b vcc cb vss rppd w=2u l=1.15u
 xmc1 ec nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
