@@ -147,3 +147,68 @@ After the first working converter the landing was read again as a design review 
      - bandwidth read high
      - Those benches instantiate efold_front, and the skew and logic benches efold_back.
      - bw, dnl, psrr, droop, skew, logic
+
+Third round
+-----------
+
+With the whole specification built, the landing was read again with CI run on a clean clone, the agreement bench run at slow and fast as well as tt, the folder extracted with its wire resistance in a scratch copy, and held-out cases run against the extracted core. A fresh reading of the cells and benches looked for faults between blocks. T4, T7 and T9 belong to the hold phase and T6 to the interleaved mode, which come later. They are named here with the work that will cover them, and stay on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - With Debian's own python3 first on the PATH, ``pip install -r requirements.txt`` stops with "externally-managed-environment", so neither set-up command of the README gets past its first step.
+     - a new user cannot build
+     - The Makefile makes a virtual environment under build/ and installs requirements.txt there. Every target and .ci/run put it first on the PATH, and ``make converter`` plots under build/.
+     - .ci/run with Debian's python3 first on the PATH
+   * - T2
+     - A clean-clone CI took 32.3 minutes and about 169 CPU-minutes, against 30 minutes and 150 CPU-minutes. The model-moving fault ran the whole model bench again at three corners.
+     - CI over its budget, and no room for new benches
+     - The model-moving fault is caught by a short model bench on the DC levels alone, and the temperature starts were made cheaper (note on the CI budget).
+     - CI wall and CPU time of the closing run
+   * - T3
+     - At 1906.25 MHz the transistor converter read 3.620 bits at tt, 3.560 at fast and 3.021 at slow on the extracted core, while the model read 3.923 at slow and CI ran the row at tt alone. The masters latched before the drawn folder and ring had settled.
+     - the main high-frequency function fails at slow while CI passes
+     - The comparator masters latch 27 to 36 ps after the T/H returns to track, through two RC-loaded stages in efold_clk. The row on the transistor converter at 1906.25 MHz runs at every corner, and the model takes the fine channels' large-signal settling.
+     - sine1g9 bench at slow and fast with the sine_1g9 row at tt; agree.enob_delta_1g9_bits at tt; agree at slow and fast (make agree-corners, doc/model.md); note on the drawn core at the slow corner
+   * - T4
+     - In hold the off follower's base sits about 0.5 V below its buffer output, which rises by 0.46 V when the input pair swaps, so a -400 to +800 mV edge in hold leaves tens of mV of turn-off margin.
+     - risk of a held value that moves on over-range returns
+     - Planned with the hold phase: at least 200 mV of turn-off margin at 85 C.
+     - a hold-disturbance bench at every corner, with the hold-phase work (pending)
+   * - T5
+     - INL reads 0.2874 LSB against 0.3 over 20 seeds on the extracted core, and each change of device count has moved the worst seed by 0.02 to 0.03 LSB.
+     - no margin on a binding row
+     - Not fixed in this round, because the core was not redrawn beyond its ladder ends. The aim stays 0.22 LSB.
+     - dnl row, 20 seeds; a 50-seed make target with the hold-phase work (pending)
+   * - T6
+     - The converter's offset reaches 27.7 mV over 20 seeds, so two interleaved channels would lose about half a bit to the spur at fs/2, and there is no trim.
+     - the interleaved mode cannot be calibrated
+     - Planned with the interleaved mode: offset and full-scale trims per channel and a trim search.
+     - the interleaved mode's rows (pending)
+   * - T7
+     - The model's feed-through comes from one 20 mV step, while a 1.9 GHz sine moves by up to 0.57 V in one hold phase.
+     - model may overstate ENOB
+     - Planned with the hold phase: feed-through as a curve, then the cancellation of the GaAs design.
+     - the model bench's feed-through figures, with the hold-phase work (pending)
+   * - T8
+     - fold_crossings (13.5 mV at slow against 2 mV) and OTR (1 to 5 wrong flags) both follow the converter's full scale over corner and temperature.
+     - two project rows open on one cause
+     - Planned: fold_crossings takes out_of_reach with its three recorded trials, and OTR is tried again with the full-scale trim of the interleaved mode.
+     - fold_crossings and otr rows (both pending)
+   * - T9
+     - At slow the first sample after the input returned from +-800 mV to about +-325 mV read one code toward the over-range side.
+     - wrong first sample after a saturated LiDAR return
+     - Planned with the hold phase: the input buffer leaves saturation within one track phase.
+     - an over-range recovery bench at every corner, with the hold-phase work (pending)
+   * - T10
+     - With parasitics = "rc" on efold_fold, fold_dc read 10.8 mV and INL over 20 seeds 0.3623 LSB, and the RC netlist put 1.70 ohm of the ladder current's path between the end taps and their pairs.
+     - the DNL and INL rows may omit a real error
+     - The drawn end taps leave their straps through their own via stacks, away from the ladder current, and the extractor hangs every npn13G2 pin of a net on one node (note on the ladder's end taps). The end plates now feed the whole strap. The layout script prints every step and feed from the drawn boxes, and the dnl bench adds the levels' moves to its own.
+     - dnl row with the drawn ladders' resistance (benches/dnl_post.py --ladder); tests/test_strap_inl.py and tests/test_dnl_post.py; the tool item own:rc_extraction
