@@ -15,8 +15,8 @@ The architecture plan was reviewed before any circuit was drawn, by reviewers wh
    * - R1
      - The comparators latched 30 ps after the T/H returned to track. The front-end poles have no dead time, so a third of the next step reached the preamps first. ENOB at 1.9 GHz fell to between 0.15 and 3.4 bits while 500 MHz still read 4.0.
      - breaks the model ENOB row in silicon while CI passes
-     - Every comparator master, fine and coarse, is transparent during hold and latches at the falling clock edge, from the same efold_clk tree as the T/H switch.
-     - skew bench (make skew) at three corners with the wire loads: the 1.9 GHz ENOB stays flat for a latch up to 40 ps late at typical and slow and up to 30 ps late at fast, and falls below 1.7 bits 10 ps later (schematic, doc/skew.md gives the runs); the 1.9 GHz figure of the sine bench; the model rows once built
+     - Every comparator master, fine and coarse, is transparent during hold and latches after the T/H returns to track, before the next track value reaches the preamps. On the drawn core that is 27 to 36 ps after the falling clock edge, through two RC-loaded stages ahead of the comparator tree in efold_clk (case T3).
+     - skew bench at slow and fast on the extracted core (doc/skew.md gives the runs); sine1g9 at slow and fast and sine_1g9 at tt; the model rows
    * - R2
      - npn13G2 mismatch is drawn once per instance whatever its size, so a single device pair has 3.7 mV of offset sigma and half of the ten-seed sets failed 0.3 LSB.
      - breaks DNL and INL about half the time

@@ -38,7 +38,7 @@ All clocks from efold_clk are differential at L1 (high VCC - Vbe, low 0.3 V lowe
 | cmp, cmn | master latches of the comparators transparent, slaves holding | comparator latches |
 | ofp, ofn | master latches of the output flip-flops transparent, slaves holding | efold_enc |
 
-The sample is taken at the rising edge of CLKP - CLKN, which starts the hold phase. The comparator masters are transparent during hold and latch at the end of it, on the falling edge of CLKP from the same clock tree as the T/H switch. With the wire loads, a comparator clock up to 40 ps late at typical and slow, and up to 30 ps late at fast, still latches before the new track value reaches the preamp outputs (skew bench, schematic). So the masters latch well before it, and not in the 0 to 5 ps window after it that the design review asked for. The note on the latch instant in doc/ gives the measured ENOB. The slaves pass the decision during track. The output flip-flops load on the same phase one cycle later, so D[3:0] and OTR change just after the falling edge of CLKP and are captured by the host at the rising edge of CLKP, two cycles after the sample. The ramp bench reads the pins at that edge and prints the least time from a pin change to the edge and from the edge to the next change. Each must be at least 50 ps at every corner, a bound of this project rather than of the specification, so that the host's capture flip-flops and clock skew have room.
+The sample is taken at the rising edge of CLKP - CLKN, which starts the hold phase. The comparator masters are transparent during hold and latch after it ends. efold_clk feeds their tree through two RC-loaded CML stages, so they latch 31 ps after the T/H returns to track at tt, 36 ps at slow and 27 ps at fast. The drawn folder and ring are still settling at the end of hold, and the next track value needs 45 ps or more to reach their preamp outputs, so the latch falls between the two, as the design review asked for the track edge as seen at the preamps. The note on the latch instant in doc/ gives the measured ENOB against the latch instant on the extracted core. The slaves pass the decision during track. The output flip-flops load on the same phase one cycle later, so D[3:0] and OTR change just after the falling edge of CLKP and are captured by the host at the rising edge of CLKP, two cycles after the sample. The ramp bench reads the pins at that edge and prints the least time from a pin change to the edge and from the edge to the next change. Each must be at least 50 ps at every corner, a bound of this project rather than of the specification, so that the host's capture flip-flops and clock skew have room.
 
 ## Signal chain
 

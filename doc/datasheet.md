@@ -44,7 +44,7 @@ These are the conditions under which the testbenches drive the macro. The full-s
 
 ## Timing
 
-The input is sampled at the rising edge of CLKP, which starts the 125 ps hold phase. The comparators decide at the falling edge that ends it. The output flip-flops load one cycle later, so D and OTR change just after a falling edge of CLKP, and the code of the sample taken at rising edge n is captured by the host at rising edge n + 2. The latency is two cycles at every corner and temperature of the ramp bench (CI run of commit 6f4adf9, 2026-12-21).
+The input is sampled at the rising edge of CLKP, which starts the 125 ps hold phase. The comparators decide about 30 ps after the falling edge that ends it, when the fine channels have settled and before the next track value reaches them. The output flip-flops load one cycle later, so D and OTR change just after a falling edge of CLKP, and the code of the sample taken at rising edge n is captured by the host at rising edge n + 2. The latency is two cycles at every corner and temperature of the ramp bench (CI run of commit 6f4adf9, 2026-12-21).
 
 The ramp bench reads the pins at each rising edge of CLKP and reports the least time from the last change of any of D and OTR to that edge (valid before) and from the edge to the next change (valid after). The project holds both at no less than 50 ps at every corner, to leave room for the host's capture flip-flops and clock skew. Figures from the CI run of commit 6f4adf9 on 2026-12-21, extracted core, with 50 fF on each pin:
 

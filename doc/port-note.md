@@ -82,4 +82,4 @@ The specification sets +-400 mV differential, 50 mV an LSB, where the reference 
 
 ## Clocking
 
-The reference latches its comparators at the positive edge of the sample clock, with a skew between the T/H and the comparators built into its clock tree (sections 3.3 and 3.4), and gives no figure for it. In errfreefold every comparator master, fine and coarse, latches at the falling edge of CLKP, at the end of the hold phase, from the same efold_clk tree as the T/H switch. The skew bench shows that a latch up to 40 ps late at tt and slow, and up to 30 ps late at fast, keeps the ENOB at 1.9 GHz within 0.1 bit of its value without delay (note on the comparator latch instant, schematic).
+The reference latches its comparators at the positive edge of the sample clock, with a skew between the T/H and the comparators built into its clock tree (sections 3.3 and 3.4), and gives no figure for it. errfreefold builds the same kind of skew into efold_clk. Every comparator master, fine and coarse, latches 27 to 36 ps after the falling edge of CLKP ends the hold phase, through two RC-loaded stages ahead of the comparator tree, because the drawn folder and ring of SG13G2 are still settling at the end of hold while the next track value takes 45 ps or more to reach the preamps. On the extracted core this took the ENOB at 1906.25 MHz at slow from 3.021 to 3.757 bits (note on the comparator latch instant).
