@@ -1,23 +1,36 @@
 # errfreefold build and test entry points
 
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/errfreefold.toml
 CELLS = $(wildcard cells/*.spice)
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 
-.PHONY: all probes layout layout-picture test behav signoff plots converter skew crossed clean
+.PHONY: all venv probes layout layout-picture test behav signoff plots converter skew crossed clean
+
+# Python packages in a venv of our own, since Debian's python3 refuses pip into the system (PEP 668).
+# It goes first on every recipe's PATH, so the benches' python3 under signoff is the venv's too.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 all: probes layout
 
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 probes: build/probes/efold_top.vce.inc
 
-build/probes/efold_top.vce.inc: benches/vce_probes.py $(CELLS)
+build/probes/efold_top.vce.inc: benches/vce_probes.py $(CELLS) | $(VENV)/installed
 	$(PYTHON) benches/vce_probes.py efold_top xadc $@
 
 # core cells from the kit's PCells: efold_preamp, efold_interp and efold_fold
 # the strap resistances it prints, and the DNL and INL they imply
-layout:
+layout: | $(VENV)/installed
 	mkdir -p build/gds
 	$(KLAYOUT) -rd out=build/gds -r layout/core.py > build/gds/straps.txt || { cat build/gds/straps.txt; exit 1; }
 	cat build/gds/straps.txt
@@ -43,13 +56,14 @@ signoff: all
 
 # datasheet plots from the run folders of `make signoff` or CI, without simulating
 RUNS = build/signoff/errfreefold/spec
-plots:
+plots: | $(VENV)/installed
 	$(PYTHON) doc/plots.py --dnl $(RUNS)/dnl --sine $(RUNS)/sine/tt --bw $(RUNS)/bw/slow_temp_-20 $(RUNS)/bw/slow_temp_85 \
 		--model $(RUNS)/model/tt --agree $(RUNS)/agree/tt --out doc
 
+# the plot goes to build/, so that a run of the set-up leaves the committed doc/sine_tt.png alone
 converter: all
 	signoff sim $(CONFIG) sine --corner tt
-	$(PYTHON) benches/plot_sine.py build/signoff/errfreefold.sim.sine/spec/sine/tt doc/sine_tt.png
+	$(PYTHON) benches/plot_sine.py build/signoff/errfreefold.sim.sine/spec/sine/tt build/sine_tt.png
 
 # ENOB near 1.9 GHz against the comparator clock skew, 15 runs of 34 ns, three at a time
 skew: all

@@ -59,14 +59,14 @@ CI (`.ci/run` in that clean clone, with an empty HOME) took 29 minutes of wall t
 
 ## Set-up
 
-The tools come with the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`. The Python packages are in requirements.txt.
+The tools come with the machine: ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`. The Python packages in requirements.txt are installed by make into a virtual environment, build/venv, because Debian's own python3 refuses `pip install` outside one (PEP 668). On Debian that needs the python3-venv package, which .ci/run installs when it is missing.
 
 ```
-python3 -m pip install -r requirements.txt && make converter
+make converter
 make test
 ```
 
-`make converter` runs the whole converter at typical on a 531.25 MHz sine, prints its codes and ENOB and writes the plot to doc/sine_tt.png. `make test` runs the unit tests of the measurement scripts and the model, and the Icarus test of the behavioural view (`make behav` runs that alone, and needs Icarus Verilog, which .ci/run installs from Debian when it is missing). `make plots` draws the datasheet's plots again from the run folders that a `signoff run` leaves in build/signoff/errfreefold/spec. `make skew` and `make crossed` run the longer sweeps that CI leaves out, the comparator latch margin at three corners and the blocks at the crossed corners (doc/skew.md and doc/crossed-corners.md hold their results). CI (.ci/run) runs `make test` and then `signoff run` on each configuration in signoff/.
+Every make target puts build/venv/bin first on the PATH, so the `python3` of the bench commands in signoff/ is the venv's too. To run `signoff sim` by hand, do the same first (`export PATH=$PWD/build/venv/bin:$PATH`). `make converter` runs the whole converter at typical on a 531.25 MHz sine, prints its codes and ENOB and writes the plot to build/sine_tt.png. `make test` runs the unit tests of the measurement scripts and the model, and the Icarus test of the behavioural view (`make behav` runs that alone, and needs Icarus Verilog, which .ci/run installs from Debian when it is missing). `make plots` draws the datasheet's plots again from the run folders that a `signoff run` leaves in build/signoff/errfreefold/spec. `make skew` and `make crossed` run the longer sweeps that CI leaves out, the comparator latch margin at three corners and the blocks at the crossed corners (doc/skew.md and doc/crossed-corners.md hold their results). CI (.ci/run) installs what is missing, runs `make test` and then `signoff run` on each configuration in signoff/, with build/venv/bin first on the PATH.
 
 ## Sign-off
 
