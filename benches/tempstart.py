@@ -126,15 +126,22 @@ def with_shunt(header_text, rshunt):
     return header_text.rstrip("\n") + f"\n.option rshunt={rshunt:g}\n"
 
 
-# A settle only refines a nearby point, so it goes without source stepping and with a 2 ps
-# transient op: a failing settle of the ramp at tt and 85 C took 192 CPU-s with them and 103
-# without (2026-12-21). Of the settles that succeeded in that CI run only the logic bench's at
-# fast needed source stepping; it now starts from its sweep, as the hot ramps do.
-SETTLE_OP = "optran 1 1 0 1p 2p 0"
+# A settle only refines a nearby point, so it goes without source stepping and without a transient
+# op (a step of 0). A failing settle of the ramp at tt and 85 C took 192 CPU-s with ngspice's own
+# source stepping and transient op, and 103 with neither (2026-12-21). Of the settles that
+# succeeded in that CI run only the logic bench's at fast needed source stepping; it now starts
+# from its sweep, as the hot ramps do. A settle that reaches the transient op counts as failed
+# whatever it gives, so the 2 ps one it had until now only cost time.
+SETTLE_OP = "optran 1 1 0 0 2p 0"
 # --quick: Newton's method alone, for long transients that leave their first nanosecond out and
-# so need no settled start; a settle that fails then costs seconds, not minutes.
-QUICK_SETTLE_OP = "optran 1 0 0 1p 2p 0"
+# so need no settled start.
+QUICK_SETTLE_OP = "optran 1 0 0 0 2p 0"
 SETTLE_HOW = [SETTLE_OP]
+# A run from the sweep itself goes straight to gmin stepping. Newton's method has failed there in
+# every such run seen (ramp at tt and fast, 85 C), and dynamic gmin stepping starts from zero
+# whatever Newton left, so the operating point is the same to the last bit. It saves about 100
+# iterations of 0.2 CPU-s each, which ngspice spends loading every .ic line against every node.
+FROM_SWEEP_OPTIONS = [".option noopiter"]
 
 
 def settle_deck(title, circuit, header, netlist, volts, how=SETTLE_OP):
@@ -428,7 +435,7 @@ def main(argv):
     (folder / "start.ic").write_text(nodes(hold, volts))
 
     # the deck itself, held at that point for its own operating point
-    code, text = run_deck(deck_text, header, netlist, folder, with_start=True)
+    code, text = run_deck(deck_text, header, netlist, folder, with_start=True, options=[] if how else FROM_SWEEP_OPTIONS)
     report(text, f"start_settled = {how}")
     if code != 0 or FAILED.search(text):
         sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
@@ -447,10 +454,12 @@ def ran_as_it_stands(deck_text, header, netlist, folder, with_start, how, where)
     return False
 
 
-def run_deck(deck_text, header, netlist, folder, with_start):
-    """(exit code, log) of the deck itself, after the header and netlist, and start.ic if with_start."""
+def run_deck(deck_text, header, netlist, folder, with_start, options=()):
+    """(exit code, log) of the deck itself, after the header and netlist, start.ic if with_start
+    and the option lines given."""
     body = deck_text.splitlines()
-    deck = [body[0], f".include {header}", f".include {netlist}", *([".include start.ic"] if with_start else []), *body[1:]]
+    deck = [body[0], f".include {header}", f".include {netlist}", *([".include start.ic"] if with_start else []),
+            *options, *body[1:]]
     return ngspice("\n".join(deck) + "\n", folder, "run.log")
 
 

@@ -175,9 +175,10 @@ def test_points_set_no_nodeset_on_self_heating_nodes():
     assert "v(xfront.xfold.xqa0p1.t)=1.5" in settle and "v(xbias.xrcas.dt)=0" in settle
 
 
-def fake_run(monkeypatch, tmp_path, temp, outcomes, extra=()):
+def fake_run(monkeypatch, tmp_path, temp, outcomes, extra=(), hold="--nodeset", how=1):
     """main() on a one-line DC deck with ngspice replaced by outcomes, a list of (code, log)
-    taken in turn, and the temperature start replaced by a fixed point; returns the logs run."""
+    taken in turn, and the temperature start replaced by a fixed point reached as how says;
+    returns the logs run."""
     deck = tmp_path / "deck.sp"
     deck.write_text("* test deck\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     (tmp_path / "h.spice").write_text(".option rshunt=1e10\n")
@@ -190,15 +191,16 @@ def fake_run(monkeypatch, tmp_path, temp, outcomes, extra=()):
 
     def ngspice(text, folder, log):
         code, out = outcomes.pop(0)
+        (folder / log).with_suffix(".sp").write_text(text)
         (folder / log).write_text(out)
         tempstart.CPU_SECONDS[log] = 1.0
         ran.append((log, ".include start.ic" in text))
         return code, out
 
     monkeypatch.setattr(tempstart, "ngspice", ngspice)
-    monkeypatch.setattr(tempstart, "start_point", lambda *args: ({"a": 1.0}, 1))
+    monkeypatch.setattr(tempstart, "start_point", lambda *args: ({"a": 1.0}, how))
     tempstart.CPU_SECONDS.clear()
-    tempstart.main(["tempstart.py", "--nodeset", *extra, str(deck)])
+    tempstart.main(["tempstart.py", *([hold] if hold else []), *extra, str(deck)])
     return ran
 
 
@@ -261,5 +263,36 @@ def test_quick_settles_by_newton_alone(monkeypatch, tmp_path):
     fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--quick"])
     assert tempstart.SETTLE_HOW[0] == tempstart.QUICK_SETTLE_OP
     deck = tempstart.settle_deck("* t", ["r1 a 0 1k"], "h", "n", {"a": 1.0}, tempstart.SETTLE_HOW[0])
-    assert "optran 1 0 0 1p 2p 0" in deck and "optran 1 1 0" not in deck
-    assert "optran 1 1 0 1p 2p 0" in tempstart.settle_deck("* t", ["r1 a 0 1k"], "h", "n", {"a": 1.0})
+    assert "optran 1 0 0 0 2p 0" in deck and "optran 1 1 0" not in deck
+    assert "optran 1 1 0 0 2p 0" in tempstart.settle_deck("* t", ["r1 a 0 1k"], "h", "n", {"a": 1.0})
+
+
+def optran_fields(deck):
+    lines = [line.split() for line in deck.splitlines() if line.startswith("optran")]
+    assert len(lines) == 1 and len(lines[0]) == 7
+    return lines[0][1:]
+
+
+def test_settles_leave_the_transient_op_out():
+    # a step of 0 deselects it; Newton's method stays on, gmin stepping only without --quick
+    for how, gmin in ((tempstart.SETTLE_OP, "1"), (tempstart.QUICK_SETTLE_OP, "0")):
+        first, stepping, sources, step, _, _ = optran_fields(tempstart.settle_deck("* t", [], "h", "n", {"a": 1.0}, how))
+        assert (first, stepping, sources, step) == ("1", gmin, "0", "0")
+
+
+def test_run_from_the_sweep_goes_straight_to_gmin_stepping(monkeypatch, tmp_path):
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], hold=None, how=0)
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert lines.index(".option noopiter") == lines.index(".include start.ic") + 1
+    assert lines.index(".option noopiter") < lines.index("r1 a 0 1k")
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], hold=None, how=1)
+    assert "noopiter" not in (tmp_path / "run.sp").read_text()
+
+
+def test_direct_and_shared_runs_keep_newton(monkeypatch, tmp_path):
+    fake_run(monkeypatch, tmp_path, 27, [(0, "done\n")], how=0)
+    assert "noopiter" not in (tmp_path / "run.sp").read_text()
+    lent = tmp_path / "lent.ic"
+    lent.write_text(".ic v(a)=0.5\n")
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--start", str(lent)], hold=None, how=0)
+    assert "noopiter" not in (tmp_path / "run.sp").read_text()
