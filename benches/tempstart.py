@@ -21,8 +21,10 @@ from pathlib import Path
 
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 # With ff devices at 3.6 V only the 35 C start has reached the converter's operating point (ramp
-# at fast, -20 and 85 C, CI of 2026-12-20), after six failed starts of 20 to 60 CPU-s each.
-FIRST_START = {"ff": 35}
+# at fast, -20 and 85 C, CI of 2026-12-20), after six failed starts of 20 to 60 CPU-s each. The
+# encoder alone (logic deck) reaches its own only from 45 C, after 35 and 27 C have failed (15 CPU-s).
+# A failed start leaves nothing behind, so trying the one that works first gives the same start.
+FIRST_START = {"ff": 35, ("ff", "logic"): 45}
 STEP = 3
 # Each ladder starts the sweep at its first shunt and settles through the rest to the run's own.
 # The second is tried only when every start of the first fails, as with ff devices and wcs
@@ -325,13 +327,13 @@ def ngspice(deck, folder, log):
     return done.returncode, text
 
 
-def start_order(process):
-    """Start temperatures in the order they are tried for this process corner."""
-    first = FIRST_START.get(process)
+def start_order(process, deck=""):
+    """Start temperatures in the order they are tried for this process corner and deck name."""
+    first = FIRST_START.get((process, deck), FIRST_START.get(process))
     return STARTS if first is None else (first, *[start for start in STARTS if start != first])
 
 
-def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder):
+def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder, deck=""):
     """({node: volts}, how) from the first start temperature that reaches temp on this shunt
     ladder, or (None, None)."""
     shunts = []
@@ -340,7 +342,7 @@ def start_point(title, circuit, header, header_text, netlist, folder, temp, hold
         Path(path).write_text(with_shunt(header_text, value))
         shunts.append(path)
     tag = "" if ladder_index == 0 else f"{ladder_index}_"
-    for start in start_order(os.environ.get("SIGNOFF_PROCESS", "")):
+    for start in start_order(os.environ.get("SIGNOFF_PROCESS", ""), deck):
         raw = folder / "start.raw"
         raw.unlink(missing_ok=True)
         code, text = ngspice(sweep_deck(title, circuit, shunts[0], netlist, start, temp), folder, f"start_{tag}{start}.log")
@@ -424,7 +426,8 @@ def main(argv):
     header_text = Path(header).read_text()
     volts = None
     for ladder_index, ladder in enumerate(SHUNT_LADDERS):
-        volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder)
+        volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder,
+                                 deck_path.stem)
         if volts is not None:
             break
     if volts is None:

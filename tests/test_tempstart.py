@@ -232,6 +232,15 @@ def test_start_order():
     assert tempstart.start_order("tt") == tempstart.STARTS
     assert tempstart.start_order("ff")[0] == 35
     assert sorted(tempstart.start_order("ff")) == sorted(tempstart.STARTS)
+    assert tempstart.start_order("ff", "ramp") == tempstart.start_order("ff")
+
+
+def test_start_order_of_one_deck():
+    # the logic deck at ff first, every other deck and process as before
+    assert tempstart.start_order("ff", "logic")[0] == 45
+    assert sorted(tempstart.start_order("ff", "logic")) == sorted(tempstart.STARTS)
+    assert tempstart.start_order("tt", "logic") == tempstart.STARTS
+    assert tempstart.start_order("ss", "logic") == tempstart.STARTS
 
 
 def test_shared_start_saves_the_sweep(monkeypatch, tmp_path, capsys):
