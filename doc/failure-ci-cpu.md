@@ -44,6 +44,53 @@ CI then took 151 CPU-minutes in 30 minutes of wall time (clean clone of 61c5a42,
 
 Also tried in this round and not kept: the droop bench's three inputs in one transient of 2.5 ns instead of three of 1.5 ns read 0.013784 LSB against 0.013357 at tt and 85 C and took as much CPU (the input steps cost more time points than they saved), and a 4 ps step limit in the sine deck saved 9 % of its run but changed one of its 128 codes (ENOB 3.819 against 3.805 bits).
 
+## Starts and the cost of a simulated nanosecond
+
+With two more whole-converter sines to come (about 12 CPU-minutes each), we split each ramp run into its start and its transient. These are `signoff sim signoff/errfreefold.toml ramp --corner C --at temp=T -j 1` on commit 9754bd4, with the CPU of each ngspice call from the run folder's cpu.txt. Other simulations shared the machine, and identical decks scattered by up to a quarter (the start sweep at fast and 85 C took 25.2 and 32.7 CPU-s in two runs), so only large differences in the tables below mean anything. The ramp at tt and 85 C was therefore run once more on both commits side by side.
+
+| Corner | Start sweep (CPU-s) | Settles (CPU-s) | Run (CPU-s) | Total (CPU-s) |
+|---|---|---|---|---|
+| fast, 85 C | 25.2 | 22.2, failed | 231.2 | 278.6 |
+| tt, 85 C | 17.3 | 21.1, failed | 193.5 | 231.9 |
+| slow, 85 C | 18.6 | 4.8 | 174.1 | 197.5 |
+| fast, -20 C | 31.7 | 5.9 | 258.7 | 296.3 |
+| tt, -20 C | 15.3 | 5.0 | 204.4 | 224.7 |
+| slow, -20 C | 11.2 | 4.2 | 225.0 | 240.4 |
+
+The starts now take about 180 of these 1469 CPU-s. The two hot runs that start from the sweep itself spend 50 to 70 CPU-s more on their own operating point, inside their run figure. The rest is the transient, 7 to 11 CPU-s a simulated nanosecond.
+
+We took decks out of those run folders and ran them by hand with `rusage all` to see where the start time goes:
+
+- The sweep's cost is its first point. At fast and 35 C that operating point took 5302 of the sweep's 5388 iterations (dynamic gmin stepping fails, true gmin stepping succeeds), and the 16 temperature steps after it took 86. A coarser temperature step would save nothing.
+- At tt and fast, 85 C, the settle at 1 nS fails because Newton's method never leaves ngspice's first phase, in which every nodeset is held. After its 100 iterations every node sits on its nodeset and the non-convergence table marks none, so a device keeps reporting limiting. Without the nodesets on the self-heating nodes that phase ends at once, but Newton's method then fails in the free phase and the transient op stops with "timestep too small".
+- Each of those iterations costs about 0.23 CPU-s instead of the 3 ms of a transient iteration. For every nodeset or .ic node in every iteration, ngspice clears the node's row by looking it up against every node of the matrix (1696 nodesets against 7392 unknowns here).
+- The run that follows starts from the sweep with the bias line free. Its own operating point, held by 1684 .ic lines, failed Newton's method in 100 iterations and then converged in 196 iterations of dynamic gmin stepping (297 iterations, 69 CPU-s at fast and 85 C). The bias line is not what fails: with nodesets on it at its solution the deck took as many iterations (299). In a scratch copy that held the same nodes with sources, the unknowns that Newton's method could not settle belonged to the held self-heating nodes of some transistors, the T/H pair xqhp and xqhn among them.
+
+Three changes to tempstart.py were kept. None changes the path to the start that a run would have taken, so the figures should not move, and every run below shows that they did not.
+
+- A run from the sweep goes straight to gmin stepping (`.option noopiter`). Dynamic gmin stepping starts from zero whatever Newton's method left, so its operating point is the same to the last bit (all 1695 node voltages at t = 0 compared, fast and 85 C). The deck at fast and 85 C then took 196 iterations and 44 CPU-s instead of 297 and 69.
+- Settles leave out ngspice's transient op (optran with a step of 0). A settle that reaches the transient op has always counted as failed, so this only shortens failing settles, by 2 CPU-s (146 iterations) on the quick settle at tt and 85 C.
+- The logic deck at ff starts at 45 C. It failed at 35 and 27 C before 45 C succeeded, and a failed start leaves nothing behind, so the start is the same and 15 CPU-s are saved.
+
+| Bench and corner | CPU-s on main (9754bd4) | CPU-s on this branch | Figures |
+|---|---|---|---|
+| ramp, fast, 85 C | 278.6 | 236.1 | all 491 printed figures equal, ramp.txt equal byte for byte |
+| ramp, tt, 85 C, one after the other | 231.9 | 260.7 | all 491 printed figures equal, ramp.txt equal byte for byte |
+| ramp, tt, 85 C, side by side | 326.4 (run 278.2) | 300.6 (run 247.3) | the same |
+| model, fast | 263.7 (ngspice only) | 247.1 | all 44 printed figures equal, step.txt, levels.txt, supply.txt and clock_edges.txt equal byte for byte |
+| logic, fast | 25.4 in starts | 15.4 in starts | logic.txt equal byte for byte |
+| droop, 85 C at tt, slow and fast | 68.1, 71.8, 126.0 | 73.4, 66.2, 139.8 | droop_lsb 0.013357, 0.011843, 0.0088507 on both (their settles succeed, so no change applies) |
+
+In a CI run this saves about 2 CPU-minutes: the two hot ramps, the model bench at fast and the logic bench at fast, the last two twice because their planted faults run them again. That does not pay for the two new sines.
+
+Tried in this round and not kept:
+
+- The Vce probes (343 saved nodes and 482 measures) cost nothing we could measure. A 2 ns piece of the ramp at slow and 85 C took 3313 iterations with and without them, and in three pairs run side by side the run with the probes was the faster one each time (10.6 to 13.1 s of transient time against 11.8 to 14.2).
+- A first step from `tran 4p` instead of `tran 1p` saved 2 of 884 time points on the same piece.
+- Leaving the self-heating nodes out of the .ic lines more than halves the operating point from the sweep (21 CPU-s), but it moves the start by up to 0.6 K on those nodes and 0.16 mV on the bias line, so we did not run it on a whole bench.
+
+The cost per nanosecond is the transient itself. On that 2 ns piece it took 884 time points (162 rejected) and 3313 Newton iterations, with 2.7 ms of device loading in each, 70 % of the run. The profile is the devices themselves (psp103 and its power functions, the npn13G2 inside ngspice, r3_cmc). An option that takes fewer time points loosens the error control, and both that were tried (reltol and a step limit, above) moved figures.
+
 ## Still open
 
-The budget has no margin left. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and again under its fault, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The temperature starts at fast and at 85 C are still the largest cost that a design change could remove: at the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C every operating point of efold_front falls into gmin stepping (about a minute each).
+The budget has no margin left. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and again under its fault, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The temperature starts at fast and at 85 C are still the largest cost that a design change could remove: at the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C every operating point of efold_front falls into gmin stepping (about a minute each). The starts and the operating points from the sweep are now about a fifth of the ramp's CPU, and the rest is device loading, so a cheaper converter run needs fewer or cheaper devices, or a looser error control shown to keep every figure.
