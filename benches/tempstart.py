@@ -22,7 +22,7 @@ from pathlib import Path
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 # With ff devices at 3.6 V only the 35 C start has reached the converter's operating point (ramp
 # at fast, -20 and 85 C, CI of 2026-12-20), after six failed starts of 20 to 60 CPU-s each. The
-# encoder alone (logic deck) reaches its own only from 45 C, after 35 and 27 C have failed (15 CPU-s).
+# encoder alone (logic deck) reaches its own only from 45 C, after 15 CPU-s of failed starts at 35 and 27 C.
 # A failed start leaves nothing behind, so trying the one that works first gives the same start.
 FIRST_START = {"ff": 35, ("ff", "logic"): 45}
 STEP = 3
@@ -140,9 +140,10 @@ SETTLE_OP = "optran 1 1 0 0 2p 0"
 QUICK_SETTLE_OP = "optran 1 0 0 0 2p 0"
 SETTLE_HOW = [SETTLE_OP]
 # A run from the sweep itself goes straight to gmin stepping. Newton's method has failed there in
-# every such run seen (ramp at tt and fast, 85 C), and dynamic gmin stepping starts from zero
-# whatever Newton left, so the operating point is the same to the last bit. It saves about 100
-# iterations of 0.2 CPU-s each, which ngspice spends loading every .ic line against every node.
+# every such run seen (ramp at tt and fast 85 C, logic and the model's step and clock decks at
+# fast), and dynamic gmin stepping starts from zero whatever Newton left, so the operating point is
+# the same to the last bit. It saves about 100 iterations of 0.2 CPU-s each, the time ngspice takes
+# to clear the row of every .ic node against every node of the matrix.
 FROM_SWEEP_OPTIONS = [".option noopiter"]
 
 
