@@ -66,7 +66,7 @@ We took decks out of those run folders and ran them by hand with `rusage all` to
 - Each of those iterations costs about 0.23 CPU-s instead of the 3 ms of a transient iteration. For every nodeset or .ic node in every iteration, ngspice clears the node's row by looking it up against every node of the matrix (1696 nodesets against 7392 unknowns here).
 - The run that follows starts from the sweep with the bias line free. Its own operating point, held by 1684 .ic lines, failed Newton's method in 100 iterations and then converged in 196 iterations of dynamic gmin stepping (297 iterations, 69 CPU-s at fast and 85 C). The bias line is not what fails: with nodesets on it at its solution the deck took as many iterations (299). In a scratch copy that held the same nodes with sources, the unknowns that Newton's method could not settle belonged to the held self-heating nodes of some transistors, the T/H pair xqhp and xqhn among them.
 
-Three changes to tempstart.py were kept. None changes the path to the start that a run would have taken, so the figures should not move, and every run below shows that they did not.
+Three changes to tempstart.py were kept. None changes the operating point that a run starts from, so the figures should not move, and every run below shows that they did not.
 
 - A run from the sweep goes straight to gmin stepping (`.option noopiter`). Dynamic gmin stepping starts from zero whatever Newton's method left, so its operating point is the same to the last bit (all 1695 node voltages at t = 0 compared, fast and 85 C). The deck at fast and 85 C then took 196 iterations and 44 CPU-s instead of 297 and 69.
 - Settles leave out ngspice's transient op (optran with a step of 0). A settle that reaches the transient op has always counted as failed, so this only shortens failing settles, by 2 CPU-s (146 iterations) on the quick settle at tt and 85 C.
