@@ -21,8 +21,10 @@ from pathlib import Path
 
 STARTS = (27, 45, -20, 0, 60, 10, 35)
 # With ff devices at 3.6 V only the 35 C start has reached the converter's operating point (ramp
-# at fast, -20 and 85 C, CI of 2026-12-20), after six failed starts of 20 to 60 CPU-s each.
-FIRST_START = {"ff": 35}
+# at fast, -20 and 85 C, CI of 2026-12-20), after six failed starts of 20 to 60 CPU-s each. The
+# encoder alone (logic deck) reaches its own only from 45 C, after 15 CPU-s of failed starts at 35 and 27 C.
+# A failed start leaves nothing behind, so trying the one that works first gives the same start.
+FIRST_START = {"ff": 35, ("ff", "logic"): 45}
 STEP = 3
 # Each ladder starts the sweep at its first shunt and settles through the rest to the run's own.
 # The second is tried only when every start of the first fails, as with ff devices and wcs
@@ -126,15 +128,23 @@ def with_shunt(header_text, rshunt):
     return header_text.rstrip("\n") + f"\n.option rshunt={rshunt:g}\n"
 
 
-# A settle only refines a nearby point, so it goes without source stepping and with a 2 ps
-# transient op: a failing settle of the ramp at tt and 85 C took 192 CPU-s with them and 103
-# without (2026-12-21). Of the settles that succeeded in that CI run only the logic bench's at
-# fast needed source stepping; it now starts from its sweep, as the hot ramps do.
-SETTLE_OP = "optran 1 1 0 1p 2p 0"
+# A settle only refines a nearby point, so it goes without source stepping and without a transient
+# op (a step of 0). A failing settle of the ramp at tt and 85 C took 192 CPU-s with ngspice's own
+# source stepping and transient op, and 103 with neither (2026-12-21). Of the settles that
+# succeeded in that CI run only the logic bench's at fast needed source stepping; it now starts
+# from its sweep, as the hot ramps do. A settle that reaches the transient op counts as failed
+# whatever it gives, so the 2 ps one it had until now only cost time.
+SETTLE_OP = "optran 1 1 0 0 2p 0"
 # --quick: Newton's method alone, for long transients that leave their first nanosecond out and
-# so need no settled start; a settle that fails then costs seconds, not minutes.
-QUICK_SETTLE_OP = "optran 1 0 0 1p 2p 0"
+# so need no settled start.
+QUICK_SETTLE_OP = "optran 1 0 0 0 2p 0"
 SETTLE_HOW = [SETTLE_OP]
+# A run from the sweep itself goes straight to gmin stepping. Newton's method has failed there in
+# every such run seen (ramp at tt and fast 85 C, logic and the model's step and clock decks at
+# fast), and dynamic gmin stepping starts from zero whatever Newton left, so the operating point is
+# the same to the last bit. It saves about 100 iterations of 0.2 CPU-s each, the time ngspice takes
+# to clear the row of every .ic node against every node of the matrix.
+FROM_SWEEP_OPTIONS = [".option noopiter"]
 
 
 def settle_deck(title, circuit, header, netlist, volts, how=SETTLE_OP):
@@ -318,13 +328,13 @@ def ngspice(deck, folder, log):
     return done.returncode, text
 
 
-def start_order(process):
-    """Start temperatures in the order they are tried for this process corner."""
-    first = FIRST_START.get(process)
+def start_order(process, deck=""):
+    """Start temperatures in the order they are tried for this process corner and deck name."""
+    first = FIRST_START.get((process, deck), FIRST_START.get(process))
     return STARTS if first is None else (first, *[start for start in STARTS if start != first])
 
 
-def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder):
+def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder, deck=""):
     """({node: volts}, how) from the first start temperature that reaches temp on this shunt
     ladder, or (None, None)."""
     shunts = []
@@ -333,7 +343,7 @@ def start_point(title, circuit, header, header_text, netlist, folder, temp, hold
         Path(path).write_text(with_shunt(header_text, value))
         shunts.append(path)
     tag = "" if ladder_index == 0 else f"{ladder_index}_"
-    for start in start_order(os.environ.get("SIGNOFF_PROCESS", "")):
+    for start in start_order(os.environ.get("SIGNOFF_PROCESS", ""), deck):
         raw = folder / "start.raw"
         raw.unlink(missing_ok=True)
         code, text = ngspice(sweep_deck(title, circuit, shunts[0], netlist, start, temp), folder, f"start_{tag}{start}.log")
@@ -417,7 +427,8 @@ def main(argv):
     header_text = Path(header).read_text()
     volts = None
     for ladder_index, ladder in enumerate(SHUNT_LADDERS):
-        volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder)
+        volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder,
+                                 deck_path.stem)
         if volts is not None:
             break
     if volts is None:
@@ -428,7 +439,7 @@ def main(argv):
     (folder / "start.ic").write_text(nodes(hold, volts))
 
     # the deck itself, held at that point for its own operating point
-    code, text = run_deck(deck_text, header, netlist, folder, with_start=True)
+    code, text = run_deck(deck_text, header, netlist, folder, with_start=True, options=[] if how else FROM_SWEEP_OPTIONS)
     report(text, f"start_settled = {how}")
     if code != 0 or FAILED.search(text):
         sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
@@ -447,10 +458,12 @@ def ran_as_it_stands(deck_text, header, netlist, folder, with_start, how, where)
     return False
 
 
-def run_deck(deck_text, header, netlist, folder, with_start):
-    """(exit code, log) of the deck itself, after the header and netlist, and start.ic if with_start."""
+def run_deck(deck_text, header, netlist, folder, with_start, options=()):
+    """(exit code, log) of the deck itself, after the header and netlist, start.ic if with_start
+    and the option lines given."""
     body = deck_text.splitlines()
-    deck = [body[0], f".include {header}", f".include {netlist}", *([".include start.ic"] if with_start else []), *body[1:]]
+    deck = [body[0], f".include {header}", f".include {netlist}", *([".include start.ic"] if with_start else []),
+            *options, *body[1:]]
     return ngspice("\n".join(deck) + "\n", folder, "run.log")
 
 
