@@ -65,11 +65,11 @@ converter: all
 	signoff sim $(CONFIG) sine --corner tt
 	$(PYTHON) benches/plot_sine.py build/signoff/errfreefold.sim.sine/spec/sine/tt build/sine_tt.png
 
-# ENOB near 1.9 GHz against the comparator clock skew, 15 runs of 34 ns, three at a time
+# ENOB near 1.9 GHz against the comparator clock skew, 13 runs of 34 ns, three at a time
 skew: all
-	signoff sim $(CONFIG) skew --corner tt --at delta=0,20p,30p,40p,50p -j 3 --out build/skew/tt
-	signoff sim $(CONFIG) skew --corner slow --at delta=0,20p,30p,40p,50p,60p -j 3 --out build/skew/slow
-	signoff sim $(CONFIG) skew --corner fast --at delta=0,20p,30p,40p -j 3 --out build/skew/fast
+	signoff sim $(CONFIG) skew --corner tt --at delta=-10p,0,10p,20p -j 3 --out build/skew/tt
+	signoff sim $(CONFIG) skew --corner slow --at delta=-10p,0,10p,15p,20p -j 3 --out build/skew/slow
+	signoff sim $(CONFIG) skew --corner fast --at delta=0,10p,15p,20p -j 3 --out build/skew/fast
 
 # Block benches at the crossed corners, and the ramp at the two crossings at 3.6 V and -20 C,
 # where HBT Vce is highest. Outside CI: the configuration is not in signoff/.

@@ -47,7 +47,7 @@ def main(argv):
     top.set_ylabel("code")
     top.set_ylim(-0.5, 15.5)
     top.legend(loc="upper right", fontsize=8)
-    top.set_title(f"531.25 MHz sine at 4 GS/s, schematic, typical: ENOB {bits:.2f} bits")
+    top.set_title(f"531.25 MHz sine at 4 GS/s, extracted core, typical: ENOB {bits:.2f} bits")
     spectrum = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
     spectrum_db = 10 * np.log10(spectrum / spectrum.max() + 1e-12)
     bottom.plot(np.arange(spectrum.size) / COUNT * 4.0, spectrum_db, color="C0")
