@@ -29,11 +29,11 @@ With the two delay stages (commit a43fd5c); the points at delta = 0 are the sine
 | -10 ps | 3.641 bits | |
 | 0 | 3.757 | 3.686 |
 | +10 ps | 3.820 | 3.651 |
-| +15 ps | SKEW15_SLOW | SKEW15_FAST |
-| +20 ps | SKEW20_SLOW | SKEW20_FAST |
+| +15 ps | | 0.720 |
+| +20 ps | 0.826 | 0.000 |
 
 The ideal 4-bit quantizer reads 3.996 bits on the same samples.
 
-LATE_MARGIN_TEXT
+The window between a settled channel and the next track value is about 20 ps wide at slow and about 25 ps wide at fast on the drawn core. The late-latch margin is now between 10 and 20 ps at slow and between 10 and 15 ps at fast, short of the 20 ps that the design aims for, so it stands on the pending list. More of it needs a wider window, either a faster core or a hold phase that ends later than the falling CLKP edge while the sampling edge stays where it is, and the second belongs with the work on the hold phase. On the early side, a latch 10 ps early costs 0.12 bit at slow, so the delay stages sit just inside the window there.
 
 The earlier runs on the schematic (before the core was drawn) gave a flat ENOB up to a latch 40 ps late at tt and slow and 30 ps late at fast, with the masters at the falling edge. Each skew run takes about 390 to 550 CPU-s at slow and 400 to 550 CPU-s at fast for 34.2 ns, and the start adds 15 to 30 s at slow and 90 to 165 s at fast.
