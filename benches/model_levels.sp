@@ -53,6 +53,10 @@ let p0 = v(xfront.p0p) - v(xfront.p0n)
 let p1 = v(xfront.p1p) - v(xfront.p1n)
 let p2 = v(xfront.p2p) - v(xfront.p2n)
 let p3 = v(xfront.p3p) - v(xfront.p3n)
-wrdata levels.txt v(srcp) v(srcn) m0 m1 m2 m3 mc md mg mh p0 p1 p2 p3
+let f0 = v(xfront.f0p) - v(xfront.f0n)
+let f1 = v(xfront.f1p) - v(xfront.f1n)
+let f2 = v(xfront.f2p) - v(xfront.f2n)
+let f3 = v(xfront.f3p) - v(xfront.f3n)
+wrdata levels.txt v(srcp) v(srcn) m0 m1 m2 m3 mc md mg mh p0 p1 p2 p3 f0 f1 f2 f3
 .endc
 .end

@@ -41,12 +41,14 @@ class Parameters:
     clock_jitter_s: float = 0.0
     supply_gain: float = 0.0
     supply_phase_rad: float = 0.0
-    # fine channels from the T/H output to the master inputs: DC curve (input volts, preamp
-    # output volts), and the delay and time constant that its output lags it by
+    # fine channels from the T/H output to the master inputs: DC curves of the preamp output and
+    # of the ring tap against the input (input volts, output volts), and the delay and time
+    # constant by which the ring tap lags its curve
     hold_s: float = 125e-12
     channel_curves: dict = field(default_factory=dict)
     channel_delay_s: dict = field(default_factory=dict)
     channel_tau_s: dict = field(default_factory=dict)
+    tap_curves: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
 
@@ -181,12 +183,30 @@ def low_pass(blocks, step_s, tau_s):
     return out
 
 
-def channel_at_latch(wave, curve, delay_s, tau_s, latch_index):
-    """A fine channel's output when the masters latch: its DC curve of the T/H output, delayed and lagged."""
+def preamp_gain_curve(tap_curve, channel_curve):
+    """The preamp's DC transfer from ring tap volts to output volts, from the one sweep that gave both."""
+    taps = np.asarray(tap_curve[1], float)
+    outputs = np.asarray(channel_curve[1], float)
+    order = np.argsort(taps)
+    return taps[order], outputs[order]
+
+
+def channel_at_latch(wave, curve, delay_s, tau_s, latch_index, gain_curve=None):
+    """A fine channel's output when the masters latch: its DC curve of the T/H output, delayed and
+    lagged, then through the preamp's DC gain where the curve is the ring tap's."""
     volts, outputs = (np.asarray(values, float) for values in curve)
     lagged = low_pass(np.interp(wave, volts, outputs), GRID_S, tau_s)
-    index = latch_index - int(round(delay_s / GRID_S))
-    return lagged[:, index]
+    read = row_column(lagged, latch_index - int(round(delay_s / GRID_S)))
+    if gain_curve is None:
+        return read
+    return np.interp(read, *gain_curve)
+
+
+def row_column(blocks, index):
+    """Column `index` of every row of a record cut into rows, a negative index reading into the row before."""
+    width = blocks.shape[1]
+    places = np.arange(blocks.shape[0]) * width + index
+    return blocks.ravel()[np.clip(places, 0, None)]
 
 
 def slope_at_nearest_crossing(curve, crossings, levels):
@@ -205,7 +225,12 @@ def dynamic_fine_bits(parameters, tone, count, levels, error, sigma, rng):
     bits = {}
     for name in FINE:
         curve = parameters.channel_curves[name]
-        output = channel_at_latch(wave, curve, parameters.channel_delay_s[name], parameters.channel_tau_s[name], latch_index)
+        if name in parameters.tap_curves:
+            output = channel_at_latch(wave, parameters.tap_curves[name], parameters.channel_delay_s[name],
+                                      parameters.channel_tau_s[name], latch_index,
+                                      preamp_gain_curve(parameters.tap_curves[name], curve))
+        else:
+            output = channel_at_latch(wave, curve, parameters.channel_delay_s[name], parameters.channel_tau_s[name], latch_index)
         slope = slope_at_nearest_crossing(curve, parameters.fine_crossings[name], levels)
         seen = output + slope * (error + thermal_noise(count, sigma, rng))
         bits[name] = (seen > 0).astype(int)
@@ -240,17 +265,22 @@ def encode(t0, t1, t2, t3, c, d, g, h):
 
 # the converter
 
+def held_level(parameters, tone, instants):
+    """What the T/H holds for each hold edge, as the preamps see it when the masters latch."""
+    latch_instants = instants + parameters.latch_s - parameters.aperture_s
+    held = tracked(tone, instants, parameters)
+    held = droop(held, parameters.droop)
+    held = feedthrough(held, source(tone, latch_instants), source(tone, instants), parameters.feedthrough)
+    return late_input(held, tracked(tone, latch_instants, parameters), parameters.late_weight)
+
+
 def convert(parameters, tone, count=None, noise=True, aggressor=False, jitter=True, seed=1):
     """Codes of `count` conversions of the tone, each comparator seeing its own noise."""
     count = tone.count if count is None else count
     rng = np.random.default_rng(seed)
     instants = sampling_instants(tone, count, parameters, rng if jitter else None)
     latch_instants = instants + parameters.latch_s - parameters.aperture_s
-
-    held = tracked(tone, instants, parameters)
-    held = droop(held, parameters.droop)
-    held = feedthrough(held, source(tone, latch_instants), source(tone, instants), parameters.feedthrough)
-    level = late_input(held, tracked(tone, latch_instants, parameters), parameters.late_weight)
+    level = held_level(parameters, tone, instants)
     error = np.zeros(count)
     if aggressor:
         error = supply_coupling(latch_instants, level, parameters.supply_gain, parameters.supply_phase_rad)
@@ -279,6 +309,12 @@ def quantize(parameters, level, sigma=0.0, rng=None):
 
 def enob_of(parameters, tone, **options):
     codes, _ = convert(parameters, tone, **options)
+    return enob(codes, tone.cycles)
+
+
+def static_enob(parameters, tone):
+    """ENOB of the comparator levels alone: the source at the clock edges, quantized at the DC levels."""
+    codes, _ = quantize(parameters, source(tone, tone.first_edge_s + np.arange(tone.count) / SAMPLE_RATE))
     return enob(codes, tone.cycles)
 
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """The model's command bench: block simulations at this corner, then conversions in the model.
 
-usage: python3 -m model.bench model | agree
+usage: python3 -m model.bench model | agree | static
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, each simulation in a folder of
 its own. 'model' prints enob_aggressor_bits and enob_bits at 1.9 GHz over 4096 conversions;
-'agree' runs the transistor converter and the model without noise on the same sine."""
+'agree' runs the transistor converter and the model without noise on the same sine; 'static'
+runs the levels deck alone and prints enob_static_bits, the same sine on the DC levels."""
 
 import json
 import math
@@ -13,6 +14,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from benches import adc_measure as m
@@ -59,19 +61,31 @@ def converter_parameters():
     levels = table(simulate("levels", "model_levels.sp", "--nodeset"), "levels.txt")
     fine_below, fine_crossings, coarse = blocks.levels(levels)
     curves = blocks.channel_curves(levels)
+    taps = blocks.channel_curves(levels, "f")
+    blocks.preamp_is_monotonic(taps, curves)
     stepped = table(simulate("step", "model_step.sp"), "step.txt")
     found = blocks.step(stepped)
-    settling = blocks.channel_settling(stepped, curves, found["gain"])
-    return adc.Parameters(
+    parameters = adc.Parameters(
         fine_below=fine_below, fine_crossings=fine_crossings, coarse_levels=coarse,
         natural_hz=found["natural_hz"], damping=found["damping"], delay_s=found["delay_s"],
         aperture_s=found["aperture_s"], latch_s=found["latch_s"], hold_s=found["hold_s"],
         droop=found["droop"], feedthrough=found["feedthrough"], late_weight=found["late_weight"],
-        channel_curves=curves,
-        channel_delay_s={name: delay for name, (delay, _, _) in settling.items()},
-        channel_tau_s={name: tau for name, (_, tau, _) in settling.items()},
+        channel_curves=curves, tap_curves=taps,
         notes={"th_gain": found["gain"], "preamp_weight": found["preamp_weight"],
-               "channel_fit_rms_v": {name: rms for name, (_, _, rms) in settling.items()}})
+               "hold_crossing_s": found["aperture_s"], "track_crossing_s": found["aperture_s"] + found["hold_s"]})
+
+    # The swing deck shares the step deck's circuit and starts near its start.
+    start = Path(os.environ["SIGNOFF_DIR"]) / "step" / "start.ic"
+    swung = table(simulate("swing", "model_swing.sp", *(["--start", str(start)] if start.is_file() else [])), "swing.txt")
+    fitted = blocks.swing(swung, parameters, taps, curves, found["gain"])
+    parameters.aperture_s += fitted["switch_s"]
+    parameters.hold_s += fitted["retrack_s"] - fitted["switch_s"]
+    channels = fitted["channels"]
+    parameters.channel_delay_s = {name: delay for name, (delay, _, _) in channels.items()}
+    parameters.channel_tau_s = {name: tau for name, (_, tau, _) in channels.items()}
+    parameters.notes.update(switch_s=fitted["switch_s"], retrack_s=fitted["retrack_s"], hold_fit_rms_v=fitted["hold_rms_v"],
+                            tap_fit_rms_v={name: rms for name, (_, _, rms) in channels.items()})
+    return parameters
 
 
 def noise_terms(parameters):
@@ -105,9 +119,20 @@ def noise_terms(parameters):
     parameters.notes["supply"] = {"level_v": found["level"], "gain": found["gain"], "phase_deg": found["phase_deg"]}
 
 
+def print_levels(parameters):
+    for name in adc.FINE:
+        for index, level in enumerate(parameters.fine_crossings[name]):
+            print(f"level_{name}_{index}_mv = {level * 1e3:.2f}")
+    for name in adc.COARSE:
+        print(f"level_{name}_mv = {parameters.coarse_levels[name] * 1e3:.2f}")
+
+
 def report(parameters):
     """The parameters as figures, and as params.json in the run folder."""
     print(f"aperture_ps = {parameters.aperture_s * 1e12:.2f}")
+    print(f"switch_delay_ps = {parameters.notes['switch_s'] * 1e12:.1f}")
+    print(f"retrack_delay_ps = {parameters.notes['retrack_s'] * 1e12:.1f}")
+    print(f"hold_fit_rms_mv = {parameters.notes['hold_fit_rms_v'] * 1e3:.1f}")
     print(f"latch_ps = {parameters.latch_s * 1e12:.2f}")
     print(f"track_natural_ghz = {parameters.natural_hz / 1e9:.2f}")
     print(f"track_damping = {parameters.damping:.3f}")
@@ -123,11 +148,8 @@ def report(parameters):
     for name in adc.FINE:
         print(f"channel_{name}_delay_ps = {parameters.channel_delay_s[name] * 1e12:.1f}")
         print(f"channel_{name}_tau_ps = {parameters.channel_tau_s[name] * 1e12:.1f}")
-    for name in adc.FINE:
-        for index, level in enumerate(parameters.fine_crossings[name]):
-            print(f"level_{name}_{index}_mv = {level * 1e3:.2f}")
-    for name in adc.COARSE:
-        print(f"level_{name}_mv = {parameters.coarse_levels[name] * 1e3:.2f}")
+        print(f"channel_{name}_tap_fit_mv = {parameters.notes['tap_fit_rms_v'][name] * 1e3:.1f}")
+    print_levels(parameters)
     saved = {key: value for key, value in vars(parameters).items()}
     Path(os.environ["SIGNOFF_DIR"], "params.json").write_text(json.dumps(saved, indent=1, default=float) + "\n")
 
@@ -140,6 +162,17 @@ def model_bench():
     print(f"tone_mhz = {tone.frequency / 1e6:.2f}")
     print(f"enob_bits = {adc.enob_of(parameters, tone, aggressor=False):.3f}")
     print(f"enob_aggressor_bits = {adc.enob_of(parameters, tone, aggressor=True):.3f}")
+
+
+def static_bench():
+    levels = table(simulate("levels", "model_levels.sp", "--nodeset"), "levels.txt")
+    fine_below, fine_crossings, coarse = blocks.levels(levels)
+    parameters = replace(adc.ideal_parameters(), fine_below=fine_below, fine_crossings=fine_crossings,
+                         coarse_levels=coarse)
+    print_levels(parameters)
+    tone = adc.Tone(cycles=CYCLES_1G9, count=COUNT, phase_rad=0.3)
+    print(f"tone_mhz = {tone.frequency / 1e6:.2f}")
+    print(f"enob_static_bits = {adc.static_enob(parameters, tone):.3f}")
 
 
 def transistor_enob(name, cycles):
@@ -176,9 +209,9 @@ def agree_bench():
 
 
 def main():
-    benches = {"model": model_bench, "agree": agree_bench}
+    benches = {"model": model_bench, "agree": agree_bench, "static": static_bench}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        sys.exit("usage: python3 -m model.bench model | agree")
+        sys.exit("usage: python3 -m model.bench model | agree | static")
     for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(variable):
             sys.exit(f"model.bench: ${variable} is not set")

@@ -1,6 +1,7 @@
 """Model parameters from the block simulations of the model bench."""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 
@@ -47,16 +48,25 @@ def levels(table):
     return fine_below, fine_crossings, coarse
 
 
-def channel_curves(table):
-    """Each fine channel's preamp output against the input, from the same DC sweep."""
+def channel_curves(table, stem="p"):
+    """Each fine channel's preamp output (or ring tap, stem "f") against the input, from the same DC sweep."""
     try:
         vid = m.differential(table, "src")
-        curves = {name: (vid.tolist(), m.column(table, f"p{index}").tolist()) for index, name in enumerate(FINE)}
+        curves = {name: (vid.tolist(), m.column(table, f"{stem}{index}").tolist()) for index, name in enumerate(FINE)}
     except m.MeasureError as error:
         raise BlockError(str(error)) from None
     if np.any(np.diff(vid) <= 0):
         raise BlockError("the DC sweep does not rise in input")
     return curves
+
+
+def preamp_is_monotonic(taps, curves):
+    """The preamp's output must rise with its ring tap over the sweep, or the tap cannot stand for it."""
+    for name in FINE:
+        tap, output = (np.asarray(values) for values in (taps[name][1], curves[name][1]))
+        order = np.argsort(tap)
+        if np.any(np.diff(output[order]) < -1e-3):
+            raise BlockError(f"the preamp of {name} does not rise with its ring tap")
 
 
 # the step deck
@@ -170,38 +180,111 @@ def step(table):
     return parameters
 
 
-def channel_settling(table, curves, gain, grid_s=1e-12):
-    """Delay and time constant by which each fine channel's preamp output follows its DC curve of
-    the T/H output, fitted over the large step of the step deck and the two conversions after it."""
+# the swing deck: a full-scale sine whose samples cross whole folds
+
+SWING_CYCLES = 49
+PREAMP_LINEAR = 0.7
+SWING_COUNT = 128
+SWING_SKIP = 4
+SWITCH_DELAYS = np.arange(0.0, 40.1e-12, 2.5e-12)
+RETRACK_DELAYS = np.arange(-10e-12, 30.1e-12, 2.5e-12)
+
+
+def swing_tone(table, first_edge_s):
+    """The deck's input sine, its amplitude and phase fitted at the known frequency."""
+    time = m.column(table, "time")
+    vid = m.differential(table, "src")
+    tone = adc.Tone(cycles=SWING_CYCLES, count=SWING_COUNT, first_edge_s=first_edge_s)
+    omega = 2 * math.pi * tone.frequency
+    basis = np.column_stack([np.sin(omega * time), np.cos(omega * time)])
+    (a, b), *_ = np.linalg.lstsq(basis, vid, rcond=None)
+    if math.hypot(a, b) < 0.2:
+        raise BlockError(f"the swing deck's input is {math.hypot(a, b) * 1e3:.0f} mV, not a full-scale sine")
+    tone.amplitude = math.hypot(a, b)
+    tone.phase_rad = math.atan2(b, a)
+    return tone
+
+
+def hold_waveform(parameters, tone, count):
+    instants = adc.sampling_instants(tone, count, parameters)
+    return adc.hold_track_waveform(tone, count, parameters, adc.held_level(parameters, tone, instants))
+
+
+def switch_timing(table, parameters, tone, count, gain):
+    """Where the T/H really holds and tracks again: the delays after the clock's crossings that
+    bring the model's T/H waveform closest to the transistor's over the sine (least squares)."""
+    time = m.column(table, "time")
+    held = m.differential(table, "xfront.sh") / gain
+    rows = slice(SWING_SKIP, count)
+    edge = tone.first_edge_s + parameters.aperture_s
+    points = int(round(1 / adc.SAMPLE_RATE / adc.GRID_S))
+    grid = edge + np.arange(count)[:, None] / adc.SAMPLE_RATE + np.arange(points)[None, :] * adc.GRID_S
+    measured = np.interp(grid, time, held)
+    best = None
+    for switch in SWITCH_DELAYS:
+        for retrack in RETRACK_DELAYS:
+            moved = replace(parameters, aperture_s=parameters.aperture_s + switch,
+                            hold_s=parameters.hold_s + retrack - switch)
+            # the model's grid starts at its own hold edge, so it is compared a switch delay later
+            wave = hold_waveform(moved, tone, count)
+            shifted = np.interp(grid + switch, time, held) if switch else measured
+            error = float(np.mean((wave[rows] - shifted[rows]) ** 2))
+            if best is None or error < best[0]:
+                best = (error, switch, retrack)
+    error, switch, retrack = best
+    return float(switch), float(retrack), math.sqrt(error)
+
+
+def channel_lag(table, parameters, tone, count, taps, curves):
+    """Delay and time constant by which each ring tap follows its DC curve of the T/H output, fitted
+    at the latch instants of the sine to the ring tap that the transistor preamp output stands
+    for through the preamp's DC gain; and the rms that the fit leaves there, in ring tap volts."""
+    time = m.column(table, "time")
+    _, _, _, latch = cycles(time, table)
+    rows = np.arange(SWING_SKIP, count)
+    wave = hold_waveform(parameters, tone, count)
+    latch_index = int(round((parameters.latch_s - parameters.aperture_s) / adc.GRID_S))
+    found = {}
+    for index, name in enumerate(FINE):
+        output = m.sample(time, m.differential(table, f"xfront.p{index}"), latch[rows])
+        volts, tap = (np.asarray(values) for values in taps[name])
+        taps_sorted, outputs_sorted = adc.preamp_gain_curve(taps[name], curves[name])
+        # The masters decide near the crossing, so the fit is made on the ring tap that the
+        # preamp output stands for, where the preamp is not yet limiting.
+        linear = np.abs(output) < PREAMP_LINEAR * np.max(np.abs(outputs_sorted))
+        if np.count_nonzero(linear) < 6:
+            raise BlockError(f"channel {name} is limiting at {np.count_nonzero(~linear)} of {len(output)} latch instants")
+        measured = np.interp(output[linear], outputs_sorted, taps_sorted)
+        static = np.interp(wave, volts, tap)
+        best = None
+        for tau in np.geomspace(5e-12, 200e-12, 40):
+            lagged = adc.low_pass(static, adc.GRID_S, tau)
+            for steps in range(0, int(160e-12 / adc.GRID_S)):
+                error = float(np.mean((adc.row_column(lagged, latch_index - steps)[rows][linear] - measured) ** 2))
+                if best is None or error < best[0]:
+                    best = (error, steps * adc.GRID_S, tau)
+        error, delay, tau = best
+        spread = float(np.std(measured))
+        if math.sqrt(error) > 0.5 * spread:
+            raise BlockError(f"channel {name} does not follow its ring tap's DC curve through a delay and one pole "
+                             f"(rms error {math.sqrt(error) * 1e3:.1f} mV against {spread * 1e3:.1f} mV rms)")
+        found[name] = (float(delay), float(tau), math.sqrt(error))
+    return found
+
+
+def swing(table, parameters, taps, curves, gain):
+    """The T/H's switch delays and the fine channels' lag, from the swing deck."""
     try:
         time = m.column(table, "time")
-        _, hold, track, latch = cycles(time, table)
-        vid = m.differential(table, "src")
-        held_input = at(table, "src", hold[DROOP_CYCLE])
-        moved = np.nonzero((time > track[DROOP_CYCLE]) & (np.abs(vid - held_input) > 0.5 * abs(held_input)))[0]
-        if not moved.size:
-            raise BlockError("the input never steps in track")
-        grid = np.arange(time[moved[0]] - 20e-12, latch[REFERENCE_CYCLE], grid_s)
-        level = np.interp(grid, time, m.differential(table, "xfront.sh")) / gain
-        found = {}
-        for index, name in enumerate(FINE):
-            volts, outputs = (np.asarray(values) for values in curves[name])
-            measured = np.interp(grid, time, m.differential(table, f"xfront.p{index}"))
-            static = np.interp(level, volts, outputs)
-            best = None
-            for delay in np.arange(0.0, 100.1e-12, 2e-12):
-                shifted = np.interp(grid - delay, grid, static)
-                for tau in np.geomspace(2e-12, 200e-12, 40):
-                    lagged = adc.low_pass(shifted[None, :], grid_s, tau)[0]
-                    error = float(np.mean((lagged - measured) ** 2))
-                    if best is None or error < best[0]:
-                        best = (error, delay, tau)
-            error, delay, tau = best
-            swing = float(np.ptp(measured))
-            if swing < 0.02 or math.sqrt(error) > 0.3 * swing:
-                raise BlockError(f"channel {name} does not follow its DC curve through a delay and one pole "
-                                 f"(rms error {math.sqrt(error) * 1e3:.1f} mV of a {swing * 1e3:.0f} mV swing)")
-            found[name] = (float(delay), float(tau), math.sqrt(error))
+        clock, _, _, latch = cycles(time, table)
+        # the last cycle's track phase runs past the record's end
+        count = len(latch) - 1
+        if count < SWING_SKIP + 12:
+            raise BlockError(f"the swing record holds {count} whole cycles, fewer than {SWING_SKIP + 12}")
+        tone = swing_tone(table, float(clock[0]))
+        switch, retrack, rms = switch_timing(table, parameters, tone, count, gain)
+        moved = replace(parameters, aperture_s=parameters.aperture_s + switch, hold_s=parameters.hold_s + retrack - switch)
+        lag = channel_lag(table, moved, tone, count, taps, curves)
     except m.MeasureError as error:
         raise BlockError(str(error)) from None
-    return found
+    return {"switch_s": switch, "retrack_s": retrack, "hold_rms_v": rms, "channels": lag}

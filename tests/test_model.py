@@ -291,34 +291,136 @@ def test_slope_at_nearest_crossing():
     assert slopes[1] == pytest.approx(-6.0)
 
 
-def settling_table(delay=30e-12, tau=40e-12):
-    """The step record with its preamp outputs lagging their DC curves by a known delay and pole."""
-    table = step_table()
-    curves = folded_curves()
-    time = table["time"]
-    grid = np.arange(time[0], time[-1], 1e-12)
-    level = np.interp(grid, time, table["v(xfront.shp)"] - table["v(xfront.shn)"]) / 0.75
-    for index, name in enumerate(adc.FINE):
-        volts, outputs = (np.asarray(values) for values in curves[name])
-        static = np.interp(grid - delay, grid, np.interp(level, volts, outputs))
-        lagged = adc.low_pass(static[None, :], 1e-12, tau)[0]
-        output = np.interp(time, grid, lagged)
-        table[f"v(xfront.p{index}p)"], table[f"v(xfront.p{index}n)"] = output / 2, -output / 2
-    return table, curves
+def test_channel_through_the_preamp_gain():
+    taps = ([-0.1, 0.0, 0.1], [0.02, 0.0, -0.02])
+    outputs = ([-0.1, 0.0, 0.1], [-0.1, 0.0, 0.1])
+    gain_curve = adc.preamp_gain_curve(taps, outputs)
+    assert gain_curve[0].tolist() == [-0.02, 0.0, 0.02]
+    assert gain_curve[1].tolist() == [0.1, 0.0, -0.1]
+    # 25 mV held at the input makes -5 mV on the tap and +25 mV at the preamp, through a gain of -5
+    wave = np.full((3, 100), 0.025)
+    curve = ([-0.1, 0.1], [0.02, -0.02])
+    assert adc.channel_at_latch(wave, curve, 0.0, 0.1e-12, 50, gain_curve) == pytest.approx([0.025] * 3)
 
 
-def test_channel_settling_fit():
-    table, curves = settling_table()
-    found = blocks.channel_settling(table, curves, 0.75)
+def test_slow_tap_reads_the_previous_sample():
+    # a step of the T/H output at the start of row 1 has reached 1 - exp(-1) of the tap after one
+    # time constant past the delay, and nothing of it before the delay, which reads into row 0
+    wave = np.vstack([np.full((1, 100), -0.1), np.full((1, 100), 0.1)])
+    curve = ([-0.1, 0.1], [-0.1, 0.1])
+    late = adc.channel_at_latch(wave, curve, 20e-12, 50e-12, 28)
+    assert late[1] == pytest.approx(-0.1 + 0.2 * (1 - math.exp(-1)), abs=0.01)
+    assert adc.channel_at_latch(wave, curve, 20e-12, 50e-12, 7)[1] == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_static_enob():
+    tone = adc.Tone(cycles=1945, count=4096, phase_rad=0.3)
+    ideal = adc.static_enob(adc.ideal_parameters(), tone)
+    assert 3.9 < ideal < 4.1
+    moved = adc.ideal_parameters()
+    moved.fine_crossings["t2"] = [-0.25, -0.05, 0.15, 0.40]
+    assert 0.3 < ideal - adc.static_enob(moved, tone) < 0.8
+    lost = adc.ideal_parameters()
+    lost.fine_crossings["t0"] = [-0.35, -0.15, 0.05]
+    assert ideal - adc.static_enob(lost, tone) > 1.0
+
+
+# the swing deck
+
+SWING_GAIN = 0.75
+
+
+def tap_and_preamp_curves():
+    """Ring taps of 70 mV folding at the nominal levels, and preamps of gain 1.3 limiting at 200 mV."""
+    volts = np.linspace(-0.6, 0.6, 1201)
+    parameters = adc.ideal_parameters()
+    taps, outputs = {}, {}
     for name in adc.FINE:
-        delay, tau, rms = found[name]
-        assert delay == pytest.approx(30e-12, abs=2.5e-12)
-        assert tau == pytest.approx(40e-12, rel=0.15)
+        tap = np.full_like(volts, 0.07 if parameters.fine_below[name] else -0.07)
+        for level in parameters.fine_crossings[name]:
+            tap *= -np.tanh((volts - level) / 0.06)
+        taps[name] = (volts.tolist(), tap.tolist())
+        outputs[name] = (volts.tolist(), (0.2 * np.tanh(tap / 0.15)).tolist())
+    return taps, outputs
 
 
-def test_channel_settling_refuses_a_channel_that_does_not_follow():
-    table, curves = settling_table()
+def swing_parameters():
+    parameters = adc.ideal_parameters()
+    parameters.natural_hz, parameters.damping, parameters.delay_s = 15e9, 0.6, 10e-12
+    parameters.aperture_s, parameters.latch_s, parameters.hold_s = 14e-12, 140e-12, 125e-12
+    return parameters
+
+
+def swing_table(switch=20e-12, retrack=10e-12, delays=(60e-12, 50e-12, 60e-12, 50e-12), taus=(50e-12, 30e-12, 50e-12, 30e-12)):
+    """A written swing record whose T/H holds `switch` after its clock's crossing and tracks again
+    `retrack` after it, and whose ring taps follow their curves by known delays and poles."""
+    time = np.arange(0, 5300e-12, 0.5e-12)
+    clock = 121e-12
+    table = {"time": time, "v(clkp)": square(time, clock) / 2, "v(clkn)": -square(time, clock) / 2,
+             "v(thp)": square(time, clock + 14e-12) / 2, "v(thn)": -square(time, clock + 14e-12) / 2,
+             "v(cmp)": square(time, clock + 13e-12, high=127e-12) / 2,
+             "v(cmn)": -square(time, clock + 13e-12, high=127e-12) / 2}
+    tone = adc.Tone(cycles=49, count=128, phase_rad=1.2, first_edge_s=clock)
+    vid = adc.source(tone, time)
+    table["v(srcp)"], table["v(srcn)"] = vid / 2, -vid / 2
+    true = replace(swing_parameters(), aperture_s=14e-12 + switch, hold_s=125e-12 + retrack - switch)
+    count = 21
+    wave = blocks.hold_waveform(true, tone, count)
+    grid = clock + true.aperture_s + np.arange(wave.size) * adc.GRID_S
+    held = np.interp(time, grid, wave.ravel())
+    table["v(xfront.shp)"], table["v(xfront.shn)"] = SWING_GAIN * held / 2, -SWING_GAIN * held / 2
+    taps, outputs = tap_and_preamp_curves()
+    for index, name in enumerate(adc.FINE):
+        volts, tap = (np.asarray(values) for values in taps[name])
+        lagged = adc.low_pass(np.interp(wave, volts, tap), adc.GRID_S, taus[index]).ravel()
+        output = 0.2 * np.tanh(np.interp(time, grid + delays[index], lagged) / 0.15)
+        table[f"v(xfront.p{index}p)"], table[f"v(xfront.p{index}n)"] = output / 2, -output / 2
+    return table, taps, outputs
+
+
+def test_swing_fit():
+    table, taps, outputs = swing_table()
+    found = blocks.swing(table, swing_parameters(), taps, outputs, SWING_GAIN)
+    assert found["switch_s"] == pytest.approx(20e-12, abs=1e-12)
+    assert found["retrack_s"] == pytest.approx(10e-12, abs=1e-12)
+    for name, delay, tau in zip(adc.FINE, (60e-12, 50e-12, 60e-12, 50e-12), (50e-12, 30e-12, 50e-12, 30e-12)):
+        fitted_delay, fitted_tau, rms = found["channels"][name]
+        assert fitted_delay == pytest.approx(delay, abs=2.6e-12)
+        assert fitted_tau == pytest.approx(tau, rel=0.1)
+        assert rms < 1e-3
+
+
+def test_swing_fit_takes_each_delay_in_its_own_direction():
+    table, taps, outputs = swing_table(switch=5e-12, retrack=20e-12)
+    found = blocks.swing(table, swing_parameters(), taps, outputs, SWING_GAIN)
+    assert found["switch_s"] == pytest.approx(5e-12, abs=1e-12)
+    assert found["retrack_s"] == pytest.approx(20e-12, abs=1e-12)
+
+
+def test_swing_fit_garbled():
+    table, taps, outputs = swing_table()
+    del table["v(xfront.p1n)"]
+    with pytest.raises(blocks.BlockError, match="p1n"):
+        blocks.swing(table, swing_parameters(), taps, outputs, SWING_GAIN)
+    table, taps, outputs = swing_table()
     table["v(xfront.p2p)"] = -table["v(xfront.p2p)"]
     table["v(xfront.p2n)"] = -table["v(xfront.p2n)"]
     with pytest.raises(blocks.BlockError, match="channel t2"):
-        blocks.channel_settling(table, curves, 0.75)
+        blocks.swing(table, swing_parameters(), taps, outputs, SWING_GAIN)
+    table, taps, outputs = swing_table()
+    short = table["time"] < 3000e-12
+    with pytest.raises(blocks.BlockError, match="whole cycles"):
+        blocks.swing({name: values[short] for name, values in table.items()}, swing_parameters(), taps, outputs, SWING_GAIN)
+    table, taps, outputs = swing_table()
+    table["v(srcp)"], table["v(srcn)"] = table["v(srcp)"] / 10, table["v(srcn)"] / 10
+    with pytest.raises(blocks.BlockError, match="full-scale"):
+        blocks.swing(table, swing_parameters(), taps, outputs, SWING_GAIN)
+
+
+def test_preamp_must_rise_with_its_tap():
+    taps, outputs = tap_and_preamp_curves()
+    blocks.preamp_is_monotonic(taps, outputs)
+    volts, output = outputs["t3"]
+    outputs["t3"] = (volts, (-np.asarray(output)).tolist())
+    with pytest.raises(blocks.BlockError, match="t3"):
+        blocks.preamp_is_monotonic(taps, outputs)
