@@ -57,6 +57,12 @@ skew: all
 	signoff sim $(CONFIG) skew --corner slow --at delta=0,20p,30p,40p,50p,60p -j 3 --out build/skew/slow
 	signoff sim $(CONFIG) skew --corner fast --at delta=0,20p,30p,40p -j 3 --out build/skew/fast
 
+# The model against the transistors at 531.25 and 1906.25 MHz at every corner, one corner at a
+# time because each already runs two converter transients beside its block decks. Outside CI.
+.PHONY: agree-corners
+agree-corners: all
+	signoff sim $(CONFIG) agree --corner tt,slow,fast -j 1 --out build/agree-corners
+
 # Block benches at the crossed corners, and the ramp at the two crossings at 3.6 V and -20 C,
 # where HBT Vce is highest. Outside CI: the configuration is not in signoff/.
 CROSSED = benches/crossed/crossed.toml
