@@ -13,3 +13,5 @@ At 531 MHz the transistor codes differ from the model's in 14 of 128 conversions
 Each fine channel in the model is now its DC curve of the T/H output (preamp output against input, from the same DC sweep as the levels), delayed and passed through one pole, both fitted to the step deck at that corner, and the comparator decides on its sign at the latch instant. The T/H output between samples is the held level until the track edge, then settles onto the tracked input through the fitted two-pole response. With that term the same runs give 3.985 bits at 531.25 MHz (gap 0.180 bit) and 3.863 bits at 1906.25 MHz (gap 0.243 bit).
 
 A memory of the comparator's previous decision (an input-referred hysteresis of 2 to 15 mV) was also tried in a script on the same records. It left 12 or more of the 128 codes different at every value, so it was not kept. What is left at 531 MHz is not explained yet.
+
+That form of the channel was later replaced. The pole now sits on the ring tap, in front of the preamp's DC gain, and the T/H switch's delays are fitted as well, both on a full-scale sine of the model bench; the note on the model agreement at 1.9 GHz at the slow corner tells why.

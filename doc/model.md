@@ -8,12 +8,13 @@ Volts are input-referred throughout (Vid, full scale +-400 mV), because the comp
 
 | Step | Function | From |
 |---|---|---|
-| hold edge at the clock edge plus the clock path's delay, with the source's 200 fs and efold_clk's jitter | `sampling_instants` | step deck (delay), clock deck (jitter, estimate) |
+| hold edge at the clock edge plus the clock path's delay and the T/H switch's own delay, with the source's 200 fs and efold_clk's jitter | `sampling_instants` | step deck (clock path), swing deck (switch), clock deck (jitter, estimate) |
 | track-mode response: two poles and a delay, unity at DC | `track_response`, `tracked` | step deck |
 | droop over the hold phase, in proportion to the held value | `droop` | step deck |
 | feed-through of the input's change during hold | `feedthrough` | step deck |
 | the next track value that reaches the preamps before the masters latch (design review case S1) | `late_input` | step deck |
-| each fine channel: its DC curve of the T/H output, delayed and through one pole, read at the latch instant | `hold_track_waveform`, `channel_at_latch` | levels deck (curves), step deck (delay and pole) |
+| the T/H output between hold edges: the held level until the track edge plus the switch's delay, then settling onto the tracked input | `hold_track_waveform` | step deck, swing deck |
+| each fine channel: its ring tap's DC curve of the T/H output, delayed and through one pole, then the preamp's DC gain, read at the latch instant | `channel_at_latch` | levels deck (curves), swing deck (delay and pole) |
 | thermal noise, drawn apart for every comparator | `thermal_noise` | noise deck (estimate) |
 | supply coupling of 50 mV at 250 MHz on VCC, growing with the level as if full scale followed VCC | `supply_coupling` | supply deck |
 | the four coarse comparators at their DC levels | `coarse_bit` | levels deck |
@@ -25,15 +26,26 @@ ENOB comes from the same three-parameter sine fit as the transistor benches use 
 
 `python3 -m model.bench model` runs, each in its own folder of the run:
 
-1. benches/model_levels.sp, a DC sweep of the input with the T/H tracking and the masters transparent: the fifteen fine levels and the ±400 mV outer crossings from the master outputs, the four coarse levels, and each fine channel's preamp output against the input.
-2. benches/model_step.sp, a transient of efold_bias, efold_clk and efold_front clocked at 4 GHz: +350 mV held in cycle 1 (droop), a step to 0 early in its track phase (the track response and each channel's settling), and +20 mV stepped in 30 ps after the sampling edge of cycle 4. What reaches the T/H output by the end of that hold phase is the feed-through, and what reaches the T3 preamp output when the masters latch, less the feed-through, is the late-input weight.
-3. benches/model_noise.sp, the levels deck's circuit from the levels deck's own start, with a .noise analysis at T3's crossing at zero input, and benches/rppd_noise.sp, which must show rppd making 4kTR of noise in .noise (0.9 to 1.1 of it) or the bench fails.
-4. benches/model_clock_noise.sp, efold_clk with the clock loads of efold_top: its output noise at the switching point over the slope of its edges.
-5. benches/model_supply.sp, the step deck's circuit with 50 mV at 250 MHz on VCC and the input at T2's crossing near +350 mV, from the step deck's start.
+1. benches/model_levels.sp, a DC sweep of the input with the T/H tracking and the masters transparent: the fifteen fine levels and the ±400 mV outer crossings from the master outputs, the four coarse levels, and each fine channel's ring tap and preamp output against the input.
+2. benches/model_step.sp, a transient of efold_bias, efold_clk and efold_front clocked at 4 GHz: +350 mV held in cycle 1 (droop), a step to 0 early in its track phase (the track response), and +20 mV stepped in 30 ps after the sampling edge of cycle 4. What reaches the T/H output by the end of that hold phase is the feed-through, and what reaches the T3 preamp output when the masters latch, less the feed-through, is the late-input weight.
+3. benches/model_swing.sp, the step deck's circuit from the step deck's start, on a sine at 1531.25 MHz and -0.5 dBFS for 20 conversions. Consecutive samples lie up to 0.70 V apart, so every channel crosses whole folds between conversions, as at 1.9 GHz, while the tone stays off the agreement bench's. Two fits are made on the last 15 conversions (described below): the T/H switch's delays and each fine channel's delay and time constant.
+4. benches/model_noise.sp, the levels deck's circuit from the levels deck's own start, with a .noise analysis at T3's crossing at zero input, and benches/rppd_noise.sp, which must show rppd making 4kTR of noise in .noise (0.9 to 1.1 of it) or the bench fails.
+5. benches/model_clock_noise.sp, efold_clk with the clock loads of efold_top: its output noise at the switching point over the slope of its edges.
+6. benches/model_supply.sp, the step deck's circuit with 50 mV at 250 MHz on VCC and the input at T2's crossing near +350 mV, from the step deck's start.
 
 It then converts 4096 samples of a 1899.41 MHz sine at -0.5 dBFS without the aggressor (`enob_bits`, the stretch row of 3.7 bits) and with it (`enob_aggressor_bits`, at least 3.5 bits at every corner), and writes the parameters to params.json in its run folder, where `make plots` finds them.
 
-`python3 -m model.bench agree` runs the levels and step decks at tt beside two transistor runs of the whole converter (benches/sine.sp at 531.25 and 1906.25 MHz, 128 conversions each, the first four edges skipped), and the model without noise, jitter or aggressor on the same samples. `enob_delta_bits` is the gap at 531.25 MHz (at most 0.25 bit at tt), and `enob_delta_1g9_bits` the gap near 1.9 GHz.
+`python3 -m model.bench agree` runs the levels, step and swing decks beside two transistor runs of the whole converter (benches/sine.sp at 531.25 and 1906.25 MHz, 128 conversions each, the first four edges skipped), and the model without noise, jitter or aggressor on the same samples. `enob_delta_bits` is the gap at 531.25 MHz (at most 0.25 bit at tt, locked) and `enob_delta_1g9_bits` the gap at 1906.25 MHz (at most 0.1 bit at tt, the project row model_agreement_1g9). CI runs it at tt. `make agree-corners` runs it at tt, slow and fast, one corner at a time, and its results are given below.
+
+`python3 -m model.bench static` runs the levels deck alone and quantizes the same 4096 samples of the 1899.41 MHz sine at the DC levels, with no timing, settling or noise term (`enob_static_bits`). A comparator level moved by a slip shows there at a fraction of the model bench's cost, so the project row enob_static (at least 3.5 bits at every corner) catches the planted fault that moves the model.
+
+## Large-signal settling
+
+The step deck reads the T/H's clock at the zero crossing of its differential clock, but the switch opens later than that. At slow the T/H output keeps following the input for about 20 ps after the crossing, and it stays held for about 8 ps past the falling crossing before it slews onto the input. The swing deck's first fit moves the model's hold edge and its track edge by the two delays (from 0 to 40 ps and from -10 to 30 ps, in 2.5 ps steps) that bring the model's T/H waveform closest to the transistor's, by least squares over the conversions. The sampling instant, the time left to the latch and the held level all follow from the moved edges.
+
+A fine channel has two parts with different behaviour. The folders and the ring are slow but nearly linear in their small tap voltage (about 70 mV), and the preamp after them is fast but limits. So the model takes each ring tap's DC curve of the T/H output from the levels deck, delays it and passes it through one pole, and only then applies the preamp's DC gain, the preamp output against the tap from the same sweep. A pole placed after the preamp's curve, as in the earlier model, rounds a limited, almost square waveform and moves its zero crossings, which is where the masters decide. The second fit chooses each channel's delay (0 to 160 ps, in 2.5 ps steps) and time constant (5 to 200 ps, 40 steps) so that the model's tap meets, at the latch instants, the tap voltage that the transistor preamp output stands for through the preamp's DC gain. Instants where the preamp output exceeds 70 % of its largest value are left out of that fit, because there the gain curve is too flat to invert. The bench prints the rms that each fit leaves (about 5 mV of tap at slow).
+
+The fitted delays come out at 60 to 90 ps at slow, against 50 to 76 ps when the same kind of fit was made on the preamp outputs after the step deck's single 350 mV step. The masters themselves hold no memory that matters: a fit of the master output at the latch on the preamp output and the master's previous decision gave the previous decision at most 4 % of the preamp's weight, with no consistent sign (diagnostic run at slow, note on the model agreement at 1.9 GHz at the slow corner in doc/).
 
 ## Noise and jitter
 
@@ -49,37 +61,43 @@ The coupling grows with the distance from zero, as if full scale followed VCC: e
 
 ## Results
 
-From the CI run of commit 6f4adf9 on 2026-12-21 (model and agree benches, drawn core from its extraction). Noise and jitter are estimates from .noise.
+From `signoff sim signoff/errfreefold.toml model --corner tt,slow,fast -j 1` on commit 8186a0e (drawn core from its extraction). Noise and jitter are estimates from .noise.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| hold edge after the CLKP edge (ps) | 14.4 | 16.2 | 12.8 |
+| T/H clock's rising crossing after the CLKP edge (ps) | 14.4 | 16.2 | 12.8 |
+| T/H switch opening after that crossing (ps) | 17.5 | 20.0 | 12.5 |
+| T/H back in track after its clock's falling crossing (ps) | 7.5 | 7.5 | 5.0 |
 | latch instant after the CLKP edge (ps) | 140.1 | 142.1 | 138.4 |
 | track mode: natural frequency (GHz), damping, delay (ps) | 13.2, 0.57, 15.3 | 11.6, 0.58, 17.5 | 15.3, 0.58, 12.0 |
 | droop over the hold phase (% of the held value) | -0.093 | -0.029 | -0.098 |
 | feed-through (% of the input's change) | 2.64 | 2.85 | 2.40 |
 | late-input weight, less the feed-through (%) | -1.09 | -2.08 | -0.80 |
-| fine channels: delay (ps) | 46 to 68 | 50 to 76 | 44 to 60 |
-| fine channels: time constant (ps) | 30 to 55 | 34 to 55 | 27 to 49 |
+| fine channels, ring tap: delay (ps) | 67.5 to 85 | 60 to 90 | 60 to 80 |
+| fine channels, ring tap: time constant (ps) | 44 to 58 | 58 to 78 | 36 to 53 |
+| rms left by the tap fit (mV of tap) | 3.4 to 5.2 | 4.1 to 5.3 | 1.1 to 3.3 |
 | front-end noise at T3, input-referred (uV rms, estimate) | 495 | 426 | 597 |
 | efold_clk jitter (fs rms, estimate) | 88 | 98 | 79 |
-| supply coupling (% of the level a volt of VCC), phase (deg) | 6.26, -106.1 | 7.13, -105.7 | 5.35, -104.6 |
-| ENOB at 1899.41 MHz without the aggressor (bits) | 3.860 | 3.918 | 3.735 |
-| ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.859 | 3.917 | 3.735 |
+| supply coupling (% of the level a volt of VCC), phase (deg) | 6.26, -106.0 | 7.14, -105.7 | 5.35, -104.6 |
+| ENOB at 1899.41 MHz without the aggressor (bits) | 3.521 | 3.015 | 3.597 |
+| ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.528 | 3.013 | 3.597 |
 
-The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through (1.6 % against 2.6 % at tt), so none of the next track value reaches the preamps by then, and the model keeps the difference as measured. The aggressor costs at most 0.001 bit, because 50 mV on VCC moves a level near full scale by only about 1.1 mV. Fast reads lowest. Its levels lie about 6 % wider (the outer fine levels at +-371 mV against +-354 mV at tt), so the same 378 mV sine spans less of its range, which accounts for at least part of that; we have not separated it from the other terms.
+The binding row model.enob_aggressor_bits (at least 3.5 bits) is missed at slow (3.013) and met at tt by only 0.028 bit. This is what the transistor converter does: it reads 3.021 bits at 1906.25 MHz at slow. Between the switch opening and the latch instant the fine channels have 108 ps at tt and 106 ps at slow, less than their ring taps' delay plus two time constants. The T/H switch's delays and the tap fits come from the swing deck, so the figures will follow a change of the comparator clock by themselves. The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through (1.6 % against 2.6 % at tt), so none of the next track value reaches the preamps by then, and the model keeps the difference as measured. The aggressor moves the figures by less than 0.01 bit, about as much as the different draws of noise with and without it.
 
-The agreement bench read, at tt:
+The agreement bench read (`signoff sim signoff/errfreefold.toml agree --corner X -j 2`, commit 8186a0e, one run a corner):
 
-| Tone | Transistor converter | Model, noise terms off | Gap |
-|---|---|---|---|
-| 531.25 MHz | 3.805 bits | 3.985 bits | 0.180 bit (at most 0.25) |
-| 1906.25 MHz | 3.620 bits | 3.863 bits | 0.243 bit (printed) |
+| Corner | Transistors, 531.25 MHz | Model | Gap | Transistors, 1906.25 MHz | Model | Gap |
+|---|---|---|---|---|---|---|
+| tt | 3.805 | 3.889 | 0.084 | 3.620 | 3.538 | 0.083 |
+| slow | 3.776 | 3.788 | 0.012 | 3.021 | 3.013 | 0.009 |
+| fast | 3.621 | 3.676 | 0.055 | 3.560 | 3.599 | 0.040 |
 
-The model stays above the transistors at both tones. The note on the model agreement near 1.9 GHz in doc/ tells what was found and tried.
+Before the swing deck the model read 0.10 to 0.19 bit above the transistors at 531.25 MHz and 0.22 to 0.90 bit above them at 1906.25 MHz (commit 9754bd4). The notes on the model agreement near 1.9 GHz and at 1.9 GHz at the slow corner in doc/ tell what was found and tried.
 
-CPU in that run (8 cores, start and run of every simulation): the model bench took 13.1 CPU-minutes over the three corners, and the agreement bench 20.6, almost all of it in its two transistor runs of about 9 CPU-minutes each.
+The static bench read 3.980 bits at tt, 4.005 at slow and 3.734 at fast (`signoff sim signoff/errfreefold.toml model_static --corner tt,slow,fast -j 1`, same commit). Fast reads lowest because its levels lie about 6 % wider, so the same sine spans less of its range.
+
+CPU of the simulations in these runs (start and run of every deck, 8 cores shared with other work, so the figures spread by about a fifth from run to run): the model bench took 143 CPU-s at tt, 158 at slow and 382 at fast, 684 in all, of which the swing deck took 42, 38 and 58 (138 CPU-s). The static bench took 7, 29 and 90 CPU-s. The agreement bench took about 12 CPU-minutes at tt, almost all of it in its two transistor runs.
 
 ## The fault that moves the model
 
-tests/faults/outer_pair_on_wrong_taps.patch wires folder A's +300 mV pair to the taps p8 and n0 of folder B's outer pair, a slip of one row when pairs are copied, and rebuilds the drawn core from it. Folder A's +300 mV level then sits near +410 mV, the interpolated +350 mV level moves with it and the +250 mV level is lost. The model bench at tt then read 2.285 bits with the aggressor (`signoff sim` of the patched copy, 2026-12-21) against 3.859, and the CI run caught it at every corner (FAULT_RUN).
+tests/faults/outer_pair_on_wrong_taps.patch wires folder A's +300 mV pair to the taps p8 and n0 of folder B's outer pair, a slip of one row when pairs are copied, and rebuilds the drawn core from it. Folder A's +300 mV level then sits near +410 mV, the interpolated +350 mV level moves with it and the +250 mV level is lost. The model bench at tt then read 2.285 bits with the aggressor (`signoff sim` of the patched copy, 2026-12-21) against 3.859. The fault is now aimed at the static bench's row enob_static, which needs only the levels deck.
