@@ -268,9 +268,11 @@ def encode(t0, t1, t2, t3, c, d, g, h):
 def held_level(parameters, tone, instants):
     """What the T/H holds for each hold edge, as the preamps see it when the masters latch."""
     latch_instants = instants + parameters.latch_s - parameters.aperture_s
+    # Feed-through stops when the T/H tracks again, which can come before the latch.
+    hold_ends = instants + min(parameters.latch_s - parameters.aperture_s, parameters.hold_s)
     held = tracked(tone, instants, parameters)
     held = droop(held, parameters.droop)
-    held = feedthrough(held, source(tone, latch_instants), source(tone, instants), parameters.feedthrough)
+    held = feedthrough(held, source(tone, hold_ends), source(tone, instants), parameters.feedthrough)
     return late_input(held, tracked(tone, latch_instants, parameters), parameters.late_weight)
 
 

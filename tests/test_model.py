@@ -54,6 +54,16 @@ def test_droop_and_feedthrough_signs():
     assert adc.late_input(0.1, 0.3, 0.25) == pytest.approx(0.15)
 
 
+def test_feedthrough_stops_when_the_hold_phase_ends():
+    tone = adc.Tone(cycles=61, count=128, phase_rad=0.3)
+    parameters = replace(adc.ideal_parameters(), feedthrough=0.1, hold_s=125e-12)
+    instants = adc.sampling_instants(tone, 16, parameters)
+    for latch, end in ((150e-12, 125e-12), (100e-12, 100e-12)):
+        parameters.latch_s = latch
+        expected = adc.source(tone, instants) + 0.1 * (adc.source(tone, instants + end) - adc.source(tone, instants))
+        assert adc.held_level(parameters, tone, instants) == pytest.approx(expected, abs=1e-5)
+
+
 def test_track_response():
     # two poles at 10 GHz, damping 0.5: unity gain at DC, 2 (6 dB) at the natural frequency
     assert abs(adc.track_response(1e6, 10e9, 0.5, 0.0)) == pytest.approx(1.0, abs=1e-6)
