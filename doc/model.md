@@ -61,7 +61,7 @@ The coupling grows with the distance from zero, as if full scale followed VCC: e
 
 ## Results
 
-From `signoff sim signoff/errfreefold.toml model --corner tt,slow,fast -j 1` on commit 8186a0e (drawn core from its extraction). Noise and jitter are estimates from .noise.
+From `signoff sim signoff/errfreefold.toml model --corner tt,slow,fast -j 1` on commit 8186a0e (drawn core from its extraction). Noise and jitter are estimates from .noise. The next commit ends the feed-through with the hold phase, which changes nothing here, because at every corner the masters latch before the T/H tracks again.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
