@@ -183,11 +183,12 @@ def step(table):
 # the swing deck: a full-scale sine whose samples cross whole folds
 
 SWING_CYCLES = 49
-PREAMP_LINEAR = 0.7
 SWING_COUNT = 128
 SWING_SKIP = 4
 SWITCH_DELAYS = np.arange(0.0, 40.1e-12, 2.5e-12)
 RETRACK_DELAYS = np.arange(-10e-12, 30.1e-12, 2.5e-12)
+# a preamp output above this share of its largest is too limited to stand for its tap
+PREAMP_LINEAR = 0.7
 
 
 def swing_tone(table, first_edge_s):
