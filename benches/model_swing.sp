@@ -39,8 +39,9 @@ xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
 .control
 set wr_singlescale
 set wr_vecnames
-* 20 whole conversions; the reader leaves the first four out
-tran 0.5p 5.3n 0 2p
+* 28 whole conversions; the reader leaves the first four out, and a later latch leaves
+* more of the rest limiting at the preamps
+tran 0.5p 7.3n 0 2p
 wrdata swing.txt v(clkp) v(clkn) v(thp) v(thn) v(cmp) v(cmn) v(srcp) v(srcn) v(xfront.shp) v(xfront.shn) v(xfront.p0p) v(xfront.p0n) v(xfront.p1p) v(xfront.p1n) v(xfront.p2p) v(xfront.p2n) v(xfront.p3p) v(xfront.p3n)
 .endc
 .end

@@ -28,7 +28,7 @@ ENOB comes from the same three-parameter sine fit as the transistor benches use 
 
 1. benches/model_levels.sp, a DC sweep of the input with the T/H tracking and the masters transparent: the fifteen fine levels and the ±400 mV outer crossings from the master outputs, the four coarse levels, and each fine channel's ring tap and preamp output against the input.
 2. benches/model_step.sp, a transient of efold_bias, efold_clk and efold_front clocked at 4 GHz: +350 mV held in cycle 1 (droop), a step to 0 early in its track phase (the track response), and +20 mV stepped in 30 ps after the sampling edge of cycle 4. What reaches the T/H output by the end of that hold phase is the feed-through, and what reaches the T3 preamp output when the masters latch, less the feed-through, is the late-input weight.
-3. benches/model_swing.sp, the step deck's circuit from the step deck's start, on a sine at 1531.25 MHz and -0.5 dBFS for 20 conversions. Consecutive samples lie up to 0.70 V apart, so every channel crosses whole folds between conversions, as at 1.9 GHz, while the tone stays off the agreement bench's. Two fits are made on its conversions after the first four (described below): the T/H switch's delays and each fine channel's delay and time constant.
+3. benches/model_swing.sp, the step deck's circuit from the step deck's start, on a sine at 1531.25 MHz and -0.5 dBFS for 28 conversions. Consecutive samples lie up to 0.70 V apart, so every channel crosses whole folds between conversions, as at 1.9 GHz, while the tone stays off the agreement bench's. Two fits are made on its conversions after the first four (described below): the T/H switch's delays and each fine channel's delay and time constant.
 4. benches/model_noise.sp, the levels deck's circuit from the levels deck's own start, with a .noise analysis at T3's crossing at zero input, and benches/rppd_noise.sp, which must show rppd making 4kTR of noise in .noise (0.9 to 1.1 of it) or the bench fails.
 5. benches/model_clock_noise.sp, efold_clk with the clock loads of efold_top: its output noise at the switching point over the slope of its edges.
 6. benches/model_supply.sp, the step deck's circuit with 50 mV at 250 MHz on VCC and the input at T2's crossing near +350 mV, from the step deck's start.
