@@ -26,4 +26,4 @@ The agreement bench with this model read as below (`signoff sim signoff/errfreef
 
 Two other forms were tried on the same records and not kept. A pole after the preamp's DC curve, fitted on the 1906.25 MHz record itself, read 3.33 to 3.57 bits at slow against 3.07 at the masters. Adding the rms that the tap fit leaves (about 5 mV of tap) as a random error at each decision made the model too pessimistic at slow: 3.502 bits at 531.25 MHz against 3.776, and 2.832 at 1906.25 MHz against 3.021.
 
-The comparator clock on the main branch latches later, 168.6 ps after the CLKP edge at tt against 140.1 ps, so the masters now latch about 22 ps after the T/H tracks again. A trial merge of that branch with this model (scratch clone, not kept) showed that the model had let the feed-through grow until the latch, where the T/H stops taking it when its hold phase ends. The feed-through now ends with the hold phase. The figures of the table above do not change, because there the masters latch before the T/H tracks again. On the trial merge (main at 801cf55 with this model at 6a4407e, `signoff sim signoff/errfreefold.toml agree --corner tt` and `--corner slow`), at tt the transistor converter read 3.907 bits at 531.25 MHz and 3.866 at 1906.25 MHz, and the model 3.944 and 3.772, gaps of 0.037 and 0.093 bit. At slow the same trial read 3.882 and 3.757 bits for the transistors and 3.916 and 3.697 for the model, gaps of 0.034 and 0.060 bit, and the model bench at slow read 3.679 bits with the aggressor (`signoff sim signoff/errfreefold.toml model --corner slow`), against 3.013 on the present clock. At tt the switch delays stayed at 17.5 and 7.5 ps, while the tap fits moved with the clock by themselves, to delays of 97.5 to 115 ps and time constants of 25 to 53 ps against 67.5 to 85 and 44 to 58 ps. With one latch instant a conversion the delay and the time constant trade against each other, so the pair describes the channel at its latch instant rather than its step response.
+When efold_clk delayed the comparator tree (masters 168.6 ps after the CLKP edge at tt against 140.1 ps, about 22 ps after the T/H tracks again), a run of the agreement bench showed that the model let the feed-through grow until the latch, while the T/H stops taking it when its hold phase ends. The feed-through now ends with the hold phase, which leaves the figures of the table above as they were, since there the masters latched before the T/H tracked again. The later latch also left 11 of the swing deck's 16 latch instants limiting at T3's preamp at fast, too few for the fit, so the deck now runs 28 conversions. On the present circuit the gaps at 1906.25 MHz are 0.059 bit at tt, 0.011 at slow and 0.052 at fast (the model note gives the runs).

@@ -61,42 +61,42 @@ The coupling grows with the distance from zero, as if full scale followed VCC: e
 
 ## Results
 
-From `signoff sim signoff/errfreefold.toml model --corner tt,slow,fast -j 1` on commit 8186a0e (drawn core from its extraction). Noise and jitter are estimates from .noise. The next commit ends the feed-through with the hold phase, which changes nothing here, because at every corner the masters latch before the T/H tracks again.
+From `signoff sim signoff/errfreefold.toml model --corner tt,slow,fast -j 3` on commit 369feca (drawn core from its extraction, comparator masters delayed behind the T/H by efold_clk's two RC-loaded stages). Noise and jitter are estimates from .noise.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| T/H clock's rising crossing after the CLKP edge (ps) | 14.4 | 16.2 | 12.8 |
+| T/H clock's rising crossing after the CLKP edge (ps) | 13.5 | 15.2 | 11.9 |
 | T/H switch opening after that crossing (ps) | 17.5 | 20.0 | 12.5 |
-| T/H back in track after its clock's falling crossing (ps) | 7.5 | 7.5 | 5.0 |
-| latch instant after the CLKP edge (ps) | 140.1 | 142.1 | 138.4 |
-| track mode: natural frequency (GHz), damping, delay (ps) | 13.2, 0.57, 15.3 | 11.6, 0.58, 17.5 | 15.3, 0.58, 12.0 |
-| droop over the hold phase (% of the held value) | -0.093 | -0.029 | -0.098 |
-| feed-through (% of the input's change) | 2.64 | 2.85 | 2.40 |
-| late-input weight, less the feed-through (%) | -1.09 | -2.08 | -0.80 |
-| fine channels, ring tap: delay (ps) | 67.5 to 85 | 60 to 90 | 60 to 80 |
-| fine channels, ring tap: time constant (ps) | 44 to 58 | 58 to 78 | 36 to 53 |
-| rms left by the tap fit (mV of tap) | 3.4 to 5.2 | 4.1 to 5.3 | 1.1 to 3.3 |
-| front-end noise at T3, input-referred (uV rms, estimate) | 495 | 426 | 597 |
-| efold_clk jitter (fs rms, estimate) | 88 | 98 | 79 |
-| supply coupling (% of the level a volt of VCC), phase (deg) | 6.26, -106.0 | 7.14, -105.7 | 5.35, -104.6 |
-| ENOB at 1899.41 MHz without the aggressor (bits) | 3.521 | 3.015 | 3.597 |
-| ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.528 | 3.013 | 3.597 |
+| T/H back in track after its clock's falling crossing (ps) | 7.5 | 10.0 | 5.0 |
+| latch instant after the CLKP edge (ps) | 168.6 | 175.3 | 162.6 |
+| track mode: natural frequency (GHz), damping, delay (ps) | 13.2, 0.57, 15.3 | 11.6, 0.58, 17.2 | 15.5, 0.58, 12.3 |
+| droop over the hold phase (% of the held value) | -0.093 | -0.030 | -0.125 |
+| feed-through (% of the input's change) | 2.65 | 2.84 | 2.44 |
+| late-input weight, less the feed-through (%) | -0.52 | -1.12 | -0.27 |
+| fine channels, ring tap: delay (ps) | 102.5 to 120 | 100 to 107.5 | 82.5 to 100 |
+| fine channels, ring tap: time constant (ps) | 21 to 48 | 48 to 64 | 23 to 48 |
+| rms left by the tap fit (mV of tap) | 3.0 to 4.3 | 4.0 to 5.3 | 1.8 to 3.0 |
+| front-end noise at T3, input-referred (uV rms, estimate) | 494 | 426 | 597 |
+| efold_clk jitter (fs rms, estimate) | 92 | 102 | 82 |
+| supply coupling (% of the level a volt of VCC), phase (deg) | 4.51, -106.6 | 10.11, -106.7 | 3.00, -106.3 |
+| ENOB at 1899.41 MHz without the aggressor (bits) | 3.774 | 3.681 | 3.710 |
+| ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.770 | 3.681 | 3.710 |
 
-The binding row model.enob_aggressor_bits (at least 3.5 bits) is missed at slow (3.013) and met at tt by only 0.028 bit. This is what the transistor converter does: it reads 3.021 bits at 1906.25 MHz at slow. Between the switch opening and the latch instant the fine channels have 108 ps at tt and 106 ps at slow, less than their ring taps' delay plus two time constants. The T/H switch's delays and the tap fits come from the swing deck, so the figures will follow a change of the comparator clock by themselves. The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through (1.6 % against 2.6 % at tt), so none of the next track value reaches the preamps by then, and the model keeps the difference as measured. The aggressor moves the figures by less than 0.01 bit, about as much as the different draws of noise with and without it.
+The T/H clock's crossing is the aperture less the switch delay. The binding row model.enob_aggressor_bits (at least 3.5 bits) is met at every corner, by 0.18 bit at slow. The stretch row enob_clean (at least 3.7 bits) is missed at slow (3.681). With the masters at the falling CLKP edge (commit 8186a0e) the same bench read 3.528, 3.013 and 3.597 bits with the aggressor, which is what the transistor converter did there (3.021 bits at 1906.25 MHz at slow). The tap delays now come out longer than on that commit (67.5 to 90 ps), because a delay and a time constant trade against each other at a single latch instant, so they describe the channel at its latch rather than its step response. The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through, and the model keeps the difference as measured. The supply coupling moved with the latch instant, since the supply deck reads the masters. The aggressor moves the figures by less than 0.01 bit.
 
-The agreement bench read (`signoff sim signoff/errfreefold.toml agree --corner X -j 2`, commit 8186a0e, one run a corner):
+The agreement bench on the same circuit (`make agree-corners`, run as `signoff sim signoff/errfreefold.toml agree --corner tt,slow -j 2` on commit 369feca and `--corner fast` on the same circuit with the swing deck's 28 conversions, one run a corner):
 
 | Corner | Transistors, 531.25 MHz | Model | Gap | Transistors, 1906.25 MHz | Model | Gap |
 |---|---|---|---|---|---|---|
-| tt | 3.805 | 3.889 | 0.084 | 3.620 | 3.538 | 0.083 |
-| slow | 3.776 | 3.788 | 0.012 | 3.021 | 3.013 | 0.009 |
-| fast | 3.621 | 3.676 | 0.055 | 3.560 | 3.599 | 0.040 |
+| tt | 3.907 | 3.927 | 0.021 | 3.866 | 3.807 | 0.059 |
+| slow | 3.882 | 3.936 | 0.054 | 3.757 | 3.746 | 0.011 |
+| fast | 3.663 | 3.676 | 0.014 | 3.653 | 3.705 | 0.052 |
 
-Before the swing deck the model read 0.10 to 0.19 bit above the transistors at 531.25 MHz and 0.22 to 0.90 bit above them at 1906.25 MHz (commit 9754bd4). The notes on the model agreement near 1.9 GHz and at 1.9 GHz at the slow corner in doc/ tell what was found and tried.
+On commit 8186a0e, with the masters at the falling edge, the gaps at 1906.25 MHz were 0.083, 0.009 and 0.040 bit, and before the swing deck the model read 0.10 to 0.19 bit above the transistors at 531.25 MHz and 0.22 to 0.90 bit above them at 1906.25 MHz (commit 9754bd4). The notes on the model agreement near 1.9 GHz and at 1.9 GHz at the slow corner in doc/ tell what was found and tried.
 
-The static bench read 3.980 bits at tt, 4.005 at slow and 3.734 at fast (`signoff sim signoff/errfreefold.toml model_static --corner tt,slow,fast -j 1`, same commit). Fast reads lowest because its levels lie about 6 % wider, so the same sine spans less of its range.
+The static bench read 3.980 bits at tt, 4.005 at slow and 3.734 at fast (same run as the model bench). Fast reads lowest because its levels lie about 6 % wider, so the same sine spans less of its range.
 
-CPU of the simulations in these runs (start and run of every deck, 8 cores shared with other work, so the figures spread by about a fifth from run to run): the model bench took 143 CPU-s at tt, 158 at slow and 382 at fast, 684 in all, of which the swing deck took 42, 38 and 58 (138 CPU-s). The static bench took 7, 29 and 90 CPU-s. The agreement bench took about 12 CPU-minutes at tt, almost all of it in its two transistor runs.
+CPU of the simulations of the model bench on commit 369feca (start and run of every deck): 127 CPU-s at tt, 182 at slow and 454 at fast, of which the swing deck took 40, 56 and 72. The static bench took 12, 34 and 111 CPU-s. The agreement bench takes 12 to 24 CPU-minutes a corner, almost all of it in its two transistor runs. These runs shared the machine with other simulations, which spreads such figures by about a fifth.
 
 ## The fault that moves the model
 
