@@ -166,17 +166,17 @@ With the whole specification built, the landing was read again with CI run on a 
      - With Debian's own python3 first on the PATH, ``pip install -r requirements.txt`` stops with "externally-managed-environment", so neither set-up command of the README gets past its first step.
      - a new user cannot build
      - The Makefile makes a virtual environment under build/ and installs requirements.txt there. Every target and .ci/run put it first on the PATH, and ``make converter`` plots under build/.
-     - .ci/run with Debian's python3 first on the PATH
+     - .ci/run in a clean clone of 369feca with only /usr/bin, /bin and /usr/local/bin on the PATH and an empty HOME, which made the venv from Debian's python3 3.13 and passed
    * - T2
      - A clean-clone CI took 32.3 minutes and about 169 CPU-minutes, against 30 minutes and 150 CPU-minutes. The model-moving fault ran the whole model bench again at three corners.
      - CI over its budget, and no room for new benches
      - The model-moving fault is caught by a short model bench on the DC levels alone, and the temperature starts were made cheaper (note on the CI budget).
-     - CI wall and CPU time of the closing run
+     - CI wall and CPU time: 24 minutes and 142.5 CPU-minutes in a clean clone of 369feca, the faults 127 s (note on the CI budget)
    * - T3
      - At 1906.25 MHz the transistor converter read 3.620 bits at tt, 3.560 at fast and 3.021 at slow on the extracted core, while the model read 3.923 at slow and CI ran the row at tt alone. The masters latched before the drawn folder and ring had settled.
      - the main high-frequency function fails at slow while CI passes
      - The comparator masters latch 27 to 36 ps after the T/H returns to track, through two RC-loaded stages in efold_clk. The row on the transistor converter at 1906.25 MHz runs at every corner, and the model takes the fine channels' large-signal settling.
-     - sine1g9 bench at slow and fast with the sine_1g9 row at tt; agree.enob_delta_1g9_bits at tt; agree at slow and fast (make agree-corners, doc/model.md); note on the drawn core at the slow corner
+     - sine1g9 bench at slow and fast with the sine_1g9 row at tt (3.757, 3.653 and 3.866 bits in the CI run of 369feca); agree.enob_delta_1g9_bits at tt (0.059 bit); agree at slow and fast (make agree-corners, 0.011 and 0.052 bit, doc/model.md); note on the drawn core at the slow corner; the late-latch margin is on the pending list
    * - T4
      - In hold the off follower's base sits about 0.5 V below its buffer output, which rises by 0.46 V when the input pair swaps, so a -400 to +800 mV edge in hold leaves tens of mV of turn-off margin.
      - risk of a held value that moves on over-range returns

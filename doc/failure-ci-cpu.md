@@ -91,6 +91,10 @@ Tried in this round and not kept:
 
 The cost per nanosecond is the transient itself. On that 2 ns piece it took 884 time points (162 rejected) and 3313 Newton iterations, with 2.7 ms of device loading in each, 70 % of the run. The profile is the devices themselves (psp103 and its power functions, the npn13G2 inside ngspice, r3_cmc). An option that takes fewer time points loosens the error control, and both that were tried (reltol and a step limit, above) moved figures.
 
+## The 1.9 GHz sines at slow and fast
+
+The transistor converter at 1906.25 MHz now runs at slow and fast as well (bench sine1g9, 15.8 CPU-minutes for the two), and the model bench gained its swing deck. The planted fault that moves the model aims at the static bench, which runs only the levels deck (2.3 CPU-minutes for its three corners, against the model bench's 13.3), so the faults took 127 s of wall time against 507 s before. CI then took 142.5 CPU-minutes (user and system time of `.ci/run`) in 24 minutes of wall time on eight cores (clean clone of 369feca, 2026-12-21, Debian's python3 first on the PATH). By bench, summed from each simulation's own count: ramp 38.0, psrr 18.3, sine1g9 15.8, agree 14.8, model 13.3, sine 6.7, ramp5g 6.3, dnl 6.0, droop 5.6, power 3.9, logic 2.3, model_static 2.3 and bw 0.5 CPU-minutes, 133.8 in all, with make test, the builds and the faults making up the rest.
+
 ## Still open
 
-The budget has no margin left. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and again under its fault, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The temperature starts at fast and at 85 C are still the largest cost that a design change could remove: at the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C every operating point of efold_front falls into gmin stepping (about a minute each). The starts and the operating points from the sweep are now about a fifth of the ramp's CPU, and the rest is device loading, so a cheaper converter run needs fewer or cheaper devices, or a looser error control shown to keep every figure.
+The budget has about 7 CPU-minutes of margin, less than the spread between runs. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and the static model under its fault, the 1.9 GHz sines at slow and fast, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The temperature starts at fast and at 85 C are still the largest cost that a design change could remove: at the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C every operating point of efold_front falls into gmin stepping (about a minute each). The starts and the operating points from the sweep are now about a fifth of the ramp's CPU, and the rest is device loading, so a cheaper converter run needs fewer or cheaper devices, or a looser error control shown to keep every figure.
