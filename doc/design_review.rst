@@ -65,8 +65,8 @@ The architecture plan was reviewed before any circuit was drawn, by reviewers wh
    * - S3
      - The ladders run at 18.75 Ohm a step. Nine Ohm of wire between two taps moves the outer thresholds by 24 mV at the input, 0.34 LSB of INL after the endpoint line, and a capacitance-only extraction would not show it.
      - breaks the INL row after layout
-     - The layout script draws every ladder step with the same Metal1 strap (0.065 Ohm) and every ring junction with the same strap (0.168 Ohm), and prints each one from its geometry. benches/strap_inl.py turns the printed straps into transition levels, DNL and INL (0.0000 LSB for the drawn core). Magic's RC extraction misplaces the ladder taps on their straps, so it cannot carry the resistance into the DNL and INL netlist; that is a tool item on the pending list.
-     - tests/test_layout.py (strap INL of the drawn core); pending: rc_extraction
+     - The layout script draws every ladder step alike (a 9.375 Ohm segment stack at 4 mA, with straps of 0.003 Ohm) and every ring junction with the same strap (0.168 Ohm), and prints each step and feed from the drawn boxes, contact rows and end taps included. benches/strap_inl.py turns them into transition levels, DNL and INL (0.0045 LSB for the drawn core), and the dnl bench adds their level moves to its own, so the DNL and INL rows carry them. Magic's RC extraction hangs every transistor pin of a net on one node and so misplaces the ladder taps; that is a tool item on the pending list (case T10).
+     - tests/test_layout.py, tests/test_strap_inl.py and tests/test_dnl_post.py; dnl row; pending: rc_extraction
 
 Second round
 ------------

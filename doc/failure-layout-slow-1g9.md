@@ -31,4 +31,6 @@ Attempts, each on the extracted core, `signoff sim signoff/errfreefold.toml sine
 | none (9754bd4, agree bench) | 3.021 | 3.560 | 3.620 |
 | 1: latch 27 to 36 ps after the track edge (a43fd5c) | 3.757 | 3.686 | 3.866 |
 
-Fast stays below the 3.75 bits we aim for. Its 531.25 MHz figure was already 3.621 bits on 9754bd4, and its 1.9 GHz figure stays near 3.68 for any latch from +20 to +35 ps, so what is left there is static: the levels follow full scale, which is about 6 % wide at fast (note on the folder crossings at the corners).
+In the CI run of 369feca, the same circuit, sine1g9 read 3.757 bits at slow and 3.653 at fast, and the agreement bench 3.866 at tt. Runs of one circuit scatter by a few hundredths of a bit with their start (3.686 and 3.653 at fast).
+
+Fast stays below the 3.75 bits we aim for, and no timing change can bring it there. Its 531.25 MHz figure was already 3.621 bits on 9754bd4 (3.663 now), its 1.9 GHz figure stays between 3.65 and 3.69 for any latch from +20 to +35 ps behind the falling edge, and the model's static bench, which quantizes 4096 samples of the same sine at the DC comparator levels with no timing term at all, reads 3.734 bits at fast (CI run of 369feca). The levels follow full scale, which is about 6 % wide at fast (note on the folder crossings at the corners), so even a fully settled converter stays under 3.75 there. The full-scale trim of the interleaved work is the next attempt on it.
