@@ -23,7 +23,7 @@ xmt2a thp nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u 
 xmt2b thn nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=20 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 
 * comparator latch delay
-* The masters latch about 30 ps after the T/H returns to track (35 ps at slow, 27 ps at
+* The masters latch about 31 ps after the T/H returns to track (36 ps at slow, 27 ps at
 * fast), because the fine channels of the drawn core are still settling at the end of hold
 * and the next track value needs 45 ps or more to reach the preamps. Two RC-loaded stages
 * set the delay, so it follows the corner as the front end does.
