@@ -36,6 +36,7 @@ xrd1b vcc d1b vss rppd w=1u l=2.05u
 xcd1a d1a vss cap_cmim w=4u l=4u
 xcd1b d1b vss cap_cmim w=4u l=4u
 xmd1 ed1 nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 as=1.5p ad=1.5p ps=11.2u pd=11.2u
+* second stage, as the first
 xqd2a d2b d1a ed2 vss npn13G2 Nx=1
 xqd2b d2a d1b ed2 vss npn13G2 Nx=1
 xrd2a vcc d2a vss rppd w=1u l=2.05u

@@ -151,7 +151,7 @@ After the first working converter the landing was read again as a design review 
 Third round
 -----------
 
-With the whole specification built, the landing was read again with CI run on a clean clone, the agreement bench run at slow and fast as well as tt, the folder extracted with its wire resistance in a scratch copy, and held-out cases run against the extracted core. A fresh reading of the cells and benches looked for faults between blocks. T4, T7 and T9 belong to the hold phase and T6 to the interleaved mode, which come later. They are named here with the work that will cover them, and stay on the pending list until then.
+With the whole specification built, the landing was read again with CI run on a clean clone, the agreement bench run at slow and fast as well as tt, the folder extracted with its wire resistance in a scratch copy, and held-out cases run against the extracted core. A fresh reading of the cells and benches looked for faults between blocks. T4, T7 and T9 belong to the hold phase and T6 to the interleaved mode, which come later. They are named here with the work that will cover them, and stand on the pending list (own:hold_phase, own:interleaved) until then.
 
 .. list-table::
    :header-rows: 1

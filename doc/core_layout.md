@@ -18,7 +18,7 @@ The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks,
 
 Each ladder follower (npn13G2 Nx=8) stands 5 um beyond the end strap of its ladder, and the ladder cascode (Nx=8) stands beyond the other end. The follower's emitter reaches its end strap through a Metal3 plate as wide as the ladder, and the cascode's collector through a Metal2 plate of the same width. Each plate meets the strap through Via1 (and Via2) arrays along its whole width, up to 0.23 um from the via stack of the end tap, which stays at the inner end of the strap like every other tap. The end strap therefore carries the ladder current straight across, from the plate to the segment's contact row, as the inner straps do, and the end tap sees no current sideways in the strap (see the note on the ladder's end taps). The 4 mA ladder sinks are not drawn in this cell. They form the block efold_lsink, which is placed outside the folder beside the foot of each ladder. The cascode's emitter runs out on Metal3, past the vcc and vcasq trunks on Metal4, to the port sp or sn at the cell edge, level with the cascode, so the wire to the sinks can stay short (efold_front counts 20 um for it). The sink sources must still reach vss through a fraction of an ohm in the wiring outside the cell, because the ladder current sets full scale (see the note on the ladder sinks lifted off vss). The row trunks reach a Metal5 vss plane at every row gap. The plane has windows over the base buses of the rows, over the output trunks and over the ladders with their tap runs and end devices, because Metal5 adds about 23 aF/um2 to the Metal3 below it. The parts of the plane are joined over the rows, over the vcc and vcasq trunks beside the ladders and by two 3 um bridges across the output trunks above and below the ladders. The bias lines nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down Metal4 trunks to the two followers.
 
-Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction (`signoff extract` at commit a8af505) gives every tap and folder output the wiring below, against the previous drawing with 20 um segments spread over the height of the rows. The two taps of every pair carry the same wiring to within 0.5 fF. The strap of the previous drawing, a Metal1 plate 20 um by 13 um, carried about 12 fF of each tap, and at 40 um width it would have carried 25 fF. The stacked ladder brings the strap down to about 5 fF, but the runs to the rows are longer, so a tap with one row gains only 2 to 8 fF. The rest of a tap's 24 fF is its base bus and stubs in the row (about 9 fF) and its run. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate. The plates that span the ladder's width (commit 2012b29) add 6.1 fF to p0 and n0, 4.1 fF to p8 and n8 and at most 0.3 fF to any other tap, summed per net over the capacitance-only extraction of `signoff sim` on both drawings. The followers drive p0 and n0, so the capacitance there costs no settling, and p8 and n8 see the ladder's 75 ohm.
+Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction (`signoff extract` at commit a8af505, and at commit 2012b29 for p0, n0, p8 and n8, whose end plates were widened there) gives every tap and folder output the wiring below, against the previous drawing with 20 um segments spread over the height of the rows. The two taps of every pair carry the same wiring to within 0.5 fF. The strap of the previous drawing, a Metal1 plate 20 um by 13 um, carried about 12 fF of each tap, and at 40 um width it would have carried 25 fF. The stacked ladder brings the strap down to about 5 fF, but the runs to the rows are longer, so a tap with one row gains only 2 to 8 fF. The rest of a tap's 24 fF is its base bus and stubs in the row (about 9 fF) and its run. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate. The plates that span the ladder's width (commit 2012b29) add 6.1 fF to p0 and n0, 4.1 fF to p8 and n8 and at most 0.3 fF to any other tap, summed per net over the capacitance-only extraction of `signoff sim` on both drawings. The followers drive p0 and n0, so the capacitance there costs no settling, and p8 and n8 see the ladder's 75 ohm.
 
 | Net | Previous drawing | This drawing |
 |---|---|---|

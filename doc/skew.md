@@ -2,7 +2,7 @@
 
 Every comparator master, fine and coarse, is transparent while CLKP is high (the hold phase) and latches some time after the T/H returns to track. The held value must have settled at the preamp outputs by then, and the next track value must not have reached them yet. The front end has no dead time, so the window between the two is what the latch instant must hit. It matters most at high input frequencies, where consecutive samples differ by up to 0.75 V and the folder output traverses whole folds in one hold phase.
 
-The drawn folder and ring settle more slowly than their schematic (the fine channels reach their DC curves 50 to 76 ps after the hold edge at slow, against 32 to 48 ps), and the same slowness delays the next track value on its way to the preamps. efold_clk therefore feeds its comparator tree through two CML stages of 0.5 mA with 600 ohm loads and about 25 fF of cap_cmim on each output. From the T/H tree's falling edge to the comparator tree's, a transient of efold_clk with the clock loads of the converter (one T/H, eight comparators and five flip-flops on their estimated wires) gives 31 ps at tt, 36 ps at slow and 27 ps at fast. The output flip-flops stay on the receiver, so the pins keep their place against CLKP.
+The drawn folder and ring settle more slowly than their schematic (the fine channels reach their DC curves 50 to 76 ps after the hold edge at slow, against 32 to 48 ps), and the same slowness delays the next track value on its way to the preamps. efold_clk therefore feeds its comparator tree through two CML stages of 0.5 mA with 600 ohm loads and about 25 fF of cap_cmim on each output. From the T/H tree's falling edge to the comparator tree's, a transient of efold_clk with the clock loads of the converter (one T/H, eight comparators and five flip-flops on their estimated wires, a scratch deck built from the model's clock deck and run at each corner on the circuit of commit a43fd5c, not kept) gives 31 ps at tt, 36 ps at slow and 27 ps at fast. The output flip-flops stay on the receiver, so the pins keep their place against CLKP.
 
 ## The skew bench
 
