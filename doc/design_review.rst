@@ -212,3 +212,23 @@ With the whole specification built, the landing was read again with CI run on a 
      - the DNL and INL rows may omit a real error
      - The drawn end taps leave their straps through their own via stacks, away from the ladder current, and the extractor hangs every npn13G2 pin of a net on one node (note on the ladder's end taps). The end plates now feed the whole strap. The layout script prints every step and feed from the drawn boxes, and the dnl bench adds the levels' moves to its own.
      - dnl row with the drawn ladders' resistance (benches/dnl_post.py --ladder); tests/test_strap_inl.py and tests/test_dnl_post.py; the tool item own:rc_extraction
+
+After the third round
+---------------------
+
+Cases found in later runs of the landed converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - Clocked 1 us after VCC and IREF rose, every code was wrong, because nb, nbq and nbi were still charging.
+     - wrong codes after power-up
+     - Stated in the datasheet, without a measured start-up time.
+     - datasheet

@@ -34,6 +34,8 @@ With Vid = VINP - VINN, the code is 8 + floor(Vid / 50 mV), limited to 0 to 15. 
 | clock | 4 GHz, CLKP high for 45 to 55 % of the period, each side between VCC - 0.45 V and VCC - 0.15 V through 50 ohm, 25 ps 20 to 80 % edges |
 | output load | 50 fF on each pin |
 
+After power-up the bias lines charge from IREF through their filters, and conversions taken a microsecond after VCC and IREF arrive are wrong. The time after which the codes are right has not been measured.
+
 These are the conditions under which the testbenches drive the macro. The full-scale figure assumes an IREF that follows the rppd corner. With a fixed current, full scale moved from 357 to 445 mV over the resistor corners and temperature (design review, case R5). The benches run at three corners, and rows that name a temperature run at -20 and 85 C at each of them:
 
 | Corner | MOS | HBT, rppd, cap_cmim | VCC | Temperature |
