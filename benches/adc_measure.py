@@ -161,20 +161,30 @@ def transition_levels(vid, comparators, window=0.6 * LSB):
     """The 15 transition levels (code k-1 to k at Vid = (k - 8) x 50 mV), each the nearest crossing of its comparator.
 
     comparators maps t0..t3 to the differential latch outputs over the swept Vid. Mismatch
-    in the T/H shifts every level alike, so the levels are looked for around the ideal ones
-    moved by that offset, read from the falling T3 crossing nearest 0 V."""
+    in the T/H shifts every level alike, and the corner stretches them all by one factor
+    (full scale reads about 6 % wide at fast), so the levels are looked for around the
+    ideal ones moved by that offset, read from the falling T3 crossing nearest 0 V, and
+    scaled by that factor, read from T3's rising crossings near -200 and +200 mV."""
     for name in FINE_THRESHOLDS:
         if name not in comparators:
             raise MeasureError(f"comparator {name} is missing")
-    middle = [x for x, s in crossings(vid, comparators["t3"]) if s == -1 and abs(x) < 2 * LSB]
+    found_t3 = crossings(vid, comparators["t3"])
+    middle = [x for x, s in found_t3 if s == -1 and abs(x) < 2 * LSB]
     if len(middle) != 1:
         raise MeasureError(f"t3 has {len(middle)} falling crossings within 100 mV of 0 V")
     offset = middle[0]
+    span = []
+    for ideal in (-4 * LSB, 4 * LSB):
+        near = [x for x, s in found_t3 if s == 1 and abs(x - ideal - offset) < 2 * LSB]
+        if len(near) != 1:
+            raise MeasureError(f"t3 has {len(near)} rising crossings within 100 mV of {ideal * 1e3:+.0f} mV")
+        span.append(near[0])
+    scale = (span[1] - span[0]) / (8 * LSB)
     levels = {}
     for name, thresholds in FINE_THRESHOLDS.items():
         found = crossings(vid, comparators[name])
         for ideal, sign in thresholds:
-            near = [x for x, s in found if s == sign and abs(x - ideal - offset) < window]
+            near = [x for x, s in found if s == sign and abs(x - ideal * scale - offset) < window]
             if len(near) != 1:
                 raise MeasureError(f"{name} has {len(near)} crossings of sign {sign:+d} near {ideal * 1e3:.0f} mV")
             levels[round(ideal / LSB) + MID] = near[0]

@@ -23,7 +23,7 @@ rcmn cmns cmn 50
 
 * input: vid = 2 x v(srcp, cm), 50 ohm a side
 vcm cm 0 {vdd-1.3}
-vsrcp srcp cm dc 0
+vsrcp srcp cm dc -0.24
 esrcn srcn cm srcp cm -1
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
@@ -36,7 +36,7 @@ xfront vinp vinn thp thn cmp cmn t0p t0n t1p t1n t2p t2n t3p t3n
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsrcp -0.24 0.24 0.001
+dc vsrcp -0.24 0.24 0.002
 let m0 = v(xfront.m0p) - v(xfront.m0n)
 let m1 = v(xfront.m1p) - v(xfront.m1n)
 let m2 = v(xfront.m2p) - v(xfront.m2n)

@@ -334,9 +334,10 @@ def start_order(process, deck=""):
     return STARTS if first is None else (first, *[start for start in STARTS if start != first])
 
 
-def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder, deck=""):
+def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder, deck="",
+                settle=True):
     """({node: volts}, how) from the first start temperature that reaches temp on this shunt
-    ladder, or (None, None)."""
+    ladder, or (None, None). Without settle the swept point itself is returned."""
     shunts = []
     for index, value in enumerate(ladder):
         path = f"{folder}/header_shunt_{ladder_index}_{index}.spice"
@@ -354,6 +355,8 @@ def start_point(title, circuit, header, header_text, netlist, folder, temp, hold
         except StartError as error:
             print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
             continue
+        if not settle:
+            return swept, 0
         try:
             point = swept
             for step, path in enumerate(shunts[1:] + [header]):
@@ -413,10 +416,11 @@ def main(argv):
         if ran_as_it_stands(deck_text, header, netlist, folder, True, "shared", f"from {shared}"):
             return
 
-    # A DC deck at the first start temperature runs as it stands first: its own operating
-    # point needs no start there (dnl bench at tt: the same levels to 1e-9 V, with 24 CPU-s
-    # less a seed). The start follows only if that run fails.
-    if hold == "nodeset" and abs(temp - STARTS[0]) < 1e-9:
+    # A DC deck runs as it stands first: its own operating point needs no start at tt and at
+    # slow (dnl bench at tt: the same levels to 1e-9 V, with 24 CPU-s less a seed; at slow about
+    # 10 CPU-s against 75 for a start), and at fast it fails within about 8 CPU-s. The start
+    # follows only if that run fails.
+    if hold == "nodeset":
         if ran_as_it_stands(deck_text, header, netlist, folder, False, "direct", f"as it stands at {temp:g} C"):
             return
 
@@ -424,25 +428,36 @@ def main(argv):
     # The sweep runs with a 10 nS shunt on every node (1 uS where that fails), which helps it
     # converge but starves the bias line through its filter resistor, so the shunt is then
     # lowered in steps to the run's own.
+    # A DC deck first runs from the swept point itself, with its own operating point doing the
+    # settling: the settles' operating points fall into gmin stepping as the deck's own does, so
+    # they only cost time (dnl bench at fast, seed 14: the same levels, 63 CPU-s less). The
+    # settled start follows only if that run fails.
     header_text = Path(header).read_text()
-    volts = None
-    for ladder_index, ladder in enumerate(SHUNT_LADDERS):
-        volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder,
-                                 deck_path.stem)
-        if volts is not None:
-            break
-    if volts is None:
-        sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C on any shunt ladder; see {folder}/start_*.log")
-    if hold == "per-point":
-        per_point(title, circuit, control, header, netlist, folder, volts)
-        return
-    (folder / "start.ic").write_text(nodes(hold, volts))
+    for settle in (False, True) if hold == "nodeset" else (True,):
+        volts = None
+        for ladder_index, ladder in enumerate(SHUNT_LADDERS):
+            volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index,
+                                     ladder, deck_path.stem, settle)
+            if volts is not None:
+                break
+        if volts is None:
+            sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C on any shunt ladder; see {folder}/start_*.log")
+        if hold == "per-point":
+            per_point(title, circuit, control, header, netlist, folder, volts)
+            return
+        (folder / "start.ic").write_text(nodes(hold, volts))
 
-    # the deck itself, held at that point for its own operating point
-    code, text = run_deck(deck_text, header, netlist, folder, with_start=True, options=[] if how else FROM_SWEEP_OPTIONS)
+        # the deck itself, held at that point for its own operating point
+        code, text = run_deck(deck_text, header, netlist, folder, with_start=True, options=[] if how else FROM_SWEEP_OPTIONS)
+        if code == 0 and not FAILED.search(text):
+            report(text, f"start_settled = {how}")
+            return
+        if not settle:
+            (folder / "run.log").replace(folder / "swept.log")
+            CPU_SECONDS["swept.log"] = CPU_SECONDS.pop("run.log")
+            print("tempstart: the deck does not run from the swept point; settling it first", file=sys.stderr)
     report(text, f"start_settled = {how}")
-    if code != 0 or FAILED.search(text):
-        sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
+    sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
 
 
 def ran_as_it_stands(deck_text, header, netlist, folder, with_start, how, where):

@@ -259,3 +259,28 @@ def test_no_middle_crossing_fails():
     waves = comparator_waves(vid, {("t3", 0.0): 0.15})
     with pytest.raises(m.MeasureError):
         m.transition_levels(vid, waves)
+
+
+@pytest.mark.parametrize("scale", [1.07, 0.93])
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_stretched_full_scale_is_followed(scale, offset):
+    # full scale 7 % wide or narrow with an offset, and one level 0.3 LSB off on top: the outer
+    # levels sit 1 LSB from their ideal places, beyond a window around them alone
+    vid = np.linspace(-0.48, 0.48, 961)
+    shift = {(name, level): level * (scale - 1) + offset for name, thresholds in FOLDED.items() for level, _ in thresholds}
+    shift[("t2", 0.35)] += 0.015 * scale
+    levels = m.transition_levels(vid, comparator_waves(vid, shift))
+    expected = offset + scale * (-0.4 + 0.05 * np.arange(1, 16))
+    expected[14] += 0.015 * scale
+    assert levels == pytest.approx(expected, abs=1.1e-3)
+    dnl, inl = m.dnl_inl(levels)
+    # the last level moves the endpoint line: INL -0.3 x 13/14 and DNL +0.3, both over a step 0.3/14 wide
+    assert m.worst(inl) == pytest.approx(-0.27, abs=0.03)
+    assert m.worst(dnl) == pytest.approx(0.27, abs=0.03)
+
+
+def test_missing_full_scale_crossing_fails():
+    vid = np.linspace(-0.48, 0.48, 961)
+    waves = comparator_waves(vid, {("t3", 0.2): 0.15})
+    with pytest.raises(m.MeasureError):
+        m.transition_levels(vid, waves)

@@ -218,9 +218,103 @@ def test_failed_direct_run_falls_back_to_the_start(monkeypatch, tmp_path, capsys
     assert "start_settled = 1" in out and "start_cpu_s = 1.0" in out
 
 
-def test_dc_deck_at_another_temperature_starts_from_a_sweep(monkeypatch, tmp_path):
+def test_dc_deck_at_another_temperature_runs_as_it_stands_first(monkeypatch, tmp_path, capsys):
     ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")])
-    assert ran == [("run.log", True)]
+    assert ran == [("run.log", False)]
+    assert "start_direct = 1" in capsys.readouterr().out
+    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "Error: operating point failed\n"), (0, "done\n")])
+    assert ran == [("run.log", False), ("run.log", True)]
+
+
+def fake_start(monkeypatch, calls):
+    """start_point replaced by one that records whether it was asked to settle; the swept
+    point is {a: 1} (how 0), the settled one {a: 2} (how 1)."""
+    def start_point(*args):
+        calls.append(args[-1])
+        return ({"a": 2.0}, 1) if args[-1] else ({"a": 1.0}, 0)
+    monkeypatch.setattr(tempstart, "start_point", start_point)
+
+
+def test_dc_deck_runs_from_the_swept_point_without_settling(monkeypatch, tmp_path, capsys):
+    calls = []
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")])
+    outcomes = [(0, "Error: operating point failed\n"), (0, "done\n")]
+    ran = []
+
+    def ngspice(text, folder, log):
+        code, out = outcomes.pop(0)
+        (folder / log).with_suffix(".sp").write_text(text)
+        (folder / log).write_text(out)
+        tempstart.CPU_SECONDS[log] = 1.0
+        ran.append((log, text))
+        return code, out
+
+    monkeypatch.setattr(tempstart, "ngspice", ngspice)
+    fake_start(monkeypatch, calls)
+    tempstart.CPU_SECONDS.clear()
+    tempstart.main(["tempstart.py", "--nodeset", str(tmp_path / "deck.sp")])
+    assert calls == [False]
+    assert [log for log, _ in ran] == ["run.log", "run.log"]
+    assert (tmp_path / "start.ic").read_text() == ".nodeset v(a)=1\n"
+    assert ".option noopiter" in ran[1][1]
+    assert "start_settled = 0" in capsys.readouterr().out
+
+
+def test_failed_run_from_the_swept_point_settles_first(monkeypatch, tmp_path, capsys):
+    calls = []
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")])
+    outcomes = [(0, "Error: operating point failed\n"), (0, "Timestep too small\n"), (0, "done\n")]
+    ran = []
+
+    def ngspice(text, folder, log):
+        code, out = outcomes.pop(0)
+        (folder / log).write_text(out)
+        tempstart.CPU_SECONDS[log] = 1.0
+        ran.append((log, text))
+        return code, out
+
+    monkeypatch.setattr(tempstart, "ngspice", ngspice)
+    fake_start(monkeypatch, calls)
+    tempstart.CPU_SECONDS.clear()
+    tempstart.main(["tempstart.py", "--nodeset", str(tmp_path / "deck.sp")])
+    assert calls == [False, True]
+    assert len(ran) == 3 and "noopiter" not in ran[2][1]
+    assert (tmp_path / "swept.log").read_text() == "Timestep too small\n"
+    assert (tmp_path / "start.ic").read_text() == ".nodeset v(a)=2\n"
+    assert "start_settled = 1" in capsys.readouterr().out
+
+
+def test_transient_deck_settles_before_its_run(monkeypatch, tmp_path):
+    calls = []
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], hold=None)
+    fake_start(monkeypatch, calls)
+    outcomes = [(0, "done\n")]
+    monkeypatch.setattr(tempstart, "ngspice", lambda text, folder, log: outcomes.pop(0))
+    tempstart.CPU_SECONDS.clear()
+    tempstart.CPU_SECONDS["run.log"] = 1.0
+    tempstart.main(["tempstart.py", str(tmp_path / "deck.sp")])
+    assert calls == [True]
+
+
+def test_start_without_settling_returns_the_sweep(monkeypatch, tmp_path):
+    settles = []
+
+    def ngspice(text, folder, log):
+        if log.startswith("start_"):
+            (folder / "start.raw").write_text(SWEEP)
+        else:
+            (folder / "settle.raw").write_text(SWEEP)
+            settles.append(log)
+        return 0, "done\n"
+
+    monkeypatch.setattr(tempstart, "ngspice", ngspice)
+    header = tmp_path / "h.spice"
+    header.write_text(".option rshunt=1e10\n")
+    args = ("* t", ["r1 a 0 1k"], str(header), header.read_text(), "n.spice", tmp_path, 85, "nodeset", 0, (1e8, 1e9))
+    assert tempstart.start_point(*args, "dnl", False) == ({"a": 1.4, "x1.b": 2.5}, 0)
+    assert settles == []
+    tempstart.start_point(*args, "dnl", True)
+    assert len(settles) == 2
 
 
 def test_bare_drops_continuations_of_dropped_lines():
@@ -255,8 +349,9 @@ def test_shared_start_saves_the_sweep(monkeypatch, tmp_path, capsys):
 def test_failed_shared_start_falls_back_to_the_sweep(monkeypatch, tmp_path, capsys):
     lent = tmp_path / "lent.ic"
     lent.write_text(".nodeset v(a)=0.5\n")
-    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "Timestep too small\n"), (0, "done\n")], ["--start", str(lent)])
-    assert ran == [("run.log", True), ("run.log", True)]
+    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "Timestep too small\n"), (0, "Timestep too small\n"), (0, "done\n")],
+                   ["--start", str(lent)])
+    assert ran == [("run.log", True), ("run.log", False), ("run.log", True)]
     assert (tmp_path / "shared.log").is_file()
     assert (tmp_path / "start.ic").read_text() == ".nodeset v(a)=1\n"
     assert "start_settled = 1" in capsys.readouterr().out
@@ -264,6 +359,8 @@ def test_failed_shared_start_falls_back_to_the_sweep(monkeypatch, tmp_path, caps
 
 def test_missing_shared_start_is_the_normal_start(monkeypatch, tmp_path):
     ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--start", str(tmp_path / "none.ic")])
+    assert ran == [("run.log", False)]
+    ran = fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--start", str(tmp_path / "none.ic")], hold=None)
     assert ran == [("run.log", True)]
 
 
