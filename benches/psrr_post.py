@@ -10,8 +10,10 @@ from pathlib import Path
 
 # the deck looks for each threshold within 80 mV of its nominal value
 WINDOW = 0.08
-# A point's own operating point must leave its comparator input within 0.1 mV of zero. More
-# means that it did not land on the sweep that found the threshold.
+# A point's own operating point must leave its comparator input within 0.1 mV of zero,
+# referred to the converter input through the point's own gain. More means that it did not
+# land on the sweep that found the threshold. The interpolation on the 5 mV sweep leaves up
+# to about 0.03 mV there, which moves no gain that the row reads.
 RESIDUAL = 1e-4
 
 
@@ -32,8 +34,9 @@ def rejection(log_text):
             raise ValueError(f"no finite positive gains in '{line}'")
         if not abs(threshold - vid) <= WINDOW:
             raise ValueError(f"threshold {threshold} lies outside the search window in '{line}'")
-        if not abs(residual) <= RESIDUAL:
-            raise ValueError(f"the comparator input is {residual * 1e3:.3g} mV off zero at its operating point in '{line}'")
+        if not abs(residual) / gain <= RESIDUAL:
+            raise ValueError(f"the comparator input is {residual * 1e3:.3g} mV off zero at its operating point, "
+                             f"{residual / gain * 1e3:.3g} mV at the input, in '{line}'")
         found.append((words[1], vid, 20 * math.log10(gain / supply)))
     return found
 

@@ -334,10 +334,10 @@ def start_order(process, deck=""):
     return STARTS if first is None else (first, *[start for start in STARTS if start != first])
 
 
-def start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder, deck="",
-                settle=True):
-    """({node: volts}, how) from the first start temperature that reaches temp on this shunt
-    ladder, or (None, None). Without settle the swept point itself is returned."""
+def start_points(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index, ladder, deck="",
+                 settle=True):
+    """({node: volts}, how) from each start temperature that reaches temp on this shunt ladder,
+    in the order they are tried. Without settle the swept point itself is given."""
     shunts = []
     for index, value in enumerate(ladder):
         path = f"{folder}/header_shunt_{ladder_index}_{index}.spice"
@@ -356,7 +356,8 @@ def start_point(title, circuit, header, header_text, netlist, folder, temp, hold
             print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
             continue
         if not settle:
-            return swept, 0
+            yield swept, 0
+            continue
         try:
             point = swept
             for step, path in enumerate(shunts[1:] + [header]):
@@ -367,15 +368,15 @@ def start_point(title, circuit, header, header_text, netlist, folder, temp, hold
                 if code != 0 or not settled.is_file() or FAILED.search(text):
                     raise StartError(f"settling step {step} failed")
                 point = last_point(settled.read_text())
-            return point, 1
+            yield point, 1
+            continue
         except StartError as error:
             print(f"tempstart: start at {start} C: {error}", file=sys.stderr)
         if hold == "ic":
             # A transient can start from the sweep itself: its own operating point then solves
             # the bias line, left free, with the other nodes held at the sweep's values, which
             # settle in the first nanosecond of the run.
-            return {node: value for node, value in swept.items() if not BIAS_LINE.search(node)}, 0
-    return None, None
+            yield {node: value for node, value in swept.items() if not BIAS_LINE.search(node)}, 0
 
 
 def main(argv):
@@ -432,32 +433,40 @@ def main(argv):
     # settling: the settles' operating points fall into gmin stepping as the deck's own does, so
     # they only cost time (dnl bench at fast, seed 14: the same levels, 63 CPU-s less). The
     # settled start follows only if that run fails.
+    # A deck that fails from one start runs again from the next start temperature or shunt
+    # ladder that reaches the corner (dnl bench at fast, one seed of 20: the settled run from
+    # the first start stopped with "timestep too small").
     header_text = Path(header).read_text()
+    failures = []
     for settle in (False, True) if hold == "nodeset" else (True,):
-        volts = None
         for ladder_index, ladder in enumerate(SHUNT_LADDERS):
-            volts, how = start_point(title, circuit, header, header_text, netlist, folder, temp, hold, ladder_index,
-                                     ladder, deck_path.stem, settle)
-            if volts is not None:
-                break
-        if volts is None:
-            sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C on any shunt ladder; see {folder}/start_*.log")
-        if hold == "per-point":
-            per_point(title, circuit, control, header, netlist, folder, volts)
-            return
-        (folder / "start.ic").write_text(nodes(hold, volts))
+            for volts, how in start_points(title, circuit, header, header_text, netlist, folder, temp, hold,
+                                           ladder_index, ladder, deck_path.stem, settle):
+                if hold == "per-point":
+                    per_point(title, circuit, control, header, netlist, folder, volts)
+                    return
+                (folder / "start.ic").write_text(nodes(hold, volts))
 
-        # the deck itself, held at that point for its own operating point
-        code, text = run_deck(deck_text, header, netlist, folder, with_start=True, options=[] if how else FROM_SWEEP_OPTIONS)
-        if code == 0 and not FAILED.search(text):
-            report(text, f"start_settled = {how}")
-            return
-        if not settle:
-            (folder / "run.log").replace(folder / "swept.log")
-            CPU_SECONDS["swept.log"] = CPU_SECONDS.pop("run.log")
-            print("tempstart: the deck does not run from the swept point; settling it first", file=sys.stderr)
-    report(text, f"start_settled = {how}")
-    sys.exit(f"tempstart: the deck failed at {temp} C; see {folder}/run.log")
+                # the deck itself, held at that point for its own operating point
+                code, text = run_deck(deck_text, header, netlist, folder, with_start=True,
+                                      options=[] if how else FROM_SWEEP_OPTIONS)
+                if code == 0 and not FAILED.search(text):
+                    report(text, f"start_settled = {how}")
+                    return
+                failed = "swept.log" if not settle else f"failed_{len(failures) + 1}.log"
+                (folder / "run.log").replace(folder / failed)
+                CPU_SECONDS[failed] = CPU_SECONDS.pop("run.log")
+                failures.append(failed)
+                print(f"tempstart: the deck failed from this start ({failed}); trying the next", file=sys.stderr)
+                if not settle:
+                    break
+            else:
+                continue
+            break
+    if not failures:
+        sys.exit(f"tempstart: no start temperature of {STARTS} reached {temp} C on any shunt ladder; see {folder}/start_*.log")
+    print(text)
+    sys.exit(f"tempstart: the deck failed at {temp} C from every start; see {', '.join(failures)} in {folder}")
 
 
 def ran_as_it_stands(deck_text, header, netlist, folder, with_start, how, where):

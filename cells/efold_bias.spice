@@ -30,7 +30,10 @@ xmcasf vcasf nb vss vss sg13_hv_nmos w=10u l=1u ng=2 m=5 as=1.5p ad=1.5p ps=11.2
 * 50k and 2.4 pF leave about 1.3 % of the ripple at 100 MHz.
 xrcq vcasf vcasqf vss rppd w=1u l=190u
 xccq vcasqf vss cap_cmim w=40u l=40u
-xqcq vcc vcasqf vcasq vss npn13G2 Nx=1
+* Nx=10 keeps its thermal resistance at 1.4 kK/W. At Nx=1 (11 kK/W) and at Nx=4 (3.3 kK/W)
+* its self-heating network stalled the converter's operating point at ff and 3.6 V for
+* some mismatch draws.
+xqcq vcc vcasqf vcasq vss npn13G2 Nx=10
 * 200 uA, enough for the base currents of six cascodes
 xmcq vcasq nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 .ends efold_bias

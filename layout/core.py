@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from collections import Counter
 
 import klayout.db as db
 
@@ -149,9 +150,6 @@ SINK_DRAIN = 1.45
 SINK_STRIP = 0.16
 SINK_GATES = ((0.34, 1.34), (1.72, 2.72))
 SINK_HEIGHT = 5.0
-# a folder tail unit is one finger of 10 um, with the row's source bar below it
-UNIT_FINGER = 10.0
-SOURCE_BAR = (SINK_HEIGHT - UNIT_FINGER - 1.2, SINK_HEIGHT - UNIT_FINGER - 0.6)
 
 # common-centroid order of a matched pair's eight units: A is the P side, B the N side
 CENTROID_ORDER = "ABBABAAB"
@@ -170,6 +168,17 @@ TOP_VIA_SIZE = 0.42
 
 def unit_x(index, count=8, pitch=NPN_PITCH):
     return (index - (count - 1) / 2) * pitch
+
+
+def row_order(per_side):
+    """One row of a pair's units, the eight-unit order repeated.
+
+    Each repeat has both centroids at its own middle, and the row is its own mirror image
+    with A and B exchanged, so that each side has one of the two units at the row ends."""
+    half = len(CENTROID_ORDER) // 2
+    if per_side % half:
+        raise RuntimeError(f"a pair of {per_side} units a side does not fill rows of {CENTROID_ORDER}")
+    return CENTROID_ORDER * (per_side // half)
 
 
 def crossed_buses(draw, nets, y_near, y_far, x_left, x_right, width=0.5, gap=1.2):
@@ -446,25 +455,22 @@ def tap(draw, net, edge, center, sign, along):
 SCHEMATIC = globals().get("schematic", "cells/efold_fold.spice")
 
 ROW_PITCH = 12.0
-BUS_SPAN = unit_x(7) + 2.0
-FINGER_PITCH = 1.38
 
-# x of the columns left of the axis; the right side is their mirror image
-ROW_SINK_EDGE = 29.24
-BLEED_GAP = 0.6
-# the left end of the balancing pair's row holds two unit sinks and a bleed inside the vss trunk
-VSS_TRUNK = 39.6
-NB_TRUNK = 41.2
-OUTPUT_TRUNKS = (43.3, 45.3)
+# Columns, as the distance from the axis on the left; the right side is their mirror image.
+# The tail devices start TAIL_GAP beyond the ends of the row's buses, each row end has its
+# substrate tie TAIL_TIE beyond its last device, and the trunks follow the longest tail.
+TAIL_GAP = 2.5
+TAIL_TIE = 1.4
+TRUNK_CLEARANCE = 2.0
+NB_STEP = 1.6
+OUTPUT_STEPS = (2.1, 4.1)
 # tap columns, one for each distance from the middle tap, then the ladder
-JOG = 47.25
+JOG_STEP = 6.05
 JOG_PITCH = 2.5
-LADDER_INNER = 58.8
+LADDER_STEP = 1.55
 LADDER_WIDTH = 40.0
-VCC_TRUNK = 100.8
-VCASQ_TRUNK = 102.8
-# the ladder cascode emitters end at the cell edge, beyond the vcasq trunks
-SINK_PORT = 104.8
+# vcc and vcasq trunks beyond the ladder, and the ladder cascode emitters at the cell edge
+EDGE_STEP = 2.0
 
 # ladder segments stacked with their pSD and EXTBlock 0.31 um apart, so that a strap is
 # short and the tap's own wiring, not the strap, sets its capacitance
@@ -472,14 +478,23 @@ LADDER_PITCH = 2.7
 # ladder-end devices beyond the end straps
 LADDER_END_GAP = 5.3
 
-# output stage, and the half height of the vss plane
-CASCODE_PITCH = 10.0
+# output stage: each cascode with its bleed resistor outwards of it, and the half height
+# of the vss plane
+CASCODE_FIRST = 5.0
+CASCODE_PITCH = 15.0
+BLEED_OFFSET = 7.5
 PLANE_HALF = 31.0
 
-# npn13G2 pins relative to the centre of its emitters (Nx = 2, 4 and 8)
-NPN_EMITTER_HALF = {2: 1.85, 4: 3.7, 8: 7.4}
-NPN_BASE_HALF = {2: 1.9, 4: 3.75, 8: 7.45}
+# emitter pitch of an npn13G2 of several emitters, whose pins span the emitters
+NPN_EMITTER_PITCH = 1.85
 
+# tail devices turned so that their fingers run along the row: drain on the row's axis,
+# sources 1.38 um above and below it, gates between
+TAIL_SOURCE = 1.38
+TAIL_GATES = ((-1.19, -0.19), (0.19, 1.19))
+TAIL_LINK = 0.66
+TAIL_OXIDE = (0.52, 1.8)
+TAIL_GATE_LINE = (-1.05, -0.75)
 
 
 def read_subckt(path, name):
@@ -549,10 +564,30 @@ def fold_plan(path=SCHEMATIC):
         pairs.setdefault(emitter, {"p": [], "n": []})
         side = "p" if base in p_taps else "n"
         pairs[emitter][side].append((name, collector, base))
+    per_side = {len(side) for sides in pairs.values() for side in sides.values()}
+    if len(per_side) != 1:
+        raise RuntimeError(f"efold_fold: pairs of unequal sides ({sorted(per_side)} units)")
+    plan["per_side"] = per_side.pop()
+
+    # The tail unit is the device size found on the most tails, and every unit is drawn as one
+    # finger of its whole width. Any other device on a pair's emitter is a bleed, drawn as one
+    # finger as well.
+    def size(device):
+        params = device[3]
+        if params.get("l") != "1u":
+            raise RuntimeError(f"efold_fold: {device[0]} has l={params.get('l')}, drawn for 1u")
+        return params["w"], params.get("ng", "1")
+
+    tails = {emitter: [m for m in nmos if m[1][0] == emitter] for emitter in pairs}
+    found = Counter(kind for devices in tails.values() for kind in {size(m) for m in devices})
+    ranked = found.most_common(2)
+    if not ranked or (len(ranked) > 1 and ranked[0][1] == ranked[1][1]):
+        raise RuntimeError(f"efold_fold: no tail unit size common to most pairs ({dict(found)})")
+    unit = ranked[0][0]
+    plan["tail_finger"] = float(unit[0][:-1])
+
     rows = []
     for emitter, sides in pairs.items():
-        if len(sides["p"]) != 4 or len(sides["n"]) != 4:
-            raise RuntimeError(f"efold_fold: pair on {emitter} is not four units a side")
         p_base = {base for _, _, base in sides["p"]}
         n_base = {base for _, _, base in sides["n"]}
         p_collector = {collector for _, collector, _ in sides["p"]}
@@ -562,17 +597,14 @@ def fold_plan(path=SCHEMATIC):
         k, j = p_taps.index(p_base.pop()), n_taps.index(n_base.pop())
         if j != last - k:
             raise RuntimeError(f"efold_fold: pair on {emitter} takes p{k} with n{j}, not at one height")
-        # unit sinks (w=10u ng=2) are split between the row's ends; any other device on
-        # the emitter, such as a bleed, is drawn as it is at the left end
+        # the units are split between the row's ends, and bleeds go to the left end
         units, bleeds = 0, []
-        for device in (m for m in nmos if m[1][0] == emitter):
-            params = device[3]
-            count = int(params.get("m", "1"))
-            if params.get("w") == "10u" and params.get("ng") == "2":
+        for device in tails[emitter]:
+            count = int(device[3].get("m", "1"))
+            if size(device) == unit:
                 units += count
             else:
-                width = float(params["w"][:-1])
-                bleeds += [(width / int(params.get("ng", "1")), int(params.get("ng", "1")))] * count
+                bleeds += [float(device[3]["w"][:-1])] * count
         if units % 2:
             raise RuntimeError(f"efold_fold: tail of {emitter} has an odd unit count")
         if not units and not bleeds:
@@ -589,50 +621,60 @@ def fold_plan(path=SCHEMATIC):
                 cascode = one([q for q in npn if q[1][2] == net], f"cascode on {net}")
                 load = one([r for r in rppd if r[1][1] == cascode[1][0]], f"load on {cascode[1][0]}")
                 cascodes[net] = {"output": cascode[1][0], "base": cascode[1][1], "nx": int(cascode[3]["nx"]),
-                                 "load": {"w": load[3]["w"], "l": load[3]["l"]}}
+                                 "load": {"w": load[3]["w"], "l": load[3]["l"]}, "bleed": None}
+                bleeds = [r for r in rppd if r[1][1] == net]
+                if bleeds:
+                    bleed = one(bleeds, f"bleed resistor on {net}")
+                    if bleed[1][0] != load[1][0]:
+                        raise RuntimeError(f"efold_fold: bleed {bleed[0]} hangs from {bleed[1][0]}, not from the loads' supply")
+                    cascodes[net]["bleed"] = {"w": bleed[3]["w"], "l": bleed[3]["l"]}
+    if len({str(c["bleed"]) for c in cascodes.values()}) != 1:
+        raise RuntimeError("efold_fold: the folder outputs have unlike bleed resistors")
     plan["cascodes"] = cascodes
     return plan
 
 
-def sink_cell(layout, fingers, finger=SINK_HEIGHT, floor=(-1.2, -0.6)):
-    """An sg13_hv_nmos with its wiring, in its own cell, origin at the corner of a 5 um finger.
+def tail_cell(layout, devices):
+    """sg13_hv_nmos devices in line along a row end, in their own cell.
 
-    Gate bar on Metal1 above, source bar on Metal1 below and drains on Metal2 risers. Shorter
-    fingers keep the top edge, so that every device of a row shares its gate bar, and their
-    drains reach down to the middle, where the row's emitter bar runs."""
-    name = f"efold_sink_{fingers}x{finger:g}"
-    existing = layout.cell(name)
-    if existing is not None:
-        return existing
-    draw = Drawing(layout, name)
-    bottom = SINK_HEIGHT - finger
-    if bottom < floor[1] + 0.6:
-        raise RuntimeError(f"efold_fold: a {finger:g} um sink finger reaches its source bar")
-    draw.place("nmosHV", {"w": f"{finger * fingers:g}u", "l": "1u", "ng": str(fingers)}, 0.0, bottom)
-    width = fingers * FINGER_PITCH + 0.3
-    strip_y = SINK_HEIGHT + 0.18
-    draw.box(POLY, 0.34, strip_y, (fingers - 1) * FINGER_PITCH + 1.34, strip_y + 0.3)
-    draw.metal(1, 0.34, strip_y + 0.02, (fingers - 1) * FINGER_PITCH + 1.34, strip_y + 0.28)
-    for finger in range(fingers):
-        xc = finger * FINGER_PITCH + 0.84
-        draw.box(CONT, xc - 0.08, strip_y + 0.07, xc + 0.08, strip_y + 0.23)
-    for strip in range(fingers + 1):
-        x = strip * FINGER_PITCH + 0.07
-        if strip % 2 == 0:
-            draw.metal(1, x, floor[0] + 0.3, x + SINK_STRIP, bottom + 0.2)
-        else:
-            xd = x + SINK_STRIP / 2
-            draw.vias(1, 2, xd - 0.13, max(bottom, 0.0) + 0.3, xd + 0.13, SINK_HEIGHT - 0.3)
-            if bottom > 0:
-                draw.metal(2, xd - 0.13, SINK_HEIGHT / 2 - 0.3, xd + 0.13, bottom + 0.3)
-    draw.metal(1, -0.1, floor[0], width + 0.1, floor[1])
-    return draw.cell
+    devices is a list of (finger, fingers) with one or two fingers each, turned so that the
+    fingers run along x. The drain lies on y = 0 under the row's emitter bar and the sources at
+    +-TAIL_SOURCE, the upper one for a single finger. Poly links join the gates from one device
+    to the next, and the gate contacts sit on the link beyond the last one. The origin is at
+    the inner end of the first active. Returns the cell and the far end of the last active."""
+    name = "efold_tail_" + "_".join(f"{fingers}x{finger:g}" for finger, fingers in devices)
+    x = 0.0
+    draw = None if layout.cell(name) else Drawing(layout, name)
+    for index, (finger, fingers) in enumerate(devices):
+        if fingers not in (1, 2):
+            raise RuntimeError(f"efold_fold: a tail device of {fingers} fingers")
+        gates = TAIL_GATES[2 - fingers:]
+        end = x + finger
+        if draw:
+            draw.place("nmosHV", {"w": f"{finger * fingers:g}u", "l": "1u", "ng": str(fingers)}, x, 1.53, rotation=-90)
+            draw.vias(1, 2, x + 0.3, -0.13, end - 0.3, 0.13)
+            for level in (TAIL_SOURCE, -TAIL_SOURCE)[:fingers]:
+                draw.vias(1, 2, x + 0.3, level - 0.13, end - 0.3, level + 0.13)
+            following = TAIL_GATES[2 - devices[index + 1][1]:] if index + 1 < len(devices) else ()
+            reach = [y for gate in (*gates, *following) for y in gate]
+            draw.box(POLY, end + 0.18, min(reach), end + 0.48, max(reach))
+        x = end + TAIL_LINK
+    if draw is None:
+        return layout.cell(name), end
+
+    # gate contacts on the last link, and Metal1 down to the gate line
+    for low, high in gates:
+        middle = (low + high) / 2
+        draw.box(CONT, end + 0.25, middle - 0.08, end + 0.41, middle + 0.08)
+    draw.metal(1, end + 0.2, TAIL_GATE_LINE[0], end + 0.46, gates[-1][1] - 0.37)
+    draw.box(THICK_OXIDE, -TAIL_OXIDE[0], -TAIL_OXIDE[1], end + TAIL_OXIDE[0], TAIL_OXIDE[1])
+    return draw.cell, end
 
 
 def npn_pins(nx, xc, y, turned):
     """Emitter, collector and base boxes of an npn13G2 placed with its emitters centred on xc."""
-    half = NPN_EMITTER_HALF[nx]
-    base_half = NPN_BASE_HALF[nx]
+    half = NPN_EMITTER_PITCH * nx / 2
+    base_half = half + 0.05
     sign = -1 if turned else 1
     emitter = (xc - half, y - 0.785 if not turned else y - 0.77, xc + half, y + 0.77 if not turned else y + 0.785)
     collector = (xc - half, y + sign * 1.02, xc + half, y + sign * 1.46)
@@ -641,7 +683,7 @@ def npn_pins(nx, xc, y, turned):
 
 
 def place_npn(draw, nx, xc, y, turned):
-    offset = (nx - 1) * 1.85 / 2
+    offset = (nx - 1) * NPN_EMITTER_PITCH / 2
     if turned:
         draw.place("npn13G2", {"Nx": nx}, xc + offset, y, rotation=180)
     else:
@@ -660,30 +702,58 @@ def pin_vias(draw, box):
 def draw_fold(layout):
     """Folder rows in common-centroid order between the two ladders, mirrored about x = 0.
 
-    Every pair is one row of eight units, A (P side) and B (N side) in CENTROID_ORDER, with
-    its tail split between the two row ends. The P ladder runs up on the left and the N ladder
-    down on the right, so p(k) and n(last - k) face each other across the row that uses them.
-    Folder outputs leave the rows on Metal4 trunks, P nets on the left and N nets on the right,
-    to the cascodes and loads at the top."""
+    Every pair is one row of its units, A (P side) and B (N side) in row_order, with its tail
+    split between the two row ends. The P ladder runs up on the left and the N ladder down on
+    the right, so p(k) and n(last - k) face each other across the row that uses them. Folder
+    outputs leave the rows on Metal4 trunks, P nets on the left and N nets on the right, to the
+    cascodes, bleeds and loads at the top."""
     plan = fold_plan()
     draw = Drawing(layout, "efold_fold")
     rows = plan["rows"]
     taps = len(plan["p"]["taps"])
+    order = row_order(plan["per_side"])
+    units = len(order)
+    bus_span = unit_x(units - 1, units) + 2.0
     row_y = [(r - (len(rows) - 1) / 2) * ROW_PITCH for r in range(len(rows))]
     tap_y = [(k - (taps - 1) / 2) * LADDER_PITCH for k in range(taps)]
+    middle = (taps - 1) / 2
+
+    # tail devices at each row end: the units in pairs of fingers sharing a drain, and on the
+    # left any bleed beyond them
+    finger = plan["tail_finger"]
+    tails = []
+    for row in rows:
+        half = row["tail_units"] // 2
+        devices = [(finger, 2)] * (half // 2) + [(finger, 1)] * (half % 2)
+        ends = {-1: devices + [(width, 1) for width in row["bleeds"]], 1: devices}
+        tails.append({sign: (*tail_cell(layout, found), max(fingers for _, fingers in found)) if found else None
+                      for sign, found in ends.items()})
+    longest = max(tail[1] for ends in tails for tail in ends.values() if tail)
+
+    # columns left of the axis, from the tails out to the cell edge
+    tail_x = bus_span + TAIL_GAP
+    vss_trunk = snap(tail_x + longest + TRUNK_CLEARANCE)
+    nb_trunk = vss_trunk + NB_STEP
+    output_trunks = [nb_trunk + step for step in OUTPUT_STEPS]
+    jog_x = nb_trunk + JOG_STEP
+    ladder_inner = jog_x + middle * JOG_PITCH + LADDER_STEP
+    vcc_trunk = ladder_inner + LADDER_WIDTH + EDGE_STEP
+    vcasq_trunk = vcc_trunk + EDGE_STEP
+    sink_port = vcasq_trunk + EDGE_STEP
+
     left_nets = sorted(net for net, c in plan["cascodes"].items() if c["output"].endswith("p"))
     right_nets = sorted(net for net, c in plan["cascodes"].items() if c["output"].endswith("n"))
-    trunk_x = {net: -OUTPUT_TRUNKS[i] for i, net in enumerate(left_nets)}
-    trunk_x.update({net: OUTPUT_TRUNKS[i] for i, net in enumerate(right_nets)})
+    trunk_x = {net: -output_trunks[i] for i, net in enumerate(left_nets)}
+    trunk_x.update({net: output_trunks[i] for i, net in enumerate(right_nets)})
     trunk_low = {}
     vcasq_ends = {}
     vcc_ends = {}
 
     # pair rows
-    for row, y in zip(rows, row_y):
+    for row, y, ends in zip(rows, row_y, tails):
         k = row["tap"]
         p_tap, n_tap = plan["p"]["taps"][k], plan["n"]["taps"][taps - 1 - k]
-        base_y = crossed_buses(draw, (p_tap, n_tap), y - 3.0, y - 5.0, -BUS_SPAN, BUS_SPAN)
+        base_y = crossed_buses(draw, (p_tap, n_tap), y - 3.0, y - 5.0, -bus_span, bus_span)
         # A pair with both collectors on one output (folder A's balancing pair) still gets the
         # bus of the other output, unused, so that both outputs carry the same wiring.
         collectors = {row["p_collector"], row["n_collector"]}
@@ -692,9 +762,9 @@ def draw_fold(layout):
             twin = output[:-1] + ("n" if output.endswith("p") else "p")
             collectors |= {net for net, c in plan["cascodes"].items() if c["output"] == twin}
         ordered = tuple(sorted(collectors, key=lambda net: net not in left_nets))
-        collector_y = crossed_buses(draw, ordered, y + 3.0, y + 5.0, -BUS_SPAN, BUS_SPAN)
-        for index, side in enumerate(CENTROID_ORDER):
-            x = unit_x(index)
+        collector_y = crossed_buses(draw, ordered, y + 3.0, y + 5.0, -bus_span, bus_span)
+        for index, side in enumerate(order):
+            x = unit_x(index, units)
             draw.place("npn13G2", {"Nx": 1}, x, y)
             collector, base = (row["p_collector"], p_tap) if side == "A" else (row["n_collector"], n_tap)
             c, b = NPN_COLLECTOR, NPN_BASE
@@ -707,60 +777,43 @@ def draw_fold(layout):
         for net in ordered:
             sign = -1 if net in left_nets else 1
             xt = trunk_x[net]
-            draw.metal(3, sign * (BUS_SPAN - 1.0), y + 2.75, xt, y + 3.25)
+            draw.metal(3, sign * (bus_span - 1.0), y + 2.75, xt, y + 3.25)
             draw.vias(3, 4, xt - 0.5, y + 2.75, xt + 0.5, y + 3.25)
             trunk_low[net] = min(trunk_low.get(net, y), y + 2.75)
 
-        # tail: half the unit sinks at each end on the emitter bar, each its own device, and
-        # bleeds beyond them on the left
-        sink_y = y - SINK_HEIGHT / 2
-        placed = {-1: [], 1: []}
-        # The units at one end share the drain strips between their fingers, which keeps the
-        # emitter's junction capacitance at that of the two-finger units; each finger is still
-        # one unit and one device in the extraction.
-        count = row["tail_units"] // 2
-        if count:
-            units = sink_cell(layout, count, UNIT_FINGER, SOURCE_BAR)
-            width = count * FINGER_PITCH + 0.3
-            placed[-1].append((units, -(ROW_SINK_EDGE + width), width, UNIT_FINGER))
-            placed[1].append((units, ROW_SINK_EDGE, width, UNIT_FINGER))
-        edge = -ROW_SINK_EDGE - sum(width + BLEED_GAP for _, _, width, _ in placed[-1])
-        for finger, fingers in row["bleeds"]:
-            width = fingers * FINGER_PITCH + 0.3
-            edge -= width
-            placed[-1].append((sink_cell(layout, fingers, finger, SOURCE_BAR), edge, width, finger))
-            edge -= BLEED_GAP
-        if edge + BLEED_GAP < -(VSS_TRUNK - 1.2):
-            raise RuntimeError(f"efold_fold: tail of {row['emitter']} does not fit between the row and its trunks")
-        ends = [x0 + (1.4 if x0 < 0 else width - 0.02) for side in placed.values() for _, x0, width, _ in side]
-        draw.metal(2, min(ends + [-BUS_SPAN]), y - 0.3, max(ends + [BUS_SPAN]), y + 0.3)
-        bar_y = sink_y + sum(SOURCE_BAR) / 2
+        # Tail: every finger is one unit and one device in the extraction. The two units at a
+        # row end share the drain strip between them, which keeps the emitter's junction
+        # capacitance down. The left end is the right end mirrored, with the bleeds added.
+        bar = [-bus_span, bus_span]
         for sign in (-1, 1):
-            for sink, x0, _, _ in placed[sign]:
-                draw.cell.insert(db.DCellInstArray(sink.cell_index(), db.DTrans(snap(x0), snap(sink_y))))
-            if not placed[sign]:
+            if ends[sign] is None:
                 continue
-            lowest = min(x0 for _, x0, _, _ in placed[sign])
-            highest = max(x0 + width for _, x0, width, _ in placed[sign])
-            deepest = max(finger for _, _, _, finger in placed[sign])
-            draw.box(THICK_OXIDE, lowest - 0.27, sink_y + SINK_HEIGHT - deepest - 0.52, highest + 0.27,
-                     sink_y + SINK_HEIGHT + 0.52)
-            draw.metal(1, sign * (VSS_TRUNK + 0.5), bar_y - 0.3, sign * (ROW_SINK_EDGE - 2.3), bar_y + 0.3)
-            draw.vias(1, 2, sign * VSS_TRUNK - 0.5, bar_y - 0.3, sign * VSS_TRUNK + 0.5, bar_y + 0.3)
-            draw.metal(1, sign * (NB_TRUNK + 0.5), sink_y + SINK_HEIGHT + 0.2, sign * (ROW_SINK_EDGE + 0.34),
-                       sink_y + SINK_HEIGHT + 0.46)
-            draw.vias(1, 2, sign * NB_TRUNK - 0.5, sink_y + SINK_HEIGHT + 0.2, sign * NB_TRUNK + 0.5,
-                      sink_y + SINK_HEIGHT + 0.46)
+            cell, length, fingers = ends[sign]
+            trans = db.DCplxTrans(1.0, 180.0 if sign < 0 else 0.0, sign < 0, snap(sign * tail_x), snap(y))
+            draw.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
+            end = tail_x + length
+            bar.append(sign * end)
 
-            # The units reach down to the source bar, so the row's substrate tie stands at the
-            # inner end of the bar, clear of the thick oxide.
-            draw.place("ptap1", {"w": "1u", "l": "1u"}, sign * (ROW_SINK_EDGE - 1.8) - 0.5, bar_y - 0.5)
+            # Sources out on Metal2 to the vss trunk. The substrate tie stands beyond the last
+            # device, because latch-up rule LU.b wants every N+ active within 20 um of a tie.
+            for level in (1, -1)[:fingers]:
+                draw.metal(2, sign * tail_x, y + level * TAIL_SOURCE - 0.2, sign * (vss_trunk + 0.5),
+                           y + level * TAIL_SOURCE + 0.2)
+            tie = sign * (end + TAIL_TIE)
+            draw.place("ptap1", {"w": "1u", "l": "1u"}, tie - 0.5, y + TAIL_SOURCE - 0.5)
+            draw.vias(1, 2, tie - 0.42, y + TAIL_SOURCE - 0.42, tie + 0.42, y + TAIL_SOURCE + 0.42)
+
+            # gates out on Metal1, under the vss trunk, to the nb trunk
+            low, high = (y + level for level in TAIL_GATE_LINE)
+            draw.metal(1, sign * (end + 0.2), low, sign * (nb_trunk + 0.5), high)
+            draw.vias(1, 2, sign * nb_trunk - 0.5, low, sign * nb_trunk + 0.5, high)
+        draw.metal(2, min(bar), y - 0.3, max(bar), y + 0.3)
 
     # row trunks for vss and nb, each side, run the height of the rows
-    low, high = row_y[0] - SINK_HEIGHT / 2 + SOURCE_BAR[0], row_y[-1] + 3.5
+    low, high = row_y[0] - TAIL_OXIDE[1], row_y[-1] + TAIL_OXIDE[1]
     for sign in (-1, 1):
-        draw.metal(2, sign * VSS_TRUNK - 0.5, low, sign * VSS_TRUNK + 0.5, high)
-        draw.metal(2, sign * NB_TRUNK - 0.5, low, sign * NB_TRUNK + 0.5, high)
+        draw.metal(2, sign * vss_trunk - 0.5, low, sign * vss_trunk + 0.5, high)
+        draw.metal(2, sign * nb_trunk - 0.5, low, sign * nb_trunk + 0.5, high)
 
     # ladders: segments, Metal1 straps with their taps, and the jogs to the rows
     # Each strap runs from the contact row of one segment to that of the next, and its tap
@@ -768,12 +821,9 @@ def draw_fold(layout):
     segment_length = float(plan["segment"]["l"][:-1])
     strap_half = LADDER_PITCH / 2 - segment_length / 2 - 0.13
     between_rows = LADDER_PITCH - segment_length - 2 * PAD_ROW
-    middle = (taps - 1) / 2
-    if JOG + middle * JOG_PITCH + 1.0 > LADDER_INNER:
-        raise RuntimeError("efold_fold: the tap columns do not fit between the trunks and the ladder")
     runs = []
     for side, sign in (("p", -1), ("n", 1)):
-        inner, outer = sign * LADDER_INNER, sign * (LADDER_INNER + LADDER_WIDTH)
+        inner, outer = sign * ladder_inner, sign * (ladder_inner + LADDER_WIDTH)
         left = min(inner, outer)
         names = plan[side]["taps"]
         for k in range(1, taps):
@@ -792,14 +842,14 @@ def draw_fold(layout):
             if not fed:
                 continue
             near = min(fed, key=lambda bus: abs(bus - y))
-            jog = sign * (JOG + abs(k - middle) * JOG_PITCH)
+            jog = sign * (jog_x + abs(k - middle) * JOG_PITCH)
             boxes = [(inner + sign * 0.02, y - 0.25, jog, y + 0.25),
                      (jog - 0.25, min(y, near) - 0.25, jog + 0.25, max(y, near) + 0.25),
-                     (jog, near - 0.25, sign * (BUS_SPAN - 1.0), near + 0.25)]
+                     (jog, near - 0.25, sign * (bus_span - 1.0), near + 0.25)]
             for box in boxes:
                 draw.metal(3, *box)
             if len(fed) > 1:
-                riser = sign * (BUS_SPAN - 0.5)
+                riser = sign * (bus_span - 0.5)
                 for bus in fed:
                     draw.vias(3, 4, riser - 0.5, bus - 0.25, riser + 0.5, bus + 0.25)
                 draw.metal(4, riser - 0.5, min(fed) - 0.25, riser + 0.5, max(fed) + 0.25)
@@ -818,14 +868,14 @@ def draw_fold(layout):
 
     # ladder ends: P follower below the P ladder, N follower above the N ladder, each ladder's
     # ladder cascode at its other end; the N half is the P half turned by 180 degrees
-    end_x = LADDER_INNER + LADDER_WIDTH / 2
+    end_x = ladder_inner + LADDER_WIDTH / 2
     end_strap = tap_y[-1]
     device_y = math.ceil((end_strap + strap_half + LADDER_END_GAP) * 10.0) / 10.0
     # The follower and the cascode meet their end strap over its whole width, up to the tap's
     # via stack, so that the end strap carries the ladder current across its length as the inner
     # straps do. Fed from the middle alone, the strap carried it sideways to the tap's end, and
     # the tap read 0.5 mV below the strap's mean.
-    feed_inner, feed_outer = LADDER_INNER + 1.15, LADDER_INNER + LADDER_WIDTH - 0.02
+    feed_inner, feed_outer = ladder_inner + 1.15, ladder_inner + LADDER_WIDTH - 0.02
     draw.ladder = {"taps": {side: plan[side]["taps"] for side in "pn"}, "segment": plan["segment"],
                    "strap": (LADDER_WIDTH - 0.04, 2 * strap_half, between_rows), "ends": {}}
     for side, sign in (("p", -1), ("n", 1)):
@@ -842,9 +892,9 @@ def draw_fold(layout):
         draw.via_group(("feed", first), 1, 3, sign * feed_inner, near_strap - strap_half + 0.02, sign * feed_outer,
                        near_strap + strap_half - 0.02)
         x1, y1, x2, y2 = pin_vias(draw, collector)
-        draw.metal(2, min(x1, sign * VCC_TRUNK), y1, max(x2, sign * VCC_TRUNK), y2)
+        draw.metal(2, min(x1, sign * vcc_trunk), y1, max(x2, sign * vcc_trunk), y2)
         ym = (y1 + y2) / 2
-        draw.vias(2, 4, sign * VCC_TRUNK - 0.5, ym - 0.5, sign * VCC_TRUNK + 0.5, ym + 0.5)
+        draw.vias(2, 4, sign * vcc_trunk - 0.5, ym - 0.5, sign * vcc_trunk + 0.5, ym + 0.5)
         vcc_ends[sign] = ym
         x1, y1, x2, y2 = pin_vias(draw, base)
         near, far = sign * (device_y + 1.5), sign * (device_y + 2.5)
@@ -866,31 +916,31 @@ def draw_fold(layout):
         draw.metal(2, *collector_plate)
         draw.via_group(("feed", last), 1, 2, sign * feed_inner, far_strap - strap_half + 0.02, sign * feed_outer,
                        far_strap + strap_half - 0.02)
-        half = NPN_EMITTER_HALF[int(follower[3]["nx"])]
+        half = NPN_EMITTER_PITCH * int(follower[3]["nx"]) / 2
         draw.ladder["ends"][side] = {
-            "strap": sorted((sign * (LADDER_INNER + 0.02), sign * (LADDER_INNER + LADDER_WIDTH - 0.02))),
+            "strap": sorted((sign * (ladder_inner + 0.02), sign * (ladder_inner + LADDER_WIDTH - 0.02))),
             "feed": sorted((sign * feed_inner, sign * feed_outer)),
-            "tap": sorted((sign * (LADDER_INNER + 0.02), sign * (LADDER_INNER + 0.92))),
+            "tap": sorted((sign * (ladder_inner + 0.02), sign * (ladder_inner + 0.92))),
             first: {"source": (xc - half, xc + half), "plate": (3, abs(plate[3] - plate[1])), "vias": (1, 3)},
             last: {"source": (x1, x2), "plate": (2, abs(collector_plate[3] - collector_plate[1])), "vias": (1, 2)},
         }
         draw.vias(2, 3, *emitter)
-        edge = sign * SINK_PORT
+        edge = sign * sink_port
         draw.metal(3, min(edge, emitter[0]), emitter[1], max(edge, emitter[2]), emitter[3])
         draw.port(3, cascode[1][2], edge - sign * 1.0, emitter[1], edge, emitter[3])
         # the base's via stack stands clear of the emitter run, which passes the trunks on Metal3
         x1, y1, x2, y2 = pin_vias(draw, base)
-        draw.metal(2, min(x1, sign * VCASQ_TRUNK), y1, max(x2, sign * VCASQ_TRUNK), y2)
+        draw.metal(2, min(x1, sign * vcasq_trunk), y1, max(x2, sign * vcasq_trunk), y2)
         ym = cascode_y - sign * 2.6
-        draw.metal(2, sign * VCASQ_TRUNK - 0.5, min(y1, ym), sign * VCASQ_TRUNK + 0.5, max(y2, ym))
-        draw.vias(2, 4, sign * VCASQ_TRUNK - 0.5, ym - 0.5, sign * VCASQ_TRUNK + 0.5, ym + 0.5)
+        draw.metal(2, sign * vcasq_trunk - 0.5, min(y1, ym), sign * vcasq_trunk + 0.5, max(y2, ym))
+        draw.vias(2, 4, sign * vcasq_trunk - 0.5, ym - 0.5, sign * vcasq_trunk + 0.5, ym + 0.5)
         vcasq_ends[sign] = ym
 
     # Metal5: a wide vss plane over the middle of the cell and the bias lines beside it
     band = [(row_y[r] + row_y[r + 1]) / 2 for r in range(len(rows) - 1)]
     plane = (-PLANE_HALF, PLANE_HALF)
     nb_y, vcasq_y = band[-1], band[0]
-    plane_edge = VCASQ_TRUNK + 0.5
+    plane_edge = vcasq_trunk + 0.5
     # The plane stays off the signal wiring: it has windows over the base and collector
     # buses of the rows, over the output trunks and over the ladders with their tap runs,
     # because every square um of Metal5 there added 23 aF to a tap or an output.
@@ -905,41 +955,43 @@ def draw_fold(layout):
         windows.insert(db.Box(*(round(v * 1000) for v in (x1, y1, x2, y2))))
 
     for y in row_y:
-        window(-BUS_SPAN - 0.5, y - 5.5, BUS_SPAN + 0.5, y - 2.5)
+        window(-bus_span - 0.5, y - 5.5, bus_span + 0.5, y - 2.5)
     ladder_top = device_y + 3.8
     bridges = [y for y in band if ladder_top + 1.5 < abs(y) < PLANE_HALF]
     for sign in (-1, 1):
-        inner = OUTPUT_TRUNKS[0] - 0.5 - 0.5
-        outer = OUTPUT_TRUNKS[-1] + 0.5 + 0.5
+        inner = output_trunks[0] - 0.5 - 0.5
+        outer = output_trunks[-1] + 0.5 + 0.5
         for low, high in zip([plane[0] - 1.0] + [y + 1.5 for y in bridges], [y - 1.5 for y in bridges] + [plane[1] + 1.0]):
             window(sign * inner, low, sign * outer, high)
-        window(sign * outer, -ladder_top, sign * (LADDER_INNER + LADDER_WIDTH + 0.5), ladder_top)
+        window(sign * outer, -ladder_top, sign * (ladder_inner + LADDER_WIDTH + 0.5), ladder_top)
     for polygon in (whole - windows).each():
         draw.cell.shapes(draw.layer(METAL[5])).insert(polygon.to_dtype(draw.layout.dbu))
     draw.port(5, "vss", -2.0, -2.4, 2.0, 2.4)
     for sign in (-1, 1):
         for y in band:
             if plane[0] + 1.0 < y < plane[1] - 1.0:
-                draw.vias(2, 5, sign * VSS_TRUNK - 0.5, y - 0.5, sign * VSS_TRUNK + 0.5, y + 0.5)
-        draw.vias(2, 5, sign * NB_TRUNK - 0.5, nb_y - 0.5, sign * NB_TRUNK + 0.5, nb_y + 0.5)
-        draw.vias(4, 5, sign * VCASQ_TRUNK - 0.5, vcasq_y - 0.5, sign * VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
+                draw.vias(2, 5, sign * vss_trunk - 0.5, y - 0.5, sign * vss_trunk + 0.5, y + 0.5)
+        draw.vias(2, 5, sign * nb_trunk - 0.5, nb_y - 0.5, sign * nb_trunk + 0.5, nb_y + 0.5)
+        draw.vias(4, 5, sign * vcasq_trunk - 0.5, vcasq_y - 0.5, sign * vcasq_trunk + 0.5, vcasq_y + 0.5)
         end = vcasq_ends[sign]
-        draw.metal(4, sign * VCASQ_TRUNK - 0.5, min(vcasq_y, end) - 0.5, sign * VCASQ_TRUNK + 0.5,
+        draw.metal(4, sign * vcasq_trunk - 0.5, min(vcasq_y, end) - 0.5, sign * vcasq_trunk + 0.5,
                    max(vcasq_y, end) + 0.5)
-    draw.metal(5, -NB_TRUNK - 0.5, nb_y - 0.5, NB_TRUNK + 0.5, nb_y + 0.5)
-    draw.metal(5, -VCASQ_TRUNK - 0.5, vcasq_y - 0.5, VCASQ_TRUNK + 0.5, vcasq_y + 0.5)
+    draw.metal(5, -nb_trunk - 0.5, nb_y - 0.5, nb_trunk + 0.5, nb_y + 0.5)
+    draw.metal(5, -vcasq_trunk - 0.5, vcasq_y - 0.5, vcasq_trunk + 0.5, vcasq_y + 0.5)
     draw.port(5, "nb", -2.0, nb_y - 0.5, 2.0, nb_y + 0.5)
     draw.port(5, "vcasq", -2.0, vcasq_y - 0.5, 2.0, vcasq_y + 0.5)
 
-    # output stage: cascodes and loads mirrored about the axis, inner nets nearest the axis
+    # output stage: cascodes and loads mirrored about the axis, inner nets nearest the axis,
+    # each with its bleed resistor outwards of it
     load_length = {float(c["load"]["l"][:-1]) for c in plan["cascodes"].values()}
     if len(load_length) != 1:
         raise RuntimeError("efold_fold: folder loads of unequal length")
     supply_y = load_y + load_length.pop() + 0.13
+    top = supply_y + 0.65
     for nets, sign in ((left_nets, -1), (right_nets, 1)):
         for i, net in enumerate(nets):
             info = plan["cascodes"][net]
-            xc = sign * (CASCODE_PITCH / 2 + i * CASCODE_PITCH)
+            xc = sign * (CASCODE_FIRST + i * CASCODE_PITCH)
             emitter, collector, base = place_npn(draw, info["nx"], xc, stage_y, False)
             draw.vias(2, 4, *emitter)
             run = output_runs[i]
@@ -953,20 +1005,33 @@ def draw_fold(layout):
             draw.vias(1, 3, xc - 1.5, stage_y + 3.5, xc + 1.5, stage_y + 4.5)
             draw.port(3, info["output"], xc - 1.5, stage_y + 3.5, xc + 1.5, stage_y + 4.5)
             draw.vias(1, 5, xc - 1.98, supply_y, xc + 1.98, supply_y + 0.3)
-    outer = CASCODE_PITCH / 2 + (max(len(left_nets), len(right_nets)) - 1) * CASCODE_PITCH + 1.9
+
+            # The bleed stands on its output's run, which passes under it to the cascode, and
+            # reaches up to the supply bar. The run of the outer net ends at its own cascode,
+            # so no other output passes the bleed.
+            bleed = info["bleed"]
+            if bleed:
+                xb = xc + sign * BLEED_OFFSET
+                half = float(bleed["w"][:-1]) / 2
+                foot = run + 0.28
+                head = foot + float(bleed["l"][:-1]) + 0.13
+                draw.place("rppd", bleed, xb - half, foot)
+                draw.vias(1, 4, xb - half + 0.02, foot - 0.43, xb + half - 0.02, foot - 0.13)
+                draw.vias(1, 5, xb - half + 0.02, head, xb + half - 0.02, head + 0.3)
+                draw.metal(5, xb - half + 0.02, min(head, top - 0.5), xb + half - 0.02, max(head + 0.3, top + 0.5))
+    outer = CASCODE_FIRST + (max(len(left_nets), len(right_nets)) - 1) * CASCODE_PITCH + 1.9
     base_y = stage_y - 1.14
     draw.metal(2, -outer - 2.0, base_y - 0.1, outer, base_y + 0.1)
     draw.metal(2, -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
     draw.vias(2, 3, -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
     draw.port(3, "vcasf", -outer - 3.0, base_y - 0.5, -outer - 2.0, base_y + 0.5)
 
-    # supply: the top bar over the loads, fed down the edges to both followers
-    top = supply_y + 0.65
+    # supply: the top bar over the loads and bleeds, fed down the edges to both followers
     for sign in (-1, 1):
-        draw.metal(4, sign * VCC_TRUNK - 0.5, vcc_ends[sign] - 0.5, sign * VCC_TRUNK + 0.5, top + 0.5)
-    draw.metal(5, -VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
-    draw.vias(4, 5, -VCC_TRUNK - 0.5, top - 0.5, -VCC_TRUNK + 0.5, top + 0.5)
-    draw.vias(4, 5, VCC_TRUNK - 0.5, top - 0.5, VCC_TRUNK + 0.5, top + 0.5)
+        draw.metal(4, sign * vcc_trunk - 0.5, vcc_ends[sign] - 0.5, sign * vcc_trunk + 0.5, top + 0.5)
+    draw.metal(5, -vcc_trunk - 0.5, top - 0.5, vcc_trunk + 0.5, top + 0.5)
+    draw.vias(4, 5, -vcc_trunk - 0.5, top - 0.5, -vcc_trunk + 0.5, top + 0.5)
+    draw.vias(4, 5, vcc_trunk - 0.5, top - 0.5, vcc_trunk + 0.5, top + 0.5)
     draw.port(5, "vcc", -2.0, top - 0.5, 2.0, top + 0.5)
 
     return draw

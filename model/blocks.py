@@ -187,8 +187,10 @@ SWING_COUNT = 128
 SWING_SKIP = 4
 SWITCH_DELAYS = np.arange(0.0, 40.1e-12, 2.5e-12)
 RETRACK_DELAYS = np.arange(-10e-12, 30.1e-12, 2.5e-12)
-# a preamp output above this share of its largest is too limited to stand for its tap
-PREAMP_LINEAR = 0.7
+# A preamp output above this share of its largest is too limited to stand for its tap. The
+# preamp's DC curve still rises there, and with the folder gain doubled by the bleeds only 4 or
+# 5 of the 24 latch instants stay below 0.7 of it (model bench on the extracted core, 2026-12-21).
+PREAMP_LINEAR = 0.9
 
 
 def swing_tone(table, first_edge_s):

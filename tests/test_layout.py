@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -51,24 +52,24 @@ def test_preamp_miller_caps_mirrored(built):
 
 
 def folder_pairs():
-    """Emitter nets of the folder's unit pairs, from its schematic."""
-    pairs = set()
+    """Units of each of the folder's pairs, by emitter net, from its schematic."""
+    pairs = Counter()
     for line in (ROOT / "cells" / "efold_fold.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and "npn13G2" in words and "Nx=1" in words:
-            pairs.add(words[3])
+            pairs[words[3]] += 1
     return pairs
 
 
 def folder_tail_units():
-    """Unit sinks (w=10u ng=2, one each) on the folder tails, from its schematic."""
-    count = 0
+    """Width in um and number of the folder's tail units, the sg13_hv_nmos size on nb that most tails use."""
+    widths = Counter()
     for line in (ROOT / "cells" / "efold_fold.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and "sg13_hv_nmos" in words and words[2] == "nb":
-            if "w=10u" in words and "ng=2" in words:
-                count += 1
-    return count
+            widths[next(word for word in words if word.startswith("w="))] += 1
+    width, count = widths.most_common(1)[0]
+    return float(width[2:-1]), count
 
 
 def test_folder_tails_drawn_as_separate_units(built):
@@ -76,17 +77,20 @@ def test_folder_tails_drawn_as_separate_units(built):
     layout = db.Layout()
     layout.read(str(out / "efold_fold.gds"))
     top = layout.cell("efold_fold")
-    ends = [inst.cell for inst in top.each_inst() if re.fullmatch(r"efold_sink_\d+x10", inst.cell.name)]
+    ends = [inst.cell for inst in top.each_inst() if inst.cell.name.startswith("efold_tail_")]
 
-    # one gate of 10 um a unit, so that the extraction gives one device a unit
+    # one gate of the unit's whole width (1 um long) a unit, so that the extraction gives one device a unit
+    width, units = folder_tail_units()
     gates = 0
     for cell in ends:
         poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
         active = db.Region(cell.begin_shapes_rec(layout.layer(1, 0)))
         for gate in (poly & active).merged().each():
-            assert gate.bbox().height() == pytest.approx(10000, abs=10)
-            gates += 1
-    assert gates == folder_tail_units() >= 40
+            box = gate.bbox()
+            assert min(box.width(), box.height()) == pytest.approx(1000, abs=10)
+            if max(box.width(), box.height()) == pytest.approx(width * 1000, abs=10):
+                gates += 1
+    assert gates == units >= 40
 
 
 def test_folder_ports_labelled_as_in_schematic(built):
@@ -106,10 +110,35 @@ def test_folder_ports_labelled_as_in_schematic(built):
 def test_every_folder_pair_shares_its_centroid(built):
     out, _ = built
     found = matching.pairs(out / "efold_fold.gds", "efold_fold")
-    assert len(found) == len(folder_pairs()) >= 10
+    pairs = folder_pairs()
+    assert len(found) == len(pairs) >= 10
+    (units,) = set(pairs.values())
     for sides in found.values():
-        assert [len(points) for points in sides.values()] == [4, 4]
+        assert [len(points) for points in sides.values()] == [units // 2, units // 2]
     assert matching.check(found) == []
+
+
+def test_folder_bleeds_mirrored(built):
+    out, _ = built
+    layout = db.Layout()
+    layout.read(str(out / "efold_fold.gds"))
+    top = layout.cell("efold_fold")
+    text = (ROOT / "cells" / "efold_fold.spice").read_text()
+    lengths = set(re.findall(r"^xrb\w+ vcc e\w+ vss rppd w=\S+ l=(\S+)u$", text, re.MULTILINE))
+    assert len(lengths) == 1
+    length = float(lengths.pop())
+    # a resistor's length is the height of its PolyRes body
+    bodies = [(inst, db.Region(inst.cell.begin_shapes_rec(layout.layer(128, 0))).bbox())
+              for inst in top.each_inst() if inst.cell.name.startswith("rppd")]
+    bleeds = [inst.dbbox() for inst, body in bodies if body.height() == pytest.approx(length * 1000, abs=10)]
+    assert len(bleeds) == 4
+    left = sorted((box for box in bleeds if box.center().x < 0), key=lambda box: -box.center().x)
+    right = sorted((box for box in bleeds if box.center().x > 0), key=lambda box: box.center().x)
+    assert len(left) == len(right) == 2
+    for a, b in zip(left, right):
+        assert a.center().x == pytest.approx(-b.center().x, abs=0.001)
+        assert a.center().y == pytest.approx(b.center().y, abs=0.001)
+        assert a.height() == pytest.approx(b.height(), abs=0.001)
 
 
 @pytest.mark.parametrize("cell", ["efold_preamp", "efold_fold"])

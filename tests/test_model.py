@@ -340,13 +340,13 @@ def test_static_enob():
 SWING_GAIN = 0.75
 
 
-def tap_and_preamp_curves():
+def tap_and_preamp_curves(tap_peak=0.07):
     """Ring taps of 70 mV folding at the nominal levels, and preamps of gain 1.3 limiting at 200 mV."""
     volts = np.linspace(-0.6, 0.6, 1201)
     parameters = adc.ideal_parameters()
     taps, outputs = {}, {}
     for name in adc.FINE:
-        tap = np.full_like(volts, 0.07 if parameters.fine_below[name] else -0.07)
+        tap = np.full_like(volts, tap_peak if parameters.fine_below[name] else -tap_peak)
         for level in parameters.fine_crossings[name]:
             tap *= -np.tanh((volts - level) / 0.06)
         taps[name] = (volts.tolist(), tap.tolist())
@@ -361,7 +361,8 @@ def swing_parameters():
     return parameters
 
 
-def swing_table(switch=20e-12, retrack=10e-12, delays=(60e-12, 50e-12, 60e-12, 50e-12), taus=(50e-12, 30e-12, 50e-12, 30e-12)):
+def swing_table(switch=20e-12, retrack=10e-12, delays=(60e-12, 50e-12, 60e-12, 50e-12), taus=(50e-12, 30e-12, 50e-12, 30e-12),
+                tap_peak=0.07):
     """A written swing record whose T/H holds `switch` after its clock's crossing and tracks again
     `retrack` after it, and whose ring taps follow their curves by known delays and poles."""
     time = np.arange(0, 5300e-12, 0.5e-12)
@@ -379,7 +380,7 @@ def swing_table(switch=20e-12, retrack=10e-12, delays=(60e-12, 50e-12, 60e-12, 5
     grid = clock + true.aperture_s + np.arange(wave.size) * adc.GRID_S
     held = np.interp(time, grid, wave.ravel())
     table["v(xfront.shp)"], table["v(xfront.shn)"] = SWING_GAIN * held / 2, -SWING_GAIN * held / 2
-    taps, outputs = tap_and_preamp_curves()
+    taps, outputs = tap_and_preamp_curves(tap_peak)
     for index, name in enumerate(adc.FINE):
         volts, tap = (np.asarray(values) for values in taps[name])
         lagged = adc.low_pass(np.interp(wave, volts, tap), adc.GRID_S, taus[index]).ravel()
@@ -398,6 +399,24 @@ def test_swing_fit():
         assert fitted_delay == pytest.approx(delay, abs=2.6e-12)
         assert fitted_tau == pytest.approx(tau, rel=0.1)
         assert rms < 1e-3
+
+
+def test_swing_fit_with_preamps_mostly_limiting():
+    # taps of 210 mV drive the preamps into their limit at most latch instants, and the fit
+    # still finds each channel's delay and pole from the rest, within two grid steps of delay
+    # traded against the pole
+    table, taps, outputs = swing_table(tap_peak=0.21)
+    found = blocks.swing(table, swing_parameters(), taps, outputs, SWING_GAIN)
+    for name, delay, tau in zip(adc.FINE, (60e-12, 50e-12, 60e-12, 50e-12), (50e-12, 30e-12, 50e-12, 30e-12)):
+        fitted_delay, fitted_tau, _ = found["channels"][name]
+        assert fitted_delay == pytest.approx(delay, abs=5.1e-12)
+        assert fitted_tau == pytest.approx(tau, rel=0.15)
+
+
+def test_swing_fit_refuses_channels_always_limiting():
+    table, taps, outputs = swing_table(tap_peak=3.0)
+    with pytest.raises(blocks.BlockError, match="limiting"):
+        blocks.swing(table, swing_parameters(), taps, outputs, SWING_GAIN)
 
 
 def test_swing_fit_takes_each_delay_in_its_own_direction():

@@ -43,7 +43,7 @@ def test_worst_picked_in_either_order(tmp_path, order):
 
 def test_swapped_gains_read_low(tmp_path):
     # supply and input gain swapped: the rejection turns negative, not high
-    assert psrr_post.rejection(log([(0.0, 10.0, 0.1)]))[0][2] == pytest.approx(-40.0)
+    assert psrr_post.rejection(log([(0.0, 10.0, 0.1)], 2e-6))[0][2] == pytest.approx(-40.0)
 
 
 def test_missing_log_fails(tmp_path):
@@ -76,9 +76,19 @@ def test_threshold_not_found_fails(tmp_path):
     assert done.returncode != 0 and "search window" in done.stderr
 
 
-@pytest.mark.parametrize("residual", [3e-4, -3e-4])
+@pytest.mark.parametrize("residual", [7.5e-4, -7.5e-4])
+def test_residual_is_taken_at_the_input(tmp_path, residual):
+    # 0.75 mV at the comparator input is 0.075 mV at the converter input with a gain of 10,
+    # and 0.15 mV with a gain of 5
+    points = [(0.0, 0.01, 10.0)] * 18
+    assert run(tmp_path, log(points) + log([(0.0, 0.01, 10.0)], residual)).returncode == 0
+    done = run(tmp_path, log(points) + log([(0.0, 0.01, 5.0)], residual))
+    assert done.returncode != 0 and "off zero" in done.stderr
+
+
+@pytest.mark.parametrize("residual", [1.5e-3, -1.5e-3])
 def test_point_off_its_sweep_fails(tmp_path, residual):
-    # an operating point that left the comparator input 0.3 mV off zero is not at the threshold
+    # an operating point that left the comparator input 1.5 mV off zero, 0.15 mV at the input, is not at the threshold
     points = [(0.0, 0.01, 10.0)] * 18
     assert run(tmp_path, log(points) + log([(0.0, 0.01, 10.0)], -8e-5)).returncode == 0
     done = run(tmp_path, log(points) + log([(0.0, 0.01, 10.0)], residual))

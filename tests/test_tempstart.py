@@ -198,7 +198,7 @@ def fake_run(monkeypatch, tmp_path, temp, outcomes, extra=(), hold="--nodeset", 
         return code, out
 
     monkeypatch.setattr(tempstart, "ngspice", ngspice)
-    monkeypatch.setattr(tempstart, "start_point", lambda *args: ({"a": 1.0}, how))
+    monkeypatch.setattr(tempstart, "start_points", lambda *args: iter([({"a": 1.0}, how)]))
     tempstart.CPU_SECONDS.clear()
     tempstart.main(["tempstart.py", *([hold] if hold else []), *extra, str(deck)])
     return ran
@@ -227,12 +227,12 @@ def test_dc_deck_at_another_temperature_runs_as_it_stands_first(monkeypatch, tmp
 
 
 def fake_start(monkeypatch, calls):
-    """start_point replaced by one that records whether it was asked to settle; the swept
-    point is {a: 1} (how 0), the settled one {a: 2} (how 1)."""
-    def start_point(*args):
+    """start_points replaced by one that records whether it was asked to settle; the swept
+    point is {a: 1} (how 0), the settled ones {a: 2} and then {a: 3} (how 1)."""
+    def start_points(*args):
         calls.append(args[-1])
-        return ({"a": 2.0}, 1) if args[-1] else ({"a": 1.0}, 0)
-    monkeypatch.setattr(tempstart, "start_point", start_point)
+        return iter([({"a": 2.0}, 1), ({"a": 3.0}, 1)] if args[-1] else [({"a": 1.0}, 0)])
+    monkeypatch.setattr(tempstart, "start_points", start_points)
 
 
 def test_dc_deck_runs_from_the_swept_point_without_settling(monkeypatch, tmp_path, capsys):
@@ -311,9 +311,9 @@ def test_start_without_settling_returns_the_sweep(monkeypatch, tmp_path):
     header = tmp_path / "h.spice"
     header.write_text(".option rshunt=1e10\n")
     args = ("* t", ["r1 a 0 1k"], str(header), header.read_text(), "n.spice", tmp_path, 85, "nodeset", 0, (1e8, 1e9))
-    assert tempstart.start_point(*args, "dnl", False) == ({"a": 1.4, "x1.b": 2.5}, 0)
+    assert next(tempstart.start_points(*args, "dnl", False)) == ({"a": 1.4, "x1.b": 2.5}, 0)
     assert settles == []
-    tempstart.start_point(*args, "dnl", True)
+    next(tempstart.start_points(*args, "dnl", True))
     assert len(settles) == 2
 
 
@@ -402,3 +402,47 @@ def test_direct_and_shared_runs_keep_newton(monkeypatch, tmp_path):
     lent.write_text(".ic v(a)=0.5\n")
     fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], ["--start", str(lent)], hold=None, how=0)
     assert "noopiter" not in (tmp_path / "run.sp").read_text()
+
+
+def run_with_outcomes(monkeypatch, tmp_path, outcomes, hold="--nodeset"):
+    """main() on the fake deck with start_points faked, ngspice giving outcomes in turn; the decks run."""
+    calls, ran = [], []
+    fake_run(monkeypatch, tmp_path, 85, [(0, "done\n")], hold=None)
+
+    def ngspice(text, folder, log):
+        code, out = outcomes.pop(0)
+        (folder / log).write_text(out)
+        tempstart.CPU_SECONDS[log] = 1.0
+        ran.append(text)
+        return code, out
+
+    monkeypatch.setattr(tempstart, "ngspice", ngspice)
+    fake_start(monkeypatch, calls)
+    tempstart.CPU_SECONDS.clear()
+    tempstart.main(["tempstart.py", *([hold] if hold else []), str(tmp_path / "deck.sp")])
+    return calls, ran
+
+
+def test_failed_settled_run_tries_the_next_start(monkeypatch, tmp_path, capsys):
+    failed = (0, "Timestep too small\n")
+    calls, ran = run_with_outcomes(monkeypatch, tmp_path, [failed, failed, failed, (0, "done\n")])
+    assert calls == [False, True]
+    assert len(ran) == 4
+    assert (tmp_path / "failed_2.log").read_text() == "Timestep too small\n"
+    assert (tmp_path / "start.ic").read_text() == ".nodeset v(a)=3\n"
+    assert "start_settled = 1" in capsys.readouterr().out
+
+
+def test_transient_deck_tries_the_next_start(monkeypatch, tmp_path, capsys):
+    calls, ran = run_with_outcomes(monkeypatch, tmp_path, [(0, "Timestep too small\n"), (0, "done\n")], hold=None)
+    assert calls == [True]
+    assert (tmp_path / "start.ic").read_text() == ".ic v(a)=3\n"
+    assert (tmp_path / "failed_1.log").is_file()
+
+
+def test_deck_failing_from_every_start_fails(monkeypatch, tmp_path):
+    failed = (0, "Timestep too small\n")
+    with pytest.raises(SystemExit) as stop:
+        run_with_outcomes(monkeypatch, tmp_path, [failed] * 9)
+    assert "from every start" in str(stop.value)
+    assert (tmp_path / "swept.log").is_file() and (tmp_path / "failed_4.log").is_file()

@@ -10,32 +10,35 @@ The picture is written by `make layout-picture` (layout/plot.py) from the built 
 
 ## efold_fold
 
-The folder holds eleven matched pairs: four for folder A, the balancing pair of A and its dummy, and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. A 0.4 mA tail is four unit sinks (sg13_hv_nmos w=10u ng=2 in the schematic), and two of them stand at each end of the row on the emitter bar. Each unit is drawn as one finger of 10 um, so that it is one device and its own mismatch draw in the extraction. The two fingers at a row end share the drain strip between them, which keeps the emitter's junction capacitance at that of the two-finger units drawn before (1.9 um2 of drain a unit). The fingers reach 7.5 um below the centre of the row to its source bar, and the row's substrate tie stands at the inner end of that bar. The rows stand 12 um apart, sorted by the P tap they use.
+The folder holds eleven matched pairs: four for folder A, the balancing pair of A and its dummy, and five for folder B. Each pair is one row of eight npn13G2 units in the order ABBA BAAB, where A is the side whose base is on the P ladder, with the same crossed collector and base buses as efold_preamp. The rows stand 12 um apart, sorted by the P tap they use. A trial drawing with eight units a side, one row of sixteen a pair, made eap and ean 156 fF and the taps 32 to 74 fF, and the extracted folder's time constant on the fold_step bench rose from 67 to 89 ps at tt (note on DNL and INL at the fast corner).
+
+A 0.8 mA tail is four units (sg13_hv_nmos w=20u l=1u ng=4 in the schematic), two at each end of the row. Each unit is drawn as one finger of 20 um, so that it is one device and its own mismatch draw in the extraction, and the extraction holds as many MOS devices as it did with the 0.4 mA tails of 10 um fingers. A 20 um finger does not fit across the 12 um row pitch, so the tail devices are turned to run along the row, outwards from its ends. The two fingers at a row end share the drain strip on the row's axis, under the emitter bar, which keeps the emitter's junction capacitance at 3.8 um2 of drain a unit (3 um2 in the schematic). Their sources lie 1.38 um above and below the axis and run out on Metal2 to the vss trunk. Their gates meet in a poly link at the far end, where a Metal1 line leaves under the vss trunk for the nb trunk. The row's substrate tie stands 1.4 um beyond the last device, on the upper source line, because the kit's latch-up rule LU.b wants every N+ active within 20 um of a tie, and with the tie at the inner end the balancing pair's bleed was 22 um away. The 28 uA bleeds of the balancing pair and the dummy (w=2u) are one finger of 2 um each, in line beyond the units at the left end of their rows, and the poly link of the units goes on as their gate. The dummy has no tail units, so its bleed stands alone at the left end of its row, and the right end of that row is empty.
 
 The two ladders stand beside the rows, the P ladder left of them and the N ladder right of them. Each is a compact stack of its eight rppd segments (w=40u l=1.165u), 2.7 um apart and centred on the middle row, so that the whole ladder is 23 um tall against 132 um of rows. The P ladder has p0 at the bottom and p8 at the top; the N ladder is the same drawing turned by 180 degrees, with n0 at the top. Every pair takes p(k) and n(8 - k), so its two taps stand at the same height on either side of the cell. From the inner end of each strap a Metal3 run leaves towards the rows, turns up or down in a column of its own and enters the near end of the row's base bus. The farther a tap's row, the nearer its column stands to the ladder, so no run crosses another. For example, the pair at -300 mV takes p1 and n7, which both sit 8.1 um below the centre, and their runs go down 43 um to the second row from the bottom. Tap 4 feeds three rows: the balancing pair of folder A, its dummy and the pair of B at 0 mV.
 
-The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap and its dummy all eight on ean. Each of the two rows still carries the bus of the other output, unused, so that both outputs of A have a bus in every row.
+The folder outputs leave each row at its ends on Metal3 and climb Metal4 trunks, the P outputs (eap, ebp) on the left and the N outputs (ean, ebn) on the right, to the four cascodes and their loads at the top. These sit in one row mirrored about the axis, with folder A nearest to it. The balancing pair puts all eight collectors on eap and its dummy all eight on ean. Each of the two rows still carries the bus of the other output, unused, so that both outputs of A have a bus in every row. Each cascode has its bleed resistor (rppd w=4u l=17.16u, 1.2 mA from vcc into the cascode's emitter) 7.5 um outwards of it, and the cascodes stand 15 um apart to make room. From left to right the output stage therefore holds the bleed and cascode of ebp, the bleed and cascode of eap, and their mirror image for ean and ebn. A bleed stands on its output's Metal4 run, which passes under it on the way to the cascode, and reaches up to the vcc bar on Metal5, so eap and ean, and ebp and ebn, carry mirror images of the same wiring. Folder B's run ends at its own cascode, outside A's bleed, and A's run passes 1.2 um below B's bleed, so no output runs past the bleed of another. The vcasf bar along the cascode bases crosses both of A's bleeds and neither of B's.
 
 Each ladder follower (npn13G2 Nx=8) stands 5 um beyond the end strap of its ladder, and the ladder cascode (Nx=8) stands beyond the other end. The follower's emitter reaches its end strap through a Metal3 plate as wide as the ladder, and the cascode's collector through a Metal2 plate of the same width. Each plate meets the strap through Via1 (and Via2) arrays along its whole width, up to 0.23 um from the via stack of the end tap, which stays at the inner end of the strap like every other tap. The end strap therefore carries the ladder current straight across, from the plate to the segment's contact row, as the inner straps do, and the end tap sees no current sideways in the strap (see the note on the ladder's end taps). The 4 mA ladder sinks are not drawn in this cell. They form the block efold_lsink, which is placed outside the folder beside the foot of each ladder. The cascode's emitter runs out on Metal3, past the vcc and vcasq trunks on Metal4, to the port sp or sn at the cell edge, level with the cascode, so the wire to the sinks can stay short (efold_front counts 20 um for it). The sink sources must still reach vss through a fraction of an ohm in the wiring outside the cell, because the ladder current sets full scale (see the note on the ladder sinks lifted off vss). The row trunks reach a Metal5 vss plane at every row gap. The plane has windows over the base buses of the rows, over the output trunks and over the ladders with their tap runs and end devices, because Metal5 adds about 23 aF/um2 to the Metal3 below it. The parts of the plane are joined over the rows, over the vcc and vcasq trunks beside the ladders and by two 3 um bridges across the output trunks above and below the ladders. The bias lines nb and vcasq cross the cell on Metal5 beside the plane, and vcc runs across the top on Metal5 and down Metal4 trunks to the two followers.
 
-Everything but the ladder ends is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The capacitance-only extraction (`signoff extract` at commit a8af505, and at commit 2012b29 for p0, n0, p8 and n8, whose end plates were widened there) gives every tap and folder output the wiring below, against the previous drawing with 20 um segments spread over the height of the rows. The two taps of every pair carry the same wiring to within 0.5 fF. The strap of the previous drawing, a Metal1 plate 20 um by 13 um, carried about 12 fF of each tap, and at 40 um width it would have carried 25 fF. The stacked ladder brings the strap down to about 5 fF, but the runs to the rows are longer, so a tap with one row gains only 2 to 8 fF. The rest of a tap's 24 fF is its base bus and stubs in the row (about 9 fF) and its run. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate. The plates that span the ladder's width (commit 2012b29) add 6.1 fF to p0 and n0, 4.1 fF to p8 and n8 and at most 0.3 fF to any other tap, summed per net over the capacitance-only extraction of `signoff sim` on both drawings. The followers drive p0 and n0, so the capacitance there costs no settling, and p8 and n8 see the ladder's 75 ohm.
+Everything but the ladder ends and the two bleeds at the left ends of their rows is a mirror image about the axis, and the ladder ends are each other's image under the 180 degree turn. The table gives the wiring of every tap and folder output, summed per net over the capacitance-only extraction, for the drawing with 0.4 mA tails of 10 um fingers (`signoff extract` on commit f50c709) and for this one (`signoff run signoff/errfreefold_core.toml` on the work tree of 2026-12-21). The two taps of every inner pair carry the same wiring to within 0.4 fF. The taps gain 1 to 2 fF, since the tail fingers now lie along the rows. The outputs gain 7 to 10 fF, most of it the bleed resistors and their wiring. The end taps p0 and n0 carry the follower's emitter plate, where the follower drives the ladder, and p8 and n8 the cascode's collector plate. The followers drive p0 and n0, so the capacitance there costs no settling, and p8 and n8 see the ladder's 75 ohm.
 
-| Net | Previous drawing | This drawing |
+| Net | 0.4 mA tails | This drawing |
 |---|---|---|
-| p0, n0 | 30.3, 30.5 fF | 41.2, 41.4 fF |
-| p1, n7 | 26.6, 26.7 fF | 24.6, 24.5 fF |
-| p2, n6 | 28.2, 28.3 fF | 23.5, 23.4 fF |
-| p3, n5 | 33.2, 33.6 fF | 25.1, 25.2 fF |
-| p4, n4 | 57.8, 59.1 fF | 46.5, 46.8 fF |
-| p5, n3 | 32.7, 33.1 fF | 24.4, 24.5 fF |
-| p6, n2 | 28.5, 28.5 fF | 23.8, 23.9 fF |
-| p7, n1 | 27.0, 27.0 fF | 24.3, 24.4 fF |
-| p8, n8 | 27.9, 27.7 fF | 34.0, 33.7 fF |
-| eap, ean | 94.3, 96.1 fF | 89.3, 91.1 fF |
-| ebp, ebn | 77.9, 78.4 fF | 71.4, 71.9 fF |
+| p0, n0 | 41.2, 41.4 fF | 41.9, 42.3 fF |
+| p1, n7 | 24.9, 24.6 fF | 25.8, 25.5 fF |
+| p2, n6 | 23.5, 23.4 fF | 24.4, 24.3 fF |
+| p3, n5 | 25.0, 25.1 fF | 26.5, 26.6 fF |
+| p4, n4 | 46.4, 46.8 fF | 47.7, 48.1 fF |
+| p5, n3 | 24.4, 24.5 fF | 25.8, 26.0 fF |
+| p6, n2 | 23.8, 23.9 fF | 24.8, 24.9 fF |
+| p7, n1 | 23.8, 24.1 fF | 24.7, 25.0 fF |
+| p8, n8 | 34.0, 33.7 fF | 34.9, 34.4 fF |
+| eap, ean | 89.4, 91.1 fF | 99.1, 100.8 fF |
+| ebp, ebn | 70.9, 71.4 fF | 77.6, 78.1 fF |
 | ap, an, bp, bn | 2.6 fF each | 2.6 fF each |
 
-The extraction keeps every folder unit as an npn13G2 of its own (88 devices of nx=1), as in efold_preamp, so every unit is its own mismatch draw in the benches that simulate mismatch. In the extraction of the previous drawing each side of a pair came out as one device of nx=4, although the units were drawn apart, with a base each. Magic gives a device for every emitter, and the sign-off tool then writes the emitters that share all their nodes as devices of the largest Nx that the cell's schematic uses and that divides their number, unless that number is itself no Nx of the schematic. The old followers and cascodes were Nx=4, so the four units of a side became one nx=4 device. With Nx=1, 2 and 8 in the schematic the four units stay apart. Nothing in the drawing can change this, and the merge will come back if a device of Nx=4 enters the schematic of efold_fold.
+
+The extraction keeps every folder unit as an npn13G2 of its own (88 devices of nx=1), as in efold_preamp, so every unit is its own mismatch draw in the benches that simulate mismatch. Magic gives a device for every emitter, and the sign-off tool then writes the emitters that share all their nodes as devices of the largest Nx that the cell's schematic uses and that divides their number, unless that number is itself no Nx of the schematic. With followers of Nx=4, each side of a pair once came out as one device of nx=4, although the units were drawn apart, with a base each. With Nx=1, 2 and 8 in the schematic the four units stay apart. Nothing in the drawing can change this, and the merge will come back if a device of Nx=4 enters the schematic of efold_fold, or of Nx=8 if the pairs grow to eight units a side.
 
 | Port | Where |
 |---|---|
@@ -55,11 +58,12 @@ Every drawn gate becomes one sg13_hv_nmos in the extraction, and every one is a 
 |---|---|---|
 | 5 um | 102.2 uA | |
 | 10 um | 100.4 uA | -1.8 % |
+| 20 um | 99.8 uA | -2.3 % |
 | 25 um | 99.3 uA | -2.8 % |
 | 50 um | 97.0 uA | -5.1 % |
 | 100 um | 95.1 uA | -7.0 % |
 
-A trial drawing with each ladder sink as four fingers of 100 um and the preamp tail as one finger of 50 um brought the extractions down to 50 and 1 MOS devices. The ladder current fell with the model, though, and fold_crossings read 7.3 mV at tt and 51 mV at slow, while the preamp gain at fast fell to 3.58. The ladder sinks and the preamp tail therefore keep their 5 um fingers (w=10u ng=2). The tail units take the 1.8 %, which scales every folder tail alike and moves no crossing.
+A trial drawing with each ladder sink as four fingers of 100 um and the preamp tail as one finger of 50 um brought the extractions down to 50 and 1 MOS devices. The ladder current fell with the model, though, and fold_crossings read 7.3 mV at tt and 51 mV at slow, while the preamp gain at fast fell to 3.58. The ladder sinks and the preamp tail therefore keep their 5 um fingers (w=10u ng=2). The tail units, one finger of 20 um each, take the 2.3 %, which scales every folder tail alike and moves no crossing.
 
 Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between the contact rows of its two segments, with the tap at its inner end. The end straps p0, p8, n0 and n8 are drawn as if a segment followed. The layout script computes every resistance in the ladder current's path from the drawn boxes, with the typical sheet, via and contact resistance of the kit's interconnect file, and prints it for each step and each end:
 
@@ -68,14 +72,14 @@ Every ladder joint is one Metal1 strap, 39.96 um wide and 0.975 um long between 
 | ladder strap, every joint | 0.0027 ohm |
 | contact row of a segment (one Cont bar of 39.86 um by 0.16 um) | 0.0602 ohm |
 | step 2 to 7 of either ladder, besides the segment: half a strap at each end and two contact rows | 0.1231 ohm |
-| step 1 (p0 to p1, n0 to n1), with the end tap's offset of -0.047 ohm | 0.0764 ohm |
-| step 8 (p7 to p8, n7 to n8), with the end tap's offset of -0.051 ohm | 0.0720 ohm |
-| follower's feed, emitter to end strap: Via2 on the emitter, Metal3 plate, Via1 and Via2 over the strap | 0.196 ohm |
-| cascode's feed, end strap to collector: Via1 over the strap, Metal2 plate, Via1 on the collector | 0.311 ohm |
+| step 1 (p0 to p1, n0 to n1), with the end tap's offset of -0.045 ohm | 0.0777 ohm |
+| step 8 (p7 to p8, n7 to n8), with the end tap's offset of -0.049 ohm | 0.0740 ohm |
+| follower's feed, emitter to end strap: Via2 on the emitter, Metal3 plate, Via1 and Via2 over the strap | 0.171 ohm |
+| cascode's feed, end strap to collector: Via1 over the strap, Metal2 plate, Via1 on the collector | 0.255 ohm |
 
 The end tap's offset is what the tap reads against a strap at one potential, in ohm of ladder current. The script finds it from a line model of the end strap and its plate across the ladder's width: the current enters the plate over the device's pins, passes the via arrays and leaves the strap evenly into the contact row. The feeds lie outside the taps, so they move every tap of a ladder alike and no crossing. The contact row is the kit's Cont resistance (15 ohm for a 0.16 um square) scaled to the area of the bar that the rppd PCell draws. The kit's model keeps 0.1125 ohm an end of its own for the contact (rqrc/w), and the stand-in below counts the drawn rows in place of that share. By this count full scale reads 1.2 % narrower than the schematic's, alike on every step, so no threshold moves against its neighbours. Magic counts the same bar as 117 cuts of 15 ohm, 0.128 ohm, so the area scaling is an estimate.
 
-The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (folder B's end pairs, other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k). Unit sinks are drawn one device each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the 14 uA bleeds of folder A's balancing pair and dummy, is drawn beyond the units at the left end of the row. The vss and nb trunks were placed for the wider two-finger units, so about 3.8 um is left free at the left end of the balancing pair's row, which holds two units and a bleed. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch, the tap columns do not fit beside the ladder or a tail does not fit beside its row.
+The segments stand 2.7 um apart because their pSD and EXTBlock must be 0.31 um apart or overlap. The drawing reads its rows from the schematic, so new or moved pairs (other unit counts, dummies) only need `make layout` again, as long as every pair takes p(k) with n(8 - k) and every pair has the same number of units a side, a multiple of four. The tail unit is the device size that most tails use, and its units are drawn one finger each, half at each end of the row, so a tail must have an even number of them. Any other device on a pair's tail, such as the bleeds of folder A's balancing pair and dummy, is drawn as one finger beyond the units at the left end of the row. The columns from the vss trunk outwards follow the longest tail. A tap that feeds several rows reaches the nearest one, and a Metal4 riser at the row ends joins the others. The script stops with a message where the runs of two taps would touch or where the schematic asks for something it does not draw, such as a tail unit of another length than 1 um or unlike bleed resistors on the outputs.
 
 ## efold_preamp
 
@@ -119,18 +123,18 @@ A segment is 600 ohm, so the strap adds 0.03 % to it, equally on all eight.
 
 ## Checks and figures
 
-Figures from `signoff run signoff/errfreefold_core.toml -j 1` on commit 94592ad, 2026-12-20 (extracted, capacitance only). DRC found no error and LVS matched in all three cells. DRC took 46 s and LVS 5 s for the three cells.
+Figures from `signoff run signoff/errfreefold_core.toml -j 3` on the work tree of 2026-12-21, with the folder's 0.8 mA tails and bleeds (extracted, capacitance only). DRC found no error and LVS matched in all three cells (162 devices and 13 ports in efold_fold). DRC took 8 s and LVS 2 s for the three cells, with three at a time, and the planted fault of a ring tap drawn to the wrong node was caught by LVS.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | preamp_gain, from 400 ohm a side at 10 MHz | 3.5 to 5.5 | 4.31 | 4.99 | 3.68 |
 | ring_crossings | exactly 17 | 17 | 17 | 17 |
 | ring_error | at most 1 mV | 0 mV | 0 mV | 0 mV |
-| fold_crossings | at most 2 mV | 1.40 mV | 15.79 mV (pending) | 9.37 mV (pending) |
+| fold_crossings | at most 2 mV | 1.70 mV | 12.15 mV (pending) | 11.67 mV (pending) |
 
-The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). On the schematic the fold_dc bench reads 1.09 mV at tt (`signoff sim` with `--schematic`), so the drawing adds 0.31 mV there.
+The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). With 0.4 mA tails and no bleeds the same bench read 1.08 mV at tt on the extraction and 1.09 mV on the schematic. On the trial drawing of eight units a side it read 1.59 mV at tt on the extraction and 1.60 mV on the schematic, so the drawing adds almost nothing, and the rise at tt comes with the doubled tails.
 
-The preamp bench also prints its bandwidth:
+The preamp bench of commit 94592ad also printed its bandwidth:
 
 | Corner | Extracted | Schematic |
 |---|---|---|
@@ -142,13 +146,11 @@ Each output carries 19.7 fF of wiring on top of the 23 fF load, 4.0 fF of it bet
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| efold_fold | 34502 um2 | 1408 fF |
+| efold_fold | 35849 um2 | 1347 fF |
 | efold_preamp | 2396.5 um2 | 91.9 fF |
 | efold_interp | 1056.0 um2 | 53.8 fF |
 
-The folder grew by 825 um2 with the single-finger tail units, because the tail units of the lowest row and their substrate ties reach about 4 um lower than before.
-
-Without the ladder sink columns the folder is 209.6 um by 153.9 um, 32255 um2. On that drawing `signoff run signoff/errfreefold_core.toml --only drc,lvs -j 3` found no DRC error and LVS matched in all three cells (158 devices and 13 ports in efold_fold). `signoff sim` of fold_dc at tt reads 1.08 mV on the extraction, against 1.09 mV on the schematic, with the ladder sinks simulated from efold_lsink on both. The other rows and the wiring capacitance above were not run again on this drawing.
+The folder is 234.9 um by 152.6 um, against 209.6 um by 153.9 um with 0.4 mA tails. The tails along the rows add 12.7 um a side. The tails of the lowest row no longer reach below it, which saves 3.7 um at the bottom, and folder B's bleeds reach 2.4 um above the vcc bar.
 
 ## The converter on the extracted core
 
@@ -214,4 +216,4 @@ The RC extraction was tried again on the stacked ladder, with `parasitics = "rc"
 
 The diagnostic copies were run by hand with ngspice on copies of the run folders and are not part of the project. The same drawing before the wide feeds (commit 9754bd4) read 10.81 mV on fold_dc with RC, and 3.16 mV with the end pairs moved to the segment's side, where folder A's crossing at +300 mV still sits 3.2 mV out because of the inner taps. The RC netlist therefore cannot stand for the ladder's resistance in the DNL and INL rows, and that item stays on the pending list as a tool item. It also costs CPU. The sine bench at tt (`signoff sim` with `-j 1`) took 297.0 s of transient CPU with efold_fold in RC against 273.7 s with capacitance only on commit 9754bd4, and 326.1 s against 274.7 s on commit 2012b29, so RC adds 8.5 to 19 % while the machine was shared. Every converter bench therefore keeps the capacitance-only extraction. On commit 2012b29 the sine bench reads 3.819 bits with capacitance only and 3.656 bits with the folder in RC.
 
-In its place, benches/strap_inl.py builds both ladders from the schematic's 9.375 ohm step, less the kit's contact share, and the steps and feeds that the layout script prints, and gives the transition levels with their DNL and INL and each ladder's whole resistance. For the drawn core it reads 0.0045 LSB for both and 74.59 ohm from follower to cascode, and `tests/test_layout.py` holds it under 0.01 LSB. Every inner step is alike, so only the end steps move a level, by 0.05 ohm of ladder current. The same line model on the end feeds as first drawn, from the middle 14.8 um of the strap, gives about -0.13 ohm at each end and 0.012 LSB (a one-off script, not kept). As a check on the method, 4.5 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.
+In its place, benches/strap_inl.py builds both ladders from the schematic's 9.375 ohm step, less the kit's contact share, and the steps and feeds that the layout script prints, and gives the transition levels with their DNL and INL and each ladder's whole resistance. For the drawn core it reads 0.0044 LSB for both and 74.52 ohm from follower to cascode, and `tests/test_layout.py` holds it under 0.01 LSB. Every inner step is alike, so only the end steps move a level, by 0.05 ohm of ladder current. The same line model on the end feeds as first drawn, from the middle 14.8 um of the strap, gives about -0.13 ohm at each end and 0.012 LSB (a one-off script, not kept). As a check on the method, 4.5 ohm added to the first step of the P ladder gives 0.22 LSB of INL. The ring's straps are equal as well (0.168 ohm on 600 ohm), so its crossings stay halfway between the folders'.

@@ -16,7 +16,7 @@ The currents that set full scale and gain no longer hang on `nb`. efold_bias fil
 
 Every other sink stays on `nb`, which still carries about 7 % of the ripple at 100 MHz. That moves the folder, preamp and latch tails, but each of those only scales a signal whose zero crossing is the decision, so it does not move a threshold.
 
-Folder A's balancing pair puts eight more collectors on `eap` than on `ean`. A dummy of that pair on `ean`, running on a 14 uA bleed, evens out the two cascode emitters. The 14 uA is matched by a second bleed in the balancing pair's tail, so folder A's two sides keep equal currents.
+Folder A's balancing pair puts eight more collectors on `eap` than on `ean`. A dummy of that pair on `ean`, running on a 28 uA bleed, evens out the two cascode emitters. The 28 uA is matched by a second bleed in the balancing pair's tail, so folder A's two sides keep equal currents.
 
 ## How the bench measures it
 

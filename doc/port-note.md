@@ -26,7 +26,7 @@ With -6 V the reference had room for a pair of emitter followers ahead of its in
 - efold_th drives its degenerated input pair straight from the pins (input common mode VCC - 1.3 V), without the reference's input followers. The pairs sit under cascodes whose base is a local VCC - 0.35 V, because the shared `vcas` left them near 0.2 V Vce on +-800 mV inputs. Over every HBT of the T/H, a transient with +-800 mV inputs gave 0.34 to 1.47 V Vce at 3.0 V and -20 C and at 3.6 V and 85 C (note on the T/H switch pair Vce, schematic).
 - The 4 mA input tail of the T/H has 0.58 V across it at 3.0 V and -20 C, with no room for a cascode (efold_th). The output pair's tail keeps about 0.38 V and its cascode about 0.34 V there.
 - The SEF's hold switch needs a pull-down cascode on `vcas`, because the follower base sits near VCC in track, and the T/H clocks are shifted down by 0.3 V inside the block so that both switches keep 0.4 V Vce at 85 C (efold_th). With `vcas` at VCC - 0.6 V the pull-down cascodes reached 1.5007 V at a crossed corner (ss, wcs, 3.6 V, -20 C), so it moved to VCC - 0.5 V (note on the T/H pull-down cascode at a crossed corner).
-- Any stage that feeds a follower drops at most 0.5 V fully steered (design review, case R4). The T/H buffer loads drop 0.23 V quiescent and 0.46 V with the whole 4 mA, and the folder loads of 380 ohm keep their 1.2 mA side within 0.46 V (efold_th, efold_fold).
+- Any stage that feeds a follower drops at most 0.5 V fully steered (design review, case R4). The T/H buffer loads drop 0.23 V quiescent and 0.46 V with the whole 4 mA, and the folder loads of 380 ohm keep their 1.2 mA side within 0.46 V (efold_th, efold_fold). A folder side carries two or three 0.8 mA tails, so a bleed resistor from VCC into each cascode emitter takes 1.2 mA of that, which leaves the loads 0.4 to 1.2 mA.
 - The folder pairs sit under shared cascodes whose base `vcasf` is VCC - 0.5 V (Blocks, ports and levels, section Bias). The reference ladders are driven by Nx=8 followers with no level shift, and the pair on taps p0 and n8 reaches 0.39 V Vce at +-480 mV and 0.27 V at +-800 mV (note on the slow reference ladders, DC sweep of the schematic with ideal T/H stand-ins).
 - The ladder sinks' cascode base `vcasq` follows VCC at DC and is held at AC by an RC low-pass. A base at a fixed 1.8 V would run that cascode from 0.3 V Vce at 3.0 V to 1.5 V at 3.6 V (design review, case V2).
 
@@ -68,7 +68,7 @@ With mismatch in the T/H alone, its worst offset over seeds 1 to 9 fell from 21.
 
 Folder B has five pairs (at -400, -200, 0, +200 and +400 mV) and folder A four (at -300, -100, +100 and +300 mV). With an even number of pairs, the two outputs of A carry equal current far below -300 mV, so A would never cross zero there and codes would go missing (design review, case R3). One output of A (ap) therefore carries one more tail current. The first cut took it from a bare nMOS sink on the cascode emitter. That sink sat at about 1.9 V Vds against the tails' 1.1 V, ran 4 % above a tail and put T1's crossings at +-102.9 and +-297.4 mV. The current now comes from a pair with both collectors on ap and its bases on taps p4 and n4, whose tail sees the tails' own Vds, and T1's crossings sit within 0.3 mV of their places (note on folder A balancing current).
 
-The balancing pair adds eight collectors to ap's side. A dummy of it on the other side, running on a 14 uA bleed, evens out the capacitance of the two cascode emitters, and a second 14 uA bleed in the balancing pair's tail keeps the two sides' currents equal. Without mismatch the dummy took the supply rejection from 46.95 to 52.4 dB (note on supply rejection). The reference says only that its two folded signals are 119 mV apart (section 3.2), so we cannot tell how it balanced its folders.
+The balancing pair adds eight collectors to ap's side. A dummy of it on the other side, running on a 28 uA bleed, evens out the capacitance of the two cascode emitters, and a second 28 uA bleed in the balancing pair's tail keeps the two sides' currents equal. Without mismatch the dummy took the supply rejection from 46.95 to 52.4 dB (note on supply rejection). The reference says only that its two folded signals are 119 mV apart (section 3.2), so we cannot tell how it balanced its folders.
 
 ## Clamp and OTR
 
