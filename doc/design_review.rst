@@ -185,8 +185,8 @@ With the whole specification built, the landing was read again with CI run on a 
    * - T5
      - INL reads 0.2874 LSB against 0.3 over 20 seeds on the extracted core, and each change of device count has moved the worst seed by 0.02 to 0.03 LSB.
      - no margin on a binding row
-     - Not fixed in this round, because the core was not redrawn beyond its ladder ends. The aim stays 0.22 LSB.
-     - dnl row, 20 seeds; a 50-seed make target with the hold-phase work (pending)
+     - Bleeds on 0.8 mA folder tails double the folder gain (case U2), so the preamps' and latches' offsets count a quarter as much. The folder pairs keep four units a side, because eight slowed the drawn folder by a third. The aim stays 0.22 LSB.
+     - dnl row, 20 seeds at tt, slow and fast; a 50-seed make target with the hold-phase work (pending)
    * - T6
      - The converter's offset reaches 27.7 mV over 20 seeds, so two interleaved channels would lose about half a bit to the spur at fs/2, and there is no trim.
      - the interleaved mode cannot be calibrated
@@ -232,3 +232,8 @@ Cases found in later runs of the landed converter.
      - wrong codes after power-up
      - Stated in the datasheet, without a measured start-up time.
      - datasheet
+   * - U2
+     - With 20 seeds at fast, INL read 0.338 and DNL 0.309 LSB, since offsets grow with temperature and folder gain falls.
+     - breaks DNL and INL at fast
+     - Bleeds on 0.8 mA tails double the folder gain.
+     - dnl row at every corner

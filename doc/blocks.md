@@ -16,7 +16,7 @@ CML logic swings 300 mV per side: high is VCC, low is VCC - 0.3 V at L0, and one
 
 ## Bias
 
-efold_bias mirrors IREF (100 uA into the pin) onto `nb`, the gate of the unit sink. The unit sink is `sg13_hv_nmos w=10u l=1u ng=2` and carries 100 uA; a tail of N x 100 uA is that device with m=N, since the kit scales MOS mismatch with 1/sqrt(m l w) and one instance then draws the spread of N units (the ladder sinks of efold_lsink rely on this). The folder tails are N separate units because they are drawn, and the extraction gives every drawn finger its own draw. Two cascode base levels come from IREF times rppd resistors, so they track the resistor corner.
+efold_bias mirrors IREF (100 uA into the pin) onto `nb`, the gate of the unit sink. The unit sink is `sg13_hv_nmos w=10u l=1u ng=2` and carries 100 uA; a tail of N x 100 uA is that device with m=N, since the kit scales MOS mismatch with 1/sqrt(m l w) and one instance then draws the spread of N units (the ladder sinks of efold_lsink rely on this). The folder tails are four separate units of twice that size (w=20u ng=4, 200 uA) because they are drawn, and the extraction gives every drawn finger its own draw. Two cascode base levels come from IREF times rppd resistors, so they track the resistor corner.
 
 The sinks that set full scale and gain (the fine and coarse ladder sinks and the T/H pair tails) hang on `nbq`, a copy of `nb` filtered in efold_bias, because `nb` carries several percent of the supply ripple at 100 MHz. A sink may use `nbq` only if its drain stays still at AC, either under a cascode on `vcasq` (or the T/H's own `vcot`) or, for the T/H input tail, on the source's common mode. The note on supply rejection in doc/ gives the reasons.
 

@@ -27,3 +27,5 @@ The folder pairs carry most of it. The kit's npn13G2 mismatch is one draw on emi
 The drawn core with four units a side read 0.307 LSB over the 20 seeds (CI run of commit 70d0468). Once each folder tail unit was drawn as one finger, the same seeds read 0.276 LSB and DNL 0.173 LSB (CI run of commit d396d79). With the ladder sinks moved out of the drawing into efold_lsink, one instance a side, the 20 seeds read 0.287 LSB INL and 0.242 LSB DNL (CI run in a clean clone of d7c3079). The extraction changes which draw falls on which device whenever the device count changes, so the worst of 20 seeds moves by a few hundredths of an LSB from one drawing to the next, with the spread of the per-seed worst at about 0.05 to 0.07 LSB. The row is met, but with little margin. Eight units a side would buy about 0.02 LSB on the schematic and cost 14 ps of folder settling before the drawing adds its own, while ENOB at 1.9 GHz on the extracted core is 3.63 to 3.67 bits against the 3.5 of its project row, so the pairs keep four units.
 
 All runs are signoff sim runs of 2026-12-20.
+
+The folder gain was later doubled by bleeds on 0.8 mA tails, which took the preamps' and latches' share down by four (note on DNL and INL at the fast corner).
