@@ -32,8 +32,11 @@ xrcq vcasf vcasqf vss rppd w=1u l=190u
 xccq vcasqf vss cap_cmim w=40u l=40u
 * Nx=10 keeps its thermal resistance at 1.4 kK/W. At Nx=1 (11 kK/W) and at Nx=4 (3.3 kK/W)
 * its self-heating network stalled the converter's operating point at ff and 3.6 V for
-* some mismatch draws.
-xqcq vcc vcasqf vcasq vss npn13G2 Nx=10
+* some mismatch draws. Its Vbe at 200 uA is 60 mV under that of Nx=1, and vcasq sets the
+* ladder sinks' drains, whose current sets full scale, so 300 ohm in the emitter takes
+* the 60 mV back (folder crossings at tt 1.23 mV with it, 2.04 mV without).
+xqcq vcc vcasqf vcasqe vss npn13G2 Nx=10
+xrqe vcasqe vcasq vss rppd w=2u l=2.2u
 * 200 uA, enough for the base currents of six cascodes
 xmcq vcasq nbq vss vss sg13_hv_nmos w=10u l=1u ng=2 m=2 as=1.5p ad=1.5p ps=11.2u pd=11.2u
 .ends efold_bias

@@ -80,16 +80,16 @@ def caption(infos):
 
 # DNL and INL
 
-def read_dnl_samples(folder, samples):
-    """DNL and INL of every mismatch sample under the dnl bench folder, by sample number."""
+def read_dnl_samples(folder, samples, corner="tt"):
+    """DNL and INL of every mismatch sample of one corner under the dnl bench folder, by sample number."""
     folder = Path(folder)
     found = {}
-    for path in folder.glob("*_sample_*") if folder.is_dir() else []:
+    for path in folder.glob(f"{corner}_sample_*") if folder.is_dir() else []:
         match = re.fullmatch(r".+_sample_(\d+)", path.name)
         if match and path.is_dir():
             found[int(match[1])] = path
     if len(found) != samples:
-        raise m.MeasureError(f"{folder} holds {len(found)} sample folders, not {samples}")
+        raise m.MeasureError(f"{folder} holds {len(found)} sample folders at {corner}, not {samples}")
     results, infos = [], []
     for number in sorted(found):
         path = found[number]

@@ -107,11 +107,24 @@ def test_garbled_limits_fail(tmp_path):
 
 # DNL and INL
 
-def dnl_run(tmp_path, shifts):
+def dnl_run(tmp_path, shifts, corner="tt"):
     for number, shift in enumerate(shifts, start=1):
-        folder = make_run(tmp_path / "dnl" / f"tt_sample_{number}", f"tt sample {number}")
+        folder = make_run(tmp_path / "dnl" / f"{corner}_sample_{number}", f"{corner} sample {number}")
         write_sweep(folder, shift)
     return tmp_path / "dnl"
+
+
+def test_dnl_samples_of_one_corner(tmp_path):
+    # the same sample numbers at tt and at fast, where the +100 mV level is moved by 10 mV
+    dnl_run(tmp_path, [None, None])
+    folder = dnl_run(tmp_path, [None, ("t1", 0.10, 0.01)], corner="fast")
+    tt, _ = plots.read_dnl_samples(folder, 2)
+    fast, infos = plots.read_dnl_samples(folder, 2, "fast")
+    assert max(np.max(np.abs(inl)) for _, _, inl in tt) < 0.05
+    assert fast[1][2][10 - 1] == pytest.approx(0.2, abs=0.03)
+    assert infos[0]["corner"] == "fast sample 1"
+    with pytest.raises(m.MeasureError):
+        plots.read_dnl_samples(folder, 2, "slow")
 
 
 @pytest.mark.parametrize("move", [0.01, -0.01])
