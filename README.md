@@ -16,42 +16,42 @@ Every block is a hand-written SPICE subcircuit in cells/, built only from the ki
 
 ## Results
 
-The figures below come from one CI run, `.ci/run` in a clean clone of commit 369feca on 2026-12-21 with Debian's own python3 first on the PATH and an empty HOME (`signoff run` on both configurations in signoff/, SIGNOFF OPEN). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. "Model" means the Python model in model/, whose bench takes its parameters from its own block runs at the same corner (doc/model.md). The core cells' own rows come from the configuration of the drawn core. doc/datasheet.md gives the figures corner by corner.
+The figures below come from one CI run, `.ci/run` in a clean clone of commit 1180ad5 on 2026-12-21 with Debian's own python3 first on the PATH and an empty HOME (`signoff run` on both configurations in signoff/). "Extracted" means that efold_fold, efold_interp and efold_preamp were simulated from their capacitance-only extraction and every other block, the ladder sinks of efold_lsink among them, from its schematic, which is how every converter bench runs. "Model" means the Python model in model/, whose bench takes its parameters from its own block runs at the same corner (doc/model.md). The core cells' own rows come from the configuration of the drawn core. doc/datasheet.md gives the figures corner by corner.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | ramp, missing codes | 0 | 0 codes | every corner at -20 and 85 C | extracted | met |
 | ramp, reversals | 0 | 0 steps | same | extracted | met |
 | ramp, code error | at most 1 LSB | 1 LSB | same | extracted | met |
-| HBT Vce | at most 1.5 V | 1.4622 V | fast -20 C | extracted | met |
-| DNL, 20 seeds, with the ladders' wire resistance | at most 0.3 LSB | 0.2454 LSB | tt | extracted | met |
-| INL, 20 seeds, with the ladders' wire resistance | at most 0.3 LSB | 0.2870 LSB | tt | extracted | met |
-| track bandwidth | at least 3 GHz | 11.491 GHz | slow 85 C | extracted | met |
-| supply rejection at 100 MHz, 20 seeds | at least 34 dB | 42.03 dB | tt | extracted | met |
+| HBT Vce | at most 1.5 V | 1.4518 V | tt -20 C | extracted | met |
+| DNL, 20 seeds, with the ladders' wire resistance | at most 0.3 LSB | 0.1546 LSB (0.1257 tt, 0.1162 slow) | fast | extracted | met |
+| INL, 20 seeds, with the ladders' wire resistance | at most 0.3 LSB | 0.2867 LSB (0.2335 tt, 0.1988 slow) | fast | extracted | met |
+| track bandwidth | at least 3 GHz | 11.471 GHz | slow 85 C | extracted | met |
+| supply rejection at 100 MHz, 20 seeds | at least 34 dB | 40.46 dB | tt | extracted | met |
 | hold droop | at most 0.25 LSB | 0.0133 LSB | tt 85 C | extracted | met |
-| power | at most 280 mW | 254.5 mW | tt | extracted | met |
-| ENOB, 531.25 MHz sine | at least 3.5 bits | 3.907 bits | tt | extracted | met |
+| power | at most 280 mW | 268.6 mW | tt | extracted | met |
+| ENOB, 531.25 MHz sine | at least 3.5 bits | 3.940 bits | tt | extracted | met |
 | logic errors, every comparator pattern | 0 | 0 codes | every corner | schematic | met |
 | logic setup slack | at least 0 ps | 172.9 ps | slow | schematic | met |
 | pins valid before the CLKP edge (project row) | at least 50 ps | 71.6 ps | slow 85 C | extracted | met |
-| pins valid after the CLKP edge (project row) | at least 50 ps | 162.5 ps | fast -20 C | extracted | met |
+| pins valid after the CLKP edge (project row) | at least 50 ps | 163.1 ps | fast -20 C | extracted | met |
 | wrong OTR flags on the ramp (project row) | 0 | 5 conversions | fast 85 C | extracted | pending |
-| ENOB, 1906.25 MHz sine (project rows) | at least 3.5 bits | 3.653 bits (3.866 tt, 3.757 slow) | fast | extracted | met |
+| ENOB, 1906.25 MHz sine (project rows) | at least 3.5 bits | 3.670 bits (3.880 tt, 3.837 slow) | fast | extracted | met |
 | 5 GS/s ramp (stretch): missing codes, reversals, code error | 0, 0, at most 1 LSB | 0, 0, 1 LSB | tt | extracted | met |
-| ENOB at 1.9 GHz with 50 mV at 250 MHz on VCC, 4096 conversions | at least 3.5 bits | 3.681 bits | slow | model | met |
-| ENOB at 1.9 GHz without the aggressor (stretch) | at least 3.7 bits | 3.681 bits | slow | model | missed (stretch) |
+| ENOB at 1.9 GHz with 50 mV at 250 MHz on VCC, 4096 conversions | at least 3.5 bits | 3.622 bits | slow | model | met |
+| ENOB at 1.9 GHz without the aggressor (stretch) | at least 3.7 bits | 3.631 bits | slow | model | missed (stretch) |
 | ENOB at 1.9 GHz at the DC levels alone (project row) | at least 3.5 bits | 3.734 bits | fast | model on a DC sweep | met |
-| model against transistors at 531.25 MHz, noise off | at most 0.25 bit | 0.021 bit | tt | model and extracted | met |
-| model against transistors at 1906.25 MHz, noise off (project row) | at most 0.1 bit | 0.059 bit | tt | model and extracted | met |
+| model against transistors at 531.25 MHz, noise off | at most 0.25 bit | 0.017 bit | tt | model and extracted | met |
+| model against transistors at 1906.25 MHz, noise off (project row) | at most 0.1 bit | 0.110 bit | tt | model and extracted | pending |
 | preamp gain (drawn core) | 3.5 to 5.5 | 3.675841 | fast | extracted | met |
 | ring crossings (drawn core) | exactly 17 | 17 | tt | extracted | met |
 | ring crossing error (drawn core) | at most 1 mV | 0 mV | tt | extracted | met |
-| folder crossing error (drawn core) | at most 2 mV | 13.5075 mV | slow | extracted | pending |
+| folder crossing error (drawn core) | at most 2 mV | 13.6258 mV (1.2268 tt) | slow | extracted | pending |
 | DRC, LVS of efold_fold, efold_interp, efold_preamp | 0 errors, match | 0, match | | drawn | met |
 
-The comparator masters latch about 30 ps after the T/H returns to track (27 ps at fast, 36 ps at slow), through two RC-loaded stages ahead of the comparator tree in efold_clk. The drawn folder and ring are still settling at the end of hold, and the next track value needs 45 ps or more to reach the preamps, so the later latch took the transistor converter at 1906.25 MHz from 3.021 to 3.757 bits at slow and from 3.620 to 3.866 at tt (note on the drawn core at the slow corner in doc/). It leaves 10 to 15 ps of late-latch margin at fast and 10 to 20 ps at slow on the skew bench, short of the 20 ps aim, which stands on the pending list (note on the comparator latch instant). The datasheet therefore asks the host for a clock with CLKP high for 45 to 55 % of the period. At fast the 1.9 GHz figure stays near 3.65 to 3.69 bits for any latch instant in the window, because its levels follow a full scale about 6 % wide there. The model now takes each fine channel as its ring tap's DC curve through a delay and a pole, fitted on a full-scale sine of the front end, and reads within 0.06 bit of the transistor converter at both tones and every corner (doc/model.md). The stretch row at 1.9 GHz without the aggressor is missed at slow (3.681 against 3.7).
+The comparator masters latch about 30 ps after the T/H returns to track (27 ps at fast, 36 ps at slow), through two RC-loaded stages ahead of the comparator tree in efold_clk. The drawn folder and ring are still settling at the end of hold, and the next track value needs 45 ps or more to reach the preamps, so the later latch took the transistor converter at 1906.25 MHz from 3.021 to 3.757 bits at slow and from 3.620 to 3.866 at tt (note on the drawn core at the slow corner in doc/). It leaves 10 to 15 ps of late-latch margin at fast and 10 to 20 ps at slow on the skew bench, short of the 20 ps aim, which stands on the pending list (note on the comparator latch instant). The datasheet therefore asks the host for a clock with CLKP high for 45 to 55 % of the period. At fast the 1.9 GHz figure stays near 3.65 to 3.69 bits for any latch instant in the window, because its levels follow a full scale about 6 % wide there. The model takes each fine channel as its ring tap's DC curve through a delay and a pole, fitted on a full-scale sine of the front end (doc/model.md). It reads within 0.02 bit of the transistor converter at 531.25 MHz, but at 1906.25 MHz it reads 0.11 bit below the transistors at tt and 0.28 bit below at slow, since the folder gain was doubled, so the project's row on that gap stands on the pending list with four recorded attempts at the fit (note on DNL and INL at the fast corner). The binding model row is met at every corner with that pessimistic model (3.622 bits at slow), and the stretch row at 1.9 GHz without the aggressor is missed at slow (3.631 against 3.7).
 
-The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis and three recorded attempts each in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. INL is met with little margin (note on INL margin). The DNL and INL rows add the level moves of the drawn ladders' straps, contact rows and end taps, which layout/core.py prints from the drawn boxes, because Magic's RC extraction hangs the pair bases of a net on one node and misplaces the taps (note on the ladder's end taps). The converter's input-referred offset over the 20 seeds is at most 27.7 mV, and the T/H's own at most 14.4 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The model's noise and jitter terms are estimates from .noise (494 uV and 92 fs at tt). The planted faults are all caught: the MSB gate's inputs exchanged (logic errors), a hold capacitor ten times too large (bandwidth), folder A's +300 mV pair on the taps of folder B's outer pair (the model's ENOB at the DC levels alone) and a ring tap strap drawn to the wrong node (LVS of the core). The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of that CI run. doc/datasheet.md has the spectrum.
+The OTR row and the folder-crossing row of the drawn core stand on the pending list (signoff/pending), with the analysis and three recorded attempts each in the notes on the OTR threshold and on the folder crossings at the corners in doc/. Both follow the converter's full scale, which moves with corner and temperature, while the codes on either side of the OTR threshold are right. DNL and INL run their 20 seeds at tt, slow and fast. The folder's pairs run on 0.8 mA tails, and a 1.2 mA bleed resistor from VCC into each folder cascode emitter keeps the loads at 380 ohm, so the folder gain is twice what 0.4 mA tails gave and the preamps' and latches' offsets count a quarter as much. INL is met at fast with little margin (0.2867 LSB), because the folder pairs' own offsets, which grow with absolute temperature, carry about 70 % of what is left (note on DNL and INL at the fast corner). The DNL and INL rows add the level moves of the drawn ladders' straps, contact rows and end taps, which layout/core.py prints from the drawn boxes, because Magic's RC extraction hangs the pair bases of a net on one node and misplaces the taps (note on the ladder's end taps). The converter's input-referred offset over the 20 seeds at the three corners is at most 28.5 mV, and the T/H's own at most 13.7 mV (dnl bench, extracted). The latency is two clock cycles at every corner. The model's noise and jitter terms are estimates from .noise (454 uV and 92 fs at tt). The planted faults are all caught: the MSB gate's inputs exchanged (logic errors), a hold capacitor ten times too large (bandwidth), folder A's +300 mV pair on the taps of folder B's outer pair (the model's ENOB at the DC levels alone) and a ring tap strap drawn to the wrong node (LVS of the core). The figure below is doc/sine_tt.png, written by `benches/plot_sine.py` from the sine record of that CI run. doc/datasheet.md has the spectrum.
 
 ![codes and spectrum of the 531.25 MHz sine](doc/sine_tt.png)
 
@@ -59,7 +59,7 @@ The core as drawn, efold_fold on the left, efold_interp in the middle and efold_
 
 ![the drawn core](doc/core_layout.png)
 
-CI (`.ci/run` in that clean clone) took 24 minutes of wall time on eight cores and 142.5 CPU-minutes in all (user and system time of the whole run), under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes, summed from their simulations' own counts, were ramp 38.0 (6 runs), psrr 18.3 (20 runs), sine1g9 15.8 (2 runs, slow and fast), agree 14.8 (1 run, two transistor sines beside the model's block decks), model 13.3 (3 runs), sine 6.7, ramp5g 6.3, dnl 6.0 (20 runs) and droop 5.6 (3 runs). The planted faults took 127 s of wall time, since the fault that moves the model now needs only the levels deck. CI runs of the same circuits have differed by a fifth to a quarter in CPU on this machine, so the budget has little margin. The note on the CI budget in doc/ says what was cut and what is left.
+CI (`.ci/run` in that clean clone) took 21 minutes of wall time on eight cores and 126.4 CPU-minutes in all (user and system time of the whole run), under the 150 CPU-minutes that a 2-core machine allows. The costliest benches in CPU-minutes, summed from their simulations' own counts, were ramp 32.5 (6 runs, the longest 9.1 at fast and -20 C), psrr 19.2 (20 runs), dnl 13.9 (60 runs, 20 seeds at each corner), sine1g9 13.1 (2 runs, slow and fast), agree 12.4 (1 run, two transistor sines beside the model's block decks), model 10.8 (3 runs), sine 5.5 and droop 5.2 (3 runs). With the vcasq follower at Nx=10 the converter's operating point converges at ff without the failed starts that cost minutes before, and every dnl seed runs as it stands. CI runs of the same circuits have differed by a fifth to a quarter in CPU on this machine. The note on the CI budget in doc/ says what was cut and what is left.
 
 ## Set-up
 

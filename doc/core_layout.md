@@ -123,16 +123,16 @@ A segment is 600 ohm, so the strap adds 0.03 % to it, equally on all eight.
 
 ## Checks and figures
 
-Figures from `signoff run signoff/errfreefold_core.toml -j 3` on the work tree of 2026-12-21, with the folder's 0.8 mA tails and bleeds (extracted, capacitance only). DRC found no error and LVS matched in all three cells (162 devices and 13 ports in efold_fold). DRC took 8 s and LVS 2 s for the three cells, with three at a time, and the planted fault of a ring tap drawn to the wrong node was caught by LVS.
+Figures from the CI run in a clean clone of commit 1180ad5 on 2026-12-21 (`signoff run signoff/errfreefold_core.toml`, extracted, capacitance only), with the folder's 0.8 mA tails and bleeds. DRC found no error and LVS matched in all three cells (162 devices and 13 ports in efold_fold). DRC took 8 s and LVS 2 s for the three cells, and the planted fault of a ring tap drawn to the wrong node was caught by LVS.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | preamp_gain, from 400 ohm a side at 10 MHz | 3.5 to 5.5 | 4.31 | 4.99 | 3.68 |
 | ring_crossings | exactly 17 | 17 | 17 | 17 |
 | ring_error | at most 1 mV | 0 mV | 0 mV | 0 mV |
-| fold_crossings | at most 2 mV | 1.70 mV | 12.15 mV (pending) | 11.67 mV (pending) |
+| fold_crossings | at most 2 mV | 1.23 mV | 13.63 mV (pending) | 11.01 mV (pending) |
 
-The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). With 0.4 mA tails and no bleeds the same bench read 1.08 mV at tt on the extraction and 1.09 mV on the schematic. On the trial drawing of eight units a side it read 1.59 mV at tt on the extraction and 1.60 mV on the schematic, so the drawing adds almost nothing, and the rise at tt comes with the doubled tails.
+The schematic gives the same preamp gains (`signoff sim` of preamp_gain with `--schematic`). The fold_dc bench drives efold_fold alone from a T/H stand-in of gain 0.75 and 200 ohm a side into the eight segments of the ring. The misses at slow and fast belong to the circuit, because the folders' full scale moves with the corner (see the note on the folder crossings at the corners). With 0.4 mA tails and no bleeds the same bench read 1.08 mV at tt on the extraction and 1.09 mV on the schematic. On the trial drawing of eight units a side it read 1.59 mV at tt on the extraction and 1.60 mV on the schematic, so the drawing adds almost nothing. The figures follow the level of `vcasq`, which sets the ladder sinks' drains: with its follower at Nx=10 and no emitter resistor this drawing read 2.04, 11.54 and 12.15 mV, and on the schematic with the follower at Nx=4 1.72, 12.18 and 11.66 mV.
 
 The preamp bench of commit 94592ad also printed its bandwidth:
 

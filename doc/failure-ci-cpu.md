@@ -95,6 +95,16 @@ The cost per nanosecond is the transient itself. On that 2 ns piece it took 884 
 
 The transistor converter at 1906.25 MHz now runs at slow and fast as well (bench sine1g9, 15.8 CPU-minutes for the two), and the model bench gained its swing deck. The planted fault that moves the model aims at the static bench, which runs only the levels deck (2.3 CPU-minutes for its three corners, against the model bench's 13.3), so the faults took 127 s of wall time against 507 s before. CI then took 142.5 CPU-minutes (user and system time of `.ci/run`) in 24 minutes of wall time on eight cores (clean clone of 369feca, 2026-12-21, Debian's python3 first on the PATH). By bench, summed from each simulation's own count: ramp 38.0, psrr 18.3, sine1g9 15.8, agree 14.8, model 13.3, sine 6.7, ramp5g 6.3, dnl 6.0, droop 5.6, power 3.9, logic 2.3, model_static 2.3 and bw 0.5 CPU-minutes, 133.8 in all, with make test, the builds and the faults making up the rest.
 
+## DNL and INL at every corner
+
+The dnl bench now runs its 20 seeds at slow and fast as well, 40 runs more. Before any change the fast seeds cost about 100 to 150 CPU-s each, most of it in a temperature start and two settles whose operating points went through gmin stepping, and two seeds did not start at all. Three changes took that down:
+
+- The `vcasq` follower of efold_bias went from Nx=1 to Nx=10, because its self-heating network (11 kK/W at Nx=1) stalled the converter's operating point at ff (note on DNL and INL at the fast corner). Every dnl seed then converges as it stands at every corner, in 8 to 33 CPU-s.
+- tempstart.py runs a DC deck as it stands first at every corner, then from the swept point without settles, and settles only if those fail.
+- The dnl deck sweeps in 4 mV steps of Vid rather than 2 mV (levels within 0.001 LSB of the finer sweep).
+
+The same follower change shortened the starts of the other benches at fast. In the CI run in a clean clone of commit 1180ad5 the ramp took 32.5 CPU-minutes against 38.0, the model bench 10.8 against 13.3, ramp5g 3.7 against 6.3 and power 1.2 against 3.9, and the whole run 126.4 CPU-minutes in 21 minutes of wall time, with dnl at 13.9 CPU-minutes over its 60 runs.
+
 ## Still open
 
-The budget has about 7 CPU-minutes of margin, less than the spread between runs. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and the static model under its fault, the 1.9 GHz sines at slow and fast, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The temperature starts at fast and at 85 C are still the largest cost that a design change could remove: at the fast corner the operating point fails at most start temperatures, at 27 C with "timestep too small" on the vcasq follower xqcq of efold_bias, and at 85 C every operating point of efold_front falls into gmin stepping (about a minute each). The starts and the operating points from the sweep are now about a fifth of the ramp's CPU, and the rest is device loading, so a cheaper converter run needs fewer or cheaper devices, or a looser error control shown to keep every figure.
+The budget has about 24 CPU-minutes of margin in that run, about the spread between runs. Most of what remains is required by the specification: six ramps, twenty seeds of psrr and of dnl, the sine at 531 MHz, the 5 GS/s ramp, the model at three corners and the static model under its fault, the 1.9 GHz sines at slow and fast, and the agreement bench's own two transistor runs, one of which repeats the sine bench's circuit and stimulus because benches share no results (8.5 CPU-minutes). The vcasq follower xqcq of efold_bias, which stopped the operating point at most start temperatures at fast with "timestep too small", is now Nx=10 (above). The rest of the ramp's CPU is mostly device loading, so a cheaper converter run needs fewer or cheaper devices, or a looser error control shown to keep every figure.

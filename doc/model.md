@@ -61,7 +61,7 @@ The coupling grows with the distance from zero, as if full scale followed VCC: e
 
 ## Results
 
-From `signoff sim signoff/errfreefold.toml model --corner tt,slow,fast -j 3` on commit 369feca (drawn core from its extraction, comparator masters delayed behind the T/H by efold_clk's two RC-loaded stages). Noise and jitter are estimates from .noise.
+From the model bench of the CI run in a clean clone of commit 1180ad5 on 2026-12-21 (drawn core from its extraction, comparator masters delayed behind the T/H by efold_clk's two RC-loaded stages, folder tails at 0.8 mA with bleeds). Noise and jitter are estimates from .noise.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
@@ -69,34 +69,34 @@ From `signoff sim signoff/errfreefold.toml model --corner tt,slow,fast -j 3` on 
 | T/H switch opening after that crossing (ps) | 17.5 | 20.0 | 12.5 |
 | T/H back in track after its clock's falling crossing (ps) | 7.5 | 10.0 | 5.0 |
 | latch instant after the CLKP edge (ps) | 168.6 | 175.3 | 162.6 |
-| track mode: natural frequency (GHz), damping, delay (ps) | 13.2, 0.57, 15.3 | 11.6, 0.58, 17.2 | 15.5, 0.58, 12.3 |
-| droop over the hold phase (% of the held value) | -0.093 | -0.030 | -0.125 |
-| feed-through (% of the input's change) | 2.65 | 2.84 | 2.44 |
-| late-input weight, less the feed-through (%) | -0.52 | -1.12 | -0.27 |
-| fine channels, ring tap: delay (ps) | 102.5 to 120 | 100 to 107.5 | 82.5 to 100 |
-| fine channels, ring tap: time constant (ps) | 21 to 48 | 48 to 64 | 23 to 48 |
-| rms left by the tap fit (mV of tap) | 3.0 to 4.3 | 4.0 to 5.3 | 1.8 to 3.0 |
-| front-end noise at T3, input-referred (uV rms, estimate) | 494 | 426 | 597 |
+| track mode: natural frequency (GHz), damping, delay (ps) | 13.3, 0.58, 15.3 | 11.6, 0.58, 17.2 | 15.5, 0.58, 12.3 |
+| droop over the hold phase (% of the held value) | -0.097 | -0.037 | -0.127 |
+| feed-through (% of the input's change) | 2.65 | 2.85 | 2.44 |
+| late-input weight, less the feed-through (%) | -0.39 | -0.99 | -0.23 |
+| fine channels, ring tap: delay (ps) | 97.5 to 112.5 | 100 to 107.5 | 75 to 95 |
+| fine channels, ring tap: time constant (ps) | 30 to 44 | 48 to 64 | 30 to 44 |
+| rms left by the tap fit (mV of tap) | 5.2 to 7.2 | 6.8 to 8.7 | 3.1 to 5.0 |
+| front-end noise at T3, input-referred (uV rms, estimate) | 454 | 399 | 529 |
 | efold_clk jitter (fs rms, estimate) | 92 | 102 | 82 |
-| supply coupling (% of the level a volt of VCC), phase (deg) | 4.51, -106.6 | 10.11, -106.7 | 3.00, -106.3 |
-| ENOB at 1899.41 MHz without the aggressor (bits) | 3.774 | 3.681 | 3.710 |
-| ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.770 | 3.681 | 3.710 |
+| supply coupling (% of the level a volt of VCC), phase (deg) | 4.91, -107.1 | 11.10, -106.8 | 3.25, -107.4 |
+| ENOB at 1899.41 MHz without the aggressor (bits) | 3.742 | 3.631 | 3.712 |
+| ENOB at 1899.41 MHz with 50 mV at 250 MHz on VCC (bits) | 3.739 | 3.622 | 3.709 |
 
-The T/H clock's crossing is the aperture less the switch delay. The binding row model.enob_aggressor_bits (at least 3.5 bits) is met at every corner, by 0.18 bit at slow. The stretch row enob_clean (at least 3.7 bits) is missed at slow (3.681). With the masters at the falling CLKP edge (commit 8186a0e) the same bench read 3.528, 3.013 and 3.597 bits with the aggressor, which is what the transistor converter did there (3.021 bits at 1906.25 MHz at slow). The tap delays now come out longer than on that commit (67.5 to 90 ps), because a delay and a time constant trade against each other at a single latch instant, so they describe the channel at its latch rather than its step response. The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through, and the model keeps the difference as measured. The supply coupling moved with the latch instant, since the supply deck reads the masters. The aggressor moves the figures by less than 0.01 bit.
+The T/H clock's crossing is the aperture less the switch delay. The binding row model.enob_aggressor_bits (at least 3.5 bits) is met at every corner, by 0.12 bit at slow. The stretch row enob_clean (at least 3.7 bits) is missed at slow (3.631). The folder gain is twice what it was on commit 369feca, so the ring taps swing twice as far and the tap fit leaves more millivolts, about the same share of the swing. With the masters at the falling CLKP edge (commit 8186a0e) the same bench read 3.528, 3.013 and 3.597 bits with the aggressor, which is what the transistor converter did there (3.021 bits at 1906.25 MHz at slow). The tap delays now come out longer than on that commit (67.5 to 90 ps), because a delay and a time constant trade against each other at a single latch instant, so they describe the channel at its latch rather than its step response. The late-input weight is negative at every corner: when the masters latch, the T3 preamp output carries less of the step than the T/H output took by feed-through, and the model keeps the difference as measured. The supply coupling moved with the latch instant, since the supply deck reads the masters. The aggressor moves the figures by less than 0.01 bit.
 
-The agreement bench on the same circuit (`make agree-corners`, run as `signoff sim signoff/errfreefold.toml agree --corner tt,slow -j 2` on commit 369feca and `--corner fast` on the same circuit with the swing deck's 28 conversions, one run a corner):
+The agreement bench on the same circuit, at tt from that CI run and at slow and fast from `signoff sim signoff/errfreefold.toml agree --corner slow,fast` on commit 1180ad5 (what `make agree-corners` runs):
 
 | Corner | Transistors, 531.25 MHz | Model | Gap | Transistors, 1906.25 MHz | Model | Gap |
 |---|---|---|---|---|---|---|
-| tt | 3.907 | 3.927 | 0.021 | 3.866 | 3.807 | 0.059 |
-| slow | 3.882 | 3.936 | 0.054 | 3.757 | 3.746 | 0.011 |
-| fast | 3.663 | 3.676 | 0.014 | 3.653 | 3.705 | 0.052 |
+| tt | 3.940 | 3.957 | 0.017 | 3.880 | 3.769 | 0.110 |
+| slow | 3.882 | 3.910 | 0.028 | 3.837 | 3.658 | 0.179 |
+| fast | 3.684 | 3.685 | 0.001 | 3.670 | 3.705 | 0.035 |
 
-On commit 8186a0e, with the masters at the falling edge, the gaps at 1906.25 MHz were 0.083, 0.009 and 0.040 bit, and before the swing deck the model read 0.10 to 0.19 bit above the transistors at 531.25 MHz and 0.22 to 0.90 bit above them at 1906.25 MHz (commit 9754bd4). The notes on the model agreement near 1.9 GHz and at 1.9 GHz at the slow corner in doc/ tell what was found and tried.
+At 1906.25 MHz the model reads below the transistors at tt and slow since the folder gain was doubled, and the project's row on the gap at tt (at most 0.1 bit) stands on the pending list. The note on DNL and INL at the fast corner gives the fits that were tried. On commit 369feca, before that change, the gaps at 1906.25 MHz were 0.059, 0.011 and 0.052 bit. On commit 8186a0e, with the masters at the falling edge, the gaps at 1906.25 MHz were 0.083, 0.009 and 0.040 bit, and before the swing deck the model read 0.10 to 0.19 bit above the transistors at 531.25 MHz and 0.22 to 0.90 bit above them at 1906.25 MHz (commit 9754bd4). The notes on the model agreement near 1.9 GHz and at 1.9 GHz at the slow corner in doc/ tell what was found and tried.
 
-The static bench read 3.980 bits at tt, 4.005 at slow and 3.734 at fast (same run as the model bench). Fast reads lowest because its levels lie about 6 % wider, so the same sine spans less of its range.
+The static bench read 3.980 bits at tt, 4.004 at slow and 3.734 at fast (same run as the model bench). Fast reads lowest because its levels lie about 6 % wider, so the same sine spans less of its range.
 
-CPU of the simulations of the model bench on commit 369feca (start and run of every deck): 127 CPU-s at tt, 182 at slow and 454 at fast, of which the swing deck took 40, 56 and 72. The static bench took 12, 34 and 111 CPU-s. The agreement bench takes 12 to 24 CPU-minutes a corner, almost all of it in its two transistor runs. These runs shared the machine with other simulations, which spreads such figures by about a fifth.
+CPU of the simulations of the model bench in that CI run (start and run of every deck): 136 CPU-s at tt, 148 at slow and 362 at fast, of which the swing deck took 50, 54 and 65. The static bench took 8, 13 and 39 CPU-s. The agreement bench takes 12 to 24 CPU-minutes a corner, almost all of it in its two transistor runs. These runs shared the machine with other simulations, which spreads such figures by about a fifth.
 
 ## The fault that moves the model
 

@@ -62,7 +62,7 @@ They brought three problems of their own:
 
 In the kit, npn13G2 mismatch is one draw for each instance whatever its Nx, about 2.6 mV of Vbe a device (note on T/H offset), so a single pair has about 3.7 mV of offset sigma and a larger device does not match better (design review, case R2). Only more instances help, so every matched device is built from separate unit instances: four Nx=1 units a side in each folder pair, eight a side in each fine preamp, and four a side in the T/H pairs, followers and loads, each unit with its own emitter resistor. The layout puts each pair's units in a common-centroid row, and the extraction keeps every folder unit as a device of its own, 88 devices of nx=1 (Layout of the core, section efold_fold).
 
-With mismatch in the T/H alone, its worst offset over seeds 1 to 9 fell from 21.9 mV with single instances to 6.4 mV with units (note on T/H offset, schematic). With every mismatch, the 20 seeds of the dnl bench read a T/H offset of -14.4 to +11.4 mV and a converter offset of -20.9 to +27.7 mV at the middle transition, with a worst DNL of 0.242 LSB and INL of 0.287 LSB (CI run, extracted). The folder pairs carry most of the INL (note on INL margin). The reference reports DNL and INL within +-0.15 LSB on its measured chip (Table 1) and says nothing of device matching.
+With mismatch in the T/H alone, its worst offset over seeds 1 to 9 fell from 21.9 mV with single instances to 6.4 mV with units (note on T/H offset, schematic). With every mismatch, the 20 seeds of the dnl bench at tt, slow and fast read a T/H offset of -13.7 to +10.0 mV and a converter offset of -28.5 to +12.8 mV at the middle transition, with a worst DNL of 0.155 LSB and INL of 0.287 LSB, both at fast (CI run of commit 1180ad5, extracted). The folder pairs carry most of the INL, and a folder gain doubled by bleeds keeps the preamps' and latches' offsets small beside them (note on DNL and INL at the fast corner). The reference reports DNL and INL within +-0.15 LSB on its measured chip (Table 1) and says nothing of device matching.
 
 ## Folder A's balancing pair
 
